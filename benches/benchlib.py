@@ -1,0 +1,230 @@
+# ==============================================================================
+# benchlib.py  Shared pieces of the command benches
+# ==============================================================================
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+UI = 400e-12
+CK_PERIOD = 2 * UI
+WORD_BITS = 16
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    """Paths and corner that signoff hands to a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    env = {
+        "root": Path.cwd(),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+    for key in ("header", "netlist"):
+        if not env[key].is_file():
+            raise BenchError(f"{key} file {env[key]} is missing")
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    return env
+
+
+def write_spiceinit(folder):
+    lines = ["set num_threads=1"]
+    for model in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = Path(OSDI) / model
+        if not path.is_file():
+            raise BenchError(f"kit model {path} is missing")
+        lines.append(f"osdi '{path}'")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def pwl(bits, ui, start, low, high, edge):
+    """PWL points of an NRZ bit stream, one point pair a transition."""
+    points = [(0.0, high if bits[0] else low)]
+    level = bits[0]
+    for index, bit in enumerate(bits[1:], start=1):
+        if bit != level:
+            edge_start = start + index * ui - edge / 2
+            points.append((edge_start, high if level else low))
+            points.append((edge_start + edge, high if bit else low))
+            level = bit
+    return points
+
+
+def pwl_text(points, per_line=4):
+    chunks = [f"{time:.6e} {value:.6g}" for time, value in points]
+    lines = []
+    for index in range(0, len(chunks), per_line):
+        lines.append("+ " + " ".join(chunks[index:index + per_line]))
+    return "pwl(\n" + "\n".join(lines) + " )"
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def run_ngspice(deck, folder):
+    """Runs one batch deck, fails on a non-zero exit or an error line."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    log_path = folder / (Path(deck).stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log_path.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        tail = "\n".join(bad[:5] or text.splitlines()[-10:])
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return text, cpu
+
+
+def guard(main):
+    """Runs a bench, turning any failure into a message and a non-zero exit."""
+    try:
+        main()
+    except Exception as error:
+        print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+# ------------------------------------------------------------------------------
+# Lane deck
+# ------------------------------------------------------------------------------
+
+WORD_PERIOD = WORD_BITS * UI
+PAD_CAP = "200f"
+RX_CAP = "300f"
+AGGRESSOR_SEEDS = (0x1D2B, 0x5A3C)
+
+
+def control_levels(preset):
+    """Static control levels of the lane from a preset dictionary."""
+    bits = {
+        "dcc4": preset["dcc"] >> 4 & 1, "dcc3": preset["dcc"] >> 3 & 1,
+        "dcc2": preset["dcc"] >> 2 & 1, "dcc1": preset["dcc"] >> 1 & 1,
+        "dcc0": preset["dcc"] & 1,
+        "pe1": preset["pe_cur"] >> 1 & 1, "pe0": preset["pe_cur"] & 1,
+        "e1": preset["early"] >> 1 & 1, "e0": preset["early"] & 1,
+        "l1": preset["late"] >> 1 & 1, "l0": preset["late"] & 1,
+        "pd": 0, "swap": 0, "cmp_clk": 0,
+    }
+    return "\n".join(f"vc_{name:<8} {name:<8} 0 {'{vdd}' if level else '0'}"
+                     for name, level in bits.items())
+
+
+def aggressor_sources(bit_count, offset, vdd):
+    """Two aggressor pairs, each its own PRBS15, 60 ps edges behind 50 ohm."""
+    from aalspur import prbs
+    common = vdd / 2
+    lines = []
+    for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
+        bits = prbs.bits(15, bit_count, seed=seed)
+        for side, sign in (("p", 1), ("n", -1)):
+            high, low = common + sign * 0.15, common - sign * 0.15
+            points = pwl(bits, UI, offset, low, high, 60e-12)
+            lines.append(f"va{index}{side} asrc{index}{side} 0 {pwl_text(points)}")
+            lines.append(f"ra{index}{side} asrc{index}{side} a{index}{side}_near 50")
+            lines.append(f"rt{index}{side} a{index}{side}_far acm 50")
+    lines.append(f"vacm acm 0 {common:.4f}")
+    return "\n".join(lines)
+
+
+def channel_block(channel_file):
+    return f"""
+.include {channel_file}
+cpad_txp  txp  0 {PAD_CAP}
+cpad_txn  txn  0 {PAD_CAP}
+xchannel  txp txn rxp rxn a1p_near a1n_near a1p_far a1n_far a2p_near a2n_near a2p_far a2n_far ch24
+cpad_rxp  rxp  0 {PAD_CAP}
+cpad_rxn  rxn  0 {PAD_CAP}
+rrx       rxp  rxn 100
+crx_p     rxp  0 {RX_CAP}
+crx_n     rxn  0 {RX_CAP}
+"""
+
+
+def word_sources(bits, first_edge, vdd):
+    """PWL data of the 16 bench flip-flops, changing mid-way between ck_par edges."""
+    words = len(bits) // WORD_BITS
+    lines = ["vddl vddl 0 {vdd}"]
+    for lane_bit in range(WORD_BITS):
+        column = [int(bits[word * WORD_BITS + lane_bit]) for word in range(words)]
+        start = first_edge - WORD_PERIOD / 2
+        points = pwl(column, WORD_PERIOD, start, 0.0, vdd, 50e-12)
+        lines.append(f"vd{lane_bit} dsrc{lane_bit} 0 {pwl_text(points)}")
+        lines.append(f"rd{lane_bit} dsrc{lane_bit} dd{lane_bit} 1k")
+        lines.append(f"xff{lane_bit} d{lane_bit} dq{lane_bit} ck_par dd{lane_bit} vddl vddl 0 sg13g2_dfrbp_1")
+    return "\n".join(lines)
+
+
+def check_launch_timing(par_file, first_edge):
+    """The flip-flops' data must not change within 1 ns of a ck_par rising edge."""
+    import numpy as np
+    data = np.loadtxt(par_file)
+    t, v = data[:, 0], data[:, 1]
+    half = v.max() / 2
+    rising = t[1:][(v[:-1] < half) & (v[1:] >= half)]
+    if len(rising) < 3:
+        raise BenchError("ck_par does not toggle")
+    changes = first_edge - WORD_PERIOD / 2 + WORD_PERIOD * np.arange(len(rising) + 2)
+    closest = min(abs(edge - change) for edge in rising for change in changes)
+    if closest < 1e-9:
+        raise BenchError(f"flip-flop data changes {closest * 1e12:.0f} ps from a ck_par edge")
+    return rising
+
+
+def quiet_aggressors(vdd):
+    """Aggressor lines terminated at both ends and not driven."""
+    lines = [f"vacm acm 0 {vdd / 2:.4f}"]
+    for index in (1, 2):
+        for side in ("p", "n"):
+            lines.append(f"ra{index}{side} a{index}{side}_near acm 50")
+            lines.append(f"rt{index}{side} a{index}{side}_far acm 50")
+    return "\n".join(lines)
+
+
+def read_columns(path, count):
+    """Numeric columns of an ngspice wrdata file, resampled on a 2 ps grid."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{path} is missing or empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
+    if data.shape[1] != count:
+        raise BenchError(f"{path} has {data.shape[1]} columns, {count} expected")
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise BenchError(f"{path} has time going backwards")
+    grid = np.arange(t[0], t[-1], 2e-12)
+    columns = [grid] + [np.interp(grid, t, data[:, index]) for index in range(1, count, 2)]
+    return np.column_stack(columns)

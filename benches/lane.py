@@ -1,0 +1,106 @@
+# ==============================================================================
+# lane.py  PRBS7 through the transistor lane and 24-inch channel
+# ==============================================================================
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib
+from benchlib import UI, BenchError
+
+from aalspur import channel, measure, prbs
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+PRESET = {"dcc": 16, "pe_cur": 3, "early": 1, "late": 2}
+STOP = 90e-9
+JUDGE_FROM = 25e-9
+CLOCK_DELAY = 100e-12
+FIRST_PAR_EDGE = 1.4e-9
+AGGRESSOR_OFFSET = 0.3 * UI
+DIVIDER_STATE = "\n".join(
+    f".ic v(xlane.xdiv{index}.slave)={{vdd}} v(xlane.xdiv{index}.slave_b)=0 "
+    f"v(xlane.xdiv{index}.master)=0 v(xlane.xdiv{index}.master_b)={{vdd}}"
+    for index in range(1, 5))
+
+
+def deck(env, channel_file, data_bits, stop=STOP):
+    vdd = env["vdd"]
+    return f"""* lane run, corner {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+.include {env['root'] / 'circuits' / 'lane.spice'}
+.include {benchlib.STDCELLS}
+
+vdd       vdd    0 {{vdd}}
+
+* Bench clock, 1.25 GHz behind 50 ohm
+vck       ck_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} 50p 50p 350p 800p)
+rck       ck_src ck_in 50
+
+* Parallel data from kit flip-flops on ck_par
+{benchlib.word_sources(data_bits, FIRST_PAR_EDGE, vdd)}
+
+* Static control levels
+{benchlib.control_levels(PRESET)}
+
+xlane ck_in d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 pe1 pe0 e1 e0 l1 l0 pd swap cmp_clk
++ cmp_out txp txn vdd 0 lane
+
+* Pads, channel and receiver
+{benchlib.channel_block(channel_file)}
+
+* Aggressors
+{benchlib.aggressor_sources(int(stop / UI) + 8, AGGRESSOR_OFFSET, vdd)}
+
+* Dividers start with q low, off their metastable point
+{DIVIDER_STATE}
+.options klu
+.save v(rxp) v(rxn) v(txp) v(txn) v(ck_par) i(vdd)
+.control
+tran 25p {stop}
+wrdata far.txt v(rxp)-v(rxn)
+wrdata near.txt v(txp)-v(txn)
+wrdata ckpar.txt v(ck_par)
+wrdata supply.txt i(vdd)
+.endc
+.end
+"""
+
+
+def main():
+    env = benchlib.environment()
+    folder = env["dir"]
+    channel_file = folder / "ch24.spice"
+    channel.write_netlist(24, channel_file)
+
+    words = int(STOP / benchlib.WORD_PERIOD) + 2
+    data_bits = prbs.bits(7, words * benchlib.WORD_BITS)
+    deck_file = folder / "lane_run.sp"
+    deck_file.write_text(deck(env, channel_file, data_bits))
+
+    _, cpu = benchlib.run_ngspice(deck_file, folder)
+    benchlib.check_launch_timing(folder / "ckpar.txt", FIRST_PAR_EDGE)
+
+    t, v = measure.read_wave(folder / "far.txt")
+    result = measure.analyse(t, v, UI, prbs.bits(7, prbs.period(7)), JUDGE_FROM)
+    measure.eye_png(t, v, UI, JUDGE_FROM, folder / "eye.png",
+                    f"Far-end eye, schematic, {env['corner']}, {result['bits_checked']} bits")
+
+    print(f"errors = {result['errors']}")
+    print(f"bits_checked = {result['bits_checked']}")
+    print(f"eye_height_mv = {result['eye_height_mv']:.2f}")
+    print(f"eye_width_ui = {result['eye_width_ui']:.3f}")
+    print(f"bits_simulated = {int(STOP / UI)}")
+    print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
+
+
+if __name__ == "__main__":
+    benchlib.guard(main)

@@ -1,0 +1,84 @@
+# ==============================================================================
+# rl.py  Differential return loss at the pads
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib
+from benchlib import BenchError
+
+PRESET = {"early": 1, "late": 2, "pe_cur": 3}
+REFERENCE = 100.0
+BAND = (10e6, 1.25e9)
+
+
+def deck(env):
+    controls = {"e1": PRESET["early"] >> 1, "e0": PRESET["early"] & 1,
+                "l1": PRESET["late"] >> 1, "l0": PRESET["late"] & 1,
+                "pe1": PRESET["pe_cur"] >> 1, "pe0": PRESET["pe_cur"] & 1, "pd": 0}
+    levels = "\n".join(f"vc_{name} {name} 0 {'{vdd}' if value else '0'}"
+                       for name, value in controls.items())
+    return f"""* rl run, corner {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+.include {env['root'] / 'circuits' / 'lane.spice'}
+.include {benchlib.STDCELLS}
+
+vdd       vdd    0 {{vdd}}
+
+* Transmitter biased with a steady one
+vser      sersrc 0 {{vdd}}
+rser      sersrc serin 50
+xbuf      serial serin vdd 0 sg13g2_buf_4
+{levels}
+
+xtx serial e1 e0 l1 l0 pe1 pe0 pd txp txn vdd 0 tx
+cpad_txp  txp  0 {benchlib.PAD_CAP}
+cpad_txn  txn  0 {benchlib.PAD_CAP}
+
+* Unit differential current into the pads
+iprobe    txn txp dc 0 ac 1
+
+.control
+ac dec 40 {BAND[0]} {BAND[1]}
+wrdata zdiff.txt real(v(txp)-v(txn)) imag(v(txp)-v(txn))
+.endc
+.end
+"""
+
+
+def return_loss(path):
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{path} is missing or empty")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4:
+        raise BenchError(f"{path} has {data.shape[1]} columns, 4 expected")
+    frequency = data[:, 0]
+    impedance = data[:, 1] + 1j * data[:, 3]
+    if frequency[0] > BAND[0] * 1.01 or frequency[-1] < BAND[1] * 0.99:
+        raise BenchError("the sweep does not cover the band")
+    gamma = (impedance - REFERENCE) / (impedance + REFERENCE)
+    loss = -20 * np.log10(np.abs(gamma))
+    worst = int(np.argmin(loss))
+    return loss[worst], frequency[worst], abs(impedance[0])
+
+
+def main():
+    env = benchlib.environment()
+    folder = env["dir"]
+    deck_file = folder / "rl_run.sp"
+    deck_file.write_text(deck(env))
+    benchlib.run_ngspice(deck_file, folder)
+    loss, frequency, low = return_loss(folder / "zdiff.txt")
+    print(f"return_loss_db = {loss:.2f}")
+    print(f"return_loss_worst_ghz = {frequency / 1e9:.3f}")
+    print(f"zdiff_low_ohm = {low:.1f}")
+
+
+if __name__ == "__main__":
+    benchlib.guard(main)

@@ -1,0 +1,66 @@
+* ==============================================================================
+* pe_gates.spice  Window gates and polarity into four switch drives
+* ==============================================================================
+
+* Junction areas: as = ad = W*0.34u and ps = pd = 2*(W+0.34u) on every device.
+* Every device is one finger; m repeats a whole device with its junctions.
+
+.subckt pe_gates d_e d_l g_pp g_pn g_np g_nn vdd vss
+
+* ------------------------------------------------------------------------------
+* Matched true and complement of both edges
+* ------------------------------------------------------------------------------
+
+xa_e_n      e_a    d_e    vss vss sg13_lv_nmos w=3u  l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xa_e_p      e_a    d_e    vdd vdd sg13_lv_pmos w=6u  l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xtrue_e_n   e_true e_a    vss vss sg13_lv_nmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtrue_e_p   e_true e_a    vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xpass_e_n   e_pass vdd    d_e vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; stands in for the first inverter
+xpass_e_p   e_pass vss    d_e vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcomp_e_n   e_comp e_pass vss vss sg13_lv_nmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcomp_e_p   e_comp e_pass vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xkeep_e_c_n e_comp e_true vss vss sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; cross pair pulls the split together
+xkeep_e_c_p e_comp e_true vdd vdd sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xkeep_e_t_n e_true e_comp vss vss sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xkeep_e_t_p e_true e_comp vdd vdd sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+
+xa_l_n      l_a    d_l    vss vss sg13_lv_nmos w=3u  l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xa_l_p      l_a    d_l    vdd vdd sg13_lv_pmos w=6u  l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xtrue_l_n   l_true l_a    vss vss sg13_lv_nmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtrue_l_p   l_true l_a    vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xpass_l_n   l_pass vdd    d_l vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; stands in for the first inverter
+xpass_l_p   l_pass vss    d_l vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcomp_l_n   l_comp l_pass vss vss sg13_lv_nmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcomp_l_p   l_comp l_pass vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xkeep_l_c_n l_comp l_true vss vss sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; cross pair pulls the split together
+xkeep_l_c_p l_comp l_true vdd vdd sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xkeep_l_t_n l_true l_comp vss vss sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xkeep_l_t_p l_true l_comp vdd vdd sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+
+* ------------------------------------------------------------------------------
+* Window with d_e high
+* ------------------------------------------------------------------------------
+
+xg_pp_pa g_pp     l_comp vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; drives the 60u P switch directly
+xg_pp_pb g_pp     e_true vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_pp_na g_pp_mid l_comp vss      vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_pp_nb g_pp     e_true g_pp_mid vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; opening edge on the inner gate
+xg_nn_na g_nn     l_true vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; drives the 24u N switch directly
+xg_nn_nb g_nn     e_comp vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xg_nn_pa g_nn_mid l_true vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_nn_pb g_nn     e_comp g_nn_mid vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; opening edge on the inner gate
+
+* ------------------------------------------------------------------------------
+* Window with d_e low
+* ------------------------------------------------------------------------------
+
+xg_pn_pa g_pn     l_true vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; drives the 60u P switch directly
+xg_pn_pb g_pn     e_comp vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_pn_na g_pn_mid l_true vss      vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_pn_nb g_pn     e_comp g_pn_mid vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; opening edge on the inner gate
+xg_np_na g_np     l_comp vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; drives the 24u N switch directly
+xg_np_nb g_np     e_true vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xg_np_pa g_np_mid l_comp vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_np_pb g_np     e_true g_np_mid vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; opening edge on the inner gate
+
+.ends pe_gates

@@ -1,0 +1,157 @@
+# ==============================================================================
+# test_channel.py  Ladder channel loss, crosstalk and pulse response
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from aalspur import channel
+
+
+# ==============================================================================
+# Fixtures
+# ==============================================================================
+
+@pytest.fixture(scope="module")
+def workdir(tmp_path_factory):
+    return tmp_path_factory.mktemp("channel")
+
+
+@pytest.fixture(scope="module")
+def netlists(workdir):
+    paths = {}
+    for length in channel.LENGTHS:
+        path = workdir / f"ch{length:g}.spice"
+        assert channel.main(["write", "--length", f"{length:g}", "--out", str(path)]) == 0
+        paths[length] = path
+    return paths
+
+
+@pytest.fixture(scope="module")
+def ac_results(netlists, workdir):
+    return {length: channel.measure_ac(path, channel.subcircuit_name(length), workdir / f"ac{length:g}")
+            for length, path in netlists.items()}
+
+
+KNOWN_SUBCIRCUIT = """\
+.subckt ch24 vip vin vop von a1ip a1in a1op a1on a2ip a2in a2op a2on
+rvp  vip  vop  50
+rvn  vin  von  50
+ra1p a1ip a1op 50
+ra1n a1in a1on 50
+ra2p a2ip a2op 50
+ra2n a2in a2on 50
+g1   0    vop  a1ip a1in 1m
+g2   0    von  a2ip a2in 3m
+.ends ch24
+"""
+
+
+# ==============================================================================
+# Measurement with known answers
+# ==============================================================================
+
+def test_measure_ac_known_network(tmp_path):
+    path = tmp_path / "known.spice"
+    path.write_text(KNOWN_SUBCIRCUIT)
+    values = channel.measure_ac(path, "ch24", tmp_path)
+
+    # 50 ohm series per line between 50 ohm ends gives SDD21 = 2/3. An injected
+    # current of gm times 2/3 V into 33.3 ohm gives FEXT = 44.4 gm.
+    assert values["sdd21_db"] == pytest.approx(20 * np.log10(2 / 3), abs=0.01)
+    assert values["fext1_db"] == pytest.approx(20 * np.log10(44.444e-3), abs=0.01)
+    assert values["fext2_db"] == pytest.approx(20 * np.log10(133.33e-3), abs=0.01)
+
+
+def test_fft_pulse_response_known_channels():
+    f = channel.fft_frequencies()
+    t, through = channel.fft_pulse_response(np.ones(len(f)))
+    assert np.max(np.abs(through - channel.pulse_source() / 2)) < 1e-9
+
+    delay = 1e-9
+    t, delayed = channel.fft_pulse_response(np.exp(-2j * np.pi * f * delay))
+    shift = int(round(delay / channel.FFT_STEP))
+    assert np.max(np.abs(delayed - np.roll(channel.pulse_source(), shift) / 2)) < 1e-9
+
+
+# ==============================================================================
+# Ladder loss and crosstalk in ngspice
+# ==============================================================================
+
+def test_sdd21_24_inch(ac_results):
+    assert ac_results[24.0]["sdd21_db"] == pytest.approx(-14.0, abs=0.2)
+
+
+@pytest.mark.parametrize("key", ["fext1_db", "fext2_db"])
+def test_far_end_crosstalk_24_inch(ac_results, key):
+    assert ac_results[24.0][key] == pytest.approx(-30.0, abs=1.0)
+
+
+def test_8_inch_has_less_loss(ac_results):
+    short, long = ac_results[8.0]["sdd21_db"], ac_results[24.0]["sdd21_db"]
+    assert short > long + 6.0
+    assert -7.0 < short < -3.0
+
+
+def test_ladder_matches_network(ac_results):
+    for length in channel.LENGTHS:
+        s = channel.network(length, [channel.F_SPEC]).s
+        assert ac_results[length]["sdd21_db"] == pytest.approx(channel.db(channel.sdd21(s))[0], abs=0.02)
+        assert ac_results[length]["fext1_db"] == pytest.approx(channel.db(channel.fext(s, 1))[0], abs=0.02)
+
+
+def test_pulse_response_matches_s21(netlists, workdir):
+    t_spice, v_spice = channel.pulse_response_spice(netlists[24.0], "ch24", workdir / "pulse")
+    t, v = channel.pulse_response_fft(24.0)
+    window = t <= t_spice[-1]
+    peak = v.max()
+    error = np.abs(np.interp(t[window], t_spice, v_spice) - v[window])
+
+    assert 0.15 < peak < 0.25
+    assert t[np.argmax(v)] == pytest.approx(4.53e-9, abs=0.1e-9)
+    assert error.max() < 0.03 * peak
+
+
+# ==============================================================================
+# Malformed input
+# ==============================================================================
+
+@pytest.mark.parametrize("length, message", [
+    ("-24", "must be positive"),
+    ("abc", "not a number"),
+    ("12", "not one of the channels"),
+])
+def test_malformed_length(tmp_path, capsys, length, message):
+    with pytest.raises(SystemExit) as stop:
+        channel.main(["write", "--length", length, "--out", str(tmp_path / "x.spice")])
+    assert stop.value.code != 0
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "x.spice").exists()
+
+
+def test_unwritable_output(tmp_path, capsys):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("")
+    assert channel.main(["write", "--length", "24", "--out", str(blocker / "ch24.spice")]) != 0
+    assert "cannot write" in capsys.readouterr().err
+
+
+def test_missing_netlist(tmp_path, capsys):
+    missing = tmp_path / "absent.spice"
+    assert channel.main(["measure", "--netlist", str(missing), "--length", "24",
+                         "--workdir", str(tmp_path)]) != 0
+    assert "does not exist" in capsys.readouterr().err
+
+
+def test_netlist_without_subcircuit(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(KNOWN_SUBCIRCUIT.replace("ch24", "ch8"))
+    with pytest.raises(channel.ChannelError, match="no subcircuit ch24"):
+        channel.measure_ac(path, "ch24", tmp_path)
+
+
+def test_garbled_netlist_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(KNOWN_SUBCIRCUIT.replace("rvp  vip  vop  50", "rvp  vip  vop  fifty ohm"))
+    with pytest.raises(channel.ChannelError):
+        channel.measure_ac(path, "ch24", tmp_path)
