@@ -56,6 +56,28 @@ def write_spiceinit(folder):
 
 
 # ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def deck_head(env, name):
+    """Title, models, cells, top level, kit standard cells and the supply."""
+    return "\n".join([
+        f"* {name} run, corner {env['corner']}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {env['root'] / 'circuits' / 'lane.spice'}",
+        f".include {STDCELLS}",
+        "",
+        "vdd       vdd    0 {vdd}",
+    ])
+
+
+def static_levels(pairs):
+    """Ideal static control levels, as register outputs hold them."""
+    return "\n".join(f"vc_{name:<8} {name:<8} 0 {'{vdd}' if value else '0'}" for name, value in pairs)
+
+
+# ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
 
@@ -135,8 +157,7 @@ def control_levels(preset):
         "l1": preset["late"] >> 1 & 1, "l0": preset["late"] & 1,
         "pd": 0, "swap": 0, "cmp_clk": 0,
     }
-    return "\n".join(f"vc_{name:<8} {name:<8} 0 {'{vdd}' if level else '0'}"
-                     for name, level in bits.items())
+    return static_levels(bits.items())
 
 
 def aggressor_sources(bit_count, offset, vdd):

@@ -32,13 +32,7 @@ DIVIDER_STATE = "\n".join(
 
 def deck(env, channel_file, data_bits, stop=STOP):
     vdd = env["vdd"]
-    return f"""* lane run, corner {env['corner']}
-.include {env['header']}
-.include {env['netlist']}
-.include {env['root'] / 'circuits' / 'lane.spice'}
-.include {benchlib.STDCELLS}
-
-vdd       vdd    0 {{vdd}}
+    return f"""{benchlib.deck_head(env, 'lane')}
 
 * Bench clock, 1.25 GHz behind 50 ohm
 vck       ck_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} 50p 50p 350p 800p)

@@ -20,15 +20,8 @@ def deck(env):
     controls = {"e1": PRESET["early"] >> 1, "e0": PRESET["early"] & 1,
                 "l1": PRESET["late"] >> 1, "l0": PRESET["late"] & 1,
                 "pe1": PRESET["pe_cur"] >> 1, "pe0": PRESET["pe_cur"] & 1, "pd": 0}
-    levels = "\n".join(f"vc_{name} {name} 0 {'{vdd}' if value else '0'}"
-                       for name, value in controls.items())
-    return f"""* rl run, corner {env['corner']}
-.include {env['header']}
-.include {env['netlist']}
-.include {env['root'] / 'circuits' / 'lane.spice'}
-.include {benchlib.STDCELLS}
-
-vdd       vdd    0 {{vdd}}
+    levels = benchlib.static_levels(controls.items())
+    return f"""{benchlib.deck_head(env, 'rl')}
 
 * Transmitter biased with a steady one
 vser      sersrc 0 {{vdd}}

@@ -43,23 +43,13 @@ def startup_pattern():
     return np.array([0] * QUIET + [1] * 32 + [0] * 32 + [1] * 32 + [0] * QUIET, dtype=np.uint8)
 
 
-def static_levels(names_values):
-    return "\n".join(f"vc_{name} {name} 0 {'{vdd}' if value else '0'}" for name, value in names_values)
-
-
 def deck(env, channel_file, bits, start, controls, stop, step, saves):
     vdd = env["vdd"]
     data = benchlib.pwl(bits, UI, start, 0.0, vdd, 40e-12)
     delays = [("e1", PRESET["early"] >> 1), ("e0", PRESET["early"] & 1),
               ("l1", PRESET["late"] >> 1), ("l0", PRESET["late"] & 1)]
     probes = " ".join(saves)
-    return f"""* txdc run, corner {env['corner']}
-.include {env['header']}
-.include {env['netlist']}
-.include {env['root'] / 'circuits' / 'lane.spice'}
-.include {benchlib.STDCELLS}
-
-vdd       vdd    0 {{vdd}}
+    return f"""{benchlib.deck_head(env, 'txdc')}
 
 * Serial data behind a kit buffer, as from the last serialiser stage
 vser      sersrc 0 {benchlib.pwl_text(data)}
@@ -68,7 +58,7 @@ xbuf      serial serin vdd 0 sg13g2_buf_4
 cw_serial serial 0 30f
 
 * Controls
-{static_levels(delays)}
+{benchlib.static_levels(delays)}
 {controls}
 
 xtx serial e1 e0 l1 l0 pe1 pe0 pd txp txn vdd 0 tx
@@ -182,7 +172,7 @@ def main():
     start = RELEASE + WAITS
     bits = startup_pattern()
     controls = "\n".join([
-        static_levels([("pe1", 1), ("pe0", 1)]),
+        benchlib.static_levels([("pe1", 1), ("pe0", 1)]),
         f"vc_pd pdsrc 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 1e-9} 0)",
         "rc_pd pdsrc pd 1k",
         ".ic v(txp)=0 v(txn)=0 v(rxp)=0 v(rxn)=0",
@@ -194,7 +184,7 @@ def main():
     saves = pads + [f"v(xtx.xdrv.{node})" for node, _ in TAILS]
     boosts, edges, headrooms = [], [], []
     for setting in range(4):
-        controls = static_levels([("pd", 0), ("pe1", setting >> 1), ("pe0", setting & 1)])
+        controls = benchlib.static_levels([("pd", 0), ("pe1", setting >> 1), ("pe0", setting & 1)])
         bits = boost_pattern()
         t, txp, txn, *tails = run(env, f"boost{setting}", bits, 0.0, controls,
                                   len(bits) * UI, "20p", saves)
