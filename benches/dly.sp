@@ -36,7 +36,9 @@ ilate_w0  vdd ibn_l_w0 20u
 xrep_w0   d_w0 dp_w0 dn_w0 ibn_r_w0 vdd vss dly_replica
 xearly_w0 d_w0 vss vss ibn_e_w0 d_e_w0 vdd vss dly_early
 xlate_w0  d_w0 vss vss ibn_l_w0 d_l_w0 vdd vss dly_late
-xpe_w0    d_e_w0 d_l_w0 g_pp_w0 g_pn_w0 g_np_w0 g_nn_w0 vdd vss pe_gates
+xpe_w0    d_e_w0 d_l_w0 g_pp_w0 g_pn_w0 g_np_w0 g_nn_w0 steer_p_w0 steer_n_w0 vdd vss pe_gates
+csteer_p_w0 steer_p_w0 0 210f
+csteer_n_w0 steer_n_w0 0 65f
 
 cdp_w0 dp_w0 0 20f
 cdn_w0 dn_w0 0 20f
@@ -67,7 +69,9 @@ ilate_w1  vdd ibn_l_w1 20u
 xrep_w1   d_w1 dp_w1 dn_w1 ibn_r_w1 vdd vss dly_replica
 xearly_w1 d_w1 vss vss ibn_e_w1 d_e_w1 vdd vss dly_early
 xlate_w1  d_w1 vss vdd ibn_l_w1 d_l_w1 vdd vss dly_late
-xpe_w1    d_e_w1 d_l_w1 g_pp_w1 g_pn_w1 g_np_w1 g_nn_w1 vdd vss pe_gates
+xpe_w1    d_e_w1 d_l_w1 g_pp_w1 g_pn_w1 g_np_w1 g_nn_w1 steer_p_w1 steer_n_w1 vdd vss pe_gates
+csteer_p_w1 steer_p_w1 0 210f
+csteer_n_w1 steer_n_w1 0 65f
 
 cdp_w1 dp_w1 0 20f
 cdn_w1 dn_w1 0 20f
@@ -98,7 +102,9 @@ ilate_w2  vdd ibn_l_w2 20u
 xrep_w2   d_w2 dp_w2 dn_w2 ibn_r_w2 vdd vss dly_replica
 xearly_w2 d_w2 vss vss ibn_e_w2 d_e_w2 vdd vss dly_early
 xlate_w2  d_w2 vdd vss ibn_l_w2 d_l_w2 vdd vss dly_late
-xpe_w2    d_e_w2 d_l_w2 g_pp_w2 g_pn_w2 g_np_w2 g_nn_w2 vdd vss pe_gates
+xpe_w2    d_e_w2 d_l_w2 g_pp_w2 g_pn_w2 g_np_w2 g_nn_w2 steer_p_w2 steer_n_w2 vdd vss pe_gates
+csteer_p_w2 steer_p_w2 0 210f
+csteer_n_w2 steer_n_w2 0 65f
 
 cdp_w2 dp_w2 0 20f
 cdn_w2 dn_w2 0 20f
@@ -129,7 +135,9 @@ ilate_w3  vdd ibn_l_w3 20u
 xrep_w3   d_w3 dp_w3 dn_w3 ibn_r_w3 vdd_rep vss dly_replica
 xearly_w3 d_w3 vss vss ibn_e_w3 d_e_w3 vdd_early vss dly_early
 xlate_w3  d_w3 vdd vdd ibn_l_w3 d_l_w3 vdd_late vss dly_late
-xpe_w3    d_e_w3 d_l_w3 g_pp_w3 g_pn_w3 g_np_w3 g_nn_w3 vdd_pe vss pe_gates
+xpe_w3    d_e_w3 d_l_w3 g_pp_w3 g_pn_w3 g_np_w3 g_nn_w3 steer_p_w3 steer_n_w3 vdd_pe vss pe_gates
+csteer_p_w3 steer_p_w3 0 210f
+csteer_n_w3 steer_n_w3 0 65f
 
 cdp_w3 dp_w3 0 20f
 cdn_w3 dn_w3 0 20f
@@ -160,7 +168,9 @@ ilate_e1  vdd ibn_l_e1 20u
 xrep_e1   d_e1 dp_e1 dn_e1 ibn_r_e1 vdd vss dly_replica
 xearly_e1 d_e1 vss vdd ibn_e_e1 d_e_e1 vdd vss dly_early
 xlate_e1  d_e1 vss vss ibn_l_e1 d_l_e1 vdd vss dly_late
-xpe_e1    d_e_e1 d_l_e1 g_pp_e1 g_pn_e1 g_np_e1 g_nn_e1 vdd vss pe_gates
+xpe_e1    d_e_e1 d_l_e1 g_pp_e1 g_pn_e1 g_np_e1 g_nn_e1 steer_p_e1 steer_n_e1 vdd vss pe_gates
+csteer_p_e1 steer_p_e1 0 210f
+csteer_n_e1 steer_n_e1 0 65f
 
 cdp_e1 dp_e1 0 20f
 cdn_e1 dn_e1 0 20f
@@ -191,7 +201,9 @@ ilate_e2  vdd ibn_l_e2 20u
 xrep_e2   d_e2 dp_e2 dn_e2 ibn_r_e2 vdd vss dly_replica
 xearly_e2 d_e2 vdd vss ibn_e_e2 d_e_e2 vdd vss dly_early
 xlate_e2  d_e2 vss vss ibn_l_e2 d_l_e2 vdd vss dly_late
-xpe_e2    d_e_e2 d_l_e2 g_pp_e2 g_pn_e2 g_np_e2 g_nn_e2 vdd vss pe_gates
+xpe_e2    d_e_e2 d_l_e2 g_pp_e2 g_pn_e2 g_np_e2 g_nn_e2 steer_p_e2 steer_n_e2 vdd vss pe_gates
+csteer_p_e2 steer_p_e2 0 210f
+csteer_n_e2 steer_n_e2 0 65f
 
 cdp_e2 dp_e2 0 20f
 cdn_e2 dn_e2 0 20f
@@ -222,7 +234,9 @@ ilate_e3  vdd ibn_l_e3 20u
 xrep_e3   d_e3 dp_e3 dn_e3 ibn_r_e3 vdd vss dly_replica
 xearly_e3 d_e3 vdd vdd ibn_e_e3 d_e_e3 vdd vss dly_early
 xlate_e3  d_e3 vss vss ibn_l_e3 d_l_e3 vdd vss dly_late
-xpe_e3    d_e_e3 d_l_e3 g_pp_e3 g_pn_e3 g_np_e3 g_nn_e3 vdd vss pe_gates
+xpe_e3    d_e_e3 d_l_e3 g_pp_e3 g_pn_e3 g_np_e3 g_nn_e3 steer_p_e3 steer_n_e3 vdd vss pe_gates
+csteer_p_e3 steer_p_e3 0 210f
+csteer_n_e3 steer_n_e3 0 65f
 
 cdp_e3 dp_e3 0 20f
 cdn_e3 dn_e3 0 20f

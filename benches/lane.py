@@ -18,7 +18,7 @@ from aalspur import channel, measure, prbs
 # Run settings
 # ------------------------------------------------------------------------------
 
-PRESET = {"dcc": 16, "pe_cur": 3, "early": 1, "late": 2}
+PRESET = {"dcc": 9, "pe_cur": 3, "early": 1, "late": 2}
 STOP = 90e-9
 JUDGE_FROM = 25e-9
 CLOCK_DELAY = 100e-12

@@ -27,7 +27,18 @@ vpe0 pe0 0 {pe0_on*vdd}
 * Device under test
 * ------------------------------------------------------------------------------
 
-xdrv gp gn g_pp g_pn g_np g_nn pe1 pe0 ibn_tx ibp_tx vcmfb txp txn vcm_sense vdd 0 txdrv
+xdrv gp gn g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 ibn_tx ibp_tx vcmfb txp txn vcm_sense vdd 0 txdrv
+
+* Steering drives from the window gates, as a NAND and a NOR, because the bench
+* has no pe_gates to give them one stage early
+xnand_n1 steer_p  g_pp nand_mid 0   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnand_n2 nand_mid g_pn 0        0   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnand_pa steer_p  g_pp vdd      vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnand_pb steer_p  g_pn vdd      vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnor_p1  nor_mid  g_np vdd      vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnor_p2  steer_n  g_nn nor_mid  vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnor_na  steer_n  g_np 0        0   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor_nb  steer_n  g_nn 0        0   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcmfb vcm_sense vref ibn_cm vcmfb vdd 0 cmfb
 
 * ------------------------------------------------------------------------------

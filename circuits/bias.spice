@@ -52,9 +52,17 @@ Xamp_bias     amp_bias  amp_bias  vss       vss  sg13_lv_nmos w=2u   l=1u    as=
 * Start-up
 * ------------------------------------------------------------------------------
 
-Xstart_pull   start     pd        vdd       vdd  sg13_lv_pmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u  ; weak, well below one unit
-Xstart_sense  start     vbn       vss       vss  sg13_lv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-Xstart_clear  start     pd        vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* A one-unit copy into Xstart_res crosses the NOR threshold at about 60 % of
+* the nominal unit, so every state short of that keeps the kick on, including
+* a core stuck near 0.6 uA with the amplifier's inputs below threshold.
+Xstart_copy   det       vbp       vdd       vdd  sg13_lv_pmos w=10u  l=1u    as=3.4p   ad=3.4p   ps=20.68u pd=20.68u ; one unit, like the core
+Xstart_res    det       vss       vss            rppd w=0.5u l=481u                                                 ; 250 kohm, det near 1 V at one unit
+
+* start = NOR(det, pd)
+Xstart_nor_pa start_mid pd        vdd       vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; trip near 0.6 V on det
+Xstart_nor_pb start     det       start_mid vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+Xstart_nor_na start     det       vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+Xstart_nor_nb start     pd        vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  ; holds the kick off in power-down
 Xstart_kick   vbp       start     vss       vss  sg13_lv_nmos w=0.5u l=2u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  ; limits the inrush on vbp
 
 * ------------------------------------------------------------------------------

@@ -115,7 +115,7 @@ Xcbp        vdd    vbp    vdd    vdd  sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p a
 
 * fine stage
 Xfine   ck_buf fine_x dcc4 dcc3 dcc2 dcc1 dcc0 vbp vbn vdd vss dcc_fine
-Xfine_out_n mid    fine_x vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ low threshold puts the zero-skew code mid-range
+Xfine_out_n mid    fine_x vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ skewed low, moves the zero-skew code toward mid-range
 Xfine_out_p mid    fine_x vdd    vdd  sg13_lv_pmos w=1.7u l=0.13u ng=1 m=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
 
 * end-code stage

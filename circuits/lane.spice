@@ -15,14 +15,14 @@
 xrep     serial dp dn ibn_r vdd vss                        dly_replica
 xearly   serial e1 e0 ibn_e d_e vdd vss                    dly_early
 xlate    serial l1 l0 ibn_l d_l vdd vss                    dly_late
-xpeg     d_e d_l g_pp g_pn g_np g_nn vdd vss               pe_gates
+xpeg     d_e d_l g_pp g_pn g_np g_nn steer_p steer_n vdd vss  pe_gates
 xpre     dp dn gp gn vdd vss                               predrv
 
 * ------------------------------------------------------------------------------
 * Output stage, common mode and bias
 * ------------------------------------------------------------------------------
 
-xdrv     gp gn g_pp g_pn g_np g_nn pe1 pe0 ibn_tx ibp_tx vcmfb txp txn vcm_sense vdd vss  txdrv
+xdrv     gp gn g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 ibn_tx ibp_tx vcmfb txp txn vcm_sense vdd vss  txdrv
 xcmfb    vcm_sense vref ibn_cm vcmfb vdd vss               cmfb
 xbias    pd ibn_tx ibp_tx ibn_cm ibn_r ibn_e ibn_l vref vdd vss  bias
 
@@ -42,6 +42,8 @@ cw_gpp      g_pp     vss  10f
 cw_gpn      g_pn     vss  10f
 cw_gnp      g_np     vss  10f
 cw_gnn      g_nn     vss  10f
+cw_steer_p  steer_p  vss  10f
+cw_steer_n  steer_n  vss  10f
 
 * Output nets from the bridges to the pads
 cw_txp      txp      vss  30f

@@ -5,7 +5,7 @@
 * Junction areas: as = ad = W*0.34u and ps = pd = 2*(W+0.34u) on every device.
 * Every device is one finger; m repeats a whole device with its junctions.
 
-.subckt pe_gates d_e d_l g_pp g_pn g_np g_nn vdd vss
+.subckt pe_gates d_e d_l g_pp g_pn g_np g_nn steer_p steer_n vdd vss
 
 * ------------------------------------------------------------------------------
 * Matched true and complement of both edges
@@ -24,12 +24,12 @@ xkeep_e_c_p e_comp e_true vdd vdd sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p p
 xkeep_e_t_n e_true e_comp vss vss sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xkeep_e_t_p e_true e_comp vdd vdd sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
-xa_l_n      l_a    d_l    vss vss sg13_lv_nmos w=3u  l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
-xa_l_p      l_a    d_l    vdd vdd sg13_lv_pmos w=6u  l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xa_l_n      l_a    d_l    vss vss sg13_lv_nmos w=6u  l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; also drives the steering gates
+xa_l_p      l_a    d_l    vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xtrue_l_n   l_true l_a    vss vss sg13_lv_nmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xtrue_l_p   l_true l_a    vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xpass_l_n   l_pass vdd    d_l vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; stands in for the first inverter
-xpass_l_p   l_pass vss    d_l vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpass_l_n   l_pass vdd    d_l vss sg13_lv_nmos w=6u  l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; stands in for the first inverter
+xpass_l_p   l_pass vss    d_l vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xcomp_l_n   l_comp l_pass vss vss sg13_lv_nmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcomp_l_p   l_comp l_pass vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xkeep_l_c_n l_comp l_true vss vss sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; cross pair pulls the split together
@@ -62,5 +62,35 @@ xg_np_na g_np     l_comp vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.3
 xg_np_nb g_np     e_true vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xg_np_pa g_np_mid l_comp vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xg_np_pb g_np     e_true g_np_mid vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; opening edge on the inner gate
+
+* ------------------------------------------------------------------------------
+* Steering drives
+* ------------------------------------------------------------------------------
+
+* The dummy switches take the emphasis tails while the window is closed.
+* They turn on from the first-stage late signals, one stage before the window
+* gates close, and turn off only after a window gate has opened, so a tail
+* always has a path. The gate of the idle switch is the series partner of the
+* late input. steer_p is low and steer_n high while the dummies conduct.
+
+* steer_p falls on the late edge, rises once g_pp or g_pn has fallen
+xsteer_p_na_l steer_p     l_pass steer_p_mid vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; 2-stack into 210 fF of dummy gate
+xsteer_p_na_g steer_p     g_pp   steer_p_mid vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xsteer_p_nb_l steer_p_mid l_a    vss         vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xsteer_p_nb_g steer_p_mid g_pn   vss         vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xsteer_p_pa_l steer_p_pa  l_pass vdd         vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; slow edge, small for the late and window loads
+xsteer_p_pa_g steer_p     g_pp   steer_p_pa  vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsteer_p_pb_l steer_p_pb  l_a    vdd         vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsteer_p_pb_g steer_p     g_pn   steer_p_pb  vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* steer_n rises on the late edge, falls once g_np or g_nn has risen
+xsteer_n_pa_l steer_n_mid l_a    vdd         vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; 2-stack into 65 fF of dummy gate
+xsteer_n_pa_g steer_n_mid g_nn   vdd         vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsteer_n_pb_l steer_n     l_pass steer_n_mid vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xsteer_n_pb_g steer_n     g_np   steer_n_mid vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsteer_n_na_l steer_n_na  l_a    vss         vss sg13_lv_nmos w=3u  l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u   ; slow edge, small for the late and window loads
+xsteer_n_na_g steer_n     g_nn   steer_n_na  vss sg13_lv_nmos w=3u  l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xsteer_n_nb_l steer_n_nb  l_pass vss         vss sg13_lv_nmos w=3u  l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xsteer_n_nb_g steer_n     g_np   steer_n_nb  vss sg13_lv_nmos w=3u  l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 
 .ends pe_gates

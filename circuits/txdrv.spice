@@ -6,8 +6,8 @@
 * With ng fingers (even) as = ad = W*0.17u and ps = pd = W + ng*0.34u.
 * Multiplied units (m) carry the values of one unit.
 
-.subckt txdrv gp gn g_pp g_pn g_np g_nn pe1 pe0 ibn_tx ibp_tx vcmfb txp txn
-+ vcm_sense vdd vss
+.subckt txdrv gp gn g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 ibn_tx ibp_tx vcmfb
++ txp txn vcm_sense vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias diodes, 50 uA units
@@ -128,22 +128,6 @@ xneutral_pp g_pp txn cap_cmim w=5.77u l=5.77u
 xneutral_pn g_pn txp cap_cmim w=5.77u l=5.77u
 xneutral_np g_np txn cap_cmim w=3.27u l=3.27u
 xneutral_nn g_nn txp cap_cmim w=3.27u l=3.27u
-
-* ------------------------------------------------------------------------------
-* Steering gates
-* ------------------------------------------------------------------------------
-
-* steer_p is low and steer_n high while every emphasis switch is off. The
-* 4u inputs add about 15 fF to each window gate.
-xnand_n1 steer_p   g_pp nand_mid vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnand_n2 nand_mid  g_pn vss      vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnand_pa steer_p   g_pp vdd      vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnand_pb steer_p   g_pn vdd      vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-xnor_p1  nor_mid   g_np vdd      vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnor_p2  steer_n   g_nn nor_mid  vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnor_na  steer_n   g_np vss      vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor_nb  steer_n   g_nn vss      vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Steering path

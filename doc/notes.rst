@@ -89,6 +89,23 @@ those in the middle. With the supply and temperature spread the slow corner
 reaches about 4 ps near the ends. This is not fixed in the first cut; a larger
 base (slower ramp) or a segmented decode would flatten the steps.
 
+Comparator memory from the output latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first StrongARM fed outn and outp straight into a NAND set-reset latch.
+The NAND input capacitance depends on the held state, so the two output nodes
+were loaded unequally and the comparator repeated its previous decision for
+inputs up to at least 3 mV. Equal inverters now buffer outn and outp into a
+NOR latch, and the ramp run shows a systematic offset below 1 uV.
+
+Zero-skew code moves with the corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Skewing the inverter after the fine stage moved the zero-skew code by a
+different amount at each corner (typical 14 to 9, fast 18 to 13.5 for the
+same change), because the ramp slope it acts on differs. The zero-skew code is
+now 9 at typical and 8 to 14 over the corners, so the fine band is lopsided
+(about -26 to +56 ps at typical). Centring it needs the offset set inside the
+current-ratio design, not by an inverter threshold.
+
 4. Bias block
 =============
 
@@ -458,12 +475,28 @@ minutes at typical. KLU and a 25 ps ceiling (the clock edges and the transistor 
 the step anyway) brought 90 ns to about 8 minutes, 2.1 CPU seconds a bit, with the same
 error count and an eye within a few millivolts of the fine-step run.
 
+Stale duty code in the lane bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The lane bench held the DCC code at 16, the middle of the code range, from before the
+corrector's table was known. Code 16 gives a 417 ps high time at typical and 422 ps at the
+slow corner, so alternate bits differed by about 44 ps and the far-end eye at the slow
+corner closed to 0.385 UI. The bench now holds code 9, the zero-skew code at typical.
+
+Bias block caught in a partly started state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In mismatch sample 6 at the typical corner the operating point of the txdc bench put the
+bandgap core at 0.2 V with the error amplifier's input pair below threshold, and a 3 us
+transient from there stayed put, so the common mode read 0.47 V and the swing 42 mVppd.
+The start-up circuit recognised only the zero-current state: at a fraction of a microamp
+its sense copy still held the start node low.
+
 Emphasis handover gap
 ~~~~~~~~~~~~~~~~~~~~~
 In the integrated transmitter the dummy steering path turned on only after the gate delay
 of its NAND and NOR, so for 200 to 300 ps after each window closed the emphasis tails had
 no path and fell to 0.04 V of Vds. This set tail_vds_min_v to 0.07 V at typical, against
-0.15 V. Not fixed in this cut; the attempts below were run at typical and not kept.
+0.15 V. The first three attempts below were run at typical and not kept; the fourth, steering
+drives from pe_gates, is in the design.
 
 Steering gates made strong
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -530,3 +563,60 @@ txdrv port lists and the top level. The other option is a clamp whose gate
 comes from a replica PMOS (and NMOS) diode biased from the tail mirror, so
 that its turn-on level follows the threshold, sized to carry the whole unit
 within 60 mV of the clamp level.
+
+Make-before-break steering
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+pe_gates now has two more outputs, steer_p (low while the P dummies conduct)
+and steer_n (high while the N dummies conduct). txdrv takes them in place of
+its NAND and NOR, and the top level carries them with 10 fF of wire each.
+Each steering gate is a 2-stack: the late input at first-stage level
+(l_pass or l_a) in series with the gate of the switch that stays off in that
+window, which is high (P side) or low (N side) for the whole window. The
+dummies therefore turn on one stage before the window gates close. They turn
+off only after the window gate of that side has opened, because the same gate
+node is the only remaining series path to the rail. The dummies keep the size
+of the switches that they stand in for.
+
+At typical, pe_cur 3, over the window after the third rising edge the
+tails now stay at or below 0.879 V (P) and at or above 0.275 V (N), against
+1.022 V and 0.152 V over the same window before. txdc gives tail_vds_min
+0.240 V at typical, 0.216 V at slow and 0.272 V at fast, against 0.071 V,
+0.169 V and 0.055 V before.
+
+Steering gates on both edges' first stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first cut fed the early edge's first-stage signals (e_a, e_pass) into the
+steering gates as the series partners and widened the first stages of both
+edges to 8u/16u. The load on d_e and d_l tripled, so the window opened about
+40 ps later against the main edge and closed about 75 ps later. tail_vds_min
+was 0.252 V, but boost3 fell to 6.71 dB and boost0 rose to 2.40 dB, because
+the window's opening kick moved onto the main edge's overshoot. The early
+inputs were dropped and the idle switch's gate became the partner, which
+leaves the early path as it was.
+
+Late edge delayed
+~~~~~~~~~~~~~~~~~
+The late first stage now drives 35u more gate per node, and the first stage
+was widened from 3u/6u and 4u/8u to 6u/12u, so d_l (from the 4u/8u output of
+the late line) carries about twice its former load. At typical d_l crosses
+mid-rail about 29 ps later than before, and the window is that much longer.
+The longest late code must stay below 0.98 UI at the slow corner with the
+earliest early code, and that was not checked in this attempt. Fix: move the
+first stage of the late edge into a stronger output stage of the late line,
+or take the same delay out of the late line's code table.
+
+Slow turn-off of the P dummies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The pull-up of steer_p is a 2-stack of 8u PMOS into about 210 fF, so steer_p
+reaches only 0.35 V about 50 ps after the window opens and about 0.6 V at the
+end of the window. While it is low the P dummies take part of the emphasis
+current, and boost3 falls from 7.05 dB to 6.87 dB at typical. With 12u PMOS
+boost3 was 7.13 dB and tail_vds_min 0.242 V, but boost0 was 2.12 dB against
+2.07 dB and the late and window gate loads grow, so the 8u pull-up was kept.
+
+boost0 not changed
+~~~~~~~~~~~~~~~~~~
+boost0 is 2.07 dB at typical against 2.05 dB before. The peak sits at the main
+edge (about 50 ps after it), not at the window close, so it comes from the
+main bridge's gate crossing described for txdrv, which this attempt did not
+touch.
