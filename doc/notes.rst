@@ -488,7 +488,11 @@ In mismatch sample 6 at the typical corner the operating point of the txdc bench
 bandgap core at 0.2 V with the error amplifier's input pair below threshold, and a 3 us
 transient from there stayed put, so the common mode read 0.47 V and the swing 42 mVppd.
 The start-up circuit recognised only the zero-current state: at a fraction of a microamp
-its sense copy still held the start node low.
+its sense copy still held the start node low. The start-up now copies the core current
+into a 250 kohm rppd and keeps pulling the core up until that copy reaches about 60 % of
+the nominal 4 uA unit, which tracks the corners because it is the reference's own resistor
+type. Seeds 1 to 20 at typical and 1 to 5 at the slow and fast corners then came up at their
+operating points, also when started from the stuck state's node voltages.
 
 Emphasis handover gap
 ~~~~~~~~~~~~~~~~~~~~~
