@@ -54,7 +54,8 @@ A run marked *later* comes with a part of the lane that is not built yet and is 
        after the next transition of a 1010 pattern.
      - Serious
      - The longest window stays below 0.98 UI at the slow corner with the earliest early code.
-     - Delay block bench ``benches/dly.sp`` prints every window at each corner. Row
+     - Delay block bench ``benches/dly.sp`` prints every window at each corner. The first cut
+       reaches 1.10 UI at the slow corner and is listed as ``window_slow``. Row
        ``model_margin_time`` (*later*, with the model).
    * - R6
      - Running the sequencer's waits and the duty search on transistors makes a lane run last hours.
@@ -103,19 +104,50 @@ A run marked *later* comes with a part of the lane that is not built yet and is 
      - Serious
      - The DCC legs are starved by a resistor-set current, so the steps vary little over corners;
        fine steps of 3 ps or less over 35 ps at every corner.
-     - ``benches/clk.sp`` prints the code table at each corner. Row ``duty`` (*later*).
+     - ``benches/clk.sp`` prints the code table at each corner. Mid-band steps are 2.2 to 3.0 ps
+       at every corner, but the band ends reach 4.0 ps at the slow corner (listed as
+       ``dcc_steps``). Row ``duty`` (*later*).
    * - S3
      - No transistor run leaves power-down, so a bias block with a zero-current state or a slow CMFB
        loop would pass every row.
      - Serious
-     - The bias block has a start-up circuit. ``txdc`` starts in power-down with discharged pads,
-       releases ``pd`` in the run and measures only after the sequencer's default waits of 2 us and
-       4 us.
-     - ``txdc`` at every corner (rows ``swing``, ``common_mode``), and the bias block bench's
-       start-up run.
+     - The bias block has a start-up circuit that holds until the core carries 60 % of its
+       current, after a mismatch sample of the first cut sat in a partly started state.
+       ``txdc`` starts in power-down with discharged pads, releases ``pd`` in the run and
+       measures only after the sequencer's default waits of 2 us and 4 us.
+     - ``txdc`` at every corner and over mismatch samples (rows ``swing``, ``common_mode``,
+       ``common_mode_mismatch``), and the bias block bench's start-up run.
    * - S4
      - On a single 1010 phase, clock residual and data-path rise and fall asymmetry can cancel.
      - Serious
      - The duty bench runs 0x55555555 and 0xAAAAAAAA with the same code and reports the larger width
        difference.
      - Row ``duty`` (*later*, with the duty bench).
+
+2. Changes to the plan
+======================
+
+Three changes made while building the lane depart from the reviewed plan. They have not been
+through a review of their own yet and are listed here for the next one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Reason
+     - Run that shows it
+   * - The emphasis tails are steered into a dummy switch pair while the window is closed,
+       instead of falling into triode, and pe_gates drives the dummies one stage ahead of the
+       window gates (ports ``steer_p`` and ``steer_n``).
+     - Tails that stopped released their gate and node charge into the next boost (1.7 times
+       their current) and fell to 0.04 V of Vds at each window close.
+     - ``txdc`` rows ``boost_max``, ``boost_monotonic`` and ``tail_headroom``. The emphasis
+       current now flows all the time, which ``power`` includes.
+   * - The main bridge carries 2.65 mA rather than 3 mA.
+     - The 24-inch line's skin loss holds the pad level 12 % above its DC value at the end of a
+       32-bit run, where the swing row is taken.
+     - ``txdc`` row ``swing``.
+   * - The bias reference is a bandgap on the kit's pnpMPA rather than a VDD divider.
+     - Case S1.
+     - ``benches/bias.sp`` and row ``swing``.
