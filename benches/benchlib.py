@@ -9,7 +9,6 @@ import sys
 from pathlib import Path
 
 UI = 400e-12
-CK_PERIOD = 2 * UI
 WORD_BITS = 16
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

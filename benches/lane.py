@@ -3,14 +3,11 @@
 # ==============================================================================
 
 import sys
-import time
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
-from benchlib import UI, BenchError
+from benchlib import UI
 
 from aalspur import channel, measure, prbs
 
