@@ -11,6 +11,7 @@ duty corrector's step size, start-up from power-down and the duty bench's patter
 gives each failing case, its severity, the fix taken into the design, and the run that covers it.
 A run marked *later* comes with a part of the lane that is not built yet and is listed in
 ``signoff/pending``.
+Figures quoted in the table come from schematic ngspice runs of the bench named beside them.
 
 .. list-table::
    :header-rows: 1

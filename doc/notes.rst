@@ -5,6 +5,8 @@ Aalspur design notes
 Each design failure met while building the lane is kept here with its cause and fix,
 block by block. A section that ends with *not fixed* is still open and is listed in
 ``signoff/pending`` where it moves a row.
+Every figure in these notes comes from a schematic ngspice run (no extraction) of the block
+bench named beside it, or of the ``txdc`` and ``lane`` benches, at the corner given.
 
 1. Channel generator
 ====================

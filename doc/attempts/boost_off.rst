@@ -3,7 +3,7 @@ Attempts on row boost_off (boost0_db)
 =====================================
 
 The row holds the pad boost at pe_cur 0 within 1 dB. The integrated txdc bench (schematic,
-one run per setting, about 190 bits each) reads 1.1 to 3.2 dB over the corners and both
+one run of 144 bits per setting) reads 1.1 to 3.2 dB over the corners and both
 temperatures. Each attempt below is kept with what was changed, the figure reached and the
 run that gave it. The row stays open in ``signoff/pending``.
 

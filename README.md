@@ -29,17 +29,17 @@ corner's process and supply.
 | PRBS7 errors, 24-inch channel, aggressors active | 0 | 0 | 0 | 0 | `lane`, 225 bits simulated, 162 compared |
 | Far-end eye height | ≥ 35 mV at slow | 78.6 mV | 61.8 mV | 71.9 mV | `lane`, 162 bits |
 | Far-end eye width at 0 V | ≥ 0.45 UI at slow | 0.629 UI | 0.585 UI | 0.637 UI | `lane`, 162 bits |
-| Steady pad swing, two temperatures | 260 to 340 mVppd | 306.8 to 309.0 | 283.7 to 285.4 | 328.5 to 331.3 | `txdc`, 32-bit runs after 6 µs of waits |
-| Pad common mode, two temperatures | 0.55 to 0.65 V | 0.591 to 0.593 | 0.566 to 0.568 | 0.612 to 0.620 | `txdc`, same runs |
-| Common mode over 10 mismatch samples | 0.55 to 0.65 V | 0.588 to 0.595 | | | `txdc`, seeds 1 to 10 |
-| Boost at pe_cur 0, two temperatures | −1 to 1 dB | **1.71 to 2.26** | **2.23 to 3.17** | **1.14 to 1.35** | `txdc`, 8-bit runs, open |
-| Boost at pe_cur 3, two temperatures | ≥ 5 dB | 6.45 to 7.15 | 6.56 to 7.32 | 6.25 to 6.90 | `txdc`, 8-bit runs |
-| Smallest boost step | ≥ 0.5 dB | 1.16 | 1.08 | 1.25 | `txdc` |
-| Differential return loss to 1.25 GHz | ≥ 12 dB | 16.4 | 17.5 | 15.0 | `rl`, small-signal |
+| Steady pad swing, two temperatures | 260 to 340 mVppd | 306.8 to 309.0 | 283.7 to 285.4 | 328.5 to 331.3 | `txdc`, 128 bits after 6 µs of waits and 144 bits a pe_cur setting |
+| Pad common mode, two temperatures | 0.55 to 0.65 V | 0.591 to 0.593 | 0.566 to 0.568 | 0.612 to 0.620 | `txdc`, same 128 and 144 bits |
+| Common mode over 10 mismatch samples | 0.55 to 0.65 V | 0.588 to 0.595 | | | `txdc`, seeds 1 to 10, same bits each |
+| Boost at pe_cur 0, two temperatures | −1 to 1 dB | **1.71 to 2.26** | **2.23 to 3.17** | **1.14 to 1.35** | `txdc`, 144 bits at pe_cur 0, open |
+| Boost at pe_cur 3, two temperatures | ≥ 5 dB | 6.45 to 7.15 | 6.56 to 7.32 | 6.25 to 6.90 | `txdc`, 144 bits at pe_cur 3 |
+| Smallest boost step | ≥ 0.5 dB | 1.16 | 1.08 | 1.25 | `txdc`, 144 bits a setting |
+| Differential return loss to 1.25 GHz | ≥ 12 dB | 16.4 | 17.5 | 15.0 | `rl`, small-signal, no bits |
 | Energy per bit at pe_cur 3 | ≤ 18 pJ/bit | 9.74 | | | `power`, 127 of 175 bits |
-| Smallest tail Vds over boosted bits | ≥ 0.15 V | 0.240 | 0.184 | 0.272 | `txdc` (design review R1) |
-| Pre-driver low level | ≤ 0.15 V | 0.120 | 0.121 | 0.130 | `predrv` block bench |
-| 20 to 80 % pad edge, no emphasis | ≤ 50 ps at slow | | 40 ps | | `txdc` |
+| Smallest tail Vds over boosted bits | ≥ 0.15 V | 0.240 | 0.184 | 0.272 | `txdc`, 144 bits at pe_cur 3 (design review R1) |
+| Pre-driver low level | ≤ 0.15 V | 0.120 | 0.121 | 0.130 | `predrv` block bench, 56 bits |
+| 20 to 80 % pad edge, no emphasis | ≤ 50 ps at slow | | 40 ps | | `txdc`, 144 bits at pe_cur 0 |
 
 Figures in bold miss their limit and stand in `signoff/pending`, as do the rows that need parts
 not built yet: the link model and its margins, the duty bench, the logic and its flow, and the
