@@ -27,10 +27,14 @@ setup: $(VENV)/.done
 # ------------------------------------------------------------------------------
 
 lane: setup
-	signoff sim signoff/aalspur.toml lane --corner typical
-	mkdir -p build/lane
-	cp build/signoff/aalspur.sim.lane/spec/lane/typical/eye.png build/lane/eye_typical.png
-	@echo "far-end eye: build/lane/eye_typical.png"
+	@rm -rf build/lane; mkdir -p build/lane; \
+	signoff sim signoff/aalspur.toml lane --corner typical --out build/lane/sim \
+	  > build/lane/sim.log 2>&1; status=$$?; cat build/lane/sim.log; \
+	eye=build/lane/sim/spec/lane/typical/eye.png; \
+	if [ ! -f $$eye ]; then echo "lane run failed: no eye written" >&2; exit 1; fi; \
+	cp $$eye build/lane/eye_typical.png; \
+	echo "far-end eye: build/lane/eye_typical.png"; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exited $$status: a row of the lane bench is missed or not measured (see above)"; fi
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them
@@ -47,7 +51,11 @@ signoff: setup
 	done; \
 	echo "==== signoff/pending"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: setup
+	@status=0; \
+	$(VENV)/bin/pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 channel-plot: setup
 	$(PY) -m aalspur.channel plot --out doc/img/channel_loss.png
