@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup lane test signoff check channel-plot clean
+.PHONY: setup lane test signoff check channel-plot logic-plot clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -59,6 +59,9 @@ check: setup
 
 channel-plot: setup
 	$(PY) -m aalspur.channel plot --out doc/img/channel_loss.png
+
+logic-plot: setup
+	$(PY) -m aalspur.logic plot --out doc/img/training_trace.png
 
 clean:
 	rm -rf build
