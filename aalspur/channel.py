@@ -176,6 +176,29 @@ class Line:
         return R_DC_PER_INCH * self.length
 
 
+def line_rlgc(length, f):
+    """R, L, G and C per metre of one line, from the ladder's own element values."""
+    line = design(length)
+    omega = 2 * np.pi * np.asarray(f, dtype=float)
+    metres = SEGMENT_LENGTH * 0.0254
+    z = line.resistance + 1j * omega * line.inductance
+    for resistance, inductance in line.skin_cells:
+        z = z + resistance * 1j * omega * inductance / (resistance + 1j * omega * inductance)
+    c_inf, branches = line.debye_branches
+    y = 1j * omega * c_inf
+    for resistance, capacitance in branches:
+        y = y + 1j * omega * capacitance / (1 + 1j * omega * resistance * capacitance)
+    z, y = z / metres, y / metres
+    return z.real, z.imag / omega, y.real, y.imag / omega
+
+
+def line_coupling(length):
+    """Mutual inductance and capacitance per metre between a victim line and its aggressor."""
+    line = design(length)
+    metres = SEGMENT_LENGTH * 0.0254
+    return line.inductive_coupling * line.inductance / metres, line.mutual_capacitance / metres
+
+
 # ==============================================================================
 # Multiconductor ABCD model
 # ==============================================================================
@@ -381,7 +404,7 @@ def write_netlist(length, path):
 def run_ngspice(deck, workdir, stem):
     if shutil.which("ngspice") is None:
         raise ChannelError("ngspice is not on PATH")
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / f"{stem}.cir"
     log_path = workdir / f"{stem}.log"

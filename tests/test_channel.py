@@ -4,6 +4,7 @@
 
 import numpy as np
 import pytest
+import skrf
 
 from aalspur import channel
 
@@ -100,16 +101,65 @@ def test_ladder_matches_network(ac_results):
         assert ac_results[length]["fext1_db"] == pytest.approx(channel.db(channel.fext(s, 1))[0], abs=0.02)
 
 
-def test_pulse_response_matches_s21(netlists, workdir):
-    t_spice, v_spice = channel.pulse_response_spice(netlists[24.0], "ch24", workdir / "pulse")
-    t, v = channel.pulse_response_fft(24.0)
-    window = t <= t_spice[-1]
-    peak = v.max()
-    error = np.abs(np.interp(t[window], t_spice, v_spice) - v[window])
+def line_media_sdd21(length, f):
+    """SDD21 of the victim pair as scikit-rf distributed lines with the ladder's RLGC.
 
+    Each victim line couples only to its own aggressor line, so the pair's
+    SDD21 equals one line's S21 between 50 ohm ports, which is the mean of
+    the even and odd modes of that line and its aggressor.
+    """
+    frequency = skrf.Frequency.from_f(f, unit="Hz")
+    r, l, g, c = channel.line_rlgc(length, f)
+    mutual_l, mutual_c = channel.line_coupling(length)
+    lumped = skrf.media.DefinedGammaZ0(frequency=frequency, z0_port=50.0, z0=50.0)
+    via_c = lumped.shunt_capacitor(channel.VIA_CAPACITANCE)
+    via_l = lumped.inductor(channel.VIA_INDUCTANCE)
+    through = []
+    for sign in (+1, -1):
+        mode = skrf.media.DistributedCircuit(frequency=frequency, z0_port=50.0, R=r, L=l + sign * mutual_l,
+                                             G=g, C=c - sign * mutual_c)
+        line = mode.line(length * 0.0254, unit="m")
+        through.append((via_c ** via_l ** line ** via_l ** via_c).s[:, 1, 0])
+    return (through[0] + through[1]) / 2
+
+
+def line_media_pulse(length):
+    f = channel.fft_frequencies()
+    band = f <= channel.FFT_BAND
+    # The lowest bin stands in for DC, where L and C per metre are undefined.
+    f_eval = f[band].copy()
+    f_eval[0] = 1e3
+    response = np.zeros(len(f), dtype=complex)
+    response[band] = line_media_sdd21(length, f_eval)
+    return channel.fft_pulse_response(response)
+
+
+def test_line_constants_give_the_design_impedance_and_delay():
+    f = np.array([channel.F_SPEC])
+    r, l, g, c = channel.line_rlgc(24.0, f)
+    delay_per_metre = np.sqrt(channel.EPSILON_REFERENCE) / 299792458.0
+    assert np.sqrt(l / c)[0] == pytest.approx(channel.LINE_IMPEDANCE, rel=0.01)
+    assert np.sqrt(l * c)[0] == pytest.approx(delay_per_metre, rel=0.01)
+    r_dc, _, g_dc, _ = channel.line_rlgc(24.0, np.array([1e3]))
+    assert r_dc[0] == pytest.approx(channel.R_DC_PER_INCH / 0.0254, rel=0.01)
+    assert g_dc[0] < 1e-6 * g[0]
+
+
+def test_pulse_response_matches_line_media(netlists, workdir):
+    t_spice, v_spice = channel.pulse_response_spice(netlists[24.0], "ch24", workdir / "pulse")
+    t, v = line_media_pulse(24.0)
+    window = t <= t_spice[-1]
+    spice = np.interp(t[window], t_spice, v_spice)
+    peak = v.max()
+    error = np.abs(spice - v[window])
+
+    # The ladder's 0.25-inch sections add phase above 1 GHz (9 degrees at
+    # 1.25 GHz, 73 at 2.5 GHz) that the distributed line does not have, which
+    # leaves about 8 % of the peak, mostly in the first precursor.
     assert 0.15 < peak < 0.25
-    assert t[np.argmax(v)] == pytest.approx(4.53e-9, abs=0.1e-9)
-    assert error.max() < 0.03 * peak
+    assert spice.max() == pytest.approx(peak, rel=0.03)
+    assert t[window][np.argmax(spice)] == pytest.approx(t[np.argmax(v)], abs=20e-12)
+    assert error.max() < 0.10 * peak
 
 
 # ==============================================================================
