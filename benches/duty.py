@@ -1,0 +1,335 @@
+# ==============================================================================
+# duty.py  Duty correction from detector runs to pad widths
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib
+import clockruns
+from benchlib import UI, BenchError
+
+from aalspur import calibration, channel, clock, logic, widths
+from aalspur.detector import PERIOD_PS, VDD as MODEL_VDD
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+DUTY          = 0.46
+PS            = 1e12
+PATTERNS      = (("55", 0x5555), ("aa", 0xAAAA))
+
+# Comparator offset run
+CMP_PERIOD    = 12.8e-9
+CMP_EDGE      = 100e-12
+RAMP_MV       = 60.0
+RAMP_STOP     = 1.0e-6
+OFFSET_STOP   = 1.01e-6
+DECIDE_FROM   = 30e-9
+TAU_NOMINAL   = 190e-9
+TAU_STEP      = 20e-9
+
+# Code table and search
+NOMINAL_STEP_PS = 5.0
+SEARCH_ROUNDS = 8
+
+# Pattern run
+LANE_STOP     = 12.4e-9
+WIDTH_FROM    = 4e-9
+LANE_STEP     = 25e-12
+CLOCK_PULSES  = 8
+DIVIDER_STATE = "\n".join(
+    f".ic v(xlane.xdiv{index}.slave)={{vdd}} v(xlane.xdiv{index}.slave_b)=0 "
+    f"v(xlane.xdiv{index}.master)=0 v(xlane.xdiv{index}.master_b)={{vdd}}"
+    for index in range(1, 5))
+
+
+# ==============================================================================
+# Comparator offset and filter tau
+# ==============================================================================
+
+def offset_deck(env):
+    vdd = env["vdd"]
+    half = vdd / 2
+    side = RAMP_MV * 1e-3 / 4
+    lag = 2 * side / RAMP_STOP * TAU_NOMINAL
+    points = [(0.0, -side + lag), (RAMP_STOP, side + lag), (OFFSET_STOP, side + lag)]
+    source_p = " ".join(f"{time:.4e} {half + value:.6f}" for time, value in points)
+    source_n = " ".join(f"{time:.4e} {half - value:.6f}" for time, value in points)
+    return f"""{benchlib.deck_head(env, 'comparator offset')}
+
+* Comparator clock on the word clock
+vclk      clk_src 0 pulse(0 {{vdd}} 5n {CMP_EDGE:.1e} {CMP_EDGE:.1e} {CMP_PERIOD / 2 - CMP_EDGE:.4e} {CMP_PERIOD:.4e})
+rclk      clk_src cmp_clk 50
+cw_clk    cmp_clk 0 10f
+
+* Input difference ramp through the filters. The sources lead the filter
+* nodes by the ramp's lag, so the difference ramps from the first decision.
+vsp       src_p 0 pwl({source_p})
+vsn       src_n 0 pwl({source_n})
+rsp       src_p in_p 50
+rsn       src_n in_n 50
+xfilt     in_p in_n vf_p vf_n vdd 0                       duty_filt
+xsa       vf_p vf_n swap cmp_clk cmp_out vdd 0            strongarm
+vswap     swap 0 0
+
+* Input of the logic's synchroniser
+xsync     sync_in cmp_out vdd 0                           sg13g2_inv_1
+
+* Filter step for its tau
+vstep     step_src 0 pwl(0 0 {TAU_STEP:.3e} 0 {TAU_STEP + 10e-12:.4e} {{vdd}})
+rstep     step_src step_in 50
+xtau      step_in step_in tau_p tau_n vdd 0               duty_filt
+
+.ic v(vf_p)={half - side:.6f} v(vf_n)={half + side:.6f}
+.save v(cmp_clk) v(cmp_out) v(vf_p) v(vf_n) v(tau_p)
+.control
+set wr_singlescale
+tran 100p {OFFSET_STOP:.4e}
+wrdata straight.txt v(cmp_clk) v(cmp_out) v(vf_p)-v(vf_n) v(tau_p)
+alter vswap dc = {vdd:.4f}
+tran 100p {OFFSET_STOP:.4e}
+wrdata swapped.txt v(cmp_clk) v(cmp_out) v(vf_p)-v(vf_n) v(tau_p)
+.endc
+.end
+"""
+
+
+def read_table_file(path, columns):
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{path} is missing or empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
+    if data.shape[1] != columns:
+        raise BenchError(f"{path} has {data.shape[1]} columns, {columns} expected")
+    return data.T
+
+
+def offset_run(env, folder):
+    """Flip points with straight and swapped inputs, offset and filter tau."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("straight.txt", "swapped.txt"):
+        if (folder / name).exists():
+            (folder / name).unlink()
+    deck_file = folder / "offset.sp"
+    deck_file.write_text(offset_deck(env))
+    _, cpu = benchlib.run_ngspice(deck_file, folder)
+
+    vdd = env["vdd"]
+    flips = {}
+    for name, rising in (("straight", True), ("swapped", False)):
+        t, clk, out, difference, tau_p = read_table_file(folder / f"{name}.txt", 5)
+        window = (t >= DECIDE_FROM) & (t <= RAMP_STOP)
+        try:
+            vd, bits = widths.decisions(t[window], clk[window], out[window], difference[window],
+                                        vdd / 2)
+            flips[name] = widths.flip_point(vd, bits, rising)
+        except widths.WidthError as error:
+            raise BenchError(f"{name} comparator run: {error}") from error
+    try:
+        offset, common = widths.comparator_offset(flips["straight"], flips["swapped"])
+        tau = widths.step_tau(t, tau_p, TAU_STEP, 0.0, vdd)
+    except widths.WidthError as error:
+        raise BenchError(f"comparator run: {error}") from error
+    return {"straight_mv": flips["straight"] * 1e3, "swapped_mv": flips["swapped"] * 1e3,
+            "offset_mv": offset * 1e3, "common_mv": common * 1e3, "tau_ns": tau * 1e9,
+            "cpu": cpu}
+
+
+# ==============================================================================
+# Code table and the logic's search
+# ==============================================================================
+
+def search(env, folder, offset_model_mv, common_mv, tau_ns):
+    """The logic's search on the model, with each code it sets measured on transistors.
+
+    The search reads no code that it never sets, so once every code that it
+    sets is measured its result is that of the full table. The first round
+    starts from a plain ramp through the reset code.
+    """
+    measured, cpu = {}, 0.0
+    for round_index in range(SEARCH_ROUNDS):
+        if measured:
+            errors = calibration.detector_errors(measured, common_mv, env["vdd"])
+        else:
+            errors = {logic.RESET_CODE: (DUTY - 0.5) * PERIOD_PS}
+        table = calibration.model_table(errors, DUTY, NOMINAL_STEP_PS)
+        result = logic.search_code(table, offset_model_mv, DUTY, tau_ns,
+                                   folder / f"logic_{round_index}")
+        wanted = sorted(calibration.set_codes(result) - measured.keys())
+        if not wanted and measured:
+            return result, measured, cpu
+        found = clockruns.code_errors(env, DUTY, folder / f"codes_{round_index}", wanted)
+        cpu += found["cpu"]
+        for code, ck, total in zip(found["codes"], found["ck_error"], found["sum_error"]):
+            measured[code] = (float(ck), float(total))
+    raise BenchError(f"the search still set unmeasured codes after {SEARCH_ROUNDS} rounds")
+
+
+# ==============================================================================
+# Pattern run at the kept code
+# ==============================================================================
+
+TREE = ([(f"xm16_{k}", f"d{k}", f"d{k + 8}", f"s8_{k}") for k in range(8)]
+        + [(f"xm8_{k}", f"s8_{k}", f"s8_{k + 4}", f"s4_{k}") for k in range(4)]
+        + [(f"xm4_{k}", f"s4_{k}", f"s4_{k + 2}", f"s2_{k}") for k in range(2)])
+
+
+def tree_state(word, vdd):
+    """Latch states of a tree that has been sending the same word, as .ic lines.
+
+    Every stage before the last then holds a static level, so the pattern
+    leaves the last stage from the first clock edge instead of after the
+    tree's latency of about 10 ns.
+    """
+    level = {f"d{bit}": word >> bit & 1 for bit in range(benchlib.WORD_BITS)}
+    for _, a, b, y in TREE:
+        if level[a] != level[b]:
+            raise BenchError(f"word {word:#06x} does not hold {y} static")
+        level[y] = level[a]
+    stages = TREE + [("xm2", "s2_0", "s2_1", "serial")]
+    lines = []
+    for instance, a, b, y in stages:
+        nodes = {"a_hold": level[a], "a_n": 1 - level[a], "b_hold": level[b], "b_n": 1 - level[b],
+                 "b_late": level[b], "c_n": 1 - level[b]}
+        if instance != "xm2":
+            nodes[None] = level[y]
+        text = " ".join(f"v(xlane.{y})={vdd * value:.4f}" if node is None else
+                        f"v(xlane.{instance}.{node})={vdd * value:.4f}"
+                        for node, value in nodes.items())
+        lines.append(f".ic {text}")
+    return "\n".join(lines)
+
+
+def lane_deck(env, channel_file, code, preset, word):
+    vdd = env["vdd"]
+    data = "\n".join(f"vd{bit:<2} d{bit:<2} 0 {vdd if word >> bit & 1 else 0.0:.4f}"
+                      for bit in range(benchlib.WORD_BITS))
+    return f"""{benchlib.deck_head(env, 'duty pattern')}
+
+* Bench clock, {DUTY * 100:.0f} % duty behind 50 ohm
+{clockruns.clock_source(DUTY)}
+rck       ck_src ck_in 50
+
+* Static word {word:#06x} on both halves
+{data}
+
+* Static control levels at the kept code
+{benchlib.control_levels(dict(preset, dcc=code))}
+
+xlane ck_in d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 pe1 pe0 e1 e0 l1 l0 pd swap cmp_clk
++ cmp_out txp txn vdd 0 lane
+
+* Pads, channel and receiver, aggressors quiet
+{benchlib.channel_block(channel_file)}
+{benchlib.quiet_aggressors(vdd)}
+
+* Dividers start with q low, the tree full of the word
+{DIVIDER_STATE}
+{tree_state(word, vdd)}
+.options klu
+.save v(txp) v(txn) v(xlane.ck) v(xlane.ckb)
+.control
+set wr_singlescale
+tran {LANE_STEP:.1e} {LANE_STOP:.4e}
+wrdata pads.txt v(txp)-v(txn) v(xlane.ck) v(xlane.ckb)
+.endc
+.end
+"""
+
+
+def pattern_run(env, folder, channel_file, code, preset, word):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if (folder / "pads.txt").exists():
+        (folder / "pads.txt").unlink()
+    deck_file = folder / "pattern.sp"
+    deck_file.write_text(lane_deck(env, channel_file, code, preset, word))
+    _, cpu = benchlib.run_ngspice(deck_file, folder)
+
+    t, pads, ck, ckb = read_table_file(folder / "pads.txt", 4)
+    level = env["vdd"] / 2
+    try:
+        found = widths.alternate_widths(t, pads, UI, WIDTH_FROM)
+    except widths.WidthError as error:
+        raise BenchError(f"word {word:#06x}: {error}") from error
+    try:
+        ck_error = clock.high_time_error(t, ck, level, clockruns.PERIOD, CLOCK_PULSES)
+        ck_sum = clock.sum_error(t, ck, ckb, level, clockruns.PERIOD, CLOCK_PULSES)
+    except clock.ClockError as error:
+        raise BenchError(f"word {word:#06x}, lane clock: {error}") from error
+    return dict(found, ck_error=ck_error, sum_error=ck_sum, cpu=cpu)
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def main():
+    env = benchlib.environment()
+    folder = env["dir"]
+    vdd = env["vdd"]
+
+    # Comparator offset and filter tau at this corner and sample
+    comparator = offset_run(env, folder / "comparator")
+    offset_model_mv = comparator["offset_mv"] * MODEL_VDD / vdd
+
+    # The logic's search on the measured model
+    result, measured, table_cpu = search(env, folder, offset_model_mv, comparator["common_mv"],
+                                         comparator["tau_ns"])
+    code = result["code"]
+    residual, total = measured[code]
+    print(f"kept_code = {code}")
+    print(f"straight_flip = {result['straight']}")
+    print(f"swapped_flip = {result['swapped']}")
+    print(f"timeout = {result['timeout']}")
+    print(f"offset_mv = {comparator['offset_mv']:.3f}")
+    print(f"swap_common_mv = {comparator['common_mv']:.3f}")
+    print(f"filter_tau_ns = {comparator['tau_ns']:.1f}")
+    print(f"residual_ps = {residual * PS:.3f}")
+    print(f"ckgen_sum_ps = {total * PS:.3f}")
+    print(f"codes_measured = {len(measured)}")
+    if result["timeout"] or not (result["straight_found"] and result["swapped_found"]):
+        raise BenchError(f"the duty search failed: time-out {result['timeout']}, flips found "
+                         f"{result['straight_found']} and {result['swapped_found']}")
+
+    # Both words at the kept code
+    channel_file = folder / "ch24.spice"
+    channel.write_netlist(24, channel_file)
+    presets = logic.presets()
+    preset = {"pe_cur": presets["PE_CUR_24"], "early": presets["EARLY_24"],
+              "late": presets["LATE_24"]}
+    runs = {}
+    for name, word in PATTERNS:
+        runs[name] = pattern_run(env, folder / f"word_{name}", channel_file, code, preset, word)
+        found = runs[name]
+        print(f"width_diff_{name}_ps = {found['difference'] * PS:.3f}")
+        print(f"bits_{name} = {found['bits']}")
+
+    differences = [runs[name]["difference"] for name, _ in PATTERNS]
+    worst = widths.worst_difference(differences)
+    clock_part, shape_part = widths.split_difference(*differences)
+    lane_clock = runs[PATTERNS[0][0]]
+    print(f"width_clock_part_ps = {clock_part * PS:.3f}")
+    print(f"width_edge_part_ps = {shape_part * PS:.3f}")
+    print(f"lane_ck_error_ps = {lane_clock['ck_error'] * PS:.3f}")
+    print(f"lane_ckgen_sum_ps = {lane_clock['sum_error'] * PS:.3f}")
+    lane_cpu = sum(run["cpu"] for run in runs.values())
+    print(f"bits_simulated = {len(PATTERNS) * int(LANE_STOP / UI)}")
+    print(f"comparator_cpu_s = {comparator['cpu']:.1f}")
+    print(f"code_table_cpu_s = {table_cpu:.1f}")
+    print(f"pattern_cpu_s = {lane_cpu:.1f}")
+    print(f"width_diff_ps = {abs(worst) * PS:.3f}")
+
+
+if __name__ == "__main__":
+    benchlib.guard(main)
