@@ -1,0 +1,411 @@
+# ==============================================================================
+# linkruns.py  Transistor block runs that feed the link model
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib
+import lane
+from benchlib import UI, BenchError
+
+from aalspur import channel, model, response
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+DT                = 2e-12
+RESPONSE_UI       = 96
+LEAD_UI           = 2
+SPARE_UI          = 3
+STEP              = "25p"
+EXTRACTION        = {"early": 1, "late": 2}
+CALIBRATION_LATE  = 0
+SMOOTH_AFTER_UI   = 4
+SMOOTH_BLEND_UI   = 2
+AGGRESSOR_UI      = 48
+AGGRESSOR_SWING   = 0.3
+AGGRESSOR_EDGE    = 60e-12
+DELAY_RUN         = 4
+DELAY_EDGES       = 2
+DUTY_STOP         = 14e-9
+DUTY_FROM         = 10e-9
+DUTY_STEP         = "5p"
+CHANNELS          = (24, 8)
+
+
+def count(span_ui):
+    return int(round(span_ui * UI / DT))
+
+
+def code_levels(early, late, pe_cur, suffix=""):
+    pairs = [("e1", early >> 1), ("e0", early & 1), ("l1", late >> 1), ("l0", late & 1),
+             ("pe1", pe_cur >> 1), ("pe0", pe_cur & 1), ("pd", 0)]
+    return benchlib.static_levels((name + suffix, value) for name, value in pairs)
+
+
+def serial_source(env, bits, suffix=""):
+    """Serial data behind a kit buffer, as from the last serialiser stage."""
+    data = benchlib.pwl(bits, UI, 0.0, 0.0, env["vdd"], 40e-12)
+    return "\n".join([
+        f"vser{suffix}      sersrc{suffix} 0 {benchlib.pwl_text(data)}",
+        f"rser{suffix}      sersrc{suffix} serin{suffix} 50",
+        f"xbuf{suffix}      serial{suffix} serin{suffix} vdd 0 sg13g2_buf_4",
+        f"cw_serial{suffix} serial{suffix} 0 30f",
+    ])
+
+
+def transmitter(suffix=""):
+    s = suffix
+    return f"xtx{s} serial{s} e1{s} e0{s} l1{s} l0{s} pe1{s} pe0{s} pd{s} txp{s} txn{s} vdd 0 tx"
+
+
+def run(env, folder, name, text, vectors):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_file = folder / f"{name}.sp"
+    deck_file.write_text(text)
+    _, cpu = benchlib.run_ngspice(deck_file, folder)
+    t, columns = response.read_wrdata(folder / f"{name}.txt", vectors)
+    return t, columns, cpu
+
+
+def analysis(name, saves, stop, step=STEP):
+    """Transient and wrdata of the probes, saving only the vectors that they use."""
+    probes = " ".join(saves)
+    vectors = sorted({vector for probe in saves for vector in probe.replace("-", " ").split()})
+    return f""".options klu
+.save {' '.join(vectors)}
+.control
+tran {step} {stop}
+wrdata {name}.txt {probes}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Far-end steps of the main and emphasis bridges
+# ------------------------------------------------------------------------------
+
+def step_deck(env, channel_file, subckt, pe_cur, late):
+    bits = [0] * LEAD_UI + [1] * (RESPONSE_UI + SPARE_UI)
+    saves = ["v(rxp)-v(rxn)", "v(serial)", "v(xtx.g_pp)", "v(xtx.g_nn)"]
+    return f"""{benchlib.deck_head(env, f'step pe_cur {pe_cur}')}
+
+{serial_source(env, bits)}
+{code_levels(EXTRACTION['early'], late, pe_cur)}
+{transmitter()}
+
+* Pads, channel and receiver, aggressors quiet
+{benchlib.channel_block(channel_file, subckt)}
+{benchlib.quiet_aggressors(env['vdd'])}
+
+{analysis('step', saves, len(bits) * UI)}"""
+
+
+def step_run(env, folder, channel_file, subckt, pe_cur, late):
+    """Far-end step from the serial crossing, and the run's gate window."""
+    level = env["vdd"] / 2
+    t, (far, serial, g_pp, g_nn), cpu = run(
+        env, folder, "step", step_deck(env, channel_file, subckt, pe_cur, late), 4)
+    edge = response.first_crossing(t, serial, level, rising=True, after=0.0)
+    opening = response.gate_edge(t, g_pp, g_nn, level, edge, opening=True) - edge
+    closing = response.gate_edge(t, g_pp, g_nn, level, edge, opening=False) - edge
+    values = response.step(t, far, edge, DT, count(RESPONSE_UI + SPARE_UI - 1), quiet=(0.0, edge))
+    return values, (opening, closing), cpu
+
+
+def transmitter_steps(env, folder, channel_file, subckt):
+    """Main step at pe_cur 0, the emphasis step of each setting and the window offset.
+
+    The emphasis current does not switch at the gate crossings, because the
+    steering pair takes the tails over ahead of the window gates. A second
+    pe_cur 3 run with a shorter late code sizes that offset, which is added to
+    every late delay, and each E is telescoped over the effective window.
+    """
+    steps, windows, cpu = {}, {}, 0.0
+    runs = [(pe_cur, EXTRACTION["late"]) for pe_cur in range(4)] + [(3, CALIBRATION_LATE)]
+    for pe_cur, late in runs:
+        key = (pe_cur, late)
+        steps[key], windows[key], seconds = step_run(
+            env, folder / f"step{pe_cur}_late{late}", channel_file, subckt, pe_cur, late)
+        cpu += seconds
+
+    base = steps[(0, EXTRACTION["late"])]
+    main = base[:count(RESPONSE_UI)]
+    response.check_settled(main, DT, UI, "main step")
+
+    long, short = (3, EXTRACTION["late"]), (3, CALIBRATION_LATE)
+    areas = [response.pulse_area(steps[key] - base, DT, UI) for key in (long, short)]
+    gate_windows = [windows[key][1] - windows[key][0] for key in (long, short)]
+    offset, _ = response.window_offset(areas, gate_windows)
+
+    emphasis = {}
+    for pe_cur in (1, 2, 3):
+        opening, closing = windows[(pe_cur, EXTRACTION["late"])]
+        pulse = response.without_settled_level(steps[(pe_cur, EXTRACTION["late"])] - base, DT, UI)
+        values = response.emphasis_step(pulse, DT, opening, closing + offset, count(RESPONSE_UI))
+        arrival = response.first_crossing(DT * np.arange(values.size), values,
+                                          0.5 * values[-1], rising=True, after=0.0)
+        values = response.smooth_tail(values, DT, closing + offset - opening,
+                                      arrival + SMOOTH_AFTER_UI * UI, SMOOTH_BLEND_UI * UI)
+        response.check_settled(values, DT, UI, f"emphasis step at pe_cur {pe_cur}")
+        emphasis[pe_cur] = values
+    return main, emphasis, offset, cpu
+
+
+# ------------------------------------------------------------------------------
+# Aggressor steps at the victim receiver
+# ------------------------------------------------------------------------------
+
+def aggressor_step_sources(edges, vdd):
+    """Bench drivers of both aggressors, one rising edge each, 60 ps behind 50 ohm."""
+    common = vdd / 2
+    total = max(edges) + 2 * AGGRESSOR_UI
+    lines = [f"vacm acm 0 {common:.4f}"]
+    for index, edge in enumerate(edges, start=1):
+        bits = [0] * edge + [1] * (total - edge)
+        for side, sign in (("p", 1), ("n", -1)):
+            high = common + sign * AGGRESSOR_SWING / 2
+            low = common - sign * AGGRESSOR_SWING / 2
+            points = benchlib.pwl(bits, UI, 0.0, low, high, AGGRESSOR_EDGE)
+            lines.append(f"va{index}{side} asrc{index}{side} 0 {benchlib.pwl_text(points)}")
+            lines.append(f"ra{index}{side} asrc{index}{side} a{index}{side}_near 50")
+            lines.append(f"rt{index}{side} a{index}{side}_far acm 50")
+    return "\n".join(lines)
+
+
+def aggressor_steps(env, folder, channel_file, subckt):
+    """Far-end response of each aggressor's rising edge, victim biased and idle.
+
+    The two edges are AGGRESSOR_UI apart in one run, so the first response
+    must have settled before the second edge.
+    """
+    edges = [LEAD_UI, LEAD_UI + AGGRESSOR_UI]
+    stop = (edges[-1] + AGGRESSOR_UI + 1) * UI
+    bits = [0] * int(stop / UI + 1)
+    text = f"""{benchlib.deck_head(env, 'aggressor steps')}
+
+{serial_source(env, bits)}
+{code_levels(EXTRACTION['early'], EXTRACTION['late'], 0)}
+{transmitter()}
+
+* Pads, channel and receiver, aggressors stepping
+{benchlib.channel_block(channel_file, subckt)}
+{aggressor_step_sources(edges, env['vdd'])}
+
+{analysis('aggressor', ['v(rxp)-v(rxn)'], stop)}"""
+    t, (far,), cpu = run(env, folder / "aggressor", "aggressor", text, 1)
+    steps = []
+    for index, edge in enumerate(edges, start=1):
+        origin = edge * UI
+        values = response.step(t, far, origin, DT, count(AGGRESSOR_UI),
+                               quiet=(origin - 1.5 * UI, origin))
+        response.check_settled(values, DT, UI, f"aggressor {index} step",
+                               scale=np.abs(values).max())
+        # The crosstalk has settled, so the step is held at its last value to the main length.
+        steps.append(np.concatenate([values, np.full(count(RESPONSE_UI - AGGRESSOR_UI), values[-1])]))
+    return steps, cpu
+
+
+# ------------------------------------------------------------------------------
+# Window gate delays per code
+# ------------------------------------------------------------------------------
+
+def delay_deck(env):
+    bits = [0] * LEAD_UI
+    for _ in range(DELAY_EDGES // 2):
+        bits += [1] * DELAY_RUN + [0] * DELAY_RUN
+    lines, saves = [], []
+    for code in range(4):
+        s = f"_{code}"
+        lines += [f"* Early and late code {code}", serial_source(env, bits, s),
+                  code_levels(code, code, 0, s), transmitter(s),
+                  f"cpad_txp{s} txp{s} 0 {benchlib.PAD_CAP}",
+                  f"cpad_txn{s} txn{s} 0 {benchlib.PAD_CAP}",
+                  f"rload_p{s} txp{s} vterm 50",
+                  f"rload_n{s} txn{s} vterm 50", ""]
+        saves += [f"v(serial{s})"] + [f"v(xtx{s}.{gate})" for gate in ("g_pp", "g_pn", "g_np", "g_nn")]
+    return f"""{benchlib.deck_head(env, 'window gate delays')}
+
+* Pads held at half the supply, each through 50 ohm
+vterm vterm 0 {env['vdd'] / 2:.4f}
+
+{chr(10).join(lines)}
+{analysis('delays', saves, len(bits) * UI, '10p')}""", bits
+
+
+def window_delays(env, folder):
+    """Serial crossing to the window-opening and -closing gate edges, per code.
+
+    Each code's delay is the mean over rising and falling data edges. A rising
+    edge opens the g_pp and g_nn pair, a falling edge the g_pn and g_np pair.
+    """
+    text, bits = delay_deck(env)
+    t, columns, cpu = run(env, folder / "delays", "delays", text, 20)
+    level = env["vdd"] / 2
+    early, late = [], []
+    for code in range(4):
+        serial, g_pp, g_pn, g_np, g_nn = columns[5 * code:5 * code + 5]
+        openings, closings = [], []
+        for rising in (True, False):
+            pair = (g_pp, g_nn) if rising else (g_pn, g_np)
+            edges = response.crossings(t, serial, level, rising)
+            if edges.size != DELAY_EDGES // 2:
+                raise BenchError(f"code {code}: {edges.size} serial edges, {DELAY_EDGES // 2} expected")
+            for edge in edges:
+                openings.append(response.gate_edge(t, *pair, level, edge, opening=True) - edge)
+                closings.append(response.gate_edge(t, *pair, level, edge, opening=False) - edge)
+        if max(closings) > DELAY_RUN * UI:
+            raise BenchError(f"code {code}: window closes {max(closings) * 1e12:.0f} ps after its edge")
+        early.append(float(np.mean(openings)))
+        late.append(float(np.mean(closings)))
+    return early, late, cpu
+
+
+# ------------------------------------------------------------------------------
+# Duty distortion of the serialiser clock
+# ------------------------------------------------------------------------------
+
+CLOCK_PATH = ("xckin", "xdcc", "xckgen", "xdiv1", "xm2", "xtx", "xfilt", "xsa")
+CLOCK_WIRES = ("cw_ck", "cw_ckb", "cw_ckbuf", "cw_ckdc", "cw_ck2", "cw_ck2b", "cw_serial")
+
+
+def lane_lines(path, names):
+    """Instance lines of the lane's top level, with their continuation lines."""
+    lines, inside, keep, current = {}, False, False, None
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].split(" $")[0].rstrip()
+        words = line.split()
+        if not words or line.lstrip().startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "lane"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0] == "+":
+            if keep:
+                lines[current] += "\n" + line
+            continue
+        current, keep = words[0].lower(), words[0].lower() in names
+        if keep:
+            lines[current] = line
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise BenchError("the lane's top level has no " + ", ".join(missing))
+    return [lines[name] for name in names]
+
+
+def duty_deck(env, dcc):
+    """Clock path and last stage, loaded as in the lane, sending 1010.
+
+    The last stage's inputs are held at 1 and 0, so it alternates on each
+    clock edge. Its instance and loads are copied from the lane's top level.
+    """
+    preset = {"dcc": dcc, "pe_cur": 0, **EXTRACTION}
+    cells = "\n".join(lane_lines(env["root"] / "circuits" / "lane.spice", CLOCK_PATH + CLOCK_WIRES))
+    return f"""{benchlib.deck_head(env, 'duty distortion')}
+vvss      vss 0 0
+
+* Bench clock, 1.25 GHz at 50 % behind 50 ohm
+vck       ck_src 0 pulse(0 {{vdd}} {lane.CLOCK_DELAY} 50p 50p 350p 800p)
+rck       ck_src ck_in 50
+
+* Static inputs of the last stage and control levels
+{benchlib.static_levels([("s2_0", 1), ("s2_1", 0)])}
+{benchlib.control_levels(preset)}
+
+* Clock path, last stage, transmitter and detector of the lane
+{cells}
+
+* Pads held at half the supply, each through 50 ohm
+vterm     vterm 0 {env['vdd'] / 2:.4f}
+cpad_txp  txp  0 {benchlib.PAD_CAP}
+cpad_txn  txn  0 {benchlib.PAD_CAP}
+rload_p   txp  vterm 50
+rload_n   txn  vterm 50
+
+* The detector filters start at their mean level, so their slow charge does not load the clock.
+.ic v(vf_p)={env['vdd'] / 2:.4f} v(vf_n)={env['vdd'] / 2:.4f}
+
+{analysis('duty', ['v(serial)'], DUTY_STOP, DUTY_STEP)}"""
+
+
+def duty_distortion(env, folder, dcc=None):
+    dcc = lane.PRESET["dcc"] if dcc is None else dcc
+    t, (serial,), cpu = run(env, folder / "duty", "duty", duty_deck(env, dcc), 1)
+    return response.duty_error(t, serial, env["vdd"] / 2, DUTY_FROM), cpu
+
+
+# ------------------------------------------------------------------------------
+# Block runs of one corner
+# ------------------------------------------------------------------------------
+
+def timing_runs(env, folder, dcc=None):
+    """Gate delays per code and the duty distortion, shared by both channels."""
+    early, late, cpu = window_delays(env, Path(folder))
+    duty, seconds = duty_distortion(env, Path(folder), dcc)
+    return {"early": early, "late": late, "duty": duty}, cpu + seconds
+
+
+def channel_runs(env, folder, length, timing):
+    """Responses of one channel length at the bench's corner, the window offset and the CPU time."""
+    folder = Path(folder)
+    channel_file = channel.write_netlist(length, folder / f"ch{length}.spice")
+    subckt = channel.subcircuit_name(length)
+    main, emphasis, offset, cpu = transmitter_steps(env, folder / f"ch{length}", channel_file, subckt)
+    aggressors, seconds = aggressor_steps(env, folder / f"ch{length}", channel_file, subckt)
+    responses = model.Responses(
+        dt=DT, ui=UI, main_step=main, emphasis_step=emphasis,
+        early_delay=timing["early"], late_delay=[delay + offset for delay in timing["late"]],
+        duty_distortion=timing["duty"], aggressor_step=aggressors, corner=env["corner"], channel=length)
+    return responses, offset, cpu + seconds
+
+
+def block_runs(env, folder, lengths=(24,), dcc=None):
+    """Responses of each channel length at the bench's corner, and the CPU time."""
+    timing, cpu = timing_runs(env, folder, dcc)
+    results = {}
+    for length in lengths:
+        results[length], _, seconds = channel_runs(env, folder, length, timing)
+        cpu += seconds
+    return results, cpu
+
+
+def report(responses):
+    length = responses.channel
+    print(f"main_step_mv_{length} = {1e3 * responses.main_step[-1]:.2f}")
+    for pe_cur, values in sorted(responses.emphasis_step.items()):
+        print(f"emphasis_step_mv_{length}_pe{pe_cur} = {1e3 * values[-1]:.2f}")
+    for index, values in enumerate(responses.aggressor_step, start=1):
+        print(f"aggressor{index}_peak_mv_{length} = {1e3 * values[np.argmax(np.abs(values))]:.2f}")
+
+
+def main():
+    env = benchlib.environment()
+    timing, cpu = timing_runs(env, env["dir"])
+    for code in range(4):
+        print(f"early_delay_ps_{code} = {1e12 * timing['early'][code]:.2f}")
+        print(f"late_gate_delay_ps_{code} = {1e12 * timing['late'][code]:.2f}")
+    print(f"duty_distortion_ps = {1e12 * timing['duty']:.3f}")
+
+    # Each channel is saved as soon as it is done
+    for length in CHANNELS:
+        responses, offset, seconds = channel_runs(env, env["dir"], length, timing)
+        cpu += seconds
+        print(f"window_offset_ps_{length} = {1e12 * offset:.2f}")
+        report(responses)
+        model.save_responses(responses, env["dir"] / f"responses_{env['corner']}_{length}.npz")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    benchlib.guard(main)
