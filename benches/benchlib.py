@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from aalspur.pad import read_columns
+
 UI = 400e-12
 WORD_BITS = 16
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -176,12 +178,12 @@ def aggressor_sources(bit_count, offset, vdd):
     return "\n".join(lines)
 
 
-def channel_block(channel_file):
+def channel_block(channel_file, subckt="ch24"):
     return f"""
 .include {channel_file}
 cpad_txp  txp  0 {PAD_CAP}
 cpad_txn  txn  0 {PAD_CAP}
-xchannel  txp txn rxp rxn a1p_near a1n_near a1p_far a1n_far a2p_near a2n_near a2p_far a2n_far ch24
+xchannel  txp txn rxp rxn a1p_near a1n_near a1p_far a1n_far a2p_near a2n_near a2p_far a2n_far {subckt}
 cpad_rxp  rxp  0 {PAD_CAP}
 cpad_rxn  rxn  0 {PAD_CAP}
 rrx       rxp  rxn 100
@@ -229,22 +231,3 @@ def quiet_aggressors(vdd):
             lines.append(f"rt{index}{side} a{index}{side}_far acm 50")
     return "\n".join(lines)
 
-
-def read_columns(path, count):
-    """Numeric columns of an ngspice wrdata file, resampled on a 2 ps grid."""
-    import numpy as np
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"{path} is missing or empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from error
-    if data.shape[1] != count:
-        raise BenchError(f"{path} has {data.shape[1]} columns, {count} expected")
-    t = data[:, 0]
-    if np.any(np.diff(t) < 0):
-        raise BenchError(f"{path} has time going backwards")
-    grid = np.arange(t[0], t[-1], 2e-12)
-    columns = [grid] + [np.interp(grid, t, data[:, index]) for index in range(1, count, 2)]
-    return np.column_stack(columns)

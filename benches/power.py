@@ -10,7 +10,7 @@ import benchlib
 import lane
 from benchlib import UI, BenchError
 
-from aalspur import channel, prbs
+from aalspur import channel, pad, prbs
 
 STOP = 70e-9
 WINDOW = (STOP - prbs.period(7) * UI, STOP)
@@ -31,13 +31,9 @@ def main():
     benchlib.check_launch_timing(folder / "ckpar.txt", lane.FIRST_PAR_EDGE)
 
     data = benchlib.read_columns(folder / "supply.txt", 2)
-    t, current = data[:, 0], -data[:, 1]
-    window = (t >= WINDOW[0]) & (t <= WINDOW[1])
-    power = env["vdd"] * current[window].mean()
-    if power <= 0:
-        raise BenchError(f"supply power {power} W is not positive")
+    power, energy = pad.supply_energy(data[:, 0], data[:, 1], env["vdd"], WINDOW, UI)
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"energy_pj_per_bit = {power * UI * 1e12:.3f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -5,11 +5,10 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
-from benchlib import BenchError
+
+from aalspur import pad
 
 PRESET = {"early": 1, "late": 2, "pe_cur": 3}
 REFERENCE = 100.0
@@ -44,30 +43,14 @@ wrdata zdiff.txt real(v(txp)-v(txn)) imag(v(txp)-v(txn))
 """
 
 
-def return_loss(path):
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"{path} is missing or empty")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 4:
-        raise BenchError(f"{path} has {data.shape[1]} columns, 4 expected")
-    frequency = data[:, 0]
-    impedance = data[:, 1] + 1j * data[:, 3]
-    if frequency[0] > BAND[0] * 1.01 or frequency[-1] < BAND[1] * 0.99:
-        raise BenchError("the sweep does not cover the band")
-    gamma = (impedance - REFERENCE) / (impedance + REFERENCE)
-    loss = -20 * np.log10(np.abs(gamma))
-    worst = int(np.argmin(loss))
-    return loss[worst], frequency[worst], abs(impedance[0])
-
-
 def main():
     env = benchlib.environment()
     folder = env["dir"]
     deck_file = folder / "rl_run.sp"
     deck_file.write_text(deck(env))
     benchlib.run_ngspice(deck_file, folder)
-    loss, frequency, low = return_loss(folder / "zdiff.txt")
+    frequency, impedance = pad.read_impedance(folder / "zdiff.txt")
+    loss, frequency, low = pad.worst_return_loss(frequency, impedance, BAND, REFERENCE)
     print(f"return_loss_db = {loss:.2f}")
     print(f"return_loss_worst_ghz = {frequency / 1e9:.3f}")
     print(f"zdiff_low_ohm = {low:.1f}")
