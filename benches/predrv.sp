@@ -24,12 +24,16 @@ xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} p
 xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends driver_inverter
 
-* Main switch pair on one gate
-.subckt switch_load gate top pad bot vdd vss
-xp pad gate top vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=40.8p ad=40.8p ps=240.68u pd=240.68u
-xn pad gate bot vss sg13_lv_nmos w=28u  l=0.13u ng=6  as=9.52p ad=9.52p ps=56.68u  pd=56.68u
-cwire gate vss 15f
-.ends switch_load
+* Main switches with their wire, one gate each
+.subckt switch_p gate top pad vdd
+xp pad gate top vdd sg13_lv_pmos w=126u l=0.13u ng=24 as=21.42p ad=21.42p ps=134.16u pd=134.16u
+cwire gate 0 12f
+.ends switch_p
+
+.subckt switch_n gate pad bot vss
+xn pad gate bot vss sg13_lv_nmos w=28u l=0.13u ng=6 as=4.76p ad=4.76p ps=30.04u pd=30.04u
+cwire gate 0 8f
+.ends switch_n
 
 * ==============================================================================
 * Data at 2.5 Gb/s, 1010 then PRBS7
@@ -81,9 +85,11 @@ cwire_n     dn      0       5f
 * Device under test and load
 * ==============================================================================
 
-xdut        dp  dn  gp  gn  vdd  vss   predrv
-xload_p     gp  top pad bot vdd  vss   switch_load
-xload_n     gn  top pad bot vdd  vss   switch_load
+xdut        dp   dn   gpp  gpn  gnp  gnn  vdd  vss  predrv
+xload_pp    gpp  top  pad  vdd              switch_p
+xload_pn    gpn  top  pad  vdd              switch_p
+xload_np    gnp  pad  bot  vss              switch_n
+xload_nn    gnn  pad  bot  vss              switch_n
 
 * ==============================================================================
 * Analysis and figures
@@ -98,129 +104,148 @@ tran 1p 23400p
 let sentinel = -999
 let failed = 0
 
-* settled levels
+* settled levels, taken in a long run of each polarity
 let supply = sentinel
-let gp_high = sentinel
-let gp_low = sentinel
-let gn_high = sentinel
-let gn_low = sentinel
-let ivdd = sentinel
 meas tran supply find v(vdd) at=2n > /dev/null
-meas tran gp_high find v(gp) at=9740p > /dev/null
-meas tran gn_low find v(gn) at=9740p > /dev/null
-meas tran gp_low find v(gp) at=18540p > /dev/null
-meas tran gn_high find v(gn) at=18540p > /dev/null
-meas tran ivdd avg i(vsupply) from=7400p to=23400p > /dev/null
 if supply = sentinel
   let failed = failed + 1
 end
-if gp_high = sentinel
-  let failed = failed + 1
+let low_max = 0
+let high_min = 10
+foreach out gpp gpn gnp gnn
+  let level_a = sentinel
+  let level_b = sentinel
+  meas tran level_a find v($out) at=9740p > /dev/null
+  meas tran level_b find v($out) at=18540p > /dev/null
+  if level_a = sentinel
+    let failed = failed + 1
+  end
+  if level_b = sentinel
+    let failed = failed + 1
+  end
+  let low_max = max(low_max, min(level_a, level_b))
+  let high_min = min(high_min, max(level_a, level_b))
 end
-if gp_low = sentinel
-  let failed = failed + 1
-end
-if gn_high = sentinel
-  let failed = failed + 1
-end
-if gn_low = sentinel
-  let failed = failed + 1
-end
+let ivdd = sentinel
+meas tran ivdd avg i(vsupply) from=7400p to=23400p > /dev/null
 if ivdd = sentinel
   let failed = failed + 1
 end
 
-* thresholds
+* 20 to 80 % edges of every output transition in the PRBS part
+let lev20 = low_max + 0.2 * (high_min - low_max)
+let lev80 = low_max + 0.8 * (high_min - low_max)
+let rise_p = 0
+let fall_p = 0
+let rise_n = 0
+let fall_n = 0
+foreach out gpp gpn
+  let k = 1
+  while k <= 8
+    let rise = sentinel
+    let fall = sentinel
+    meas tran rise trig v($out) val=$&lev20 rise=$&k td=7800p targ v($out) val=$&lev80 rise=$&k td=7800p > /dev/null
+    meas tran fall trig v($out) val=$&lev80 fall=$&k td=7800p targ v($out) val=$&lev20 fall=$&k td=7800p > /dev/null
+    if rise = sentinel
+      let failed = failed + 1
+    end
+    if fall = sentinel
+      let failed = failed + 1
+    end
+    let rise_p = max(rise_p, rise)
+    let fall_p = max(fall_p, fall)
+    let k = k + 1
+  end
+end
+foreach out gnp gnn
+  let k = 1
+  while k <= 8
+    let rise = sentinel
+    let fall = sentinel
+    meas tran rise trig v($out) val=$&lev20 rise=$&k td=7800p targ v($out) val=$&lev80 rise=$&k td=7800p > /dev/null
+    meas tran fall trig v($out) val=$&lev80 fall=$&k td=7800p targ v($out) val=$&lev20 fall=$&k td=7800p > /dev/null
+    if rise = sentinel
+      let failed = failed + 1
+    end
+    if fall = sentinel
+      let failed = failed + 1
+    end
+    let rise_n = max(rise_n, rise)
+    let fall_n = max(fall_n, fall)
+    let k = k + 1
+  end
+end
+
+* gate crossings of each pair, P low and N high
+let cross_p_max = 0
+let cross_n_min = 10
+let k = 1
+while k <= 16
+  let level = sentinel
+  meas tran level find v(gpp) when v(gpp)=v(gpn) cross=$&k td=7800p > /dev/null
+  if level = sentinel
+    let failed = failed + 1
+  end
+  let cross_p_max = max(cross_p_max, level)
+  let level = sentinel
+  meas tran level find v(gnp) when v(gnp)=v(gnn) cross=$&k td=7800p > /dev/null
+  if level = sentinel
+    let failed = failed + 1
+  end
+  let cross_n_min = min(cross_n_min, level)
+  let k = k + 1
+end
+
+* delay from dp to the P crossing and the N crossing
 let half = supply / 2
-let gp20 = gp_low + 0.2 * (gp_high - gp_low)
-let gp50 = gp_low + 0.5 * (gp_high - gp_low)
-let gp80 = gp_low + 0.8 * (gp_high - gp_low)
-let gn20 = gn_low + 0.2 * (gn_high - gn_low)
-let gn80 = gn_low + 0.8 * (gn_high - gn_low)
-
-* edges of every output transition in the PRBS part
-let rise_max = 0
-let fall_max = 0
+let lag_sum = 0
+let delay_sum = 0
 let k = 1
-while k <= 8
-  let edge = sentinel
-  meas tran edge trig v(gp) val=$&gp20 rise=$&k td=7800p targ v(gp) val=$&gp80 rise=$&k td=7800p > /dev/null
-  if edge = sentinel
+while k <= 16
+  let start = sentinel
+  let cross_p = sentinel
+  let cross_n = sentinel
+  meas tran start when v(dp)=$&half cross=$&k td=7800p > /dev/null
+  meas tran cross_p when v(gpp)=v(gpn) cross=$&k td=7800p > /dev/null
+  meas tran cross_n when v(gnp)=v(gnn) cross=$&k td=7800p > /dev/null
+  if start = sentinel
     let failed = failed + 1
   end
-  let rise_max = max(rise_max, edge)
-  let edge = sentinel
-  meas tran edge trig v(gn) val=$&gn20 rise=$&k td=7800p targ v(gn) val=$&gn80 rise=$&k td=7800p > /dev/null
-  if edge = sentinel
+  if cross_p = sentinel
     let failed = failed + 1
   end
-  let rise_max = max(rise_max, edge)
-  let k = k + 1
-end
-let k = 1
-while k <= 8
-  let edge = sentinel
-  meas tran edge trig v(gp) val=$&gp80 fall=$&k td=7800p targ v(gp) val=$&gp20 fall=$&k td=7800p > /dev/null
-  if edge = sentinel
+  if cross_n = sentinel
     let failed = failed + 1
   end
-  let fall_max = max(fall_max, edge)
-  let edge = sentinel
-  meas tran edge trig v(gn) val=$&gn80 fall=$&k td=7800p targ v(gn) val=$&gn20 fall=$&k td=7800p > /dev/null
-  if edge = sentinel
-    let failed = failed + 1
-  end
-  let fall_max = max(fall_max, edge)
-  let k = k + 1
-end
-
-* delay from dp to gp
-let delay_sum_rise = 0
-let delay_sum_fall = 0
-let k = 1
-while k <= 8
-  let delay = sentinel
-  meas tran delay trig v(dp) val=$&half fall=$&k td=7800p targ v(gp) val=$&gp50 rise=$&k td=7800p > /dev/null
-  if delay = sentinel
-    let failed = failed + 1
-  end
-  let delay_sum_rise = delay_sum_rise + delay
-  let k = k + 1
-end
-let k = 1
-while k <= 8
-  let delay = sentinel
-  meas tran delay trig v(dp) val=$&half rise=$&k td=7800p targ v(gp) val=$&gp50 fall=$&k td=7800p > /dev/null
-  if delay = sentinel
-    let failed = failed + 1
-  end
-  let delay_sum_fall = delay_sum_fall + delay
+  let delay_sum = delay_sum + cross_p - start
+  let lag_sum = lag_sum + cross_n - cross_p
   let k = k + 1
 end
 
 * figures
-let gp_high_v = gp_high
-let gp_low_v = gp_low
-let gn_high_v = gn_high
-let gn_low_v = gn_low
-let predrv_low_max_v = max(gp_low, gn_low)
-let rise_ps = rise_max * 1e12
-let fall_ps = fall_max * 1e12
-let delay_rise = delay_sum_rise / 8 * 1e12
-let delay_fall = delay_sum_fall / 8 * 1e12
-let delay_ps = (delay_rise + delay_fall) / 2
+let predrv_low_max_v = low_max
+let high_min_v = high_min
+let rise_p_ps = rise_p * 1e12
+let fall_p_ps = fall_p * 1e12
+let rise_n_ps = rise_n * 1e12
+let fall_n_ps = fall_n * 1e12
+let cross_p_max_v = cross_p_max
+let cross_n_min_v = cross_n_min
+let delay_ps = delay_sum / 16 * 1e12
+let n_lag_ps = lag_sum / 16 * 1e12
 let i_vdd_ma = -ivdd * 1e3
 if failed = 0
-  echo "gp_high_v = $&gp_high_v"
-  echo "gp_low_v = $&gp_low_v"
-  echo "gn_high_v = $&gn_high_v"
-  echo "gn_low_v = $&gn_low_v"
   echo "predrv_low_max_v = $&predrv_low_max_v"
-  echo "rise_ps = $&rise_ps"
-  echo "fall_ps = $&fall_ps"
+  echo "high_min_v = $&high_min_v"
+  echo "rise_p_ps = $&rise_p_ps"
+  echo "fall_p_ps = $&fall_p_ps"
+  echo "rise_n_ps = $&rise_n_ps"
+  echo "fall_n_ps = $&fall_n_ps"
+  echo "cross_p_max_v = $&cross_p_max_v"
+  echo "cross_n_min_v = $&cross_n_min_v"
   echo "delay_ps = $&delay_ps"
+  echo "n_lag_ps = $&n_lag_ps"
   echo "i_vdd_ma = $&i_vdd_ma"
-  echo "delay of the rising output $&delay_rise ps, of the falling output $&delay_fall ps"
 else
   echo "predrv bench: $&failed measures failed, no figures printed"
 end

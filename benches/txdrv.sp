@@ -27,7 +27,7 @@ vpe0 pe0 0 {pe0_on*vdd}
 * Device under test
 * ------------------------------------------------------------------------------
 
-xdrv gp gn g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 ibn_tx ibp_tx vcmfb txp txn vcm_sense vdd 0 txdrv
+xdrv gpp gpn gnp gnn g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 ibn_tx ibp_tx vcmfb txp txn vcm_sense vdd 0 txdrv
 
 * Steering drives from the window gates, as a NAND and a NOR, because the bench
 * has no pe_gates to give them one stage early
@@ -57,10 +57,11 @@ cload_n txn 0 300f
 * ------------------------------------------------------------------------------
 
 * Data: 32-bit runs, four 8-bit runs, then 1010. Each emphasis window opens
-* with a transition and lasts 0.9 UI, as pe_gates drives it. The main gate
-* edges start together with the pre-driver's slow rise and fast fall, which
-* sets where gp and gn cross.
-vgp_src gp_src 0 pwl(
+* with a transition and lasts 0.9 UI, as pe_gates drives it. The main P gates
+* fall fast and rise slowly from the same instant, so they cross low. The main
+* N gates rise fast and fall 30 ps later, so they cross high, as predrv drives
+* them.
+vgpp_src gpp_src 0 pwl(
 + 0.0p {vdd}  4170.0p {vdd}  4203.0p 0.15  16970.0p 0.15  17050.0p {vdd}  29770.0p {vdd}
 + 29803.0p 0.15  32970.0p 0.15  33050.0p {vdd}  36170.0p {vdd}  36203.0p 0.15  39370.0p 0.15
 + 39450.0p {vdd}  42570.0p {vdd}  42603.0p 0.15  42970.0p 0.15  43050.0p {vdd}  43370.0p {vdd}
@@ -70,9 +71,9 @@ vgp_src gp_src 0 pwl(
 + 47050.0p {vdd}  47370.0p {vdd}  47403.0p 0.15  47770.0p 0.15  47850.0p {vdd}  48170.0p {vdd}
 + 48203.0p 0.15  48570.0p 0.15  48650.0p {vdd}
 + )
-rgp gp_src gp 100
+rgpp gpp_src gpp 100
 
-vgn_src gn_src 0 pwl(
+vgpn_src gpn_src 0 pwl(
 + 0.0p 0.15  4170.0p 0.15  4250.0p {vdd}  16970.0p {vdd}  17003.0p 0.15  29770.0p 0.15
 + 29850.0p {vdd}  32970.0p {vdd}  33003.0p 0.15  36170.0p 0.15  36250.0p {vdd}  39370.0p {vdd}
 + 39403.0p 0.15  42570.0p 0.15  42650.0p {vdd}  42970.0p {vdd}  43003.0p 0.15  43370.0p 0.15
@@ -82,7 +83,31 @@ vgn_src gn_src 0 pwl(
 + 47003.0p 0.15  47370.0p 0.15  47450.0p {vdd}  47770.0p {vdd}  47803.0p 0.15  48170.0p 0.15
 + 48250.0p {vdd}  48570.0p {vdd}  48603.0p 0.15
 + )
-rgn gn_src gn 100
+rgpn gpn_src gpn 100
+
+vgnp_src gnp_src 0 pwl(
++ 0.0p {vdd}  4200.0p {vdd}  4233.0p 0.15  16970.0p 0.15  17003.0p {vdd}  29800.0p {vdd}
++ 29833.0p 0.15  32970.0p 0.15  33003.0p {vdd}  36200.0p {vdd}  36233.0p 0.15  39370.0p 0.15
++ 39403.0p {vdd}  42600.0p {vdd}  42633.0p 0.15  42970.0p 0.15  43003.0p {vdd}  43400.0p {vdd}
++ 43433.0p 0.15  43770.0p 0.15  43803.0p {vdd}  44200.0p {vdd}  44233.0p 0.15  44570.0p 0.15
++ 44603.0p {vdd}  45000.0p {vdd}  45033.0p 0.15  45370.0p 0.15  45403.0p {vdd}  45800.0p {vdd}
++ 45833.0p 0.15  46170.0p 0.15  46203.0p {vdd}  46600.0p {vdd}  46633.0p 0.15  46970.0p 0.15
++ 47003.0p {vdd}  47400.0p {vdd}  47433.0p 0.15  47770.0p 0.15  47803.0p {vdd}  48200.0p {vdd}
++ 48233.0p 0.15  48570.0p 0.15  48603.0p {vdd}
++ )
+rgnp gnp_src gnp 100
+
+vgnn_src gnn_src 0 pwl(
++ 0.0p 0.15  4170.0p 0.15  4203.0p {vdd}  17000.0p {vdd}  17033.0p 0.15  29770.0p 0.15
++ 29803.0p {vdd}  33000.0p {vdd}  33033.0p 0.15  36170.0p 0.15  36203.0p {vdd}  39400.0p {vdd}
++ 39433.0p 0.15  42570.0p 0.15  42603.0p {vdd}  43000.0p {vdd}  43033.0p 0.15  43370.0p 0.15
++ 43403.0p {vdd}  43800.0p {vdd}  43833.0p 0.15  44170.0p 0.15  44203.0p {vdd}  44600.0p {vdd}
++ 44633.0p 0.15  44970.0p 0.15  45003.0p {vdd}  45400.0p {vdd}  45433.0p 0.15  45770.0p 0.15
++ 45803.0p {vdd}  46200.0p {vdd}  46233.0p 0.15  46570.0p 0.15  46603.0p {vdd}  47000.0p {vdd}
++ 47033.0p 0.15  47370.0p 0.15  47403.0p {vdd}  47800.0p {vdd}  47833.0p 0.15  48170.0p 0.15
++ 48203.0p {vdd}  48600.0p {vdd}  48633.0p 0.15
++ )
+rgnn gnn_src gnn 100
 
 vg_pp_src g_pp_src 0 pwl(
 + 0.0p {vdd}  4171.0p {vdd}  4229.0p 0  4531.0p 0  4589.0p {vdd}  29771.0p {vdd}
@@ -180,10 +205,10 @@ let fall20 = -999
 meas tran fall20 when vdiff=$&lev20f fall=1 from=16.8800n to=17.4000n
 let fall80 = -999
 meas tran fall80 when vdiff=$&lev80f fall=1 from=16.8800n to=17.4000n
-let q_gp = -999
-meas tran q_gp integ i(vgp_src) from=16.8800n to=17.2800n
-let q_gn = -999
-meas tran q_gn integ i(vgn_src) from=16.8800n to=17.2800n
+let q_main_p = -999
+meas tran q_main_p integ i(vgpp_src) from=16.8800n to=17.2800n
+let q_main_n = -999
+meas tran q_main_n integ i(vgnp_src) from=16.8800n to=17.2800n
 let boost = 20*log10((peak_hi - peak_lo)/(end_hi - end_lo))
 if hi32 = -999
   let nfail = nfail + 1
@@ -237,13 +262,13 @@ if fall80 = -999
   let nfail = nfail + 1
   echo "failed measure fall80 at pe_cur 0"
 end
-if q_gp = -999
+if q_main_p = -999
   let nfail = nfail + 1
-  echo "failed measure q_gp at pe_cur 0"
+  echo "failed measure q_main_p at pe_cur 0"
 end
-if q_gn = -999
+if q_main_n = -999
   let nfail = nfail + 1
-  echo "failed measure q_gn at pe_cur 0"
+  echo "failed measure q_main_n at pe_cur 0"
 end
 
 * pe_cur 1
@@ -603,8 +628,8 @@ let swing_min_mvppd = min(min(swing0, swing1), min(swing2, swing3))
 let swing_max_mvppd = max(max(swing0, swing1), max(swing2, swing3))
 let vcm_min_v = min(min(vcm0, vcm1), min(vcm2, vcm3))
 let vcm_max_v = max(max(vcm0, vcm1), max(vcm2, vcm3))
-let gate_gp_ff = 1e15*abs({$run0}.q_gp)/({$run0}.v(vdd)[0] - 0.15)
-let gate_gn_ff = 1e15*abs({$run0}.q_gn)/({$run0}.v(vdd)[0] - 0.15)
+let gate_main_p_ff = 1e15*abs({$run0}.q_main_p)/({$run0}.v(vdd)[0] - 0.15)
+let gate_main_n_ff = 1e15*abs({$run0}.q_main_n)/({$run0}.v(vdd)[0] - 0.15)
 let gate_gpp_ff = 1e15*abs({$run3}.q_gpp)/{$run3}.v(vdd)[0]
 let gate_gpn_ff = 1e15*abs({$run3}.q_gpn)/{$run3}.v(vdd)[0]
 let gate_gnp_ff = 1e15*abs({$run3}.q_gnp)/{$run3}.v(vdd)[0]
@@ -631,8 +656,8 @@ if nfail_total = 0
   echo "swing_max_mvppd = $&swing_max_mvppd"
   echo "vcm_min_v = $&vcm_min_v"
   echo "vcm_max_v = $&vcm_max_v"
-  echo "gate_gp_ff = $&gate_gp_ff"
-  echo "gate_gn_ff = $&gate_gn_ff"
+  echo "gate_main_p_ff = $&gate_main_p_ff"
+  echo "gate_main_n_ff = $&gate_main_n_ff"
   echo "gate_gpp_ff = $&gate_gpp_ff"
   echo "gate_gpn_ff = $&gate_gpn_ff"
   echo "gate_gnp_ff = $&gate_gnp_ff"

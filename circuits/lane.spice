@@ -16,13 +16,13 @@ xrep     serial dp dn ibn_r vdd vss                        dly_replica
 xearly   serial e1 e0 ibn_e d_e vdd vss                    dly_early
 xlate    serial l1 l0 ibn_l d_l vdd vss                    dly_late
 xpeg     d_e d_l g_pp g_pn g_np g_nn steer_p steer_n vdd vss  pe_gates
-xpre     dp dn gp gn vdd vss                               predrv
+xpre     dp dn gpp gpn gnp gnn vdd vss                     predrv
 
 * ------------------------------------------------------------------------------
 * Output stage, common mode and bias
 * ------------------------------------------------------------------------------
 
-xdrv     gp gn g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 ibn_tx ibp_tx vcmfb txp txn vcm_sense vdd vss  txdrv
+xdrv     gpp gpn gnp gnn g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 ibn_tx ibp_tx vcmfb txp txn vcm_sense vdd vss  txdrv
 xcmfb    vcm_sense vref ibn_cm vcmfb vdd vss               cmfb
 xbias    pd ibn_tx ibp_tx ibn_cm ibn_r ibn_e ibn_l vref vdd vss  bias
 
@@ -36,8 +36,10 @@ cw_de       d_e      vss  8f
 cw_dl       d_l      vss  8f
 
 * Main and emphasis gate drives
-cw_gp       gp       vss  15f
-cw_gn       gn       vss  15f
+cw_main_pp  gpp      vss  12f
+cw_main_pn  gpn      vss  12f
+cw_main_np  gnp      vss  8f
+cw_main_nn  gnn      vss  8f
 cw_gpp      g_pp     vss  10f
 cw_gpn      g_pn     vss  10f
 cw_gnp      g_np     vss  10f

@@ -6,7 +6,7 @@
 * With ng fingers (even) as = ad = W*0.17u and ps = pd = W + ng*0.34u.
 * Multiplied units (m) carry the values of one unit.
 
-.subckt txdrv gp gn g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 ibn_tx ibp_tx vcmfb
+.subckt txdrv gpp gpn gnp gnn g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 ibn_tx ibp_tx vcmfb
 + txp txn vcm_sense vdd vss
 
 * ------------------------------------------------------------------------------
@@ -25,31 +25,31 @@ xdecap_n ibn_tx vss cap_cmim w=26u l=26u
 xdecap_p vdd ibp_tx cap_cmim w=26u l=26u
 
 * ------------------------------------------------------------------------------
-* Main bridge, 2.65 mA
+* Main bridge, 3 mA
 * ------------------------------------------------------------------------------
 
-* The tails sit at 0.2 to 0.3 V of Vds against 0.45 V in the diodes, where a
-* unit gives about 5 % less, so every tail carries 5 % more units.
-* The main current is 2.65 mA rather than 3 mA because the 24-inch line's skin
-* loss still lifts the pad level 12 % above DC at the end of a 32-bit run.
-xtail_mp  tail_mp ibp_tx vdd vdd sg13_lv_pmos w=32u l=1u ng=4 m=53
+* The tails sit at 0.2 to 0.3 V of Vds against 0.45 V in the diodes. The main
+* tails carry 60 units, which settles the pad swing where an ideal 2.95 mA
+* driver puts it, so they get no extra units for the lower Vds.
+xtail_mp  tail_mp ibp_tx vdd vdd sg13_lv_pmos w=32u l=1u ng=4 m=60
 + as=5.44p ad=5.44p ps=33.36u pd=33.36u
 * About 83 % fixed, the rest from the trim device
-xtail_mn  tail_mn ibn_tx vss vss sg13_lv_nmos w=24u l=1u ng=4 m=44
+xtail_mn  tail_mn ibn_tx vss vss sg13_lv_nmos w=24u l=1u ng=4 m=50
 + as=4.08p ad=4.08p ps=25.36u pd=25.36u
-* 0.15 to 0.6 mA with vcmfb from 0.5 to 0.8 V over corners
-xtrim     tail_mn vcmfb  vss vss sg13_lv_nmos w=24u l=1u ng=4
-+ as=4.08p ad=4.08p ps=25.36u pd=25.36u
+* Widened with the fixed part, so the trim keeps its share of the tail
+xtrim     tail_mn vcmfb  vss vss sg13_lv_nmos w=26.8u l=1u ng=4
++ as=4.556p ad=4.556p ps=28.16u pd=28.16u
 
-* 0.84 V of Vsg at ss, 3.3 mA in 0.27 V at -40 C
-xmain_pp  txp gp tail_mp vdd sg13_lv_pmos w=126u l=0.13u ng=24
+* 0.84 V of Vsg at ss, 3.3 mA in 0.27 V at -40 C. Each P gate has its own
+* drive that crosses low, so one P switch always carries the tail.
+xmain_pp  txp gpp tail_mp vdd sg13_lv_pmos w=126u l=0.13u ng=24
 + as=21.42p ad=21.42p ps=134.16u pd=134.16u
-xmain_pn  txn gn tail_mp vdd sg13_lv_pmos w=126u l=0.13u ng=24
+xmain_pn  txn gpn tail_mp vdd sg13_lv_pmos w=126u l=0.13u ng=24
 + as=21.42p ad=21.42p ps=134.16u pd=134.16u
-* 0.9 V of Vgs at ss, 3.5 mA in 0.27 V
-xmain_np  txp gp tail_mn vss sg13_lv_nmos w=28u  l=0.13u ng=6
+* 0.9 V of Vgs at ss, 3.5 mA in 0.27 V. Their drives cross high.
+xmain_np  txp gnp tail_mn vss sg13_lv_nmos w=28u  l=0.13u ng=6
 + as=4.76p ad=4.76p ps=30.04u  pd=30.04u
-xmain_nn  txn gn tail_mn vss sg13_lv_nmos w=28u  l=0.13u ng=6
+xmain_nn  txn gnn tail_mn vss sg13_lv_nmos w=28u  l=0.13u ng=6
 + as=4.76p ad=4.76p ps=30.04u  pd=30.04u
 
 * ------------------------------------------------------------------------------
@@ -89,7 +89,8 @@ xdecap1_p vdd bias_ep1 cap_cmim w=20u l=20u
 * ------------------------------------------------------------------------------
 
 * Each setting has its own bridge, so the tail-node charge released when the
-* window opens scales with the current in use.
+* window opens scales with the current in use. Each tail carries 5 % more
+* units than its current, for its lower Vds.
 xtail_ep0 tail_ep0 bias_ep0 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 m=21
 + as=5.44p ad=5.44p ps=33.36u pd=33.36u
 xtail_en0 tail_en0 bias_en0 vss vss sg13_lv_nmos w=24u l=1u ng=4 m=21

@@ -2,10 +2,13 @@
 Attempts on row boost_off (boost0_db)
 =====================================
 
-The row holds the pad boost at pe_cur 0 within 1 dB. The integrated txdc bench (schematic,
-one run of 144 bits per setting) reads 1.1 to 3.2 dB over the corners and both
-temperatures. Each attempt below is kept with what was changed, the figure reached and the
-run that gave it. The row stays open in ``signoff/pending``.
+The row holds the pad boost at pe_cur 0 within 1 dB. Attempts 1 to 4 were judged by the
+first txdc bench, which divided the peak of the first UI by the mean of the eighth bit of
+an 8-bit run (schematic, one run of 144 bits per setting), and read 1.1 to 3.2 dB over the
+corners and both temperatures. Boost is now the centre-half mean of the first UI after a
+transition out of a settled run, over that run's settled level. Each attempt below is kept
+with what was changed, the figure reached and the run that gave it. The row stays open in
+``signoff/pending``.
 
 1. Inverter-driven N switches
 =============================
@@ -37,8 +40,49 @@ for the tail headroom. boost0 peaks about 50 ps after the main edge, so its caus
 main bridge: near the gp and gn crossing both switches of each side are off and the main
 tails store charge that comes back from the pads.
 
+5. Separate P and N main gate drives
+====================================
+The pre-driver now has four outputs. Each P-switch drive falls early and rises late, so
+the two P gates cross low (0.11 to 0.15 V at the slow corner), and each N-switch drive
+rises early and falls late, so the two N gates cross high (1.04 to 1.05 V), both within
+10 ps of each other (``predrv`` block bench, schematic, 56 bits). The main bridge went
+back to 3 mA in the same change. A scratch deck of the transmitter into the 24-inch channel
+took boost as defined above from 96-bit runs (schematic, 292 bits at pe_cur 0, each rising
+and falling transition out of a settled run). At ss, 125 C the dip of the main N tail at the
+crossing fell from 100 mV to 12 mV, and the peak of the first UI from 1.30 to 0.94 times
+the level two UI later, but boost0 went the other way.
+
+=====================  ==========================  ==========================
+Point                  Shared drives, 2.65 mA      Separate drives, 3 mA
+=====================  ==========================  ==========================
+tt, 27 C               not run                     -0.98 dB
+ss, 125 C              -0.78 dB                    -1.09 dB
+ss, -40 C              -0.64 dB                    -0.80 dB
+=====================  ==========================  ==========================
+
+The ``txdc`` bench at the slow corner (schematic, settled runs of 96 bits, one run per
+setting) gives boost0 -1.14 dB at 125 C and -0.89 dB at -40 C for the separate drives, and
+-0.63 to -0.60 dB at the fast corner. The separate-drive runs took the replica delay with
+an added inverter pair that was being made at the same time, so the main edge also moved
+against the emphasis window.
+
+An ideal 2.95 mA current source with 30 ps edges and 300 fF besides each 200 fF pad,
+through the same channel, reads
+-0.63 dB at 27 C with a 100 ohm back-termination and -0.66 dB with 112 ohm, the slow
+corner's value. The shared drives were close to that only because the charge stored at
+the crossing came back as overshoot. With the crossing charge gone, a second loss shows:
+at pe_cur 0 the emphasis tails are off, so their nodes float at the replica's mid level
+between windows, and each window connects them to the pads through the emphasis switches.
+At ss, 125 C the P tail nodes rise about 80 mV and the N tail nodes fall about 45 mV over
+the window, drawing about 7 % of the differential level, which returns when the window
+closes. With the emphasis switches and dummies cut to 1/40 of their width in a copy of the
+netlist (a diagnostic only, whose level still moved 4 to 7 % over its last 8 UI), the same
+deck read -0.22 dB at ss, 125 C.
+
 Next
 ====
-Separate gate drives for the main P and N switches, timed so that the incoming switch of
-each type conducts before the outgoing one lets go, would give each main tail a path at
-every instant. That changes the pre-driver from two outputs to four.
+The window gates of a bridge whose tail is off should not switch, or its tail node should
+sit at the level of the pad that the window connects it to. The first needs an enable on
+the window gates in pe_gates (one for each bridge). The second needs the replica to carry
+the pad levels at pe_cur 0, for example a standing current of about 1.4 mA through its
+100 ohm, which shifts the replica at the other settings.
