@@ -43,14 +43,18 @@ csteer_n_w0 steer_n_w0 0 65f
 cdp_w0 dp_w0 0 20f
 cdn_w0 dn_w0 0 20f
 
-* Emphasis switch gates as loads
-xsw_pp_w0 pad g_pp_w0 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+* Both emphasis bridges' switch gates and neutralising capacitors as loads
+xsw_pp_w0 pad g_pp_w0 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pp_w0 g_pp_w0 pad cap_cmim w=5.77u l=5.77u
 cw_pp_w0 g_pp_w0 0 10f
-xsw_pn_w0 pad g_pn_w0 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+xsw_pn_w0 pad g_pn_w0 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pn_w0 g_pn_w0 pad cap_cmim w=5.77u l=5.77u
 cw_pn_w0 g_pn_w0 0 10f
-xsw_np_w0 pad g_np_w0 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_np_w0 pad g_np_w0 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_np_w0 g_np_w0 pad cap_cmim w=3.27u l=3.27u
 cw_np_w0 g_np_w0 0 10f
-xsw_nn_w0 pad g_nn_w0 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_nn_w0 pad g_nn_w0 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_nn_w0 g_nn_w0 pad cap_cmim w=3.27u l=3.27u
 cw_nn_w0 g_nn_w0 0 10f
 
 * ------------------------------------------------------------------------------
@@ -76,14 +80,18 @@ csteer_n_w1 steer_n_w1 0 65f
 cdp_w1 dp_w1 0 20f
 cdn_w1 dn_w1 0 20f
 
-* Emphasis switch gates as loads
-xsw_pp_w1 pad g_pp_w1 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+* Both emphasis bridges' switch gates and neutralising capacitors as loads
+xsw_pp_w1 pad g_pp_w1 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pp_w1 g_pp_w1 pad cap_cmim w=5.77u l=5.77u
 cw_pp_w1 g_pp_w1 0 10f
-xsw_pn_w1 pad g_pn_w1 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+xsw_pn_w1 pad g_pn_w1 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pn_w1 g_pn_w1 pad cap_cmim w=5.77u l=5.77u
 cw_pn_w1 g_pn_w1 0 10f
-xsw_np_w1 pad g_np_w1 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_np_w1 pad g_np_w1 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_np_w1 g_np_w1 pad cap_cmim w=3.27u l=3.27u
 cw_np_w1 g_np_w1 0 10f
-xsw_nn_w1 pad g_nn_w1 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_nn_w1 pad g_nn_w1 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_nn_w1 g_nn_w1 pad cap_cmim w=3.27u l=3.27u
 cw_nn_w1 g_nn_w1 0 10f
 
 * ------------------------------------------------------------------------------
@@ -109,14 +117,18 @@ csteer_n_w2 steer_n_w2 0 65f
 cdp_w2 dp_w2 0 20f
 cdn_w2 dn_w2 0 20f
 
-* Emphasis switch gates as loads
-xsw_pp_w2 pad g_pp_w2 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+* Both emphasis bridges' switch gates and neutralising capacitors as loads
+xsw_pp_w2 pad g_pp_w2 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pp_w2 g_pp_w2 pad cap_cmim w=5.77u l=5.77u
 cw_pp_w2 g_pp_w2 0 10f
-xsw_pn_w2 pad g_pn_w2 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+xsw_pn_w2 pad g_pn_w2 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pn_w2 g_pn_w2 pad cap_cmim w=5.77u l=5.77u
 cw_pn_w2 g_pn_w2 0 10f
-xsw_np_w2 pad g_np_w2 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_np_w2 pad g_np_w2 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_np_w2 g_np_w2 pad cap_cmim w=3.27u l=3.27u
 cw_np_w2 g_np_w2 0 10f
-xsw_nn_w2 pad g_nn_w2 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_nn_w2 pad g_nn_w2 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_nn_w2 g_nn_w2 pad cap_cmim w=3.27u l=3.27u
 cw_nn_w2 g_nn_w2 0 10f
 
 * ------------------------------------------------------------------------------
@@ -142,14 +154,18 @@ csteer_n_w3 steer_n_w3 0 65f
 cdp_w3 dp_w3 0 20f
 cdn_w3 dn_w3 0 20f
 
-* Emphasis switch gates as loads
-xsw_pp_w3 pad g_pp_w3 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+* Both emphasis bridges' switch gates and neutralising capacitors as loads
+xsw_pp_w3 pad g_pp_w3 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pp_w3 g_pp_w3 pad cap_cmim w=5.77u l=5.77u
 cw_pp_w3 g_pp_w3 0 10f
-xsw_pn_w3 pad g_pn_w3 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+xsw_pn_w3 pad g_pn_w3 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pn_w3 g_pn_w3 pad cap_cmim w=5.77u l=5.77u
 cw_pn_w3 g_pn_w3 0 10f
-xsw_np_w3 pad g_np_w3 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_np_w3 pad g_np_w3 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_np_w3 g_np_w3 pad cap_cmim w=3.27u l=3.27u
 cw_np_w3 g_np_w3 0 10f
-xsw_nn_w3 pad g_nn_w3 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_nn_w3 pad g_nn_w3 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_nn_w3 g_nn_w3 pad cap_cmim w=3.27u l=3.27u
 cw_nn_w3 g_nn_w3 0 10f
 
 * ------------------------------------------------------------------------------
@@ -175,14 +191,18 @@ csteer_n_e1 steer_n_e1 0 65f
 cdp_e1 dp_e1 0 20f
 cdn_e1 dn_e1 0 20f
 
-* Emphasis switch gates as loads
-xsw_pp_e1 pad g_pp_e1 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+* Both emphasis bridges' switch gates and neutralising capacitors as loads
+xsw_pp_e1 pad g_pp_e1 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pp_e1 g_pp_e1 pad cap_cmim w=5.77u l=5.77u
 cw_pp_e1 g_pp_e1 0 10f
-xsw_pn_e1 pad g_pn_e1 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+xsw_pn_e1 pad g_pn_e1 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pn_e1 g_pn_e1 pad cap_cmim w=5.77u l=5.77u
 cw_pn_e1 g_pn_e1 0 10f
-xsw_np_e1 pad g_np_e1 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_np_e1 pad g_np_e1 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_np_e1 g_np_e1 pad cap_cmim w=3.27u l=3.27u
 cw_np_e1 g_np_e1 0 10f
-xsw_nn_e1 pad g_nn_e1 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_nn_e1 pad g_nn_e1 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_nn_e1 g_nn_e1 pad cap_cmim w=3.27u l=3.27u
 cw_nn_e1 g_nn_e1 0 10f
 
 * ------------------------------------------------------------------------------
@@ -208,14 +228,18 @@ csteer_n_e2 steer_n_e2 0 65f
 cdp_e2 dp_e2 0 20f
 cdn_e2 dn_e2 0 20f
 
-* Emphasis switch gates as loads
-xsw_pp_e2 pad g_pp_e2 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+* Both emphasis bridges' switch gates and neutralising capacitors as loads
+xsw_pp_e2 pad g_pp_e2 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pp_e2 g_pp_e2 pad cap_cmim w=5.77u l=5.77u
 cw_pp_e2 g_pp_e2 0 10f
-xsw_pn_e2 pad g_pn_e2 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+xsw_pn_e2 pad g_pn_e2 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pn_e2 g_pn_e2 pad cap_cmim w=5.77u l=5.77u
 cw_pn_e2 g_pn_e2 0 10f
-xsw_np_e2 pad g_np_e2 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_np_e2 pad g_np_e2 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_np_e2 g_np_e2 pad cap_cmim w=3.27u l=3.27u
 cw_np_e2 g_np_e2 0 10f
-xsw_nn_e2 pad g_nn_e2 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_nn_e2 pad g_nn_e2 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_nn_e2 g_nn_e2 pad cap_cmim w=3.27u l=3.27u
 cw_nn_e2 g_nn_e2 0 10f
 
 * ------------------------------------------------------------------------------
@@ -241,14 +265,18 @@ csteer_n_e3 steer_n_e3 0 65f
 cdp_e3 dp_e3 0 20f
 cdn_e3 dn_e3 0 20f
 
-* Emphasis switch gates as loads
-xsw_pp_e3 pad g_pp_e3 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+* Both emphasis bridges' switch gates and neutralising capacitors as loads
+xsw_pp_e3 pad g_pp_e3 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pp_e3 g_pp_e3 pad cap_cmim w=5.77u l=5.77u
 cw_pp_e3 g_pp_e3 0 10f
-xsw_pn_e3 pad g_pn_e3 p_tail vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+xsw_pn_e3 pad g_pn_e3 p_tail vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=128.16u pd=128.16u
+xnc_pn_e3 g_pn_e3 pad cap_cmim w=5.77u l=5.77u
 cw_pn_e3 g_pn_e3 0 10f
-xsw_np_e3 pad g_np_e3 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_np_e3 pad g_np_e3 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_np_e3 g_np_e3 pad cap_cmim w=3.27u l=3.27u
 cw_np_e3 g_np_e3 0 10f
-xsw_nn_e3 pad g_nn_e3 n_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xsw_nn_e3 pad g_nn_e3 n_tail vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+xnc_nn_e3 g_nn_e3 pad cap_cmim w=3.27u l=3.27u
 cw_nn_e3 g_nn_e3 0 10f
 
 * ------------------------------------------------------------------------------
@@ -391,6 +419,121 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran pw_nn3 trig v(g_nn_w3) val='vdd/2' rise=4 targ v(g_nn_w3) val='vdd/2' fall=4
 .meas tran pw_pp3_ui param='pw_pp3/400e-12'
 .meas tran pw_nn3_ui param='pw_nn3/400e-12'
+
+* ------------------------------------------------------------------------------
+* Gate windows, isolated edges, mean of both pairs and both edges
+* ------------------------------------------------------------------------------
+
+.meas tran op0_d_r when v(d_w0)='vdd/2' rise=1
+.meas tran op0_d_f when v(d_w0)='vdd/2' fall=1
+.meas tran op0_pp when v(g_pp_w0)='vdd/2' fall=1
+.meas tran op0_nn when v(g_nn_w0)='vdd/2' rise=1
+.meas tran op0_pn when v(g_pn_w0)='vdd/2' fall=1
+.meas tran op0_np when v(g_np_w0)='vdd/2' rise=1
+.meas tran gate_open_ps_e0 param='(((op0_pp+op0_nn)/2-op0_d_r)+((op0_pn+op0_np)/2-op0_d_f))*0.5e12'
+
+.meas tran op1_d_r when v(d_e1)='vdd/2' rise=1
+.meas tran op1_d_f when v(d_e1)='vdd/2' fall=1
+.meas tran op1_pp when v(g_pp_e1)='vdd/2' fall=1
+.meas tran op1_nn when v(g_nn_e1)='vdd/2' rise=1
+.meas tran op1_pn when v(g_pn_e1)='vdd/2' fall=1
+.meas tran op1_np when v(g_np_e1)='vdd/2' rise=1
+.meas tran gate_open_ps_e1 param='(((op1_pp+op1_nn)/2-op1_d_r)+((op1_pn+op1_np)/2-op1_d_f))*0.5e12'
+
+.meas tran op2_d_r when v(d_e2)='vdd/2' rise=1
+.meas tran op2_d_f when v(d_e2)='vdd/2' fall=1
+.meas tran op2_pp when v(g_pp_e2)='vdd/2' fall=1
+.meas tran op2_nn when v(g_nn_e2)='vdd/2' rise=1
+.meas tran op2_pn when v(g_pn_e2)='vdd/2' fall=1
+.meas tran op2_np when v(g_np_e2)='vdd/2' rise=1
+.meas tran gate_open_ps_e2 param='(((op2_pp+op2_nn)/2-op2_d_r)+((op2_pn+op2_np)/2-op2_d_f))*0.5e12'
+
+.meas tran op3_d_r when v(d_e3)='vdd/2' rise=1
+.meas tran op3_d_f when v(d_e3)='vdd/2' fall=1
+.meas tran op3_pp when v(g_pp_e3)='vdd/2' fall=1
+.meas tran op3_nn when v(g_nn_e3)='vdd/2' rise=1
+.meas tran op3_pn when v(g_pn_e3)='vdd/2' fall=1
+.meas tran op3_np when v(g_np_e3)='vdd/2' rise=1
+.meas tran gate_open_ps_e3 param='(((op3_pp+op3_nn)/2-op3_d_r)+((op3_pn+op3_np)/2-op3_d_f))*0.5e12'
+
+.meas tran cl0_d_r when v(d_w0)='vdd/2' rise=1
+.meas tran cl0_d_f when v(d_w0)='vdd/2' fall=1
+.meas tran cl0_pp when v(g_pp_w0)='vdd/2' rise=1
+.meas tran cl0_nn when v(g_nn_w0)='vdd/2' fall=1
+.meas tran cl0_pn when v(g_pn_w0)='vdd/2' rise=1
+.meas tran cl0_np when v(g_np_w0)='vdd/2' fall=1
+.meas tran gate_close_ps_l0 param='(((cl0_pp+cl0_nn)/2-cl0_d_r)+((cl0_pn+cl0_np)/2-cl0_d_f))*0.5e12'
+
+.meas tran cl1_d_r when v(d_w1)='vdd/2' rise=1
+.meas tran cl1_d_f when v(d_w1)='vdd/2' fall=1
+.meas tran cl1_pp when v(g_pp_w1)='vdd/2' rise=1
+.meas tran cl1_nn when v(g_nn_w1)='vdd/2' fall=1
+.meas tran cl1_pn when v(g_pn_w1)='vdd/2' rise=1
+.meas tran cl1_np when v(g_np_w1)='vdd/2' fall=1
+.meas tran gate_close_ps_l1 param='(((cl1_pp+cl1_nn)/2-cl1_d_r)+((cl1_pn+cl1_np)/2-cl1_d_f))*0.5e12'
+
+.meas tran cl2_d_r when v(d_w2)='vdd/2' rise=1
+.meas tran cl2_d_f when v(d_w2)='vdd/2' fall=1
+.meas tran cl2_pp when v(g_pp_w2)='vdd/2' rise=1
+.meas tran cl2_nn when v(g_nn_w2)='vdd/2' fall=1
+.meas tran cl2_pn when v(g_pn_w2)='vdd/2' rise=1
+.meas tran cl2_np when v(g_np_w2)='vdd/2' fall=1
+.meas tran gate_close_ps_l2 param='(((cl2_pp+cl2_nn)/2-cl2_d_r)+((cl2_pn+cl2_np)/2-cl2_d_f))*0.5e12'
+
+.meas tran cl3_d_r when v(d_w3)='vdd/2' rise=1
+.meas tran cl3_d_f when v(d_w3)='vdd/2' fall=1
+.meas tran cl3_pp when v(g_pp_w3)='vdd/2' rise=1
+.meas tran cl3_nn when v(g_nn_w3)='vdd/2' fall=1
+.meas tran cl3_pn when v(g_pn_w3)='vdd/2' rise=1
+.meas tran cl3_np when v(g_np_w3)='vdd/2' fall=1
+.meas tran gate_close_ps_l3 param='(((cl3_pp+cl3_nn)/2-cl3_d_r)+((cl3_pn+cl3_np)/2-cl3_d_f))*0.5e12'
+
+.meas tran gwin_e0_l0_ui param='(gate_close_ps_l0-gate_open_ps_e0)/400'
+.meas tran gwin_e0_l1_ui param='(gate_close_ps_l1-gate_open_ps_e0)/400'
+.meas tran gwin_e0_l2_ui param='(gate_close_ps_l2-gate_open_ps_e0)/400'
+.meas tran gwin_e0_l3_ui param='(gate_close_ps_l3-gate_open_ps_e0)/400'
+.meas tran gwin_e1_l0_ui param='(gate_close_ps_l0-gate_open_ps_e1)/400'
+.meas tran gwin_e1_l1_ui param='(gate_close_ps_l1-gate_open_ps_e1)/400'
+.meas tran gwin_e1_l2_ui param='(gate_close_ps_l2-gate_open_ps_e1)/400'
+.meas tran gwin_e1_l3_ui param='(gate_close_ps_l3-gate_open_ps_e1)/400'
+.meas tran gwin_e2_l0_ui param='(gate_close_ps_l0-gate_open_ps_e2)/400'
+.meas tran gwin_e2_l1_ui param='(gate_close_ps_l1-gate_open_ps_e2)/400'
+.meas tran gwin_e2_l2_ui param='(gate_close_ps_l2-gate_open_ps_e2)/400'
+.meas tran gwin_e2_l3_ui param='(gate_close_ps_l3-gate_open_ps_e2)/400'
+.meas tran gwin_e3_l0_ui param='(gate_close_ps_l0-gate_open_ps_e3)/400'
+.meas tran gwin_e3_l1_ui param='(gate_close_ps_l1-gate_open_ps_e3)/400'
+.meas tran gwin_e3_l2_ui param='(gate_close_ps_l2-gate_open_ps_e3)/400'
+.meas tran gwin_e3_l3_ui param='(gate_close_ps_l3-gate_open_ps_e3)/400'
+
+* Late opening of the fourth 1010 window against the isolated one, as boost lost after a transition
+.meas tran bl0_d1 when v(d_w0)='vdd/2' rise=1
+.meas tran bl0_d4 when v(d_w0)='vdd/2' rise=4
+.meas tran bl0_pp1 when v(g_pp_w0)='vdd/2' fall=1
+.meas tran bl0_pp4 when v(g_pp_w0)='vdd/2' fall=4
+.meas tran bl0_nn1 when v(g_nn_w0)='vdd/2' rise=1
+.meas tran bl0_nn4 when v(g_nn_w0)='vdd/2' rise=4
+.meas tran blank_ps_l0 param='((bl0_pp4+bl0_nn4)/2-bl0_d4-(bl0_pp1+bl0_nn1)/2+bl0_d1)*1e12'
+.meas tran bl1_d1 when v(d_w1)='vdd/2' rise=1
+.meas tran bl1_d4 when v(d_w1)='vdd/2' rise=4
+.meas tran bl1_pp1 when v(g_pp_w1)='vdd/2' fall=1
+.meas tran bl1_pp4 when v(g_pp_w1)='vdd/2' fall=4
+.meas tran bl1_nn1 when v(g_nn_w1)='vdd/2' rise=1
+.meas tran bl1_nn4 when v(g_nn_w1)='vdd/2' rise=4
+.meas tran blank_ps_l1 param='((bl1_pp4+bl1_nn4)/2-bl1_d4-(bl1_pp1+bl1_nn1)/2+bl1_d1)*1e12'
+.meas tran bl2_d1 when v(d_w2)='vdd/2' rise=1
+.meas tran bl2_d4 when v(d_w2)='vdd/2' rise=4
+.meas tran bl2_pp1 when v(g_pp_w2)='vdd/2' fall=1
+.meas tran bl2_pp4 when v(g_pp_w2)='vdd/2' fall=4
+.meas tran bl2_nn1 when v(g_nn_w2)='vdd/2' rise=1
+.meas tran bl2_nn4 when v(g_nn_w2)='vdd/2' rise=4
+.meas tran blank_ps_l2 param='((bl2_pp4+bl2_nn4)/2-bl2_d4-(bl2_pp1+bl2_nn1)/2+bl2_d1)*1e12'
+.meas tran bl3_d1 when v(d_w3)='vdd/2' rise=1
+.meas tran bl3_d4 when v(d_w3)='vdd/2' rise=4
+.meas tran bl3_pp1 when v(g_pp_w3)='vdd/2' fall=1
+.meas tran bl3_pp4 when v(g_pp_w3)='vdd/2' fall=4
+.meas tran bl3_nn1 when v(g_nn_w3)='vdd/2' rise=1
+.meas tran bl3_nn4 when v(g_nn_w3)='vdd/2' rise=4
+.meas tran blank_ps_l3 param='((bl3_pp4+bl3_nn4)/2-bl3_d4-(bl3_pp1+bl3_nn1)/2+bl3_d1)*1e12'
 
 * ------------------------------------------------------------------------------
 * Supply current over the 1010 run, copy w3

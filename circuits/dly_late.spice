@@ -20,18 +20,23 @@ xcode0_p code0_b code0 vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=
 * Coded line bias, 0.625 uA units
 * ------------------------------------------------------------------------------
 
+* The legs step evenly in 1/I. Code 3 is set so that the next bit's window is
+* not held back by this one at the slow corner. Most of the line's delay is in
+* its switches and restoring inverters, so the lower codes are packed closer
+* than 0.12 UI there.
+
 xdiode ibn ibn vss vss sg13_lv_nmos w=1u l=1u m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; takes the 20 uA
 
-xleg0   leg0 ibn     vss  vss sg13_lv_nmos w=1u l=1u    m=48     as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; code 0
+xleg0   leg0 ibn     vss  vss sg13_lv_nmos w=1u l=1u    m=120    as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; code 0
 xsel0_a sel0 code1_b leg0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsel0_b bp   code0_b sel0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xleg1   leg1 ibn     vss  vss sg13_lv_nmos w=1u l=1u    m=34     as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; code 1
+xleg1   leg1 ibn     vss  vss sg13_lv_nmos w=1u l=1u    m=64     as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; code 1
 xsel1_a sel1 code1_b leg1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsel1_b bp   code0   sel1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xleg2   leg2 ibn     vss  vss sg13_lv_nmos w=1u l=1u    m=26     as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; code 2
+xleg2   leg2 ibn     vss  vss sg13_lv_nmos w=1u l=1u    m=44     as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; code 2
 xsel2_a sel2 code1   leg2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsel2_b bp   code0_b sel2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xleg3   leg3 ibn     vss  vss sg13_lv_nmos w=1u l=1u    m=21     as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; code 3
+xleg3   leg3 ibn     vss  vss sg13_lv_nmos w=1u l=1u    m=35     as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; code 3
 xsel3_a sel3 code1   leg3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsel3_b bp   code0   sel3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
