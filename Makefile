@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup lane test signoff check channel-plot logic-plot clean
+.PHONY: setup lane tree presets test signoff check channel-plot logic-plot clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -35,6 +35,37 @@ lane: setup
 	cp $$eye build/lane/eye_typical.png; \
 	echo "far-end eye: build/lane/eye_typical.png"; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exited $$status: a row of the lane bench is missed or not measured (see above)"; fi
+
+# ------------------------------------------------------------------------------
+# Serialiser tree: every corner, start states at typical, slack at slow
+# ------------------------------------------------------------------------------
+
+# No row holds these benches, so signoff run leaves them out. Each run keeps its
+# figures in its own folder under build/tree.
+tree: setup
+	for corner in typical slow fast; do \
+	  signoff sim signoff/aalspur.toml tree --corner $$corner --out build/tree/nominal_$$corner || exit 1; \
+	done
+	signoff sim signoff/aalspur.toml tree_states --corner typical --out build/tree/states_typical
+	signoff sim signoff/aalspur.toml tree_sweep --corner slow --out build/tree/sweep_slow
+
+# ------------------------------------------------------------------------------
+# Presets of both channels from block runs at every corner
+# ------------------------------------------------------------------------------
+
+# Each corner keeps its block responses under build/presets, and the package and
+# the margin table in doc/presets.rst are written from them.
+PRESET_CORNERS := typical slow fast
+PRESET_RUNS    := build/presets
+PRESET_FILES    = $(foreach corner,$(PRESET_CORNERS),$(PRESET_RUNS)/$(corner)/spec/linkruns/$(corner)/responses_$(corner)_$(1).npz)
+
+presets: setup
+	@for corner in $(PRESET_CORNERS); do \
+	  signoff sim signoff/aalspur.toml linkruns --corner $$corner --out $(PRESET_RUNS)/$$corner || exit 1; \
+	done
+	$(PY) -m aalspur.presets --channel24 $(call PRESET_FILES,24) --channel8 $(call PRESET_FILES,8) \
+	  --out rtl/presets_pkg.sv --table doc/presets.rst
+	@echo "presets: rtl/presets_pkg.sv and doc/presets.rst written"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them
