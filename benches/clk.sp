@@ -25,10 +25,10 @@ vck46      src46      0   pulse(0 {vdd} 100p 50p 50p 318p 800p)
 * a latch_mux clock pin (15 fF), the first div2 (5 fF) and 20 fF of wire, each
 * ckb the same less the div2, and both drive a duty filter.
 
-* d50_zero, code 9
+* d50_zero, code 7
 rs_d50_zero      src50      in_d50_zero   50
 xckin_d50_zero   in_d50_zero   buf_d50_zero   vdd_ckin 0 ckin
-xdcc_d50_zero    buf_d50_zero  0 vdd 0 0 vdd  dc_d50_zero  vdd_dcc 0 dcc
+xdcc_d50_zero    buf_d50_zero  0 0 vdd vdd vdd  dc_d50_zero  vdd_dcc 0 dcc
 xckgen_d50_zero  dc_d50_zero   ck_d50_zero  ckb_d50_zero  vdd_ckgen 0 ckgen
 xfilt_d50_zero   ck_d50_zero   ckb_d50_zero  vfp_d50_zero  vfn_d50_zero  vdd 0 duty_filt
 cck_d50_zero     ck_d50_zero   0   40f
@@ -52,19 +52,19 @@ xfilt_d50_max   ck_d50_max   ckb_d50_max  vfp_d50_max  vfn_d50_max  vdd 0 duty_f
 cck_d50_max     ck_d50_max   0   40f
 cckb_d50_max    ckb_d50_max  0   35f
 
-* d46_zero, code 9
+* d46_zero, code 7
 rs_d46_zero      src46      in_d46_zero   50
 xckin_d46_zero   in_d46_zero   buf_d46_zero   vdd 0 ckin
-xdcc_d46_zero    buf_d46_zero  0 vdd 0 0 vdd  dc_d46_zero  vdd 0 dcc
+xdcc_d46_zero    buf_d46_zero  0 0 vdd vdd vdd  dc_d46_zero  vdd 0 dcc
 xckgen_d46_zero  dc_d46_zero   ck_d46_zero  ckb_d46_zero  vdd 0 ckgen
 xfilt_d46_zero   ck_d46_zero   ckb_d46_zero  vfp_d46_zero  vfn_d46_zero  vdd 0 duty_filt
 cck_d46_zero     ck_d46_zero   0   40f
 cckb_d46_zero    ckb_d46_zero  0   35f
 
-* d46_fix, code 22
+* d46_fix, code 18
 rs_d46_fix      src46      in_d46_fix   50
 xckin_d46_fix   in_d46_fix   buf_d46_fix   vdd 0 ckin
-xdcc_d46_fix    buf_d46_fix  vdd 0 vdd vdd 0  dc_d46_fix  vdd 0 dcc
+xdcc_d46_fix    buf_d46_fix  vdd 0 0 vdd 0  dc_d46_fix  vdd 0 dcc
 xckgen_d46_fix  dc_d46_fix   ck_d46_fix  ckb_d46_fix  vdd 0 ckgen
 xfilt_d46_fix   ck_d46_fix   ckb_d46_fix  vfp_d46_fix  vfn_d46_fix  vdd 0 duty_filt
 cck_d46_fix     ck_d46_fix   0   40f

@@ -35,8 +35,8 @@ Xoc_n       ck     t3     vss    vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36
 Xoc_p       ck     t3     vdd    vdd  sg13_lv_pmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xot_n       ckb    c3     vss    vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xot_p       ckb    c3     vdd    vdd  sg13_lv_pmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xox_n       ckb    ck     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ output crossing alignment
-Xox_p       ckb    ck     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xoy_n       ck     ckb    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xoy_p       ck     ckb    vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xox_n       ckb    ck     vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half the drivers, holds the high-time sum to the period
+Xox_p       ckb    ck     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xoy_n       ck     ckb    vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xoy_p       ck     ckb    vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends ckgen

@@ -5,121 +5,118 @@
 * Junctions: one finger per device, m copies for width; as=ad=w*0.34u and
 * ps=pd=2*(w+0.34u) per copy.
 
-* The fine stage ramps its node with binary multiples of one current source,
-* all mirrored from an always-on rppd reference, so each step follows that
-* resistor rather than the strength of the switches. The end stage adds a
-* resistor-limited edge only at codes 0 and 31 for the coarse reach.
+* Two equal stages skew the clock. Each charges its node through an rppd
+* resistor and discharges it through a strong switch, so only the rising ramp
+* is slow, and every step is that resistance times a switched capacitance.
+* Caps on xr delay the falling edge of ck_dc and caps on xs its rising edge.
+* Both ramps cross the same kind of inverter, so a threshold shift over the
+* corners moves both edges alike and leaves the zero-skew code in place.
 
-* A code bit at vdd switches on its pull-down leg and off its pull-up leg, so a
-* higher code gives a later falling and an earlier rising edge of ck_dc.
-
-* ------------------------------------------------------------------------------
-* dcc_fine
-* ------------------------------------------------------------------------------
-
-.subckt dcc_fine a x dcc4 dcc3 dcc2 dcc1 dcc0 vbp vbn vdd vss
-
-* clock switches
-Xpck        x      a      up     vdd  sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ sized to drop little against the sources
-Xnck        x      a      dn     vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-
-* always-on sources
-Xpbase      up     vbp    vdd    vdd  sg13_lv_pmos w=1.2u l=0.5u ng=1 m=48 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 48 units, mirrored from the rppd reference
-Xnbase      dn     vbn    vss    vss  sg13_lv_nmos w=0.7u l=0.5u ng=1 m=48 as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ wider than the reference, balances the two edges
-
-* code legs
-Xpl0        up     dcc0   ps0    vdd  sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ on at a code bit of 0
-Xps0        ps0    vbp    vdd    vdd  sg13_lv_pmos w=1.2u l=0.5u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ weight 1
-Xnl0        dn     dcc0   ns0    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ on at a code bit of 1
-Xns0        ns0    vbn    vss    vss  sg13_lv_nmos w=0.7u l=0.5u ng=1 m=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-Xpl1        up     dcc1   ps1    vdd  sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-Xps1        ps1    vbp    vdd    vdd  sg13_lv_pmos w=1.2u l=0.5u ng=1 m=2 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ weight 2
-Xnl1        dn     dcc1   ns1    vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xns1        ns1    vbn    vss    vss  sg13_lv_nmos w=0.7u l=0.5u ng=1 m=2 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-Xpl2        up     dcc2   ps2    vdd  sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-Xps2        ps2    vbp    vdd    vdd  sg13_lv_pmos w=1.2u l=0.5u ng=1 m=4 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ weight 4
-Xnl2        dn     dcc2   ns2    vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xns2        ns2    vbn    vss    vss  sg13_lv_nmos w=0.7u l=0.5u ng=1 m=4 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-Xpl3        up     dcc3   ps3    vdd  sg13_lv_pmos w=3.2u l=0.13u ng=1 m=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-Xps3        ps3    vbp    vdd    vdd  sg13_lv_pmos w=1.2u l=0.5u ng=1 m=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ weight 8
-Xnl3        dn     dcc3   ns3    vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xns3        ns3    vbn    vss    vss  sg13_lv_nmos w=0.7u l=0.5u ng=1 m=8 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-Xpl4        up     dcc4   ps4    vdd  sg13_lv_pmos w=6.4u l=0.13u ng=1 m=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-Xps4        ps4    vbp    vdd    vdd  sg13_lv_pmos w=1.2u l=0.5u ng=1 m=16 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ weight 16
-Xnl4        dn     dcc4   ns4    vss  sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-Xns4        ns4    vbn    vss    vss  sg13_lv_nmos w=0.7u l=0.5u ng=1 m=16 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-
-* ramp capacitance
-Xcn         vss    x      vss    vss  sg13_lv_nmos w=2.3u l=1u ng=1 m=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u  $ swamps the switch charge sharing
-Xcp         vdd    x      vdd    vdd  sg13_lv_pmos w=2.3u l=1u ng=1 m=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
-.ends dcc_fine
-
-* ------------------------------------------------------------------------------
-* dcc_end
-* ------------------------------------------------------------------------------
-
-.subckt dcc_end a x dcc4 dcc3 dcc2 dcc1 dcc0 vdd vss
-
-* clock switches
-Xpck        up     a      vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xnck        dn     a      vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* resistor legs
-Xrup        up     x      vss         rppd w=1u l=14u  $ sets the end-code edge
-Xrdn        x      dn     vss         rppd w=1u l=14u
-
-* bypass legs
-Xpstrong    x      all_one up     vdd  sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ off only at code 31
-Xnstrong    x      any_one dn     vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ off only at code 0
-
-* end-code decode
-Xdnn0       nand_out dcc0   nand1  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdnn1       nand1  dcc1   nand2  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdnn2       nand2  dcc2   nand3  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdnn3       nand3  dcc3   nand4  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdnn4       nand4  dcc4   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdnp0       nand_out dcc0   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdnp1       nand_out dcc1   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdnp2       nand_out dcc2   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdnp3       nand_out dcc3   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdnp4       nand_out dcc4   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdrp0       nor_out dcc0   nor1   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xdrp1       nor1   dcc1   nor2   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xdrp2       nor2   dcc2   nor3   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xdrp3       nor3   dcc3   nor4   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xdrp4       nor4   dcc4   vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xdrn0       nor_out dcc0   vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdrn1       nor_out dcc1   vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdrn2       nor_out dcc2   vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdrn3       nor_out dcc3   vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdrn4       nor_out dcc4   vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xall_n      all_one nand_out vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xall_p      all_one nand_out vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xany_n      any_one nor_out vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xany_p      any_one nor_out vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends dcc_end
-
-* ------------------------------------------------------------------------------
-* dcc
-* ------------------------------------------------------------------------------
+* The code has three bands, each leg on one decoded switch. The fine legs on
+* xr follow the code in binary. The high coarse legs on xr join only at codes
+* 24 to 31, and the low coarse legs on xs, with one fixed leg, only at codes 0
+* to 7 (counting down), so steps are fine from code 8 to 24 and coarse beyond.
+* A coarse leg joins only in the direction of its own step, so the band edges
+* stay monotonic whatever the matching, and the fine legs are unit copies.
 
 .subckt dcc ck_buf dcc4 dcc3 dcc2 dcc1 dcc0 ck_dc vdd vss
 
-* leg bias
-Xrref       vdd    vbn    vss         rppd w=0.5u l=58u  $ always-on reference, sets every leg current
-Xnref       vbn    vbn    vss    vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xnmir       vbp    vbn    vss    vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xpref       vbp    vbp    vdd    vdd  sg13_lv_pmos w=1.2u l=0.5u ng=1 m=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xcbn        vss    vbn    vss    vss  sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ holds the bias against clock kick
-Xcbp        vdd    vbp    vdd    vdd  sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* segment decode
+Xna_n1      nand43 dcc4   na1    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ static decode, minimum gates
+Xna_n2      na1    dcc3   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xna_p1      nand43 dcc4   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xna_p2      nand43 dcc3   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtop_n      top    nand43 vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ high at codes 24 to 31
+Xtop_p      top    nand43 vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xno_p1      nor43  dcc4   no1    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xno_p2      no1    dcc3   vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xno_n1      nor43  dcc4   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xno_n2      nor43  dcc3   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xabove_n    above  nor43  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ low at codes 0 to 7
+Xabove_p    above  nor43  vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* fine stage
-Xfine   ck_buf fine_x dcc4 dcc3 dcc2 dcc1 dcc0 vbp vbn vdd vss dcc_fine
-Xfine_out_n mid    fine_x vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ skewed low, moves the zero-skew code toward mid-range
-Xfine_out_p mid    fine_x vdd    vdd  sg13_lv_pmos w=1.7u l=0.13u ng=1 m=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
+* leg decode
+Xhd0_n1     hb0    dcc0   hs0    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ gate of high leg 0, inverted
+Xhd0_n2     hs0    top    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhd0_p1     hb0    dcc0   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhd0_p2     hb0    top    vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhg0_n      hg0    hb0    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhg0_p      hg0    hb0    vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xhd1_n1     hb1    dcc1   hs1    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhd1_n2     hs1    top    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhd1_p1     hb1    dcc1   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhd1_p2     hb1    top    vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhg1_n      hg1    hb1    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhg1_p      hg1    hb1    vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xhd2_n1     hb2    dcc2   hs2    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhd2_n2     hs2    top    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhd2_p1     hb2    dcc2   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhd2_p2     hb2    top    vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhg2_n      hg2    hb2    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhg2_p      hg2    hb2    vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xld0_p1     lb0    dcc0   ls0    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate of low leg 0, inverted
+Xld0_p2     ls0    above  vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xld0_n1     lb0    dcc0   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xld0_n2     lb0    above  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xld1_p1     lb1    dcc1   ls1    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xld1_p2     ls1    above  vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xld1_n1     lb1    dcc1   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xld1_n2     lb1    above  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xld2_p1     lb2    dcc2   ls2    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xld2_p2     ls2    above  vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xld2_n1     lb2    dcc2   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xld2_n2     lb2    above  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* end-code stage
-Xend    mid end_x dcc4 dcc3 dcc2 dcc1 dcc0 vdd vss dcc_end
-Xend_out_n  ck_dc  end_x  vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xend_out_p  ck_dc  end_x  vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* first rise-starved stage
+Xr_res      vdd    up_r   vss         rppd w=1u l=3u  $ about 1 kOhm, sets the rise of xr
+Xr_pck      xr     ck_buf up_r   vdd  sg13_lv_pmos w=12u l=0.13u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ small against the resistor at every corner
+Xr_nck      xr     ck_buf vss    vss  sg13_lv_nmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ empties every leg within the shortest input phase
+
+* fine legs on xr, binary in the code
+Xf0_sw      xr     dcc0   cf0    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ one unit switch per unit cap
+Xf1_sw      xr     dcc1   cf1    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xf2_sw      xr     dcc2   cf2    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xf3_sw      xr     dcc3   cf3    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xf4_sw      xr     dcc4   cf4    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xf0_cap     vdd    cf0    vdd    vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ unit fine step
+Xf1_cap     vdd    cf1    vdd    vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+Xf2_cap     vdd    cf2    vdd    vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+Xf3_cap     vdd    cf3    vdd    vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+Xf4_cap     vdd    cf4    vdd    vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+
+* high coarse legs on xr, codes 24 to 31
+Xh0_sw      xr     hg0    ch0    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one switch per two unit caps, small against the resistor
+Xh1_sw      xr     hg1    ch1    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xh2_sw      xr     hg2    ch2    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xh0_cap     vdd    ch0    vdd    vdd  sg13_lv_pmos w=0.5u l=0.2u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ two unit caps a coarse unit
+Xh1_cap     vdd    ch1    vdd    vdd  sg13_lv_pmos w=0.5u l=0.2u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xh2_cap     vdd    ch2    vdd    vdd  sg13_lv_pmos w=0.5u l=0.2u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* buffers to the second stage
+Xm1_n       a2     xr     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same as the output buffer, which xs drives
+Xm1_p       a2     xr     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_n       a3     a2     vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the second stage's 20u of switch gate
+Xm2_p       a3     a2     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* second rise-starved stage, a copy of the first
+Xs_res      vdd    up_s   vss         rppd w=1u l=3u  $ same as the first stage, so both ramps track
+Xs_pck      xs     a3     up_s   vdd  sg13_lv_pmos w=12u l=0.13u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ as in the first stage
+Xs_nck      xs     a3     vss    vss  sg13_lv_nmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as in the first stage
+Xs_trim     vdd    xs     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=9 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ puts a 46 % clock mid-way in the fine band
+
+* low coarse legs on xs, codes 0 to 7
+Xlc_sw      xs     nor43  clc    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ on below code 8
+Xl0_sw      xs     lb0    cl0    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ about one switch per two unit caps, small against the resistor
+Xl1_sw      xs     lb1    cl1    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xl2_sw      xs     lb2    cl2    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xlc_cap     vdd    clc    vdd    vdd  sg13_lv_pmos w=0.36u l=0.2u ng=1 m=5 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u  $ first low step
+Xl0_cap     vdd    cl0    vdd    vdd  sg13_lv_pmos w=0.36u l=0.2u ng=1 m=5 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
+Xl1_cap     vdd    cl1    vdd    vdd  sg13_lv_pmos w=0.36u l=0.2u ng=1 m=10 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
+Xl2_cap     vdd    cl2    vdd    vdd  sg13_lv_pmos w=0.36u l=0.2u ng=1 m=20 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
+
+* output buffer
+Xo1_n       a5     xs     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xo1_p       a5     xs     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xo2_n       ck_dc  a5     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives ckgen and 10 fF of wire
+Xo2_p       ck_dc  a5     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends dcc
