@@ -169,6 +169,43 @@ def alternate_widths(t, v, level, start):
     return float(high.mean()), float(low.mean())
 
 
+def rise_phase(t, v, level, start, period):
+    """Phase of the rising crossings of a 1010 pattern after start, modulo period.
+
+    The crossings are averaged on the circle, so a phase near zero that
+    wraps between samples still reads as one value.
+    """
+    if not (np.isfinite(period) and period > 0):
+        raise ResponseError(f"period {period!r} must be positive")
+    rises = crossings(t, v, level, rising=True)
+    rises = rises[rises > start]
+    if rises.size < MIN_EDGES:
+        raise ResponseError(f"only {rises.size} rising edges after {start * 1e9:.3f} ns")
+    angle = 2 * np.pi * rises / period
+    mean = np.angle(np.exp(1j * angle).mean())
+    spread = np.abs(np.angle(np.exp(1j * (angle - mean))))
+    if spread.max() * period / (2 * np.pi) > 0.05 * period:
+        raise ResponseError("rising edges do not repeat at the period")
+    return float((mean % (2 * np.pi)) * period / (2 * np.pi))
+
+
+def slot_bits(t, v, level, first, ui, duty):
+    """Bits of a serial waveform, one a slot from first to the end of the waveform.
+
+    Slot k starts at first + kT, plus the high-time error e when k is odd,
+    and is read at its middle.
+    """
+    t, v = _waveform(t, v)
+    if not (np.isfinite(ui) and ui > 0 and abs(duty) < ui / 4):
+        raise ResponseError(f"slot of {ui!r} s with error {duty!r} s is not usable")
+    count = int(np.floor((t[-1] - first) / ui)) - 1
+    if first < t[0] or count < 2:
+        raise ResponseError(f"fewer than two whole slots from {first * 1e9:.3f} ns")
+    index = np.arange(count)
+    middles = first + index * ui + duty * (index % 2) + 0.5 * ui
+    return (np.interp(middles, t, v) > level).astype(np.uint8)
+
+
 def duty_error(t, v, level, start):
     """High-time error e: high bits last T + e and low bits T - e."""
     high, low = alternate_widths(t, v, level, start)

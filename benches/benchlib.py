@@ -161,16 +161,26 @@ def control_levels(preset):
     return static_levels(bits.items())
 
 
-def aggressor_sources(bit_count, offset, vdd):
-    """Two aggressor pairs, each its own PRBS15, 60 ps edges behind 50 ohm."""
+def aggressor_bits(bit_count):
+    """PRBS15 bits of both aggressors, each from its own seed."""
     from aalspur import prbs
+    return [prbs.bits(15, bit_count, seed=seed) for seed in AGGRESSOR_SEEDS]
+
+
+def aggressor_sources(bit_count, offset, vdd):
+    """Two aggressor pairs, each its own PRBS15, 60 ps edges behind 50 ohm.
+
+    offset is one time for both aggressors or a pair, one each.
+    """
+    offsets = tuple(offset) if isinstance(offset, (tuple, list)) else (offset, offset)
+    if len(offsets) != len(AGGRESSOR_SEEDS):
+        raise BenchError(f"{len(offsets)} aggressor offsets given, {len(AGGRESSOR_SEEDS)} expected")
     common = vdd / 2
     lines = []
-    for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
-        bits = prbs.bits(15, bit_count, seed=seed)
+    for index, (bits, start) in enumerate(zip(aggressor_bits(bit_count), offsets), start=1):
         for side, sign in (("p", 1), ("n", -1)):
             high, low = common + sign * 0.15, common - sign * 0.15
-            points = pwl(bits, UI, offset, low, high, 60e-12)
+            points = pwl(bits, UI, start, low, high, 60e-12)
             lines.append(f"va{index}{side} asrc{index}{side} 0 {pwl_text(points)}")
             lines.append(f"ra{index}{side} asrc{index}{side} a{index}{side}_near 50")
             lines.append(f"rt{index}{side} a{index}{side}_far acm 50")

@@ -148,7 +148,7 @@ def offset_run(env, folder):
 # Code table and the logic's search
 # ==============================================================================
 
-def search(env, folder, offset_model_mv, common_mv, tau_ns):
+def search(env, folder, offset_model_mv, common_mv, tau_ns, duty=DUTY):
     """The logic's search on the model, with each code it sets measured on transistors.
 
     The search reads no code that it never sets, so once every code that it
@@ -160,14 +160,14 @@ def search(env, folder, offset_model_mv, common_mv, tau_ns):
         if measured:
             errors = calibration.detector_errors(measured, common_mv, env["vdd"])
         else:
-            errors = {logic.RESET_CODE: (DUTY - 0.5) * PERIOD_PS}
-        table = calibration.model_table(errors, DUTY, NOMINAL_STEP_PS)
-        result = logic.search_code(table, offset_model_mv, DUTY, tau_ns,
+            errors = {logic.RESET_CODE: (duty - 0.5) * PERIOD_PS}
+        table = calibration.model_table(errors, duty, NOMINAL_STEP_PS)
+        result = logic.search_code(table, offset_model_mv, duty, tau_ns,
                                    folder / f"logic_{round_index}")
         wanted = sorted(calibration.set_codes(result) - measured.keys())
         if not wanted and measured:
             return result, measured, cpu
-        found = clockruns.code_errors(env, DUTY, folder / f"codes_{round_index}", wanted)
+        found = clockruns.code_errors(env, duty, folder / f"codes_{round_index}", wanted)
         cpu += found["cpu"]
         for code, ck, total in zip(found["codes"], found["ck_error"], found["sum_error"]):
             measured[code] = (float(ck), float(total))

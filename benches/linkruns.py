@@ -339,10 +339,31 @@ rload_n   txn  vterm 50
 {analysis('duty', ['v(serial)'], DUTY_STOP, DUTY_STEP)}"""
 
 
-def duty_distortion(env, folder, dcc=None):
+def serial_timing(env, folder, dcc=None):
+    """High-time error of the last stage's clock and the phase of its rising bits, s."""
     dcc = lane.PRESET["dcc"] if dcc is None else dcc
     t, (serial,), cpu = run(env, folder / "duty", "duty", duty_deck(env, dcc), 1)
-    return response.duty_error(t, serial, env["vdd"] / 2, DUTY_FROM), cpu
+    level = env["vdd"] / 2
+    duty = response.duty_error(t, serial, level, DUTY_FROM)
+    phase = response.rise_phase(t, serial, level, DUTY_FROM, 2 * UI)
+    return duty, phase, cpu
+
+
+def duty_distortion(env, folder, dcc=None):
+    duty, _, cpu = serial_timing(env, folder, dcc)
+    return duty, cpu
+
+
+def trained_code(env, folder):
+    """DCC code that the logic keeps on the detector model, bench clock at 50 %."""
+    import duty
+    comparator = duty.offset_run(env, Path(folder) / "comparator")
+    offset_model_mv = comparator["offset_mv"] * duty.MODEL_VDD / env["vdd"]
+    result, _, cpu = duty.search(env, Path(folder) / "search", offset_model_mv,
+                                 comparator["common_mv"], comparator["tau_ns"], duty=0.5)
+    if result["timeout"] or not (result["straight_found"] and result["swapped_found"]):
+        raise BenchError(f"the duty search at 50 % failed: time-out {result['timeout']}")
+    return result["code"], cpu + comparator["cpu"]
 
 
 # ------------------------------------------------------------------------------
@@ -352,8 +373,8 @@ def duty_distortion(env, folder, dcc=None):
 def timing_runs(env, folder, dcc=None):
     """Gate delays per code and the duty distortion, shared by both channels."""
     early, late, cpu = window_delays(env, Path(folder))
-    duty, seconds = duty_distortion(env, Path(folder), dcc)
-    return {"early": early, "late": late, "duty": duty}, cpu + seconds
+    duty, phase, seconds = serial_timing(env, Path(folder), dcc)
+    return {"early": early, "late": late, "duty": duty, "phase": phase}, cpu + seconds
 
 
 def channel_runs(env, folder, length, timing):
@@ -391,7 +412,10 @@ def report(responses):
 
 def main():
     env = benchlib.environment()
-    timing, cpu = timing_runs(env, env["dir"])
+    code, cpu = trained_code(env, env["dir"] / "training")
+    timing, seconds = timing_runs(env, env["dir"], code)
+    cpu += seconds
+    print(f"dcc = {code}")
     for code in range(4):
         print(f"early_delay_ps_{code} = {1e12 * timing['early'][code]:.2f}")
         print(f"late_gate_delay_ps_{code} = {1e12 * timing['late'][code]:.2f}")

@@ -19,13 +19,16 @@ def main():
     env = benchlib.environment()
     preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
 
-    results, cpu = linkruns.block_runs(env, env["dir"], (LENGTH,))
+    code, cpu = linkruns.trained_code(env, env["dir"] / "training")
+    results, seconds = linkruns.block_runs(env, env["dir"], (LENGTH,), dcc=code)
+    cpu += seconds
     responses = results[LENGTH]
     model.save_responses(responses, env["dir"] / f"responses_{env['corner']}_{LENGTH}.npz")
     eye = model.analyse(responses, preset)
     model.plot_margins(eye, responses, env["dir"] / "margins.png")
 
     # Committed preset and its margins
+    print(f"dcc = {code}")
     print(f"pe_cur = {preset['pe_cur']}")
     print(f"early = {preset['early']}")
     print(f"late = {preset['late']}")
