@@ -11,13 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
 from benchlib import UI
 
-from aalspur import channel, pad
+from aalspur import channel, pad, presets
 
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------
 
-PRESET       = {"early": 1, "late": 2}
+PACKAGE      = Path("rtl") / "presets_pkg.sv"
+LENGTH       = 24
 RELEASE      = 20e-9
 WAITS        = 2e-6 + 4e-6
 QUIET        = 16
@@ -51,8 +52,9 @@ def emphasis_bits(setting):
 def deck(env, channel_file, bits, start, controls, timing, saves):
     vdd = env["vdd"]
     data = benchlib.pwl(bits, UI, start, 0.0, vdd, 40e-12)
-    delays = [("e1", PRESET["early"] >> 1), ("e0", PRESET["early"] & 1),
-              ("l1", PRESET["late"] >> 1), ("l0", PRESET["late"] & 1)]
+    preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
+    delays = [("e1", preset["early"] >> 1), ("e0", preset["early"] & 1),
+              ("l1", preset["late"] >> 1), ("l0", preset["late"] & 1)]
     probes = " ".join(saves)
     return f"""{benchlib.deck_head(env, 'txdc')}
 

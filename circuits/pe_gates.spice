@@ -78,10 +78,10 @@ xsteer_p_na_l steer_p     l_pass steer_p_mid vss sg13_lv_nmos w=12u l=0.13u as=4
 xsteer_p_na_g steer_p     g_pp   steer_p_mid vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xsteer_p_nb_l steer_p_mid l_a    vss         vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xsteer_p_nb_g steer_p_mid g_pn   vss         vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xsteer_p_pa_l steer_p_pa  l_pass vdd         vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; slow edge, small for the late and window loads
-xsteer_p_pa_g steer_p     g_pp   steer_p_pa  vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsteer_p_pb_l steer_p_pb  l_a    vdd         vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsteer_p_pb_g steer_p     g_pn   steer_p_pb  vdd sg13_lv_pmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsteer_p_pa_l steer_p_pa  l_pass vdd         vdd sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; wide, so the P dummies let go soon after the window opens
+xsteer_p_pa_g steer_p     g_pp   steer_p_pa  vdd sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xsteer_p_pb_l steer_p_pb  l_a    vdd         vdd sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xsteer_p_pb_g steer_p     g_pn   steer_p_pb  vdd sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * steer_n rises on the late edge, falls once g_np or g_nn has risen
 xsteer_n_pa_l steer_n_mid l_a    vdd         vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; 2-stack into 65 fF of dummy gate
