@@ -56,13 +56,15 @@ tree: setup
 # Each corner keeps its block responses under build/presets, and the package and
 # the margin table in doc/presets.rst are written from them.
 PRESET_CORNERS := typical slow fast
+comma          := ,
+space          := $(empty) $(empty)
 PRESET_RUNS    := build/presets
-PRESET_FILES    = $(foreach corner,$(PRESET_CORNERS),$(PRESET_RUNS)/$(corner)/spec/linkruns/$(corner)/responses_$(corner)_$(1).npz)
+PRESET_FILES    = $(foreach corner,$(PRESET_CORNERS),$(PRESET_RUNS)/spec/linkruns/$(corner)/responses_$(corner)_$(1).npz)
 
 presets: setup
-	@for corner in $(PRESET_CORNERS); do \
-	  signoff sim signoff/aalspur.toml linkruns --corner $$corner --out $(PRESET_RUNS)/$$corner || exit 1; \
-	done
+	rm -rf $(PRESET_RUNS)
+	signoff sim -j 3 --samples 0 signoff/aalspur.toml linkruns --corner $(subst $(space),$(comma),$(PRESET_CORNERS)) \
+	  --out $(PRESET_RUNS)
 	$(PY) -m aalspur.presets --channel24 $(call PRESET_FILES,24) --channel8 $(call PRESET_FILES,8) \
 	  --out rtl/presets_pkg.sv --table doc/presets.rst
 	@echo "presets: rtl/presets_pkg.sv and doc/presets.rst written"

@@ -7,10 +7,12 @@ Aalspur design review findings
 
 The plan was reviewed twice before design work. The first review worked concrete cases through the
 plan by hand (R1 to R11). The second review added four cases (S1 to S4) on the slow-corner swing, the
-duty corrector's step size, start-up from power-down and the duty bench's pattern. The table below
-gives each failing case, its severity, the fix taken into the design, and the run that covers it.
-A run marked *later* comes with a part of the lane that is not built yet and is listed in
-``signoff/pending``.
+duty corrector's step size, start-up from power-down and the duty bench's pattern. The first lane on
+transistors was then reviewed from its netlists, benches and waveforms (L1 to L12), and the changed
+plan once more by hand (C1 to C5). Building the logic, the link model and the duty bench found
+further faults (B1 to B8). The table below gives each failing case, its severity, the fix taken into
+the design, and the run that covers it. A run marked *later* comes with a part of the lane that is
+not built yet, and a fix marked *open* is listed in ``signoff/pending``.
 Figures quoted in the table come from schematic ngspice runs of the bench named beside them.
 
 .. list-table::
@@ -42,22 +44,22 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
        leave 14 ps of width difference.
      - Serious
      - A non-uniform 5-bit code with fine steps of 3 ps or less, coarse steps to 80 ps.
-     - Clock block bench ``benches/clk.sp`` prints the code table. Row ``duty`` comes with the duty
-       bench (*later*).
+     - ``dcc`` prints the steps, reach and residual at every corner (rows ``dcc_step``,
+       ``dcc_balance_step``, ``dcc_residual``). Row ``duty`` on the duty bench.
    * - R4
      - Summing straight and swapped comparator decisions ties whenever the offset exceeds the input,
        and ngspice never breaks the tie.
      - Serious
      - Find the flip code with straight and with swapped inputs and keep their mean.
-     - Cocotb cases with offsets of both signs and row ``duty_mismatch`` (*later*, with the logic).
+     - Cocotb cases with offsets of +-10, +20 and -25 mV on two code tables (row ``logic_bench``)
+       and row ``duty_mismatch``.
    * - R5
      - The longest late code gives a window of 1.09 UI at the slow corner, which turns the boost off
        after the next transition of a 1010 pattern.
      - Serious
      - The longest window stays below 0.98 UI at the slow corner with the earliest early code.
-     - Delay block bench ``benches/dly.sp`` prints every window at each corner. The first cut
-       reaches 1.10 UI at the slow corner and is listed as ``window_slow``. Row
-       ``model_margin_time`` (*later*, with the model).
+     - Delay block bench ``benches/dly.sp`` and the ``model`` bench print every window at each
+       corner. Row ``model_margin_time``.
    * - R6
      - Running the sequencer's waits and the duty search on transistors makes a lane run last hours.
      - Serious
@@ -68,13 +70,14 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Serious
      - The measurement needs one unique, positive correlation peak. The checker in the logic locks
        only on a non-zero word.
-     - ``tests/test_measure.py`` (dead, stuck, inverted and random waveforms fail). Cocotb cases
-       (*later*).
+     - ``tests/test_measure.py`` (dead, stuck, inverted and random waveforms fail). Cocotb cases of
+       stuck-at-0, stuck-at-1, inverted and dying streams at the checker (row ``logic_bench``).
    * - R8
      - The gearbox samples ``ck_word`` on the same ``ck_par`` edge that moves it.
      - Serious
      - Sample ``ck_word`` on the falling edge of ``ck_par``.
-     - Cocotb case and the flow's timing (*later*, with the logic).
+     - Cocotb cases with ``ck_word`` lagging ``ck_par`` by 0.2, 1.6 and 3.0 ns (row
+       ``logic_bench``). The flow's timing of that path (*later*).
    * - R9
      - A pre-driver low level of 0.35 V leaves the P switch 0.1 V of overdrive and slow edges.
      - Serious
@@ -85,7 +88,8 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Emphasis steps measured with the main bridge idle miss tail compression.
      - Minor
      - Take the emphasis step while the main bridge switches.
-     - Row ``model_agreement`` (*later*, with the model).
+     - The ``model`` and ``lane`` benches take the emphasis step from runs with the main bridge
+       switching. Row ``model_agreement``.
    * - R11
      - The return-loss budget was set too tight.
      - Minor
@@ -123,13 +127,182 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Serious
      - The duty bench runs 0x55555555 and 0xAAAAAAAA with the same code and reports the larger width
        difference.
-     - Row ``duty`` (*later*, with the duty bench).
+     - Row ``duty`` on the duty bench, which prints both words' differences.
+   * - L1
+     - The swing row read bit 31 of a 32-bit run, where the pad still moves. The settled level at
+       the slow corner was 252.3 mVppd at 125 C with the main current cut to 2.65 mA.
+     - Serious
+     - The swing is the settled level at the end of a 96-bit run whose level moves by less than
+       1 % over its last 8 UI, and the main bridge carries 3 mA again (60 P and 50 N tail units).
+     - ``txdc`` prints ``swing_mvppd`` with ``swing_settle_pct`` and fails on an unsettled level
+       (row ``swing``). ``tests/test_pad.py`` covers the settled-level reader.
+   * - L2
+     - Boost divided the peak of the first UI by a mean, so row ``boost_off`` measured the edge
+       overshoot. Both main N switches were off at the shared gate crossing.
+     - Serious
+     - One statistic for both levels (centre half of the first UI after a settled run, over the
+       settled level), overshoot printed apart, and separate P and N gate drives from the
+       pre-driver so that the P gates cross low and the N gates cross high.
+     - ``tests/test_pad.py`` (a flat NRZ with a 50 ps spike reads 0 dB, known levels read their
+       ratio in both orders) and the ideal-driver case through the channel, which reads -0.64 dB.
+       ``benches/predrv.sp`` prints both crossing levels. Row ``boost_off`` (*open*, records in
+       ``doc/attempts/boost_off.rst``).
+   * - L3
+     - Tail headroom was read from 0.2 to 0.8 UI after each transition, outside the crossing.
+     - Serious
+     - The smallest tail Vds over the whole of every boosted bit, crossing included.
+     - Row ``tail_headroom`` on ``txdc`` (*open* for the emphasis N tails on one-bit runs).
+   * - L4
+     - With the 24-inch line attached (an 82 pF open stub in common mode) the CMFB loop had 3.8 to
+       45 degrees of phase margin and up to 18.3 mV of loop error.
+     - Serious
+     - A series rppd and cap_cmim at ``vcmfb`` makes the line's capacitance the dominant pole, with
+       a longer input pair and a re-centred mirror load.
+     - ``cmfb_loop`` (Middlebrook injection at the trim gate, line attached, every corner and both
+       temperatures): rows ``cmfb_phase_margin`` and ``cmfb_loop_error``. ``cmfb_start`` shows the
+       start-up from power-down.
+   * - L5
+     - At the fast corner the DCC's fine band reached -32 to +39 ps and the end codes jumped 52 to
+       58 ps, so 43 % and 57 % clocks were left with up to 34 ps of width difference.
+     - Serious
+     - Monotonic code with +-80 ps of reach at every corner, steps of 2.5 ps or less where a 46 %
+       clock balances and no step above 20 ps elsewhere.
+     - ``dcc`` prints the residual after the best code for 40 to 60 % inputs (row
+       ``dcc_residual``), the steps and the reach at every corner, and ``dcc_balance`` over
+       mismatch samples.
+   * - L6
+     - The ck and ckb high times added up to 802.6 ps at the fast corner, an error the balanced
+       detector cannot see.
+     - Serious
+     - ckgen's two paths are matched so the sum stays within 1 ps of the period.
+     - Row ``ckgen_sum`` on ``dcc`` at every corner, and row ``duty``.
+   * - L7
+     - The level, latency, boost, edge, worst-pick, return-loss and energy functions of the benches
+       had no tests.
+     - Serious
+     - They live in ``aalspur/pad.py`` with known-answer tests.
+     - ``tests/test_pad.py``, ``tests/test_response.py``, ``tests/test_widths.py``.
+   * - L8
+     - The aggressors sat at a fixed 0.3 UI offset, near their best-case phase.
+     - Minor for the eye rows, serious for the model rows
+     - The model sweeps each aggressor's phase over one UI on its own, and the lane runs at the
+       worst phases that the model finds at its corner.
+     - ``model`` and ``lane`` print ``aggressor1_phase_ui`` and ``aggressor2_phase_ui``.
+       ``tests/test_model.py`` finds the worst phase in both orders.
+   * - L9
+     - The tree was timed from a stand-in clock with lighter loads, and every run forced one
+       divider start state.
+     - Minor
+     - The tree is timed from ckgen with the lane's loads, its slack is found by a delay sweep, and
+       it runs from each of the 16 divider start states.
+     - ``benches/tree.py`` and the table in ``doc/notes.rst``.
+   * - L10
+     - The channel's pulse check compared the ladder with a network that wrapped the project's own
+       matrix.
+     - Minor
+     - The check builds the line in scikit-rf's own distributed-line media from the same RLGC.
+     - ``tests/test_channel.py`` (pulse within 7.9 % of its peak, see ``channel_sections``).
+   * - L11
+     - One pre-driver side was always low through about 114 ohm, near 10 mA.
+     - Minor
+     - The split drives are sized for the edge first. The pre-driver now draws 6.2 to 6.4 mA at
+       typical.
+     - ``benches/predrv.sp`` prints the current (``predrv_current``, *open* against 6 mA).
+   * - L12
+     - The 2.65 mA main current was a change made to centre an unsettled figure.
+     - Serious
+     - Withdrawn, see L1. The steered emphasis and the bandgap reference stay.
+     - Row ``swing``.
+   * - C1
+     - A model-row fault planted in txdrv stops working once txdrv is drawn and extracted.
+     - Serious
+     - The fault that moves a model row is planted in the bias block, which stays schematic.
+     - ``[[fault]] bias_early_leg`` (the early line's bias leg cut from 5 to 2 units), caught by
+       ``model_margin_voltage``.
+   * - C2
+     - The drawn stage's own bench has no CMFB loop, so a 2 % tail mismatch drives the pads to a
+       rail.
+     - Serious
+     - The bench holds txdrv alone, each pad loaded by 50 ohm to a VDD/2 source.
+     - Bench ``txdrv_rl`` of the output stage's configuration (*later*, with the layout).
+   * - C3
+     - A truncated mean of two flip codes that differ by an odd count leaves the kept code 1.5
+       steps from the balance.
+     - Serious
+     - The mean is rounded up, so the kept code lies within one step of the balance.
+     - Cocotb cases at 46.2 % with +-11 mV and ``[[fault]] logic_truncated_mean`` (row
+       ``logic_bench``).
+   * - C4
+     - A locked row out of reach cannot stand at a release by records alone.
+     - Minor
+     - Each attempt is recorded under ``doc/attempts/``, and the row stays pending until the
+       lock marks it out of reach.
+     - ``doc/attempts/``.
+   * - C5
+     - The output wires were to be sized for too little current.
+     - Serious
+     - Supply and output wires carry 7.5 mA at 125 C.
+     - The layout of the output stage (*later*).
+   * - B1
+     - An ideal current-mode driver at a = 1 with a one-UI window misses both model margins on
+       the 24-inch channel (eye 11.5 mV at 1e-12, -2.9 mV and -0.064 UI).
+     - Serious
+     - None within the plan's limits. The window close to one UI, the full emphasis current and
+       the DCC's residual are the levers left.
+     - Rows ``model_margin_voltage`` and ``model_margin_time`` (*open*).
+   * - B2
+     - The emphasis current's window is 98 to 199 ps shorter than its gate crossings, so the
+       longest window was 0.79 UI at the slow corner.
+     - Serious
+     - *Open* in the window gates, steering and delay lines.
+     - ``model`` prints the window of every code pair, ``linkruns`` the window offset.
+   * - B3
+     - Falling pad edges cross their mid-level late, so 0x55555555 and 0xAAAAAAAA differ by 25 to
+       39 ps at the pads, against 4 ps of rise and fall asymmetry in the budget.
+     - Serious
+     - *Open* in the window timing of the emphasis bridge.
+     - Row ``duty``, figure ``width_edge_part_ps``.
+   * - B4
+     - The StrongARM behind the duty filters decided erratically over about 20 mV at the fast
+       corner.
+     - Serious
+     - See ``doc/notes.rst``, comparator section.
+     - The duty bench's comparator run at every corner.
+   * - B5
+     - A flip code that settles within the filter's residual of its threshold made the straight
+       pass disagree with itself, and the search timed out.
+     - Serious
+     - See ``doc/notes.rst``, logic section.
+     - Cocotb near-tie case and row ``duty_mismatch``.
+   * - B6
+     - The measured duty-filter time constant is 184 ns at typical and 228 ns at the slow corner,
+       so a 59-cycle wait is short of five time constants.
+     - Minor
+     - The default wait covers five time constants at the slow corner.
+     - The duty bench prints ``filter_tau_ns``.
+
+   * - B7
+     - At the fast corner the window at the pad shrinks to about 0.53 UI at early 0 and late 3,
+       so boost at pe_cur 3 falls to 2.5 to 2.8 dB. The early and late lines' delays are mostly
+       fixed gate delay and follow the process.
+     - Serious
+     - *Open*. Faster steering pull-ups gave 3.3 to 3.5 dB. Matched early and late lines whose
+       codes are set by current alone are the next step (``doc/attempts/boost_max.rst``).
+     - Row ``boost_max`` on ``txdc`` at every corner and both temperatures.
+   * - B8
+     - At ss, -40 C, pe_cur 3, the N emphasis tails fall to about 0.04 to 0.10 V in a one-bit
+       pulse, where the closing and opening window gates of one bridge cross while the dummies
+       are off.
+     - Serious
+     - *Open*. Keep one switch of each bridge on through that crossing.
+     - Row ``tail_headroom``.
 
 2. Changes to the plan
 ======================
 
-Three changes made while building the lane depart from the reviewed plan. They have not been
-through a review of their own yet and are listed here for the next one.
+Three changes made while building the first lane departed from the reviewed plan. The review of
+the first lane kept the steered emphasis and the bandgap reference, and withdrew the 2.65 mA main
+current (L1, L12).
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +318,8 @@ through a review of their own yet and are listed here for the next one.
        their current) and fell to 0.04 V of Vds at each window close.
      - ``txdc`` rows ``boost_max``, ``boost_monotonic`` and ``tail_headroom``. The emphasis
        current now flows all the time, which ``power`` includes.
-   * - The main bridge carries 2.65 mA rather than 3 mA.
-     - The 24-inch line's skin loss holds the pad level 12 % above its DC value at the end of a
-       32-bit run, where the swing row is taken.
+   * - The main bridge carried 2.65 mA rather than 3 mA (withdrawn, the bridge carries 3 mA).
+     - The swing had been taken on an unsettled level.
      - ``txdc`` row ``swing``.
    * - The bias reference is a bandgap on the kit's pnpMPA rather than a VDD divider.
      - Case S1.

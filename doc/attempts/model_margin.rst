@@ -1,6 +1,6 @@
-==========================================================
+===========================================================
 Attempts on rows model_margin_voltage and model_margin_time
-==========================================================
+===========================================================
 
 The rows hold the link model's margins at 1e-12 on the 24-inch channel at the slow corner,
 with both aggressors at their worst phases: at least 5 mV beyond the 10 mV sensitivity over
