@@ -51,7 +51,7 @@ STATE_NAMES     = ("OFF", "BIAS", "CMFB", "DUTY", "PRESET", "SEND")
 
 # Register defaults and bench counts, in ck_word cycles or words
 RESET_CODE      = 16
-SETTLE_CYCLES   = 59
+SETTLE_CYCLES   = 96
 HUNT_WORDS      = 64
 READ_WORDS      = 12
 PIPELINE_CYCLES = 4          # control register, sequencer, word register, gearbox
@@ -172,6 +172,19 @@ def duty_case(name, code_table_ps, offset_mv, duty, tau_ns=TAU_NS, settle_cycles
     return {"kind": "duty", "name": name, "table": [float(value) for value in table],
             "offset_mv": float(offset_mv), "duty": float(duty), "tau_ns": float(tau_ns),
             "settle_cycles": settle_cycles}
+
+
+def tie_case(name, code_table_ps, duty, code, swap, tau_ns=TAU_NS, settle_cycles=None):
+    """Duty case whose pass meets an exact tie at a code.
+
+    The offset puts the comparator's threshold on the code's settled level,
+    so each decision there follows the filter's residual from the code
+    before. A code that the search reaches from below and checks from above,
+    such as 14, then gets two answers.
+    """
+    level = Detector(code_table_ps, 0.0, duty, tau_ns).settled_mv(code)
+    return duty_case(name, code_table_ps, level if swap else -level, duty, tau_ns,
+                     settle_cycles=settle_cycles)
 
 
 # ==============================================================================

@@ -50,6 +50,14 @@ DUTY_CASES = [
     ("uneven", 0.35,    0.0),
 ]
 
+# Exact ties at a code that the search reaches from below and checks from
+# above: table, input duty, code, swapped pass
+TIE_CASES = [
+    ("plan",   0.50,   14,  False),
+    ("plan",   0.50,   14,  True),
+    ("uneven", 0.46,   22,  False),
+]
+
 # ------------------------------------------------------------------------------
 # Checker streams and sent data
 # ------------------------------------------------------------------------------
@@ -90,6 +98,9 @@ def cases():
     listed = []
     for table, duty, offset in DUTY_CASES:
         listed.append(logic.duty_case(duty_name(table, duty, offset), TABLES[table], offset, duty))
+    for table, duty, code, swap in TIE_CASES:
+        name = f"duty_{table}_{duty * 100:g}pct_tie_{'swapped' if swap else 'straight'}_{code}"
+        listed.append(logic.tie_case(name, TABLES[table], duty, code, swap))
 
     for case in CHECKER_CASES:
         listed.append(dict(case, kind="checker", name=case.get("name", f"checker_{case['stream']}")))

@@ -20,7 +20,7 @@ Xxn_n       inn    swap   vf_p   vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34
 Xxn_p       inn    swapb  vf_p   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch core
-Xtail       tail   cmp_clk vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ clocked tail
+Xtail       tail   cmp_clk vss    vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak clocked tail, a longer integration keeps ff decisions clean
 Xinp        dp     inp    tail   vss  sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long input pair for lower offset
 Xinn        dn     inn    tail   vss  sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xlnp        outn   outp   dp     vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -264,22 +264,26 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Row ``duty``, figure ``width_edge_part_ps``.
    * - B4
      - The StrongARM behind the duty filters decided erratically over about 20 mV at the fast
-       corner.
+       corner, because its 2u/0.13u tail discharged the pair's drains in a few tens of ps, too
+       short an integration for the default solver tolerance.
      - Serious
-     - See ``doc/notes.rst``, comparator section.
+     - The tail is 0.5u/0.5u, which stretches the integration. Each pass now flips once at every
+       corner.
      - The duty bench's comparator run at every corner.
    * - B5
      - A flip code that settles within the filter's residual of its threshold made the straight
        pass disagree with itself, and the search timed out.
      - Serious
-     - See ``doc/notes.rst``, logic section.
-     - Cocotb near-tie case and row ``duty_mismatch``.
+     - A pass whose check at a non-zero result code disagrees is kept as bracketed. Codes 0 and 31
+       still mean no bracket, so a 35 % clock still ends in the time-out.
+     - Three cocotb near-tie cases (row ``logic_bench``) and row ``duty_mismatch``.
    * - B6
      - The measured duty-filter time constant is 184 ns at typical and 228 ns at the slow corner,
        so a 59-cycle wait is short of five time constants.
      - Minor
-     - The default wait covers five time constants at the slow corner.
-     - The duty bench prints ``filter_tau_ns``.
+     - The default wait is 96 word clocks (1.23 us, 5.4 time constants at the slow corner), and
+       the search's time-out 2500 cycles.
+     - The duty bench prints ``filter_tau_ns``, and a test holds the register default.
 
    * - B7
      - At the fast corner the window at the pad shrinks to about 0.53 UI at early 0 and late 3,

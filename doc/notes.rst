@@ -28,6 +28,25 @@ The pulse deck echoed ``$&length(time)``, which ngspice rejects, and the run
 was flagged as failed by the log check rather than passing silently. The point
 count is now put in a vector with ``let`` before it is echoed and parsed.
 
+Ladder against the distributed line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel test builds the same line in scikit-rf's distributed media from the
+ladder's own R, L, G and C per metre, with the even and odd modes of each victim line
+and its aggressor and the vias as lumped networks. The 0.25-inch sections add phase
+that the distributed line does not have (9 degrees at 1.25 GHz and 73 degrees at
+2.5 GHz for 24 inches), and the ladder loses 14.00 dB at 1.25 GHz where the line loses
+13.72 dB. The one-UI pulse response of the 24-inch ladder in ngspice (10 ns at a 1 ps
+step, no pads) differs from the line's by 7.9 % of its 0.20 V peak, mostly in the first
+precursor (19.4 mV against 10.9 mV). The ladder and its own ABCD matrix agree within
+0.07 %. The section error falls with the square of the section length (2.2 degrees
+at 1.25 GHz with 0.125-inch sections), so halving the sections would cut it by four at
+twice the element count and transient cost. The conductor loss is fitted on the ladder,
+so the channel that the benches use is the ladder as it stands. A distributed line fitted
+to the same 14.0 dB needs a 2.7 % larger skin scale, and in the link model with an ideal
+driver it gives about 2 mV more eye height at 1e-12 than the ladder (see the link model
+section). Not fixed.
+
 2. Serialiser
 =============
 
@@ -38,7 +57,8 @@ The first div2 took q from the slave through three inverters, so ck to ck2 was
 250 to 300 ps at typical and the data reached the 2:1 cell only 371 ps before its
 latch closed, which would have left too little at the slow corner. The q driver
 now sits directly on the slave node and qb on the slave inverter, and the slave
-tristate was doubled. Setup at the 2:1 stage is now 300 ps at the slow corner.
+tristate was doubled. The data then reached the 2:1 stage about 300 ps before its
+close at the slow corner, which is a timing and not a slack (see the sweep below).
 
 Bench hold window shorter than the data period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -47,6 +67,135 @@ The first bench looked for the next data change only half a clock period after
 the closing edge, which at the 16:8 stage is before the flops launch again, so
 the hold figure came out as an unset sentinel of one second. The window now runs
 to one period less 20 ps and a window with no change is skipped.
+
+Tree timed on lighter loads than the lane's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tree bench clocked the tree from a two-inverter stand-in for ckgen with
+wire loads below the lane's (ck_parb 20 fF against 30 fF), and its setup figure
+was the time from a data edge to the closing clock edge, which is not a slack.
+That bench was replaced by ``benches/tree.py``, which builds its deck from the lane
+subcircuit of ``circuits/lane.spice`` with only the transmitter left out. The clock
+therefore runs from ck_in through ckin, dcc (at the lane bench's code 9), ckgen and
+the four dividers with the lane's own wire loads. The parallel bits come from 16 kit
+flip-flops on ck_par as in the lane bench, and the serial net carries its 30 fF of
+wire and the input inverters of the three delay cells, each loaded by the first
+stage that it drives in its cell. ``make tree`` runs every mode of the bench.
+
+The table gives the nominal timing of each stage (``tree`` bench, schematic, every
+divider starting low, 64 bits compared). Data to close is the time from the last
+data edge at a stage's inputs to the rising edge of its clock pin, and close to data
+the time from that edge to the next data edge. These are timings and not slacks,
+because the latches need part of them.
+
+==============  ========  ========  ========  ========  ========  ========
+Stage           Data to close (ps)            Close to data (ps)
+--------------  ----------------------------  ----------------------------
+\               Typical   Slow      Fast      Typical   Slow      Fast
+==============  ========  ========  ========  ========  ========  ========
+16:8            2929      2823      3003      3441      3539      3377
+8:4             2648      2422      2801      444       625       324
+4:2             1178      1009      1295      352       495       257
+2:1             430       281       532       283       399       209
+==============  ========  ========  ========  ========  ========  ========
+
+The first bit of a word leaves the serial net 8308 ps after the ck_par edge that
+launched it at typical, 8111 ps at the slow corner and 8425 ps at the fast corner.
+
+Setup slack at the 2:1 stage by a delay sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slack is found by adding delay at one stage boundary until the serial bits go
+wrong. For setup, a bench delay cell (two kit inverters with a swept capacitor
+between them) is put into every input net of the stage. For hold, a four-inverter
+cell goes into the clock pins of that stage and of every later stage, so that only
+that stage's close moves against its data. The added delay of a run is the cells'
+own delay at every edge plus the drift of their inputs against the nominal run,
+less the drift of the other side. A run has the right bits when every compared bit
+leaves in order 0 to 15 and the word leaves when the nominal word does, or later by
+the added delay in a hold run. A run with right bits counts at the smallest delay
+that any of its edges was given and a run with wrong bits at the largest, so the
+slack lies between the two figures below. Even with no capacitor the cells add
+about 94 ps at the slow corner, so a slack below that cannot be seen.
+
+Only the 2:1 stage has less than 500 ps of data to close at the slow corner, so
+setup was swept there alone. Hold was not swept. Its smallest timing is close to
+data at the 2:1 stage, 399 ps at the slow corner and 209 ps at the fast corner,
+and ``tree.py sweep hold:2_1`` runs that sweep.
+
+=========================  ==========  ===========  ======================
+Sweep (slow corner)        Right bits  Wrong bits   Runs
+=========================  ==========  ===========  ======================
+Setup, 2:1, first search   94.2 ps     169.9 ps     5 steps, 48 bits each
+Setup, 2:1, denser words   92.6 ps     153.1 ps     2 steps, 48 bits each
+=========================  ==========  ===========  ======================
+
+With 281 ps from the data edge to the close, the 2:1 latches need between about
+130 and 190 ps of it at the slow corner, more than the mid-rail timing suggests.
+The latch's inner nodes were not probed, so where that time goes is not known.
+The second search was stopped after two steps. The slack lies between 93 and
+153 ps, so it was not shown to reach 100 ps. The plan's own condition, data at
+least 100 ps before the close counting the divider and the previous mux, is met
+with 281 ps of timed margin. *Not fixed* as a slack. The next run is the whole
+search (``tree.py sweep setup:2_1``), and if the slack is short a faster div2
+output or a stronger 4:2 mux output would gain it.
+
+Bit order from every divider start state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each div2 toggles only on the rising edge of its own input clock, so a divider
+that starts with q high moves its output and every clock after it by one period of
+its input. The stages and the flip-flops that those clocks drive move with them,
+and the fourth divider drives only the logic clock. The bit order should therefore
+not depend on the start state, and only the time from ck_in to the pad should. The
+``tree_states`` mode runs the tree once from each of the 16 states (``.ic`` on the
+master and slave nodes of every divider) and launches the data on the first ck_par
+edge that the state gives.
+
+The table gives the 16 runs (``tree_states``, schematic, typical corner, 32 bits
+compared a state). Every state sends d0 first and d0 to d15 in order with no bit
+wrong, so the dividers need no reset. The time from the launching ck_par edge to
+bit 0 at the serial net stays within 26 ps (8268 to 8293 ps), and the time from the
+first ck_in edge moves in whole ck periods with the first ck_par edge.
+
+=============  =================  =========  ==========  =========  ====================  ===================
+Dividers high  First ck_par (ns)  First bit  Order       Errors     Launch to bit 0 (ps)  ck_in to bit 0 (ps)
+=============  =================  =========  ==========  =========  ====================  ===================
+none           1.409              d0         d0 to d15   0 of 32    8293                  9578
+1              2.214              d0         d0 to d15   0 of 32    8288                  10378
+2              3.010              d0         d0 to d15   0 of 32    8293                  11178
+1, 2           3.810              d0         d0 to d15   0 of 32    8292                  11978
+3              4.627              d0         d0 to d15   0 of 32    8276                  12778
+1, 3           5.427              d0         d0 to d15   0 of 32    8276                  13578
+2, 3           6.235              d0         d0 to d15   0 of 32    8268                  14378
+1, 2, 3        7.035              d0         d0 to d15   0 of 32    8268                  15178
+4              1.410              d0         d0 to d15   0 of 32    8293                  9578
+1, 4           2.215              d0         d0 to d15   0 of 32    8288                  10378
+2, 4           3.010              d0         d0 to d15   0 of 32    8292                  11178
+1, 2, 4        3.810              d0         d0 to d15   0 of 32    8292                  11978
+3, 4           4.627              d0         d0 to d15   0 of 32    8276                  12778
+1, 3, 4        5.427              d0         d0 to d15   0 of 32    8276                  13578
+2, 3, 4        6.235              d0         d0 to d15   0 of 32    8268                  14378
+1, 2, 3, 4     7.035              d0         d0 to d15   0 of 32    8268                  15178
+=============  =================  =========  ==========  =========  ====================  ===================
+
+Divider start levels against a high clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first start-state runs set every divider's master to the inverse of its slave.
+Behind a divider that starts with q high the clock starts high and the slave latch
+is open, so that slave took its master's level at once, the next divider toggled at
+time zero and ck_par rose at 0.47 ns instead of 2.20 ns. Such a divider now starts
+with its master and slave at the same level.
+
+Sparse words from the all-ones PRBS15 state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+PRBS15 from the all-ones state gave the 16 launched words only 81 edges in 256 bits,
+and a start-state run found 5 edges at the serial net over 48 bits, too few for a bit
+grid. The words now start from state 0x4D21, which gives 137 edges and at least 16 in
+every 32 bits. The nominal timing in the table above and the first setup search were
+run with the earlier words, which put fewer edges on each stage input.
 
 3. Clock path
 =============
@@ -88,8 +237,8 @@ Steps above 3 ps at the ends of the fine band
 The leg currents add to a base of 48 units, so each step goes as the inverse
 square of the total and the steps near codes 1 and 30 are about 1.6 times
 those in the middle. With the supply and temperature spread the slow corner
-reaches about 4 ps near the ends. This is not fixed in the first cut; a larger
-base (slower ramp) or a segmented decode would flatten the steps.
+reaches about 4 ps near the ends. The capacitor corrector described below
+replaced this stage.
 
 Comparator memory from the output latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -99,6 +248,23 @@ were loaded unequally and the comparator repeated its previous decision for
 inputs up to at least 3 mV. Equal inverters now buffer outn and outp into a
 NOR latch, and the ramp run shows a systematic offset below 1 uV.
 
+Scattered decisions at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the duty bench's comparator run at the fast corner (ff, 1.26 V, -40 C) the
+straight decisions changed 13 times between -9.1 and +9.6 mV of input and the
+swapped ones 11 times between -13.9 and +6.5 mV. The filter difference was
+smooth at every decision, and the same deck with reltol tightened from 1e-3 to
+1e-4 flipped once at -0.1 mV, so the scatter came from the solver rather than
+from state held in the cell. The 2u/0.13u tail pulled the pair's drains down
+within a few tens of picoseconds at ff, and in so short an integration the
+node errors that the default tolerance allows were worth several mV of input.
+The tail is now 0.5u/0.5u, which limits its current and stretches the
+integration. The same comparator deck at the default tolerance (schematic, 75
+decisions a pass) then flips once in each pass at every corner, with the
+straight and swapped flips at -0.085 and -0.083 mV (fast), 0.133 mV (typical)
+and 0.086 and 0.084 mV (slow). The block bench, at a 50 ps step, did not show
+the scatter with either tail.
+
 Zero-skew code moves with the corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Skewing the inverter after the fine stage moved the zero-skew code by a
@@ -106,7 +272,73 @@ different amount at each corner (typical 14 to 9, fast 18 to 13.5 for the
 same change), because the ramp slope it acts on differs. The zero-skew code is
 now 9 at typical and 8 to 14 over the corners, so the fine band is lopsided
 (about -26 to +56 ps at typical). Centring it needs the offset set inside the
-current-ratio design, not by an inverter threshold.
+current-ratio design, not by an inverter threshold. The two-stage capacitor
+corrector described below holds the offset (see Offset over the corners).
+
+Current legs cannot give both reach and fine steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The figures of the clock notes from here on come from the code-table run of
+``benches/clockruns.py`` (schematic, five clock periods a code, the last two
+high pulses measured) or from the ``dcc`` bench where it is named.
+
+A step of a current-starved ramp goes as the inverse square of the current, so
+a uniform current code is finest where the current is largest, and the reach
+then needs long base delays or a separate end stage that jumps. A sizing search
+over base and leg currents on that ideal form (a scratch script, not kept) found
+no cut with steps below 3.8 ps around the 46 % balance and a span of 210 ps, and
+none below 5.8 ps once each edge was held under 140 ps. The corrector now
+switches capacitance onto ramp nodes, where a step is the ramp's resistance
+times the added capacitance, and its code has three bands (coarse, fine and
+coarse) with one decoded switch a leg.
+
+Starved sources kicked their bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first capacitor cut charged its ramps from mirrors of the rppd reference
+(128 units, about 400 uA). The drains swing with the clock and coupled into
+vbp through the gate-drain capacitance, and 3 ns after start the falling edge
+of ckb still moved by about 10 ps a period at the slow corner at code 31.
+The mirrors were replaced by rppd resistors, which leaves no bias node.
+
+Series band switches
+~~~~~~~~~~~~~~~~~~~~
+The high legs first sat behind shared switches on dcc4 and then dcc3. The node
+between them joined xr at code 16, a step of 19.3 ps in the middle of the fine
+band at typical, and the next one a step of 13.8 ps at code 24. On the low legs
+a stack of three PMOS switches limited the current so much that the caps
+followed the ramp only in part, and codes 0 to 7 spanned 11 ps instead of about
+60 ps. Each leg now has one switch whose gate is decoded from the code.
+
+Offset over the corners
+~~~~~~~~~~~~~~~~~~~~~~~
+With one stage slow on its rising ramp and the other on its falling ramp, the
+error at code 8 with a 50 % clock was 21.1 ps at typical, 17.5 ps at fast and
+34.4 ps at slow, so a 46 % clock balanced below the fine band at the slow
+corner. A higher inverter threshold delays a rising ramp and advances a
+falling one, and through the chain both lengthen the high time. Both stages
+now ramp on the rising edge, with the second stage behind one more inversion,
+and the same point reads 19.4 ps, 15.4 ps and 22.5 ps.
+
+Ramp nodes not emptied in a short phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At the slow corner a 60 % bench clock at code 0 left +25.9 ps, although the
+50 % table reached -109.5 ps there, so the residual row read 25.9 ps against
+10 ps. The second stage lost 36.5 ps of its skew, because its node is emptied
+while a3 is high, which with a 60 % clock is only about 257 ps, and the 3u
+pull-down did not empty the low legs in that time, so the next ramp started
+above ground. Both pull-downs were widened to 8u and the inverter before the
+second stage to 2u/4u, and the same point now reads +1.6 ps. The wider
+pull-downs empty the fine legs fully as well, which raised the fine steps
+at slow by about a fifth, so the caps were cut back.
+
+Clock sum off by the complement path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ck and ckb high times added to 4.2 ps (typical), 2.2 ps (fast) and 5.5 ps
+(slow) more than the period at every code. The sum error is the duty
+distortion of the true path plus that of the complement path, and the
+complement path has one inverting stage that nothing pairs, so its rise and
+fall imbalance stays and moves with the corner. The cross-coupled output
+inverters were raised from 0.5u/1u to 2u/4u, half the output drivers, and the
+sum at code 16 with a 50 % clock became -0.32 ps, +0.48 ps and -0.09 ps.
 
 4. Bias block
 =============
@@ -274,6 +506,100 @@ at 0 V the common mode overshoots to 0.74 V at typical and 0.84 V at ss,
 -40 C, and settles within 1 mV in 95 ns, 108 ns and 103 ns at typical,
 ss, -40 C and ff, 125 C.
 
+CMFB loop with the line attached
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ``cmfb_loop`` bench breaks the loop at the trim gate inside a copy of the
+transmitter taken from the top level, with a series voltage and a shunt current
+injection, and the 24-inch line, its receiver and the quiet aggressors attached.
+The amplifier above gave 3.8 to 45.3 degrees of phase margin, crossing unity at
+4.0 to 9.3 MHz, and a loop error (vcm_sense less vref) of -18.3 to +3.3 mV. The
+line's 164 pF of common-mode capacitance and about 1.6 kohm of tail output
+resistance put a pole near 0.6 MHz, and the amplifier's output pole (1.2 MHz at
+typical, 125 C) sat beside it, so both poles were spent by the unity crossing.
+The amplifier's gain was 16 there, because the reference-side input device
+(L = 1u) ran at 0.22 V of Vds, and the loop error is the gap between
+the amplifier's balanced output level and the trim gate voltage divided by
+that gain.
+
+The amplifier was changed as follows.
+
+- A series rppd of 24.7 kohm and a 70u x 70u cap_cmim (7.4 pF) from vcmfb to
+  ground replace the 25u x 25u capacitor. The line's capacitance becomes the
+  dominant pole and the amplifier is flat at gm x 24.7 kohm above its zero at
+  0.9 MHz, so the loop crosses unity as an integrator.
+- The input pair is 8u/8u and the tail and its diode 16u/1u, which lowers the
+  tail node and leaves the reference-side device 0.30 V of Vds at ff, -40 C.
+- The mirror load is 10u/4u. Its balanced level (0.48 V at ss to 0.66 V at ff)
+  brackets the 0.50 to 0.66 V that the trim gate needs, so the error splits
+  about evenly between ss and ff.
+
+The loop now crosses unity once, and above 20 MHz its gain stays below
+-21.5 dB, so neither line resonance comes near unity. The table gives the
+``cmfb_loop`` figures (schematic, small-signal, steady data).
+
+=======  ======  ============  =========  ============  ===========
+Corner   Temp    Margin (deg)  Unity MHz  DC gain (dB)  Error (mV)
+=======  ======  ============  =========  ============  ===========
+tt       -40 C   57.3          4.41       48.5          -0.12
+tt       125 C   67.7          1.70       38.4          +0.25
+ss       -40 C   56.3          4.21       52.5          +3.23
+ss       125 C   69.2          1.40       38.7          +4.75
+ff       -40 C   59.9          4.32       42.9          -3.76
+ff       125 C   68.5          1.76       31.9          -4.57
+=======  ======  ============  =========  ============  ===========
+
+From power-down release with the pads at 0 V (``cmfb_start`` bench, steady
+data, 6 us of waits, each corner at its own temperature) the common mode rises
+after the bias starts, overshoots once to 0.808 V (tt), 0.822 V (ss, 125 C) and
+0.772 V (ff, -40 C), and settles within 1 mV in 1.28, 1.58 and 1.01 us, with
+no swing beyond 1 mV after the overshoot. After the waits it sits at 0.5995, 0.5742 and
+0.6260 V, 0.04, 4.75 and -3.76 mV from vref. The settling is slower than the
+95 to 108 ns of the old amplifier but ends inside the first 2 us wait.
+
+Main gate crossing with separate drives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The main P and N switches now take four drives from the pre-driver (gpp, gpn, gnp,
+gnn). The P gates cross low and the N gates cross high, so each main tail keeps a
+conducting switch through the crossing. In a scratch deck of the transmitter into the
+24-inch channel (schematic, 292 bits at pe_cur 0) the main N tail dips 12 mV at the
+crossing at ss, 125 C, against 100 mV with the shared drives, and the first UI no longer
+overshoots.
+
+Main bridge back at 3 mA
+~~~~~~~~~~~~~~~~~~~~~~~~
+A first cut at 3 mA kept 5 % more tail units (63) and settled at 324 mVppd at typical
+and 353 mVppd at ff, -40 C in the scratch deck (96-bit runs), above 340 mVppd. An ideal
+2.95 mA source through the same channel settles at 308 mVppd, so the main tails lose far
+less than 5 % at their 0.2 to 0.3 V of Vds. They now carry 60 P units and 50 fixed N
+units, with the trim device widened from 24u to 26.8u to keep its share, and settle at
+310 mVppd at typical and 285 to 287 mVppd at ss, 125 C and ss, -40 C.
+
+Emphasis tails charged through the window at pe_cur 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the crossing charge gone, boost0 fell to -0.98 dB at typical and -1.09 dB at
+ss, 125 C in the scratch deck, against -0.63 to -0.66 dB for an ideal current source
+through the same channel. At pe_cur 0 the emphasis tails are off and their nodes rest at
+the replica's mid level, so every window connects them to the pads through weakly
+conducting switches. Over the window the P tail nodes rise about 80 mV and the N tail
+nodes fall about 45 mV at ss, 125 C, which takes about 7 % off the differential level
+until the window closes. The shared drives hid this behind the overshoot of the
+crossing. Not fixed: the window gates of an idle bridge must stay off, or the replica must
+carry the pad levels at pe_cur 0 (see the attempts on boost_off).
+
+Boost at pe_cur 3 lower with the main bridge at 3 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ``txdc`` bench (schematic, 96-bit settled runs) gives boost3 of 4.78 dB at ss,
+125 C, 5.51 dB at ss, -40 C and 1.30 to 1.49 dB at the fast corner, against 6.13, 6.44 and
+4.03 to 4.48 dB with the shared drives at 2.65 mA. At the fast corner the first UI peaks
+50 to 64 % above its own centre-half level, so most of the window falls on the edge. The
+emphasis now adds 3 mA to 3 mA instead of to 2.65 mA, which the two-tap estimate puts at
+0.55 dB. These runs also carried a replica delay with an added inverter pair, so the
+main edge moved against the window by more than the pre-driver's own change, and the
+share of each is not separated. Early code 3 in place of 1 in the scratch deck at ff,
+-40 C (pe_cur 3, 292 bits) gave 1.12 dB against 1.76 dB, but it also shortens the window.
+Not fixed: the main edge and the window must be aligned again at every corner, with the
+replica and the pre-driver together.
+
 6. Pre-driver
 =============
 
@@ -365,6 +691,49 @@ Every measure in the bench now writes to /dev/null, so that the log holds
 only the nine figures. The rise and fall delays print on one line with no
 equals sign.
 
+Four outputs for the split main drives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each side now has a P-switch branch and an N-switch branch behind its own input
+inverter. The P branch's input inverter has a weak pull-up, so its output falls at once
+and rises about 25 ps late, and the N branch's has a weak pull-down, so its output rises
+at once and falls late. The driver and pull-down stages after them are balanced and
+restore the edges. The P drive has 315 ohm and a 40u pull-down, the N drive 494 ohm and a
+16u pull-down, since the N gate is about a quarter of the P gate. The table gives the
+``predrv`` bench (schematic, 56 bits, each output on its own main switch and wire). The
+delay runs from dp at mid-rail to the P crossing, and the N crossing comes earlier by
+the amount in the next column.
+
+=========  ======  ===========  ===========  =======  =======  ========  ========  =====
+Point      Low V   P rise/fall  N rise/fall  P cross  N cross  Delay ps  N sooner  I mA
+=========  ======  ===========  ===========  =======  =======  ========  ========  =====
+ss, -40 C  0.085   70.4 / 23.6  44.8 / 31.8  0.108    1.048    162.2     4.4       5.95
+ss, 125 C  0.111   72.1 / 27.8  46.5 / 37.2  0.146    1.040    169.5     9.8       5.74
+tt, -40 C  0.084   72.7 / 17.5  41.2 / 22.9  0.086    1.032    121.0     5.5       6.40
+tt, 125 C  0.111   74.4 / 21.0  42.5 / 27.4  0.117    1.028    128.6     9.6       6.18
+ff, -40 C  0.090   66.3 / 13.8  38.1 / 17.1  0.089    1.008    92.7      5.5       7.39
+ff, 125 C  0.120   67.9 / 16.9  39.3 / 21.1  0.125    1.019    101.0     8.5       7.14
+=========  ======  ===========  ===========  =======  =======  ========  ========  =====
+
+The block draws 6.2 to 6.4 mA at the typical process and supply, against 10.0 mA for the
+shared drives and the 6.0 mA budget. A 277 ohm P load drew 0.5 mA more at typical for a pad
+edge only 0.75 ps faster at ss, 125 C on a 100 ohm bench load, so 315 ohm was kept. The
+6.0 mA budget is not met.
+
+An extra skew stage delayed the main path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first cut put a skewed inverter between a shared input inverter and each driver, four
+stages in all. It gave a 32 ps pad edge and a 28 mV N tail dip at ss, 125 C on a 100 ohm
+bench load, but its pad crossing came 216 ps after dp on that bench, against 172 ps for
+the three-stage form, and the emphasis window already opened about 90 ps ahead of the pad
+crossing. It was dropped for the three-stage form.
+
+Skew in the driver stage slowed the edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Skewing the driver inverter that feeds the pull-down, with one shared input inverter,
+kept the old delay but slowed the pull-down's gate, so the pad edge grew to 47 to 48 ps at
+the slow corner and the N gates crossed at only 0.79 to 0.91 V, where the N tail still
+dipped 51 to 105 mV. The skew moved to the input inverters, whose loads are small.
+
 7. Delay lines and window gates
 ===============================
 
@@ -443,6 +812,87 @@ that the oxide load leaves inversion before the ramp reaches the threshold inver
 the late ramps, whose load is mostly that oxide, lose their current-set slope; the
 threshold inverter's own delay also grows. A plate capacitor, or an NMOS load that stays
 inverted over the ramp, is the next thing to try on the ramp node. Not fixed yet.
+
+Window above one UI at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pe_gates opens the next bit's window only once d_l of the previous bit has crossed, so
+in a 1010 run a late line window (d_l less d_e) above one UI, plus the late path's extra
+delay in pe_gates, holds the next window back. The ``dly`` bench prints this as
+blank_ps, the opening delay of the fourth window of its 1010 run less that of an
+isolated edge. Before the fix, early code 0 with late code 3 gave a line window of
+1.183 UI at the slow corner (0.839 UI fast), and the gate windows of the ``dly`` bench,
+with the output stage's switch and neutralising loads, run 0.19 UI longer than that.
+
+A first table of 88, 50, 35 and 27 units kept steps of 0.12 UI and gave a line window of
+1.044 UI at the slow corner, but blank_ps for late code 3 was 41.3 ps against 8.5 ps for
+code 0, so the boost was still lost after each transition. A line of two starved stages
+reached steps of 0.12 UI with 29, 21, 17 and 13 units in a scratch deck, but its code 3
+delay was 42 ps shorter in a 1010 run than after an isolated edge and its rising and
+falling delays differed by 36 ps, because the slow ramps do not finish within a UI.
+
+The late legs are now 120, 64, 44 and 35 units, set for even steps in 1/I with code 3
+just short of the point where blank_ps rises. Most of each stage's delay is fixed, so
+the lower codes cannot reach 0.12 UI steps at the slow corner. The figures below are
+from the ``dly`` bench (schematic, one run of 13.4 ns a corner), windows with early code 0.
+
+=======  =======================  ==========================  ==========================  =============
+Corner   Early codes 0 to 3 (ps)  Line windows, late 0 to 3   Gate windows, late 0 to 3   blank_ps 0, 3
+=======  =======================  ==========================  ==========================  =============
+slow     330, 348, 368, 388       0.669, 0.756, 0.848, 0.928  0.886, 0.972, 1.064, 1.143  8.0, 11.8
+typical  249, 270, 291, 311       0.471, 0.570, 0.675, 0.761  0.623, 0.722, 0.827, 0.911  2.1, 7.7
+fast     194, 214, 233, 250       0.340, 0.444, 0.547, 0.624  0.451, 0.555, 0.656, 0.734  1.0, 2.5
+=======  =======================  ==========================  ==========================  =============
+
+The window that the link model sees is shorter again, because the emphasis current
+reaches the pad well after the window gates open and leaves it before they close. In a
+scratch deck of five lane transmitters (serial data through the kit buffer, pads at 200 fF
+and 50 ohm to half the supply, one at pe_cur 0 as reference, 16 bits a corner) the width at
+half height of the pe_cur 3 pad voltage less the pe_cur 0 one, for early code 0 and late
+code 3, was 0.963 UI with the first table and is now 0.826 UI at the slow corner,
+0.659 UI at typical and 0.532 UI at the fast corner. The model bench at the slow corner
+gives 0.797 UI with the first table and 0.694 UI now (0.405 UI for late code 0). Windows
+near one UI at the pad need a faster handover from the steering dummies to the emphasis
+switches, not a longer late code. Not fixed.
+
+Main path did not track the window gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the scratch deck above, with the former pre-driver, the emphasis current of early code
+1.5 reached half height 16.5 ps after the main pad crossing at the slow corner, 0.3 ps
+before it at typical and 10.7 ps before it at the fast corner. pe_gates opens in 157 ps at typical against the
+old pre-driver's 106 ps, and that gate delay grows by 40 % from typical to slow, while
+the replica carried the difference as starved delay, which grows by about 7 %. The
+replica now exchanges part of its starved delay for a 2u/4u inverter pair after its
+stage, with the leg raised from 20 to 24 units, set against the pre-driver with separate
+P and N drives. For early code 1.5 with late code 2 the emphasis now reaches half height
+0.1 ps after the main crossing at the slow corner, 0.4 ps after it at typical and 3.8 ps
+before it at the fast corner (6.3, 5.3 and -1.5 ps when taken from early code 0 with late
+code 3, whose pulse is taller). Rising and falling data edges differ by 28 ps in that
+figure at the slow corner, 16 ps at typical and 8 ps at the fast corner. pe_gates itself is as slow as before.
+
+Slow release of the steering dummies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 8u pull-ups of steer_p took the P dummies off their tails well after the window
+gates had opened, so the pad saw a window shorter than the gates'. Widening them to
+24u raised boost3 at early 0 and late 3 from 2.84 and 2.48 dB to 3.49 and 3.31 dB at the
+fast corner (-40 and 125 C) and from 5.58 and 5.10 dB to 5.69 and 5.51 dB at the slow
+corner (``txdc`` bench, schematic, runs ``build/window/base_*`` and
+``build/window/steerp_*``). Widening the steer_n pull-downs as well gave 0.3 to 0.5 dB
+more at the fast corner but took the N emphasis tails to 0.027 V at the slow corner, and
+was undone. Not fixed: the fast corner stays 1.5 dB short of the boost row.
+
+Emphasis tails collapse at a one-bit pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At early 0 and late 3 the gate windows run past one UI at the slow corner, so in a
+one-bit pulse the closing window gate of the first edge crosses the opening one of the
+second while the dummies are off. The N emphasis tails then fall to 0.059 V at -40 C and
+0.144 V at 125 C (``txdc`` bench, schematic) against the 0.15 V of the headroom row, and
+to 0.043 and 0.106 V with the faster steer_p release. Not fixed: the crossing of the two
+window gates of one bridge must keep a switch on, or the slow-corner gate windows must
+stay below one UI.
 
 8. Lane integration
 ===================
@@ -550,7 +1000,7 @@ Catch pairs at the main gate crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 boost0 is set by the main bridge. Near the gp and gn crossing (about 0.6 V)
 both N switches are below tail_mn + Vtn (about 0.71 V) and both P switches
-are above tail_mp - |Vtp| (about 0.48 V), so both main tails store charge:
+are above tail_mp less the P threshold (about 0.48 V), so both main tails store charge:
 tail_mn falls from 0.33 V to 0.18 V and tail_mp rises from 0.86 V to 0.93 V
 at typical. The pads give the charge back as a 60 ps overshoot of about
 40 mV differential. A 12u PMOS series pair from VDD into tail_mn and a 6u
@@ -626,3 +1076,314 @@ boost0 is 2.07 dB at typical against 2.05 dB before. The peak sits at the main
 edge (about 50 ps after it), not at the window close, so it comes from the
 main bridge's gate crossing described for txdrv, which this attempt did not
 touch.
+
+Swing read before the line settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first txdc read the swing at bit 31 of a 32-bit run, where the pad was still
+several percent above its settled level. Every level is now read at bit 96 of a run,
+and the bench stops when the level moves by 1 % or more over the run's last 8 UI. The
+txdc figures in these notes are schematic runs of 228 bits after the waits and 114 or
+130 bits a pe_cur setting. At the slow corner with the 2.65 mA main current the settled swing is 254.6 mVppd at
+-40 C and 252.9 mVppd at 125 C, with 0.28 % of movement, below the 260 mVppd limit.
+With the main tails at 3 mA and the split P and N gate drives the same runs give
+289.5 and 287.6 mVppd.
+
+Last bit of a run moved by the next edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first settled runs at the slow corner moved by 1.0 to 1.3 % and stopped the bench.
+The window gates switch ahead of the main edge and kick the pads through the
+feedthrough capacitors, which moved the last bit before the edge by 1.3 mV of
+differential and 6 mV of common mode at ss, -40 C and pe_cur 0, while the eight bits
+before it moved by 0.3 %. Runs are now 98 bits long and are read at bit 96.
+
+Boost of an ideal driver
+~~~~~~~~~~~~~~~~~~~~~~~~
+An ideal 3 mA current-mode driver with 50 ps edges (20 to 80 %) into the 100 ohm
+back-termination, the pads and the 24-inch channel (the ideal-driver case of the pad
+tests, 130 bits) reads -0.64 dB of boost on both
+edges, with 30 % of edge overshoot, and settles at 314.6 mVppd against 313.7 mVppd at
+DC. The first UI sees the line's characteristic impedance, while the settled level also
+holds the line's 9.6 ohm of DC resistance and the slow part of its skin loss. The
+channel alone therefore puts boost0 about 0.6 dB below zero.
+
+Tail collapse on single bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the tail headroom read over the whole of every boosted bit, single bits
+included, the N emphasis tails fall to 0.034 V at ss, -40 C and pe_cur 3, at the edge
+that ends a single bit (0.095 V at 125 C). The main N tail reaches 0.125 V at the
+crossing of that edge and 0.130 V at edges after longer runs. The runs of 8 and 32
+bits of the first bench had no single bit. Not fixed.
+
+Short emphasis window at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the centre-half statistic boost3 is 4.48 dB at ff, -40 C and 4.03 dB at ff, 125 C,
+below the 5 dB limit. With the preset of early code 1 and late code 2 the boosted level
+at ff, -40 C holds for only about 0.55 UI after the pad crossing and then falls to the
+steady level, so half of the centre half is unboosted. At ss, -40 C it holds for about
+0.75 UI and boost3 is 6.44 dB. The peak statistic of the first bench read the boosted
+part alone and hid this. Not fixed.
+
+Step ceilings of the txdc runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The emphasis runs keep a 20 ps ceiling. At 100 ps boost3 read up to 0.27 dB lower at
+typical, and 200 ps with trtol = 1 moved the edge by 3 ps and cost more at pe_cur 3.
+The waits now run at a 4 ns ceiling, which moved the settled levels by less than
+0.02 mV against 1 ns and cut the start-up run from 112 s to 46 s of CPU. One txdc run
+takes 230 to 290 s of CPU.
+
+9. Logic
+========
+
+Every figure here comes from the logic bench (``signoff sim signoff/aalspur.toml
+logic``), which runs the RTL on Icarus 13 under cocotb around the Python detector
+model. No transistor run is involved.
+
+Reserved words and package order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first cut named the checker instance ``checker`` and its match counter
+``matches``, both SystemVerilog keywords, and Icarus and slang rejected them.
+Icarus also needs each package compiled before the modules that import it,
+which slang does not, so the source list puts the ``*_pkg.sv`` files first.
+
+Balance exactly on a code
+~~~~~~~~~~~~~~~~~~~~~~~~~
+At 50 % duty on the plan's table the balance falls exactly on code 13. The
+straight decision there was taken on the filter's residual from the code
+before (about 0.7 % of the step after five time constants), and the RTL found
+12 where the settled model's tie rule gives 13. The kept code stayed within
+one step. The bench now accepts any flip code that a threshold moved by the
+largest residual after the settle wait can give (3.3 mV on the plan's table
+after the first wait of 59 cycles, 0.14 mV after the present 96).
+
+Pass repeated on a near tie
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+When a flip code settles within the filter's residual of the comparator's
+threshold, the search can decide that code below and the check at the end of
+the pass decide it above. The sequencer took such a pass as unbracketed and
+repeated the same search until the DUTY time-out, which the duty bench met in
+a mismatch sample at typical. The search decides every non-zero result code
+below and its upper neighbour above, so the check's disagreement still
+brackets the balance at that code, and the pass is now kept. At code 0, which
+the search never decides, a check above still means no bracket. The tie cases
+put the threshold exactly on a code that the search reaches from below and
+checks from above (14 on the plan's table in either pass, 22 on the uneven
+one). All three timed out before the change and pass after it.
+
+Settle wait shorter than five time constants
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The default wait of 59 word-clock cycles (755 ns) was set for a 150 ns filter,
+but the duty bench measured 184 ns at typical and 228 ns at the slow corner.
+The default is now 96 cycles (1.23 us, 5.4 time constants at slow). A decision
+then takes 101 cycles and a straight and swapped pair 1212, so the DUTY limit
+went from 1600 to 2500 cycles to keep room for two pairs.
+
+Checker counters read on a frozen stream
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first checker cases stopped driving rx_word before the counters were
+read, so the checker saw its last word repeated, lost lock and counted 14 to
+17 errors on a clean PRBS. The stream now runs on while the registers are
+read.
+
+Data after power-down
+~~~~~~~~~~~~~~~~~~~~~
+The first power-down case sampled d one cycle after the register write and
+found data, because the control register, the sequencer, the word register
+and the gearbox each add a cycle. The case now waits four ck_word cycles
+before it requires d to be zero.
+
+10. Link model
+==============
+
+Margins with an ideal driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Before the transistor responses were available, the model was fed with far-end steps
+of an ideal current source through the 24-inch ladder in ngspice: 3 mA differential
+into the 100 ohm back-termination with a linear ramp that gives a 41 ps 20 to 80 % pad
+edge, 200 fF pads, the 300 fF receiver and both aggressor drivers at 300 mVppd into
+their lines. The emphasis step was half the main step (a = 1) with a one-UI window and
+no duty distortion. The model then gives a worst-case eye of 18.5 mV and 11.5 mV at
+1e-12, so margin_mv is -2.9 mV and margin_ui -0.064 UI, against 5 mV and 0.1 UI. Each
+aggressor takes 17.3 mV at its worst phase, and without them the eye at 1e-12 is
+46.1 mV. The link budget expected 26.5 mV at 1e-12 with 50 ps edges. Only a small part
+of the difference is the ladder's own dispersion (see the channel section). Corrected
+in frequency to a distributed line whose conductor loss is refitted to 14.0 dB, the
+victim step gives 13.7 mV at 1e-12, margin_mv -2.3 mV and margin_ui -0.032 UI. That
+correction is approximate, because it takes the ratio of the two SDD21 between 50 ohm
+ports and leaves the pads and the aggressor steps as they are.
+
+In the same model a window of 1.1 UI gives 15.7 mV at 1e-12 and a margin_mv of
++1.5 mV, and a = 1.2 would give 32.7 mV (margin_mv 17.9 mV, margin_ui 0.18 UI) but needs
+more emphasis current than the 3 mA of the emphasis bridge. These figures are model
+estimates from step responses of a linear channel, with no bits simulated. A PRBS7 run
+of 260 bits through the same ideal driver, channel and aggressors in ngspice matched the
+model's waveform of that sequence within 0.08 mV and its eye height within 0.01 mV.
+Not fixed.
+
+11. Block runs of the link model
+================================
+
+The figures in this section come from the ``linkruns`` bench at the typical corner
+(schematic, no extraction), one rising data edge over 101 UI a run.
+
+Emphasis window shorter than its gate crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The emphasis step E was first telescoped over the window between the gate crossings at
+VDD/2, 383 ps with early code 1 and late code 2. The sum did not settle. It carried a
+ripple of the window's period, about 8 mV peak to peak at pe_cur 3 on the 24-inch
+channel, and its level came out 36 % below the level that the pulse areas give,
+which is what a sum over the wrong window does. A second pe_cur 3 run with late code 0
+now sizes the window. Each pulse holds E(inf) times its own window, so the two pulse
+areas give E(inf) and the offset of the current's window from the gate crossings,
+-137 ps on the 24-inch channel and -144 ps on the 8-inch channel. The offset is added
+to every late delay. E taken from the late code 2 run then predicts the late code 0
+pulse within 0.28 mV rms and 0.7 mV at worst. The cause was not probed. The steering
+pair, which takes the tails back from the late line one stage ahead of the window
+gates and lets them go only after a window gate has opened, is the likely one. The
+window of the emphasis current is therefore 0.64 UI with codes 1 and 2 at typical,
+not the 0.96 UI of its gates. After the late line's legs were resized the offset on
+the 24-inch channel is -142 ps at typical, -199 ps at the slow corner and -98 ps at
+the fast corner (``make presets`` on the netlists of 01:23).
+
+Opening and closing edges differ
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Over the effective window the sum still carries a ripple of the window's period,
+because the current's opening and closing edges differ in shape and the model has one
+E for both. On the 8-inch channel it is 13 mV peak to peak at pe_cur 3. From four UI
+after E reaches half its level, E is averaged over one window, which removes the
+ripple and keeps the slow tail. The first four UI keep the plain sum, so a preset
+whose window differs from that of the extraction run carries an error of that order
+near its main cursor. Not fixed.
+
+Steady level moved by the emphasis setting
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+pe_cur 3 moves the settled far-end level by -0.04 to -0.05 mV, and the sum adds that
+level once a window. On the 8-inch channel E fell by about 4 mV from 40 UI to the end
+and failed its settling check (2.0 % over the last 8 UI). The settled level of each
+pulse is now removed from its half-peak point on before the sum.
+
+Duty run of the whole lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first duty run drove the whole lane with constant words. The serial node did not
+toggle for the first 9 ns, while the dividers left their DC point, and the run cost
+234 s of CPU for 24 ns. The deck now copies the clock path, the last stage with its
+inputs held at 1 and 0, the transmitter and the duty detector from the lane's top
+level with their wire loads. The alternate widths settle with a time constant of about
+3 ns, so they are taken from 10 to 14 ns. A 10 ps time step moved the figure by about
+1 ps against a 5 ps step, so the run keeps 5 ps.
+
+Model margins at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ``model`` bench at the slow corner, with the preset that ``make presets`` chose
+(pe_cur 3, early 0, late 3), gives an eye of -5.7 mV at 1e-12, margin_mv -19.7 mV
+and margin_ui -0.15 UI, against 5 mV and 0.1 UI. These are model estimates from
+schematic block runs with no bits simulated. Three causes stand out, each worked
+through the same model with the slow corner's responses changed by hand:
+
+- The duty run at DCC code 9, the lane's code, leaves a high-time error of 36.8 ps,
+  so alternate bits differ by 74 ps. With 6 ps, the most that the duty row allows,
+  the eye is 5.8 mV.
+- The longest window of the emphasis current is 0.79 UI. If the current followed
+  its gates (windows 199 ps longer), the best preset (early 0, late 2, 1.16 UI)
+  would give 28.7 mV with a 6 ps duty error, margin_mv 14.8 mV and margin_ui
+  0.16 UI.
+- With a 6 ps duty error and the present windows, an emphasis step scaled up by
+  20 % would give 23.8 mV, margin_mv 8.4 mV and margin_ui 0.098 UI.
+
+Each aggressor takes 16.7 mV at its worst phase. Not fixed.
+
+Short windows in the window calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The planted early-leg fault (``tests/faults/bias_early_leg.patch``) delays the early
+line by 68 to 130 ps at the slow corner, and the gate closing moves by 4 ps at most.
+The calibration window with early code 1 and late code 0 then shrinks to 0.30 UI.
+The pulse area stops growing in proportion to the window there, so the calibration
+moved the closing offset from -199 ps to -126 ps and read E(inf) at pe_cur 3 as
+103 mV against 156 mV. The model row still fails with the fault (margin_mv -41.6 mV
+against -19.7 mV), but part of that drop comes from the calibration and not from the
+circuit. In the fault-free runs the calibration window is 0.36 UI at the slow corner,
+and E(inf) over the main step stays at 0.68 to 0.70 over the three corners. Taking
+both runs at early code 0, with late codes 3 and 1, would keep the calibration
+window above 0.5 UI. Not fixed.
+
+12. Duty bench
+==============
+
+The figures in this section come from the ``duty`` bench (schematic, no extraction). Each
+word's run simulates 31 bits of 1010 through the whole lane and the 24-inch channel, and
+the widths are taken over the 18 whole bits from 4 ns on.
+
+Full code table over the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+All 32 codes of the corrector at the 46 % clock took 133 s of CPU at typical, most of
+the bench's budget before any lane run. The bench now measures only the codes that the
+logic's search sets. It runs the search on a table filled in from the codes measured so
+far, measures every code that the search set, and repeats until no new code is set, so
+the result is that of the full table. Seven codes in two ngspice runs were needed at the
+slow and typical corners (37 s and 25 s of CPU).
+
+Tree latency in the pattern run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Started from the DC operating point with the words held, the serial node stayed static
+for the first 10.4 ns, until the stage clocks had carried the word through every latch.
+The pattern runs now start with every latch of the tree at the level that the word gives
+it, so the pads toggle from the first clock edge. The widths move by about 7 ps over the
+first 4 ns and by about 1 ps after that.
+
+Comparator clock with gate loads only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a 1 ns step ceiling and nothing but the latch's gates on cmp_clk behind 50 ohm, the
+offset run stopped on a time step too small at a clock edge. The clock net now carries
+10 fF of wire, and the run keeps a 100 ps ceiling.
+
+Edges of the pad waveform
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The difference of the two words splits into a part that changes sign with the word, set
+by the clock at the last stage, and a part that does not, set by the rising and falling
+edges. At the kept code the clock part was -3.6 ps at the slow corner and -4.3 ps at
+typical, inside the 6 ps that one fine step and the ckgen sum are given. The edge part
+was 32.4 ps at the slow corner and 25.2 ps at typical against 4 ps, because the falling
+differential edge crosses its mid-level later than the rising edge does. The larger
+difference was therefore 36.0 ps at the slow corner and 29.5 ps at typical. A later
+typical run, whose cells differed only in the leg sizes of the late delay line, gave an
+edge part of 38.6 ps and a larger difference of 43.0 ps, so the emphasis window takes a
+large share. The cause was not probed further. Not fixed.
+
+Comparator decisions at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At the fast corner (ff, 1.26 V, -40 C) the StrongARM behind the duty filters did not
+flip once as its input difference rose by 0.8 mV a decision. The straight decisions
+changed 13 times between -9.1 mV and +9.6 mV, and the swapped ones 11 times between
+-13.9 mV and +6.5 mV, where the slow and typical corners each flip cleanly. That zone is
+about 7 ps of high time, and successive decisions in it tend to alternate, which first
+pointed to state carried from one decision into the next. The cause was the solver's
+tolerance on a short integration, and a longer tail fixed it (see Scattered decisions at
+the fast corner, under the clock path).
+
+Filter settling against the logic's wait
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The filters' step response reached 63 % after 184 ns at typical and 228 ns at the slow
+corner. The logic waits 59 word-clock cycles (755 ns) after each code change, which is
+3.3 tau at the slow corner rather than five, so about 4 % of each code step is still
+settling at a decision. The bench gives the logic's model the measured tau, so the kept
+code includes this effect. The default wait is now 96 cycles (see Settle wait shorter than
+five time constants, under the logic).
+
+Search time-out on a near tie
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In mismatch sample 2 at typical the comparator's offset was -10.8 mV, and code 19 settled
+only 0.08 mV beyond the straight pass's threshold. After the wait the filter difference
+still lay 0.08 mV short of it, so the first decision at code 19 was 0 and the second was
+1. The logic took the disagreement as a failed pass, ran the search again with the same
+result and ended in a flagged time-out, although codes 18 and 19 both lie within one step
+of the balance. The sequencer now keeps such a pass (see Pass repeated on a near tie,
+under the logic). In the rerun with the 96-cycle wait and the weaker comparator tail the
+same sample settled clear of the tie, with flips 18 and 15, kept code 17 and no time-out.
+
+Mismatch draws of the separate decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The code table, the comparator run and the two pattern runs are separate decks, and each
+draws its own mismatch from the sample's seed, so the kept code is found on one draw of
+the corrector and applied to another. In mismatch sample 1 at typical the clock part of
+the width difference was -8.6 ps at a kept code whose table residual was -0.5 ps. The
+figure over samples is therefore pessimistic by up to the corrector's mismatch between
+two draws. Not fixed.

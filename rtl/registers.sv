@@ -57,12 +57,13 @@ module registers
   localparam logic [3:0] ERRORS   = 4'hA;
   localparam logic [3:0] LOSSES   = 4'hB;
 
-  // Word-clock cycles at 78.125 MHz: 2 us, 4 us, five 150 ns time constants,
-  // and room for two full straight and swapped passes.
+  // Word-clock cycles at 78.125 MHz: 2 us, 4 us, 1.23 us for five time
+  // constants of the slow-corner filter (228 ns) with margin, and room for two
+  // full straight and swapped passes.
   localparam logic [15:0] BIAS_CYCLES   = 16'd157;
   localparam logic [15:0] CMFB_CYCLES   = 16'd313;
-  localparam logic [15:0] SETTLE_CYCLES = 16'd59;
-  localparam logic [15:0] LIMIT_CYCLES  = 16'd1600;
+  localparam logic [15:0] SETTLE_CYCLES = 16'd96;
+  localparam logic [15:0] LIMIT_CYCLES  = 16'd2500;
 
   // ----------------------------------------------------------------------------
   // Writes

@@ -72,7 +72,13 @@ module sequencer (
   // Straight, cmp_out high means ck is high longer than ckb. Swapped inputs
   // invert the decision but not the comparator's own offset.
   assign above = cmp_sync[1] ^ swap;
-  assign found = (result != 5'd31) && !above;
+
+  // The check at the result code may disagree with the search when the
+  // balance lies within the filter's settling residual of that code. The
+  // search decided the code below and its upper neighbour above, so the pass
+  // is kept as a bracket. Code 0 is never decided in the search, so a check
+  // above there has no bracket.
+  assign found = (result != 5'd31) && (!above || result != 5'd0);
 
   // Each flip code is the floor of its balance point, so the mean rounds up.
   // An odd difference would otherwise leave the kept code 1.5 steps low.

@@ -2,13 +2,14 @@
 # test_logic.py  Logic judges, port list and the duty search on Icarus
 # ==============================================================================
 
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
 from aalspur import logic
-from aalspur.detector import read_table
+from aalspur.detector import Detector, read_table
 
 CASES = Path(__file__).parent / "cases" / "logic"
 
@@ -134,6 +135,28 @@ def test_judge_duty_timeouts(plan):
     assert logic.judge(unreachable, _raw(16, 31, 31, timeout=1, found=(0, 0)))
 
 
+def test_tie_case_puts_the_threshold_on_the_code(plan):
+    straight = logic.tie_case("case", plan, 0.5, 14, swap=False)
+    detector = Detector(straight["table"], straight["offset_mv"], 0.5, straight["tau_ns"])
+    assert straight["offset_mv"] == pytest.approx(-7.5)
+    assert detector.flip_code(False) == (14, True)
+    assert detector.flip_codes(False, 0.1) == [13, 14]
+
+    swapped = logic.tie_case("case", plan, 0.5, 14, swap=True)
+    detector = Detector(swapped["table"], swapped["offset_mv"], 0.5, swapped["tau_ns"])
+    assert swapped["offset_mv"] == pytest.approx(7.5)
+    assert detector.flip_codes(True, 0.1) == [13, 14]
+
+
+def test_judge_duty_tie_accepts_either_neighbour_but_no_time_out(plan):
+    case = logic.tie_case("case", plan, 0.5, 14, swap=False)
+    assert logic.judge(case, _raw(13, 14, 12)) == []
+    assert logic.judge(case, _raw(13, 13, 12)) == []
+    assert any("straight flip" in reason for reason in logic.judge(case, _raw(14, 15, 12)))
+    assert any("time-out" in reason
+               for reason in logic.judge(case, _raw(13, 14, 12, timeout=1, found=(0, 0))))
+
+
 def test_judge_duty_needs_send_and_the_code_at_the_output(plan):
     case = logic.duty_case("case", plan, 0.0, 0.46)
     assert logic.judge(case, dict(_raw(25, 25, 25), reached_send=False, state_name="DUTY"))
@@ -178,6 +201,30 @@ def test_search_at_35_percent_times_out(plan, tmp_path):
     assert result["timeout"] == 1
     assert result["code"] == 31
     assert not result["straight_found"] and not result["swapped_found"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_search_keeps_a_pass_that_disagrees_on_a_tie(plan, tmp_path, swap):
+    case = logic.tie_case("tie", plan, 0.5, 14, swap)
+    raw = logic.simulate(tmp_path, "run_cases", {"cases": [case]})["cases"][0]
+    assert logic.judge(case, raw) == []
+    assert raw["timeout"] == 0
+    assert (raw["straight"], raw["swapped"], raw["code"]) == ((12, 14, 13) if swap else (14, 12, 13))
+
+    # The search decided code 14 below and the check at 14 above
+    name = "swapped" if swap else "straight"
+    at_tie = [event[4] ^ event[3] for event in raw["trace"]
+              if event[0] == "decide" and event[2] == 14 and event[3] == int(swap)]
+    assert at_tie == [0, 1], f"{name} pass decisions at code 14: {at_tie}"
+
+
+def test_settle_default_covers_five_slow_time_constants():
+    text = (logic.RTL / "registers.sv").read_text()
+    match = re.search(r"SETTLE_CYCLES\s*=\s*16'd(\d+)", text)
+    assert match is not None
+    assert int(match.group(1)) == logic.SETTLE_CYCLES
+    # Slow-corner filter tau of the duty bench, 228 ns
+    assert logic.SETTLE_CYCLES * logic.WORD_NS >= 5 * 228.0
 
 
 def test_search_without_icarus_fails(plan, tmp_path, monkeypatch):
