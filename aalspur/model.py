@@ -640,8 +640,10 @@ def plot_margins(eye, responses, path, title=None):
     centre = phase[eye.best]
     left.axvspan(centre - APERTURE_UI / 2, centre + APERTURE_UI / 2, color="tab:orange", alpha=0.2,
                  label="0.15 UI aperture")
+    # A closed eye keeps its best phase in view
     top = max(float(eye.eye.max()) * 1e3, SENSITIVITY_V * 1e3) * 1.2
-    left.set_ylim(-0.5 * top, top)
+    bottom = min(-0.5 * top, 2.0 * float(eye.contour[eye.best]) * 1e3 - 5.0)
+    left.set_ylim(bottom, top)
     left.set_xlabel("sampling delay after the serial input edge (UI)")
     left.set_ylabel("eye height (mV)")
     left.legend(fontsize=6, loc="best")
