@@ -10,7 +10,7 @@ plan by hand (R1 to R11). The second review added four cases (S1 to S4) on the s
 duty corrector's step size, start-up from power-down and the duty bench's pattern. The first lane on
 transistors was then reviewed from its netlists, benches and waveforms (L1 to L12), and the changed
 plan once more by hand (C1 to C5). Building the logic, the link model and the duty bench found
-further faults (B1 to B8). The table below gives each failing case, its severity, the fix taken into
+further faults (B1 to B10). The table below gives each failing case, its severity, the fix taken into
 the design, and the run that covers it. A run marked *later* comes with a part of the lane that is
 not built yet, and a fix marked *open* is listed in ``signoff/pending``.
 Figures quoted in the table come from schematic ngspice runs of the bench named beside them.
@@ -300,6 +300,20 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Serious
      - *Open*. Keep one switch of each bridge on through that crossing.
      - Row ``tail_headroom``.
+
+   * - B9
+     - With the main bridge back at 3 mA the trim gate sits at 0.70 V at ss, 125 C, near the end
+       of the five-transistor amplifier's range, and the loop error reads 5.82 mV against 5 mV.
+     - Minor
+     - *Open*. Re-centre the amplifier's mirror load or narrow the trim range inside txdrv.
+     - Row ``cmfb_loop_error`` on ``cmfb_loop``.
+   * - B10
+     - At the slow corner the model's eye on the lane's own sequences reads 72.96 mV against
+       52.52 mV on transistors (38.9 %), while typical and fast agree within 6 %.
+     - Serious
+     - *Open*. The emphasis step is taken from calibration windows at early 1, which are short at
+       the slow corner (``window_calibration``).
+     - Row ``model_agreement`` on ``lane``.
 
 2. Changes to the plan
 ======================
