@@ -311,8 +311,8 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - At the slow corner the model's eye on the lane's own sequences reads 72.96 mV against
        52.52 mV on transistors (38.9 %), while typical and fast agree within 6 %.
      - Serious
-     - *Open*. The emphasis step is taken from calibration windows at early 1, which are short at
-       the slow corner (``window_calibration``).
+     - *Open*. The cause is not yet found. One suspect, not checked, is the emphasis step taken
+       from calibration windows at early 1 (``window_calibration``).
      - Row ``model_agreement`` on ``lane``.
 
 2. Changes to the plan
