@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup lane tree presets test signoff check channel-plot logic-plot clean
+.PHONY: setup lane tree crossed presets test signoff check channel-plot logic-plot clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -48,6 +48,47 @@ tree: setup
 	done
 	signoff sim signoff/aalspur.toml tree_states --corner typical --out build/tree/states_typical
 	signoff sim signoff/aalspur.toml tree_sweep --corner slow --out build/tree/sweep_slow
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossed corners, outside CI
+# ------------------------------------------------------------------------------
+
+# Every bench runs at every crossing into build/crossed/CROSSING/BENCH, and a
+# missed row stops no other run. make -j 2 crossed runs two at a time. The --at
+# pins each run to one temperature, because rows with an at list would
+# otherwise run at both ends of the range. Each name takes its own --at, because
+# a comma separates values of one name (vdd=1.14,temp=125 is refused).
+CROSSED           := build/crossed
+CROSSED_CONFIG    := benches/crossed.toml
+CROSSED_BENCHES   ?= txdc predrv dly rl cmfb_loop dcc tree cmfb_start
+CROSSINGS         ?= slow_cold fast_hot_low ss_bcs ff_wcs
+crossing_slow_cold    := --corner slow --at temp=-40
+crossing_fast_hot_low := --corner fast --at vdd=1.14 --at temp=125
+crossing_ss_bcs       := --corner ss_bcs --at temp=125
+crossing_ff_wcs       := --corner ff_wcs --at temp=125
+CROSSED_STATUS     = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSED_BENCHES),$(CROSSED)/$(crossing)/$(bench).status))
+
+crossed: setup $(CROSSED_STATUS)
+	@missed=0; for status in $(CROSSED_STATUS); do \
+	  run=$${status%.status}; \
+	  code=$$(cat $$status 2>/dev/null || echo none); \
+	  if [ "$$code" != 0 ]; then \
+	    missed=1; echo "==== $$run: signoff sim exited $$code"; \
+	    grep -E '^row .*(missed|not measured)|ERROR' $$run.log || tail -n 5 $$run.log; \
+	  fi; \
+	done; \
+	if [ $$missed -ne 0 ]; then exit 1; fi; echo "crossed: every run met its rows"
+
+# signoff sim exits non-zero on a missed row, so its status is kept and the
+# make carries on. The shell's times line holds the run's CPU seconds.
+$(CROSSED)/%.status: FORCE setup
+	@rm -rf $(CROSSED)/$* $@; mkdir -p $(CROSSED)/$(*D); \
+	signoff sim -j 1 --samples 0 $(CROSSED_CONFIG) $(*F) $(crossing_$(*D)) --out $(CROSSED)/$* \
+	  > $(CROSSED)/$*.log 2>&1; echo $$? > $@; times > $(CROSSED)/$*.times; \
+	echo "==== $(CROSSED)/$* (exit $$(cat $@), CPU user and system $$(tail -n 1 $(CROSSED)/$*.times))"; \
+	cat $(CROSSED)/$*.log
+
+FORCE:
 
 # ------------------------------------------------------------------------------
 # Presets of both channels from block runs at every corner

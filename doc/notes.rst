@@ -1387,3 +1387,206 @@ the corrector and applied to another. In mismatch sample 1 at typical the clock 
 the width difference was -8.6 ps at a kept code whose table residual was -0.5 ps. The
 figure over samples is therefore pessimistic by up to the corrector's mismatch between
 two draws. Not fixed.
+
+
+13. Crossed corners
+===================
+
+The locked corners pair ss transistors with wcs passives at 1.14 V and 125 C, and ff
+transistors with bcs passives at 1.26 V and -40 C. The specification's supply and
+temperature ranges allow the other combinations as well, and the kit's resistor and
+capacitor corners vary independently of the transistor corner. Each block's shortest
+configured bench was therefore run once at four crossings by ``make crossed``, outside CI.
+The target runs ``signoff sim`` on ``benches/crossed.toml``, which includes the sign-off
+configuration and adds the two passive corners, and keeps each run in
+``build/crossed/CROSSING/BENCH``. Unless a reference run is named, every figure in this
+section comes from those runs (schematic, no extraction, no mismatch samples), and the
+deck header of every run was checked against its crossing.
+
+The crossings and the way each is reached are given in the following table.
+
+==============  =======  ======  ======  ========  ================================================
+Crossing        Process  VDD     Temp    Passives  Reached by
+==============  =======  ======  ======  ========  ================================================
+Slow, cold      ss       1.14 V  -40 C   wcs       ``--corner slow --at temp=-40``
+Fast, hot, low  ff       1.14 V  125 C   bcs       ``--corner fast --at vdd=1.14 --at temp=125``
+ss, bcs         ss       1.14 V  125 C   bcs       ``--corner ss_bcs --at temp=125``
+ff, wcs         ff       1.14 V  125 C   wcs       ``--corner ff_wcs --at temp=125``
+==============  =======  ======  ======  ========  ================================================
+
+Each run is held to one temperature by ``--at``, because rows with a temperature list
+would otherwise run at both ends of the range. ``signoff sim`` reads ``vdd=1.14,temp=125``
+as a list of supply values and refuses it, so each name takes its own ``--at``. Rows with a
+temperature list already hold the slow corner at -40 C, so for ``txdc``, ``predrv``,
+``rl`` and ``cmfb_loop`` the slow and cold crossing repeats a locked point. It is new for
+the ``dcc`` rows, ``pad_edge`` and the benches that hold no row.
+
+Supply and temperature of the passive crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias unit is a bandgap voltage over rppd, so the resistor corner sets every tail
+current. The rppd also sets the pre-driver pull-ups, the back-termination and sense
+resistors, the corrector ramps and the duty filters, and cap_cmim sets the CMFB
+compensation and the filter time constants.
+
+With bcs passives the currents are highest and the resistive pull-ups weakest. Against ss
+transistors this is worst at 1.14 V and 125 C, where the pre-driver pull-downs have the
+least drive against the lowest load resistance and the tails and the CMFB trim device have
+the least headroom for the larger current. The trim gate already sits high in the
+amplifier's range at the slow corner's 125 C point.
+
+With wcs passives the currents are lowest and the resistive edges, ramps and time
+constants slowest. The rppd body resistance rises with temperature (170 ppm/K), and ff
+transistors drive least at 1.14 V and 125 C, so that point gives the lowest currents and
+the slowest RC edges for ff transistors.
+
+Both passive crossings therefore sit at 1.14 V and 125 C. Each differs from another run
+in its passives alone (ss, bcs from the slow corner's 125 C point, and ff, wcs from the
+fast, hot, low crossing), which separates the passives' share of any change.
+
+Benches and blocks
+~~~~~~~~~~~~~~~~~~
+
+The benches run at every crossing and the blocks that each one simulates are listed below.
+Together they cover all fifteen cells of the configuration.
+
+==========  ========================================================  ==============================
+Bench       Blocks                                                    Rows held
+==========  ========================================================  ==============================
+predrv      predrv                                                    predrv_low
+dly         dly_replica, dly_early, dly_late, pe_gates                none
+txdc        dly_replica, dly_early, dly_late, pe_gates, predrv,       swing, common_mode, boost_off,
+            txdrv, cmfb, bias                                         boost_max, boost_monotonic,
+                                                                      tail_headroom, pad_edge
+rl          as txdc                                                   return_loss
+cmfb_loop   as txdc                                                   cmfb_phase_margin,
+                                                                      cmfb_loop_error
+cmfb_start  as txdc                                                   none
+dcc         ckin, dcc, ckgen, duty_filt, strongarm                    dcc_residual, dcc_step,
+                                                                      dcc_balance_step,
+                                                                      dcc_reach_up, dcc_reach_down,
+                                                                      ckgen_sum, duty_filt_ripple
+tree        ckin, dcc, ckgen, div2, latch_mux                         none
+==========  ========================================================  ==============================
+
+The following were not run. The decks ``bias.sp``, ``clk.sp``, ``strongarm.sp`` and
+``txdrv.sp`` are not benches of the configuration, so ``signoff sim`` cannot run them, and
+their blocks are covered above. ``dcc_balance`` prints the same balance step as ``dcc``
+and holds a mismatch row at typical. ``tree_states``, ``tree_sweep``, ``lane``, ``duty``,
+``power``, ``model``, ``linkruns`` and the presets run simulate the whole lane or the link
+model for 20 to 180 minutes each and are not block benches. ``logic`` has no transistor
+corner.
+
+Results
+~~~~~~~
+
+The table gives the key figures of every run, with the limit where a row holds the
+figure and the CPU seconds of each run. A missed row is marked beside its figure. The tree
+compares 64 bits at each crossing.
+
+==========  =========================  ============  =============  ==============  =============  ============
+Bench       Figure                     Limit         Slow, cold     Fast, hot, low  ss, bcs        ff, wcs
+==========  =========================  ============  =============  ==============  =============  ============
+predrv      Low level (V)              <= 0.15       0.085          0.121           0.137          0.100
+            P drive rise (ps)                        79.2           71.1            68.1           85.5
+            Delay (ps)                               162.5          116.5           169.3          117.5
+            Supply (mA)                              5.52           6.38            6.22           5.46
+            CPU (s)                                  23             17              22             17
+dly         Early line, code 1 (ps)                  358.3          239.7           346.9          240.5
+            Late line, code 2 (ps)                   696.8          467.2           675.1          467.8
+            Gate window, e1 l2 (UI)                  1.102          0.748           1.095          0.749
+            Supply (uA)                              3649           4395            3637           4424
+            CPU (s)                                  110            97              110            104
+txdc        Swing (mVppd)              260 to 340    289.5          330.5           312.8          300.5
+            Common mode (V)            0.55 to 0.65  0.5729         0.5716          0.5813         0.5678
+            boost0 (dB)                -1 to 1       -0.837         -0.817          -1.090 missed  -0.963
+            boost3 (dB)                >= 5          5.685          3.829 missed    5.349          4.211 missed
+            Smallest step (dB)         >= 0.5        1.553          1.310           1.566          1.442
+            Tail Vds (V)               >= 0.15       0.0427 missed  0.2137          0.1118 missed  0.2328
+            Pad edge (ps)              <= 50         31.2           31.0            38.3           32.5
+            CPU (s)                                  205            225             204            169
+rl          Return loss (dB)           >= 12         17.70          14.54           16.06          15.03
+            Lowest impedance (ohm)                   105.3          86.7            86.3           104.4
+            CPU (s)                                  4              5               3              5
+cmfb_loop   Phase margin (deg)         >= 45         55.1           77.2            83.2           75.8
+            DC loop gain (dB)                        51.1           32.4            21.2           34.3
+            Loop error (mV)            -5 to 5       3.48           1.71            12.14 missed   -2.10
+            Trim gate (V)                            0.638          0.603           0.826          0.510
+            CPU (s)                                  14             11              12             15
+cmfb_start  Common-mode peak (V)                     0.837          0.761           0.810          0.731
+            Settled to 1 mV (ns)                     1527           1185            1577           1669
+            CPU (s)                                  72             81              70             98
+dcc         Residual (ps)              <= 10         5.03           5.22            9.17           7.25
+            Largest step (ps)          <= 20         18.36          13.91           16.41          16.14
+            Balance step (ps)          <= 2.5        2.31           1.47            1.64           1.77
+            Reach up (ps)              >= 80         132.0          90.6            110.6          106.9
+            Reach down (ps)            >= 80         111.3          82.0            94.8           95.2
+            Clock sum (ps)             <= 1          0.903          2.484 missed    0.158          2.434 missed
+            Filter ripple (ps)         <= 0.5        0.089          0.164           0.026          0.110
+            CPU (s)                                  397            392             355            412
+tree        Bit errors of 64                         0              0               0              0
+            2:1 data to close (ps)                   289.7          463.7           278.3          462.8
+            2:1 close to data (ps)                   385.3          262.9           397.3          263.5
+            CPU (s)                                  178            172             172            156
+==========  =========================  ============  =============  ==============  =============  ============
+
+The 32 runs took 3928 s of CPU in all. The misses are described below. Near their limits
+but met are the pre-driver low level at ss, bcs (0.137 V, the highest of any run, against
+0.111 V at the slow corner's 125 C point in the pre-driver section), the corrector residual
+at ss, bcs (9.17 ps), the reach down at fast, hot, low (82.0 ps) and the clock sum at slow,
+cold (0.903 ps).
+
+CMFB trim out of range with bcs passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss, bcs the loop error is 12.1 mV against the 5 mV limit. A ``cmfb_loop`` run at the
+slow corner's 125 C point, which differs only in its passives, reads 5.8 mV with the trim
+gate at 0.70 V and 36.0 dB of DC loop gain. Operating points of both decks, copied with
+zero-volt sources in the tail drains, show the cause. The bcs passives raise the main P
+tail current from 2.63 mA to 3.13 mA, so the trim device must carry 0.61 mA instead of
+0.49 mA while the N tail node falls from 0.245 V to 0.212 V. Its gate rises to 0.83 V
+against 0.21 V on its drain, so the trim device runs in triode. The loop error is the gap
+between the amplifier's balanced output level (0.48 to 0.66 V over corners, see CMFB loop
+with the line attached) and the trim gate, divided by the amplifier gain, and here the gap
+grows while the DC loop gain falls to 21.3 dB. Phase margin (83 degrees) and start-up
+(0.81 V peak, settled in 1.58 us) are met. Not fixed.
+
+Clock sum at ff and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The clock sum reads 2.48 ps at fast, hot, low and 2.43 ps at ff, wcs against 1 ps, and
+0.16 to 0.90 ps at the ss crossings. It lies between 2.1 and 2.5 ps at every code and every
+input duty, and adding the two high times cancels the input duty, so the error is the
+rise and fall imbalance of the true and complement paths inside ckgen. ckgen has no
+passive devices, and the bcs and wcs runs agree within 0.05 ps, so the cause is the ff
+transistors at 125 C. A ``dcc`` run at the fast corner's own supply and 125 C (ff, 1.26 V,
+bcs) gives 2.28 ps, so the supply moves it little. The ``dcc`` rows carry no temperature
+list, so CI holds them at -40 C alone at the fast corner. Which device of the complement
+path sets the imbalance was not probed. Not fixed.
+
+Corrector reach down at ff and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The reach down is met at every crossing but reads 82.0 ps at fast, hot, low. The same
+``dcc`` run at ff, 1.26 V, 125 C with bcs passives misses it at 78.5 ps (reach up
+86.6 ps). With wcs passives at ff, 1.14 V, 125 C it is 95.2 ps, so the corner of the ramp
+resistors moves the reach by about 13 ps. That point lies inside the specification's
+range but outside the locked corners and the four crossings. Not fixed.
+
+Known misses at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The other misses have causes that are already recorded in these notes.
+
+- Tail headroom reads 0.043 V at slow, cold, a point the row already holds, and 0.112 V at
+  ss, bcs. A ``txdc`` run at the slow corner's 125 C point reads 0.106 V, so that locked
+  point misses the row as well and the bcs passives move it little (see Tail collapse on
+  single bits).
+- boost0 reads -1.09 dB at ss, bcs against -1.153 dB at the slow corner's 125 C point,
+  because the idle emphasis tails charge through the window (see Emphasis tails charged
+  through the window at pe_cur 0).
+- boost3 reads 3.83 dB at fast, hot, low and 4.21 dB at ff, wcs, with the gate window of
+  the preset (early 1, late 2) at 0.75 UI against 1.10 UI at the ss crossings (see Short
+  emphasis window at the fast corner). The ``dly`` figures agree within 1 % between the two
+  runs, so the 0.38 dB that the wcs passives give comes from the pre-driver, the output
+  stage or the bias. That share was not separated further.
+
+The three reference runs named above (``txdc`` and ``cmfb_loop`` at ss, 1.14 V, 125 C,
+wcs, and ``dcc`` at ff, 1.26 V, 125 C, bcs) took 210 s, 14 s and 413 s of CPU and are not
+part of ``make crossed``.
