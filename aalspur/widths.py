@@ -1,6 +1,8 @@
 # ==============================================================================
-# widths.py  Alternate bit widths and comparator flip points
+# widths.py  Alternate bit widths, comparator flip points, mismatch draws
 # ==============================================================================
+
+import re
 
 import numpy as np
 
@@ -221,3 +223,59 @@ def step_tau(t, v, step_time, initial, final):
     if times.size == 0:
         raise WidthError(f"the response never reaches {level:.4g} after the step")
     return float(times[0] - step_time)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch draws
+# ------------------------------------------------------------------------------
+
+PRINTED = re.compile(r"^@n\.(\S+)\[(\w+)\]\s*=\s*(\S+)$")
+
+
+def printed_parameters(text, prefix=""):
+    """Device parameters printed by ngspice as @n.PATH[NAME] = VALUE, keyed by (PATH, NAME).
+
+    prefix is taken off the front of each path, so that the same device in
+    a deck of its own and inside the lane gives the same key. A path without
+    the prefix is an error.
+    """
+    found = {}
+    for line in str(text).splitlines():
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        path, name, value = match.groups()
+        if not path.startswith(prefix):
+            raise WidthError(f"printed device {path} lies outside {prefix!r}")
+        path = path[len(prefix):]
+        try:
+            number = float(value)
+        except ValueError:
+            raise WidthError(f"{path}[{name}] printed as {value!r}, not a number") from None
+        if not np.isfinite(number):
+            raise WidthError(f"{path}[{name}] printed as {value!r}")
+        key = (path, name)
+        if key in found and found[key] != number:
+            raise WidthError(f"{path}[{name}] printed twice with different values")
+        found[key] = number
+    return found
+
+
+def same_draws(first, second, wanted):
+    """Checks that two runs printed the same value of every wanted (path, name).
+
+    ngspice prints seven significant digits, so one draw prints identically.
+    Returns the number of values compared.
+    """
+    wanted = list(wanted)
+    if not wanted:
+        raise WidthError("no device parameters to compare")
+    for key in wanted:
+        for label, values in (("first", first), ("second", second)):
+            if key not in values:
+                raise WidthError(f"{key[0]}[{key[1]}] missing from the {label} run")
+        one, other = first[key], second[key]
+        if not np.isclose(one, other, rtol=1e-6, atol=1e-15):
+            raise WidthError(f"{key[0]}[{key[1]}] is {one:.6g} in one run and {other:.6g} in the "
+                             f"other, so the runs drew different mismatch")
+    return len(wanted)

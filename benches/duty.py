@@ -2,6 +2,8 @@
 # duty.py  Duty correction from detector runs to pad widths
 # ==============================================================================
 
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -46,6 +48,22 @@ DIVIDER_STATE = "\n".join(
     f".ic v(xlane.xdiv{index}.slave)={{vdd}} v(xlane.xdiv{index}.slave_b)=0 "
     f"v(xlane.xdiv{index}.master)=0 v(xlane.xdiv{index}.master_b)={{vdd}}"
     for index in range(1, 5))
+
+# Operating point of the pattern runs, tried in turn as (complements held,
+# options). With the tree held by .ic, gmin stepping took 120 s of CPU at the
+# slow corner and source stepping 18 s, for the same point. Holding only one
+# node of each latch saves a further 5 to 10 s a run, and the other node is
+# checked at the start. Source stepping can fail where gmin stepping does not.
+START_SETUPS  = ((False, ".options klu gminsteps=0"),
+                 (True,  ".options klu gminsteps=0"),
+                 (True,  ".options klu"))
+OP_FAILED     = "source stepping failed"
+COMPLEMENTS   = ("a_n", "b_n", "c_n")
+
+# Corrector cells, whose draws the code table and the pattern runs must share
+CORRECTOR     = ("ckin", "dcc", "ckgen")
+MOS_MODELS    = ("sg13_lv_nmos", "sg13_lv_pmos")
+DRAWN         = ("delvto", "factuo")
 
 
 # ==============================================================================
@@ -175,6 +193,66 @@ def search(env, folder, offset_model_mv, common_mv, tau_ns, duty=DUTY):
 
 
 # ==============================================================================
+# Mismatch draws of the corrector
+# ==============================================================================
+
+def corrector_devices(netlist):
+    """Paths of the corrector's transistors as ngspice names them, below the lane."""
+    text = Path(netlist).read_text()
+    devices, cell = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            cell = words[1].lower() if len(words) > 1 else None
+        elif keyword == ".ends":
+            cell = None
+        elif cell in CORRECTOR and keyword.startswith("x") and len(words) > 5:
+            model = words[5].lower()
+            if model in MOS_MODELS:
+                devices.append(f"x{cell}.{keyword}.n{model}")
+    found = {path.split(".")[0][1:] for path in devices}
+    missing = [cell for cell in CORRECTOR if cell not in found]
+    if missing:
+        raise BenchError(f"no transistors of {', '.join(missing)} in {netlist}")
+    return devices
+
+
+def draw_prints(devices, prefix=""):
+    return "\n".join("print " + " ".join(f"@n.{prefix}{path}[{name}]" for name in DRAWN)
+                     for path in devices)
+
+
+def draw_keys(devices):
+    return [(path, name) for path in devices for name in DRAWN]
+
+
+def table_draws(env, code, devices, folder):
+    """Corrector parameters as the code table deck draws them, with the CPU time.
+
+    The code table's own deck is parsed again with its runs replaced by an
+    operating point and the prints, so it draws what the table runs drew.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = clockruns.table_deck(env, DUTY, [code])
+    control = f".control\nop\n{draw_prints(devices)}\n.endc"
+    text, count = re.subn(r"^\.control$.*?^\.endc$", lambda _: control, text,
+                          flags=re.M | re.S)
+    if count != 1:
+        raise BenchError(f"the code table deck holds {count} control blocks, one expected")
+    deck_file = folder / "draws.sp"
+    deck_file.write_text(text)
+    log, cpu = benchlib.run_ngspice(deck_file, folder)
+    try:
+        return widths.printed_parameters(log), cpu
+    except widths.WidthError as error:
+        raise BenchError(f"code table draws: {error}") from error
+
+
+# ==============================================================================
 # Pattern run at the kept code
 # ==============================================================================
 
@@ -183,8 +261,9 @@ TREE = ([(f"xm16_{k}", f"d{k}", f"d{k + 8}", f"s8_{k}") for k in range(8)]
         + [(f"xm4_{k}", f"s4_{k}", f"s4_{k + 2}", f"s2_{k}") for k in range(2)])
 
 
-def tree_state(word, vdd):
-    """Latch states of a tree that has been sending the same word, as .ic lines.
+def tree_levels(word):
+    """Latch levels, 0 or 1, of a tree that has been sending the same word, one
+    dictionary a stage, by node below the lane.
 
     Every stage before the last then holds a static level, so the pattern
     leaves the last stage from the first clock edge instead of after the
@@ -195,22 +274,43 @@ def tree_state(word, vdd):
         if level[a] != level[b]:
             raise BenchError(f"word {word:#06x} does not hold {y} static")
         level[y] = level[a]
-    stages = TREE + [("xm2", "s2_0", "s2_1", "serial")]
-    lines = []
-    for instance, a, b, y in stages:
-        nodes = {"a_hold": level[a], "a_n": 1 - level[a], "b_hold": level[b], "b_n": 1 - level[b],
-                 "b_late": level[b], "c_n": 1 - level[b]}
+    stages = []
+    for instance, a, b, y in TREE + [("xm2", "s2_0", "s2_1", "serial")]:
+        nodes = {f"{instance}.a_hold": level[a], f"{instance}.a_n": 1 - level[a],
+                 f"{instance}.b_hold": level[b], f"{instance}.b_n": 1 - level[b],
+                 f"{instance}.b_late": level[b], f"{instance}.c_n": 1 - level[b]}
         if instance != "xm2":
-            nodes[None] = level[y]
-        text = " ".join(f"v(xlane.{y})={vdd * value:.4f}" if node is None else
-                        f"v(xlane.{instance}.{node})={vdd * value:.4f}"
-                        for node, value in nodes.items())
-        lines.append(f".ic {text}")
+            nodes[y] = level[y]
+        stages.append(nodes)
+    return stages
+
+
+def is_complement(node):
+    return node.rsplit(".", 1)[-1] in COMPLEMENTS
+
+
+def tree_state(word, vdd, complements=True):
+    """The tree's levels as .ic lines, one a stage, with or without the latches'
+    complement nodes."""
+    lines = []
+    for nodes in tree_levels(word):
+        held = {node: value for node, value in nodes.items()
+                if complements or not is_complement(node)}
+        lines.append(".ic " + " ".join(f"v(xlane.{node})={vdd * value:.4f}"
+                                       for node, value in held.items()))
     return "\n".join(lines)
 
 
-def lane_deck(env, channel_file, code, preset, word):
+def free_nodes(word):
+    """Complement nodes of the latches with their levels, for the start check."""
+    return {node: value for nodes in tree_levels(word) for node, value in nodes.items()
+            if is_complement(node)}
+
+
+def lane_deck(env, channel_file, code, preset, word, devices, setup=START_SETUPS[0]):
     vdd = env["vdd"]
+    complements, options = setup
+    free = " ".join(f"v(xlane.{node})" for node in free_nodes(word))
     data = "\n".join(f"vd{bit:<2} d{bit:<2} 0 {vdd if word >> bit & 1 else 0.0:.4f}"
                       for bit in range(benchlib.WORD_BITS))
     return f"""{benchlib.deck_head(env, 'duty pattern')}
@@ -235,26 +335,62 @@ xlane ck_in d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 
 * Dividers start with q low, the tree full of the word
 {DIVIDER_STATE}
-{tree_state(word, vdd)}
-.options klu
-.save v(txp) v(txn) v(xlane.ck) v(xlane.ckb)
+{tree_state(word, vdd, complements)}
+{options}
+.save v(txp) v(txn) v(xlane.ck) v(xlane.ckb) {free}
 .control
 set wr_singlescale
+{draw_prints(devices, "xlane.")}
 tran {LANE_STEP:.1e} {LANE_STOP:.4e}
 wrdata pads.txt v(txp)-v(txn) v(xlane.ck) v(xlane.ckb)
+wrdata start.txt {free}
 .endc
 .end
 """
 
 
-def pattern_run(env, folder, channel_file, code, preset, word):
+def start_errors(folder, word, vdd):
+    """Complement nodes of the latches that start more than a quarter of the
+    supply away from their level."""
+    levels = free_nodes(word)
+    values = read_table_file(Path(folder) / "start.txt", len(levels) + 1)[1:, 0]
+    return [f"{node} at {value:.3f} V" for (node, level), value in zip(levels.items(), values)
+            if abs(value - vdd * level) > vdd / 4]
+
+
+def pattern_run(env, folder, channel_file, code, preset, word, devices):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if (folder / "pads.txt").exists():
-        (folder / "pads.txt").unlink()
     deck_file = folder / "pattern.sp"
-    deck_file.write_text(lane_deck(env, channel_file, code, preset, word))
-    _, cpu = benchlib.run_ngspice(deck_file, folder)
+    cpu, retries = 0.0, []
+    for setup in START_SETUPS:
+        for name in ("pads.txt", "start.txt"):
+            if (folder / name).exists():
+                (folder / name).unlink()
+        deck_file.write_text(lane_deck(env, channel_file, code, preset, word, devices, setup))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            log, _ = benchlib.run_ngspice(deck_file, folder)
+        except BenchError:
+            if (OP_FAILED not in (folder / "pattern.log").read_text(errors="replace").lower()
+                    or setup == START_SETUPS[-1]):
+                raise
+            retries.append(OP_FAILED)
+            continue
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        wrong = start_errors(folder, word, env["vdd"])
+        if not wrong:
+            break
+        if setup == START_SETUPS[-1]:
+            raise BenchError(f"word {word:#06x} starts with " + ", ".join(wrong[:4]))
+        retries.append(", ".join(wrong[:4]))
+
+    try:
+        draws = widths.printed_parameters(log, "xlane.")
+    except widths.WidthError as error:
+        raise BenchError(f"word {word:#06x} draws: {error}") from error
 
     t, pads, ck, ckb = read_table_file(folder / "pads.txt", 4)
     level = env["vdd"] / 2
@@ -267,7 +403,8 @@ def pattern_run(env, folder, channel_file, code, preset, word):
         ck_sum = clock.sum_error(t, ck, ckb, level, clockruns.PERIOD, CLOCK_PULSES)
     except clock.ClockError as error:
         raise BenchError(f"word {word:#06x}, lane clock: {error}") from error
-    return dict(found, ck_error=ck_error, sum_error=ck_sum, cpu=cpu)
+    return dict(found, ck_error=ck_error, sum_error=ck_sum, cpu=cpu, draws=draws,
+                retries=retries)
 
 
 # ==============================================================================
@@ -302,6 +439,10 @@ def main():
         raise BenchError(f"the duty search failed: time-out {result['timeout']}, flips found "
                          f"{result['straight_found']} and {result['swapped_found']}")
 
+    # Corrector draws of the code table
+    devices = corrector_devices(env["netlist"])
+    table, draws_cpu = table_draws(env, code, devices, folder / "draws")
+
     # Both words at the kept code
     channel_file = folder / "ch24.spice"
     channel.write_netlist(24, channel_file)
@@ -310,8 +451,13 @@ def main():
               "late": presets["LATE_24"]}
     runs = {}
     for name, word in PATTERNS:
-        runs[name] = pattern_run(env, folder / f"word_{name}", channel_file, code, preset, word)
+        runs[name] = pattern_run(env, folder / f"word_{name}", channel_file, code, preset, word,
+                                 devices)
         found = runs[name]
+        try:
+            compared = widths.same_draws(table, found["draws"], draw_keys(devices))
+        except widths.WidthError as error:
+            raise BenchError(f"word {word:#06x} against the code table: {error}") from error
         print(f"width_diff_{name}_ps = {found['difference'] * PS:.3f}")
         print(f"bits_{name} = {found['bits']}")
 
@@ -324,9 +470,15 @@ def main():
     print(f"lane_ck_error_ps = {lane_clock['ck_error'] * PS:.3f}")
     print(f"lane_ckgen_sum_ps = {lane_clock['sum_error'] * PS:.3f}")
     lane_cpu = sum(run["cpu"] for run in runs.values())
+    print(f"corrector_draws_compared = {compared}")
+    retries = [text for run in runs.values() for text in run["retries"]]
+    for text in retries:
+        print(f"pattern run started again after: {text}", file=sys.stderr)
+    print(f"start_retries = {len(retries)}")
     print(f"bits_simulated = {len(PATTERNS) * int(LANE_STOP / UI)}")
     print(f"comparator_cpu_s = {comparator['cpu']:.1f}")
     print(f"code_table_cpu_s = {table_cpu:.1f}")
+    print(f"draw_check_cpu_s = {draws_cpu:.1f}")
     print(f"pattern_cpu_s = {lane_cpu:.1f}")
     print(f"width_diff_ps = {abs(worst) * PS:.3f}")
 

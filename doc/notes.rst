@@ -1345,8 +1345,145 @@ was 32.4 ps at the slow corner and 25.2 ps at typical against 4 ps, because the 
 differential edge crosses its mid-level later than the rising edge does. The larger
 difference was therefore 36.0 ps at the slow corner and 29.5 ps at typical. A later
 typical run, whose cells differed only in the leg sizes of the late delay line, gave an
-edge part of 38.6 ps and a larger difference of 43.0 ps, so the emphasis window takes a
-large share. The cause was not probed further. Not fixed.
+edge part of 38.6 ps and a larger difference of 43.0 ps. The edge part is traced block by
+block in the next section.
+
+Sources of the edge part
+~~~~~~~~~~~~~~~~~~~~~~~~
+The bench's own pattern decks were run again as scratch decks with every node along the
+path saved (schematic, 31 bits of each word, code 18 at typical and code 14 at the slow
+corner, pe_cur 3, early 0 and late 3), and once more at pe_cur 0. Each node's alternate
+widths were read as the bench reads the pads, at the local mid-level of the node's own
+swing and with the node's polarity taken to the data. The two words were averaged, which
+removes the clock part. A positive figure widens the data-one bits, so the falling data
+edge lags the rising one by half the figure. The next table gives what each block adds
+between the named nodes (xm2 below the lane, xrep below the transmitter). The
+pre-driver and main bridge row comes from the pe_cur 0 runs, and the emphasis row is the
+change of the output stage's share from pe_cur 0 to pe_cur 3. The first row is the small
+part of the clock's own asymmetry that follows the word, and the rows add up to the last.
+
+===================================  =======================  ==========  =======
+Block                                Nodes                    Typical ps  Slow ps
+===================================  =======================  ==========  =======
+Clock at the last stage, word part   ck                       -0.5        +0.5
+Last stage, mux                      ck to xm2.y_n            +5.8        +1.7
+Last stage, output inverter          xm2.y_n to serial        +13.1       +21.0
+Replica delay, input inverter        serial to xrep.in        -9.1        -11.4
+Replica delay, first starved stage   xrep.in to xrep.out1     +18.5       +30.7
+Replica delay, gate-delay pair       xrep.out1 to xrep.pair2  +2.0        -3.5
+Replica delay, split                 xrep.pair2 to dp - dn    +10.3       +17.6
+Pre-driver and main bridge           dp - dn to txp - txn     +4.8        +10.2
+Emphasis bridge and window gates     pe_cur 3 against 0       -7.0        -17.4
+Edge part at the pads                txp - txn                38.0        49.4
+===================================  =======================  ==========  =======
+
+The next table gives the mean crossing time of each node, at its local mid-level, after
+the serial net's crossing for a rising and for a falling data edge (pe_cur 3, both words).
+An inverting node, such as dn or a P-switch drive, crosses the other way. The pre-driver's
+drives are skewed on purpose, so that each P gate falls early and rises late and each N
+gate rises early and falls late. What matters at the pads is each drive against its mirror
+on the other side (gpp on a rising edge against gpn on a falling edge), and these lag by 8
+to 15 ps on the falling edge at typical, which dp and dn already carry.
+
+=========  ===============  ===============  ============  ============
+Node       Typical rise ps  Typical fall ps  Slow rise ps  Slow fall ps
+=========  ===============  ===============  ============  ============
+dp         363.3            376.8            476.7         496.6
+dn         372.0            381.1            489.0         503.7
+gpp        464.1            548.5            617.3         716.9
+gpn        539.7            479.4            704.9         641.1
+gnp        493.4            459.1            661.6         603.3
+gnn        450.7            508.7            591.7         684.9
+d_e        258.6            256.0            345.7         340.8
+d_l        563.2            574.7            705.6         725.4
+txp        491.5            496.9            655.1         656.2
+txn        478.0            496.4            654.5         674.2
+txp - txn  486.7            496.5            654.8         667.9
+=========  ===============  ===============  ============  ============
+
+The window gates open and close as in the next table, in ps after the serial edge that
+opens them, at the middle of the supply. A rising data edge opens g_pp and g_nn, a
+falling one g_pn and g_np. At typical the falling edge's P window opens 16 ps before the
+rising edge's, and at the slow corner both falling-edge windows open earlier, by 17 and
+49 ps. This fits the emphasis taking part of the edge part off.
+
+====  ===============  ================  ============  =============
+Gate  Typical open ps  Typical close ps  Slow open ps  Slow close ps
+====  ===============  ================  ============  =============
+g_pp  427.2            799.5             609.7         979.5
+g_nn  424.0            783.6             644.0         956.0
+g_pn  410.8            792.7             593.2         976.3
+g_np  426.3            782.8             595.0         960.9
+====  ===============  ================  ============  =============
+
+Almost all of the edge part is made on the single-ended path from the last stage to the
+split, 40.2 ps at typical and 56.6 ps at the slow corner. The largest share comes from
+the first current-starved stage of the main-path replica (dly_replica, node ramp1). Its
+rising ramp leads the falling one by about 60 mV 80 ps after the input edge at both
+corners, so the rising data edge leaves the stage 9 ps (typical) and 15 ps (slow) ahead of
+the falling one. The last stage's output inverter (2u/4u into the serial net) lets its
+falling output lag by 6.5 and 10.5 ps, and the replica's input inverter takes back 4.5 and
+5.7 ps of that lag. Where the two blocks meet, the mid-level is a convention, but their
+sum in the table (4.0 and 9.6 ps) is not. In the split the true output (pass gate and
+inverter, dp) adds 15.4 and 23.6 ps and the complement (two inverters, dn) 6.9 and
+13.4 ps.
+
+On each pad alone the pre-driver sides add -16.1 ps (txp) and +18.5 ps (txn) at typical
+and pe_cur 3. They differ in sign because one side sees a rising input on a rising data
+edge and the other a falling input, and only their difference reaches the differential
+pads. The emphasis works against the edge part at late code 3, so a change of the late
+line can move the pad figure by a similar amount, as the run with other late-line legs did
+(13 ps). The duty budget in the architecture (section 6, Duty correction) gives the last
+stage and the pre-driver 4 ps of rise and fall asymmetry and the replica delay none.
+
+Mismatch moves the same stage. In one scratch sample (typical mismatch models, seed 3,
+code 18) the first starved stage gave -17.7 ps in place of +18.5 ps and the edge part at
+the pads fell to 19.9 ps. One sample is no sweep, but the replica is likely to set much of
+the spread of row duty_mismatch (4 to 75 ps). A slow starved ramp turns a few millivolts
+of threshold or a few percent of source current into picoseconds at the restoring
+inverter. Holding the edge part near 4 ps needs a single-ended path whose every stage is
+balanced at every corner and sample, or a main path in which each data edge passes one
+rising and one falling transition in every stage, such as complementary lines that form dp
+and dn. Both are changes to dly_replica and latch_mux. Not fixed.
+
+Operating point of the pattern runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench cost about 270 s of CPU at typical and 400 s at the slow corner, most of it in
+the two pattern runs, against an aim of 3 minutes. With the tree and the dividers held by
+.ic, ngspice found each pattern run's operating point by gmin stepping, which took 42 s of
+CPU at typical and 120 s at the slow corner in scratch decks that stop 20 ps after the
+start. Source stepping (option gminsteps=0) found the same point in 29 s and 18 s (119 s
+and 39 s at the fast corner), and the pads of a whole run agreed within 0.03 ps. The
+pattern runs now use source stepping. It is sensitive to the form of the deck, and it
+failed for word 0xaaaa at typical in a deck whose .ic lines were only grouped differently.
+Holding one node of each latch (a_hold, b_hold, b_late and the stage output) and leaving
+the complement nodes to the keepers saves another 5 to 10 s a run at typical. The bench
+checks the 45 complement nodes at the first time point and, when one is off or source
+stepping fails, runs again with every node held, then with gmin stepping (start_retries).
+
+Guiding the latches by .nodeset in place of .ic took 11 to 22 s, but in four of eight
+scratch runs latches that were opaque at the start settled in the wrong state or at
+mid-rail, so the tree stays held by .ic. The next table gives the CPU seconds of
+signoff sim runs of the bench (schematic, 62 bits of the lane) before and after the
+change. The machine was shared with other runs, so the figures vary by about 20 % from
+run to run.
+
+=======  ======  ==========  ==========  ==========  =======  =====
+Corner   Change  Comparator  Code table  Draw check  Pattern  Total
+=======  ======  ==========  ==========  ==========  =======  =====
+typical  before  20.5        25.4        none        213.3    269
+typical  after   21.3        24.2        0.8         166.9    220
+slow     before  20.0        33.4        none        332.3    396
+slow     after   24.4        25.3        0.8         142.7    201
+fast     after   18.0        21.8        0.8         183.0    231
+=======  ======  ==========  ==========  ==========  =======  =====
+
+The fast corner was not run before the change, and its scratch operating points suggest
+about 160 s more. The total is the user CPU time of the whole bench, with the logic's
+search. The figures of every run after the change equal those before within 0.03 ps, and
+no run started again. The bench still costs 3.4 to 3.9 minutes against the aim of 3. What
+is left is mostly the transient of the whole lane and channel, 60 to 75 s for each word,
+whose first 4 ns are needed for settling and the rest for 18 whole bits. Not fixed.
 
 Comparator decisions at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1382,8 +1519,36 @@ same sample settled clear of the tie, with flips 18 and 15, kept code 17 and no 
 Mismatch draws of the separate decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The code table, the comparator run and the two pattern runs are separate decks, and each
-draws its own mismatch from the sample's seed, so the kept code is found on one draw of
-the corrector and applied to another. In mismatch sample 1 at typical the clock part of
-the width difference was -8.6 ps at a kept code whose table residual was -0.5 ps. The
-figure over samples is therefore pessimistic by up to the corrector's mismatch between
-two draws. Not fixed.
+draws its own mismatch from the sample's seed. In mismatch sample 1 at typical the clock
+part of the width difference was -8.6 ps at a kept code whose table residual was -0.5 ps,
+which pointed to the kept code being found on one draw of the corrector and applied to
+another.
+
+ngspice draws the values in the order in which it expands the deck's transistors, and the
+code table deck and the pattern decks both begin with ckin, dcc and ckgen. In scratch
+decks with the typical mismatch models and one seed, the code table and the pattern run
+gave the same threshold shift (delvto) to every probed corrector transistor, up to the
+last one of ckgen, to all seven printed digits. The clock loads in the code table (xm2 and
+xdiv1), which come in another order there, drew other values. The kept code therefore
+meets the corrector that it was found on. The bench now prints delvto and factuo of all
+107 corrector transistors from a parse of the code table deck and from both pattern runs,
+and fails when any value differs (corrector_draws_compared, 214 values).
+
+What the decks do not share is the draw of the clock loads in the code table and that of
+the offset run's filters and comparator, whose offset enters only the search. One deck
+holding every run would not share more. A second clock path or detector in the lane's
+deck draws new values, the offset run's ramp cannot reach the lane's own filters, whose
+inputs lie inside the top level, and each code would cost a transient of the whole lane.
+
+In a scratch run of the whole bench on the seed-3 sample above, the search kept code 13,
+whose table residual is -0.75 ps, and the pads read -9.4 ps of clock part, 19.0 ps of edge
+part and 28.5 ps at the worse word. The lane's ck had -2.7 ps of high-time error at that
+code, which accounts for -5.5 ps of the clock part, and the last stage for most of the
+rest (at code 18 its mux alone moved the clock part by -4.1 ps, against -0.9 ps without
+mismatch). Two effects therefore give such a clock part with one draw of the corrector.
+The last stage's two branches carry alternate bits, so a mismatch between them moves the
+alternate widths with the word as a clock error does, and the filters on ck and ckb cannot
+see it. The lane's ck also differs from the code table's at the same code, by 1.0 ps of
+high time without mismatch and by 2.0 ps in that sample, perhaps through the clock loads,
+whose draws differ, and the dividers behind xdiv1, which the code table leaves out. That
+difference was not probed further, and sample 1 itself was not run again. Not fixed.

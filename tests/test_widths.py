@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_widths.py  Bit width, flip point and filter tau tests
+# test_widths.py  Bit width, flip point, filter tau and draw tests
 # ==============================================================================
 
 import numpy as np
@@ -233,3 +233,88 @@ def test_tau_of_a_response_that_never_settles_fails():
     v = 1.2 * (1 - np.exp(-t / 190e-9))
     with pytest.raises(widths.WidthError, match="never reaches"):
         widths.step_tau(t, v, 0.0, 0.0, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch draws
+# ------------------------------------------------------------------------------
+
+TABLE_LOG = """
+Warning: Model issue on line 233 :
+Unknown model type pspnqs103va - ignored
+@n.xckin.xin_n.nsg13_lv_nmos[delvto] = 9.564887e-03
+@n.xckin.xin_n.nsg13_lv_nmos[factuo] = 1.014976e+00
+@n.xdcc.xo2_p.nsg13_lv_pmos[delvto] = -1.155204e-02
+Note: Simulation executed from .control section
+"""
+
+LANE_LOG = """
+ Reference value :  1.23863e-08
+@n.xlane.xckin.xin_n.nsg13_lv_nmos[delvto] = 9.564887e-03
+@n.xlane.xckin.xin_n.nsg13_lv_nmos[factuo] = 1.014976e+00
+@n.xlane.xdcc.xo2_p.nsg13_lv_pmos[delvto] = -1.155204e-02
+"""
+
+KEYS = [("xckin.xin_n.nsg13_lv_nmos", "delvto"), ("xckin.xin_n.nsg13_lv_nmos", "factuo"),
+        ("xdcc.xo2_p.nsg13_lv_pmos", "delvto")]
+
+
+def test_printed_parameters_are_read_with_their_sign():
+    found = widths.printed_parameters(TABLE_LOG)
+    assert found == {KEYS[0]: 9.564887e-03, KEYS[1]: 1.014976, KEYS[2]: -1.155204e-02}
+
+
+def test_lane_prefix_is_taken_off():
+    assert widths.printed_parameters(LANE_LOG, "xlane.") == widths.printed_parameters(TABLE_LOG)
+
+
+def test_path_outside_the_prefix_fails():
+    with pytest.raises(widths.WidthError, match="outside"):
+        widths.printed_parameters(TABLE_LOG, "xlane.")
+
+
+@pytest.mark.parametrize("value", ["nan", "9.56e-0x", "inf"])
+def test_garbled_printed_value_fails(value):
+    with pytest.raises(widths.WidthError):
+        widths.printed_parameters(f"@n.xdcc.xo2_p.nsg13_lv_pmos[delvto] = {value}")
+
+
+def test_same_draws_count_every_key():
+    first = widths.printed_parameters(TABLE_LOG)
+    second = widths.printed_parameters(LANE_LOG, "xlane.")
+    assert widths.same_draws(first, second, KEYS) == 3
+    assert widths.same_draws(second, first, KEYS) == 3
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_another_draw_fails_in_either_order(order):
+    first = widths.printed_parameters(TABLE_LOG)
+    second = dict(first)
+    second[KEYS[2]] = 2 * first[KEYS[2]]
+    runs = (first, second) if order == 0 else (second, first)
+    with pytest.raises(widths.WidthError, match="different mismatch"):
+        widths.same_draws(*runs, KEYS)
+
+
+def test_sign_swapped_draw_fails():
+    first = widths.printed_parameters(TABLE_LOG)
+    second = dict(first)
+    second[KEYS[0]] = -first[KEYS[0]]
+    with pytest.raises(widths.WidthError, match="different mismatch"):
+        widths.same_draws(first, second, KEYS)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_missing_parameter_fails(order):
+    first = widths.printed_parameters(TABLE_LOG)
+    second = {key: value for key, value in first.items() if key != KEYS[1]}
+    runs = (first, second) if order == 0 else (second, first)
+    with pytest.raises(widths.WidthError, match="missing"):
+        widths.same_draws(*runs, KEYS)
+
+
+def test_empty_log_and_empty_key_list_fail():
+    with pytest.raises(widths.WidthError, match="missing"):
+        widths.same_draws({}, widths.printed_parameters(TABLE_LOG), KEYS)
+    with pytest.raises(widths.WidthError, match="no device"):
+        widths.same_draws({}, {}, [])
