@@ -2,6 +2,7 @@
 # txdc.py  Pad swing, common mode, boost and tail headroom
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -29,6 +30,10 @@ SWING_CENTRE = 0.3
 VCM_CENTRE   = 0.6
 TAILS        = [("tail_mp", "top"), ("tail_ep0", "top"), ("tail_ep1", "top"),
                 ("tail_mn", "bottom"), ("tail_en0", "bottom"), ("tail_en1", "bottom")]
+FINAL_STATE  = "final.ic"
+NODESETS     = "nodesets.spice"
+GUIDED       = ("xtx.", "txp", "txn", "rxp", "rxn")
+UNGUIDED     = re.compile(r"xtx\.xdrv\.(pe[01]_b|bias_e|xdecap[01]_|tail_e|x?hold|steer_m|xdecap_mid)")
 
 
 # ------------------------------------------------------------------------------
@@ -49,7 +54,7 @@ def emphasis_bits(setting):
     return pad.emphasis_pattern(mixed=(), trail=4)
 
 
-def deck(env, channel_file, bits, start, controls, timing, saves):
+def deck(env, channel_file, bits, start, controls, timing, saves, guide=None, keep_state=False):
     vdd = env["vdd"]
     data = benchlib.pwl(bits, UI, start, 0.0, vdd, 40e-12)
     preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
@@ -75,23 +80,56 @@ xtx serial e1 e0 l1 l0 pe1 pe0 pd txp txn vdd 0 tx
 {benchlib.quiet_aggressors(vdd)}
 
 .options klu
+{f".include {guide}" if guide else ""}
 .save {probes}
 .control
 tran {timing}
 wrdata probes.txt {probes}
+{f"wrnodev {FINAL_STATE}" if keep_state else ""}
 .endc
 .end
 """
 
 
-def run(env, name, bits, start, controls, timing, saves):
+def run(env, name, bits, start, controls, timing, saves, guide=None, keep_state=False):
     folder = env["dir"] / name
     folder.mkdir(exist_ok=True)
     deck_file = folder / f"{name}.sp"
-    deck_file.write_text(deck(env, env["dir"] / "ch24.spice", bits, start, controls, timing, saves))
+    deck_file.write_text(deck(env, env["dir"] / "ch24.spice", bits, start, controls, timing, saves,
+                              guide, keep_state))
     _, cpu = benchlib.run_ngspice(deck_file, folder)
     data = benchlib.read_columns(folder / "probes.txt", 2 * len(saves))
     return cpu, [data[:, index] for index in range(len(saves) + 1)]
+
+
+# ------------------------------------------------------------------------------
+# Operating-point guess
+# ------------------------------------------------------------------------------
+
+def write_nodesets(state_file, target):
+    """Transmitter and pad voltages of a saved state, as .nodeset lines.
+
+    The channel's own nodes are left out, because ngspice spends longer on
+    thousands of nodesets than on the operating point itself. So are the nodes
+    that the emphasis enables set, since a wrong guess there brings back the
+    gmin stepping at the other settings.
+    """
+    if not state_file.is_file():
+        raise benchlib.BenchError(f"{state_file} is missing")
+    lines = []
+    for line in state_file.read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
+        if not match:
+            raise benchlib.BenchError(f"{state_file} holds a line that is not a node voltage: {line}")
+        node, value = match.groups()
+        if node.startswith(GUIDED) and "#" not in node and not UNGUIDED.match(node):
+            lines.append(f".nodeset v({node}) = {float(value):.6g}")
+    if len(lines) < 100:
+        raise benchlib.BenchError(f"{state_file} holds only {len(lines)} transmitter nodes")
+    target.write_text("\n".join(lines) + "\n")
+    return target
 
 
 # ------------------------------------------------------------------------------
@@ -103,34 +141,41 @@ def startup(env):
     vdd = env["vdd"]
     start = RELEASE + WAITS
     bits = startup_pattern()
+    # The powered-down nodes float, and a small circuit change could stop the run on a
+    # time step too small while the bias starts at ss, -40 C. A 1e12 ohm shunt on every
+    # node cures it and moves the settled levels by less than 0.01 mV.
     controls = "\n".join([
         benchlib.static_levels([("pe1", 1), ("pe0", 1)]),
         f"vc_pd pdsrc 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 1e-9} 0)",
         "rc_pd pdsrc pd 1k",
         ".ic v(txp)=0 v(txn)=0 v(rxp)=0 v(rxn)=0",
+        ".options rshunt=1e12",
     ])
 
     # A coarse ceiling serves the static waits, and only the settled ends are read.
     # Saving starts a few steps early, since the first saved point may lag by a step.
     stop = start + (len(bits) + QUIET) * UI
     timing = f"{WAIT_STEP} {stop:.6e} {start - SAVE_LEAD:.6e} {WAIT_STEP}"
-    cpu, (t, txp, txn) = run(env, "startup", bits, start, controls, timing, ["v(txp)", "v(txn)"])
+    cpu, (t, txp, txn) = run(env, "startup", bits, start, controls, timing, ["v(txp)", "v(txn)"],
+                             keep_state=True)
     diff, common = txp - txn, (txp + txn) / 2
     base = pad.pad_base(t, diff, bits, start)
     return cpu, pad.settled_levels(t, diff, common, bits, base, held_first=True)
 
 
-def emphasis(env, setting):
+def emphasis(env, setting, guide):
     """One pe_cur setting from its own operating point, as a register holds it.
 
     The zeros that open the pattern are the operating point's own steady state, so
-    they serve as the settled zero level.
+    they serve as the settled zero level. The start-up run's last state, at pe_cur 3
+    with the data low, guides the operating point, which saves the gmin stepping.
     """
     controls = benchlib.static_levels([("pd", 0), ("pe1", setting >> 1), ("pe0", setting & 1)])
     bits = emphasis_bits(setting)
     saves = ["v(txp)", "v(txn)"] + [f"v(xtx.xdrv.{node})" for node, _ in TAILS]
     timing = f"{RUN_STEP} {len(bits) * UI:.6e}"
-    cpu, (t, txp, txn, *tails) = run(env, f"boost{setting}", bits, 0.0, controls, timing, saves)
+    cpu, (t, txp, txn, *tails) = run(env, f"boost{setting}", bits, 0.0, controls, timing, saves,
+                                     guide=guide)
     diff, common = txp - txn, (txp + txn) / 2
     base = pad.pad_base(t, diff, bits, 0.0)
     settled = pad.settled_levels(t, diff, common, bits, base, held_first=True)
@@ -152,13 +197,14 @@ def main():
     channel.write_netlist(24, env["dir"] / "ch24.spice")
 
     cpu, settled = startup(env)
+    guide = write_nodesets(env["dir"] / "startup" / FINAL_STATE, env["dir"] / NODESETS)
     levels = swings(settled)
     spreads = [item.spread for item in settled]
     commons = [item.common for item in settled]
 
     boosts, overshoots, edges, headrooms = [], [], [], []
     for setting in range(4):
-        seconds, found, transitions, headroom = emphasis(env, setting)
+        seconds, found, transitions, headroom = emphasis(env, setting, guide)
         cpu += seconds
         levels += swings(found)
         spreads += [item.spread for item in found]

@@ -22,7 +22,7 @@ xp_inp   a_p     in       vdd  vdd  sg13_lv_pmos  w=2.5u l=0.13u  ng=1  as=0.85p
 xn_drp   pull_p  a_p      vss  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=2  as=4.08p   ad=4.08p   ps=24.68u   pd=24.68u
 xp_drp   pull_p  a_p      vdd  vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=2  as=5.44p   ad=5.44p   ps=32.68u   pd=32.68u   $ turns the pull-down on fast for the early fall
 xn_outp  gate_p  pull_p   vss  vss  sg13_lv_nmos  w=40u  l=0.13u  ng=4  as=13.6p   ad=13.6p   ps=80.68u   pd=80.68u   $ low level at most 0.12 V at every corner
-xr_p     vdd     gate_p   vss       rppd          w=3.5u l=4u                                                        $ about 315 ohm typical, the P switch is off before half swing
+xr_p     vdd     gate_p   vss       rppd          w=3.5u l=5.3u                                                      $ about 410 ohm typical, the P switch is off before half swing
 
 * N drive
 xn_inn   a_n     in       vss  vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u    $ weak, delays the fall of gate_n until the other N gate is high
@@ -30,7 +30,7 @@ xp_inn   a_n     in       vdd  vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=1  as=1.36p
 xn_drn   pull_n  a_n      vss  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=1  as=1.36p   ad=1.36p   ps=8.68u    pd=8.68u
 xp_drn   pull_n  a_n      vdd  vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=1  as=1.36p   ad=1.36p   ps=8.68u    pd=8.68u
 xn_outn  gate_n  pull_n   vss  vss  sg13_lv_nmos  w=16u  l=0.13u  ng=2  as=5.44p   ad=5.44p   ps=32.68u   pd=32.68u   $ low level at most 0.12 V at every corner
-xr_n     vdd     gate_n   vss       rppd          w=2.5u l=4.5u                                                      $ about 494 ohm typical, sets a 47 ps rise at ss, 125 C
+xr_n     vdd     gate_n   vss       rppd          w=2.5u l=6u                                                        $ about 650 ohm typical, 58 ps rise at ss, 125 C
 
 .ends predrv_side
 

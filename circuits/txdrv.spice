@@ -157,6 +157,24 @@ xdivider_n steer_mid vss vss rppd w=2u l=4.4u
 xdecap_mid steer_mid vss cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
+* Tail hold across the window crossing
+* ------------------------------------------------------------------------------
+
+* When the window gates of a bridge run past one UI, the closing gate of one
+* edge falls before the opening gate of the next rises, and no steering path
+* is on yet. The bridge's P and N tails then pass their current through a
+* capacitor between the two tail nodes (1.4 pF and 2.9 pF, about 0.07 V per
+* 100 ps of gap). An N switch on the low side connects it only while the
+* bridge is enabled, because at pe_cur 0 each window would charge it from
+* the pads.
+xhold0    tail_ep0 hold0 cap_cmim w=31u l=31u
+xhold0_sw hold0 pe0 tail_en0 vss sg13_lv_nmos w=20u l=0.13u ng=4
++ as=3.4p  ad=3.4p  ps=21.36u pd=21.36u
+xhold1    tail_ep1 hold1 cap_cmim w=44u l=44u
+xhold1_sw hold1 pe1 tail_en1 vss sg13_lv_nmos w=40u l=0.13u ng=8
++ as=6.8p  ad=6.8p  ps=42.72u pd=42.72u
+
+* ------------------------------------------------------------------------------
 * Back-termination and common-mode sense
 * ------------------------------------------------------------------------------
 

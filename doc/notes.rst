@@ -600,6 +600,112 @@ share of each is not separated. Early code 3 in place of 1 in the scratch deck a
 Not fixed: the main edge and the window must be aligned again at every corner, with the
 replica and the pre-driver together.
 
+Loop error at the amplifier's range end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the trim device widened to 26.8u for the 3 mA bridge, the ``cmfb_loop`` bench read a
+loop error of 5.82 mV at ss, 125 C (3.48 mV at -40 C) and -3.55 to -3.91 mV at the fast
+corner, against +-5 mV. The trim gate needs 0.70 V at ss, 125 C and 0.51 V at ff, -40 C,
+because its 0.45 to 0.59 mA sits at a high current density and follows the NMOS threshold.
+The amplifier's balanced level (VDD less one Vsg of the load) moves the other way, from
+0.48 V at ss to 0.65 V at ff, and the amplifier gain was only 36 at ss, 125 C. The gain was
+set by the pair's output conductance, about 1 uS at 8 uA, which halo devices keep at long
+channel: a 16u/16u pair changed the error by 0.4 mV and cost 15 degrees of margin through
+the larger sense-side gate.
+
+Three fixes were tried and none was kept.
+
+- A 54u trim device brings the gate need to 0.43 to 0.53 V, but at ff, 125 C the amplifier
+  output then sits at 0.41 V, where the reference-side input leaves saturation and the error
+  reached -20.8 mV. Phase margin fell to 40 degrees with the larger trim gm.
+- Cascodes biased from two diodes to ground, fed from a mirror leg, gave -2.9 to +2.6 mV,
+  but the fixed cascode gate latched the amplifier off in the ``txdc`` start-up run at ss,
+  -40 C, where the pads rise to 0.9 V. The sense side then stops conducting, the feed leg
+  follows it, and the common mode stayed at 0.93 V.
+- A cascode pair (8u/0.5u) on the input pair, with its gate one Vgs of a 1u/4u diode above
+  the tail node and fed through 100 kohm of rppd from VDD, and the loads narrowed to 7u/4u,
+  gave -2.67 to +2.72 mV with 55.3 to 74.8 degrees of phase margin over the six points
+  (``cmfb_loop``, schematic, small-signal), and a start-up peak of 0.69 to 0.73 V. It was not
+  kept, because the specification names a five-transistor amplifier, and a cascoded one is a
+  change of the architecture that needs its own review first.
+
+The amplifier is the five-transistor one above, with the 26.8u trim device. The crossed
+corner with ss devices and bcs passives reads 12.1 mV (see Crossed corners). Not fixed.
+
+Start-up time step at a 24u trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 24u trim device, which split the loop error a little more evenly, stopped the ``txdc``
+start-up run at ss, -40 C with a time step too small 34 ns after the power-down release,
+while the bias was still rising and the pads sat at 0 V. The 26.8u trim with either amplifier
+ran through, and so did the 24u trim with method=gear, with rshunt = 1e12 or with a 1 ns
+ceiling. The cause was not found, and the trim was left at 26.8u. The bench's later shunt
+(see Operating points of the txdc runs) covers this case as well.
+
+Tail hold across the window crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At early 0 and late 3 the slow corner's gate windows run past one UI, and in a one-bit pulse
+all window gates of a bridge are off for about 90 ps before the late edge opens the next
+window. The steering drives wait for a closing gate to cross their input threshold, so the
+emphasis tails had no path and the N tails fell to 0.043 V at ss, -40 C (see Emphasis tails
+collapse at a one-bit pulse, under the delay lines). Each emphasis bridge now has a cap_cmim
+between its P and N tail nodes (1.4 pF on the 1 mA bridge, 2.9 pF on the 2 mA bridge), so
+the two tails pass their current through it whatever the gate timing, at about 0.07 V per
+100 ps. An NMOS switch gated by the bridge's enable connects its low plate, because a bare
+capacitor would be charged from the pads in every window at pe_cur 0. The record of the
+attempts is in the attempts on row tail_headroom. The table gives the ``txdc`` figures with
+the capacitors (schematic, 96-bit settled runs, runs ``txdc_slow_h44``, ``txdc_typ_h44`` and
+``txdc_fast_h44``).
+
+=========  ============  ===========  ===========  =============  =======  =======
+Point      Tail Vds (V)  boost0 (dB)  boost3 (dB)  Swing (mVppd)  vcm (V)  CPU (s)
+=========  ============  ===========  ===========  =============  =======  =======
+ss, -40 C  0.161         -0.836       5.64         289.5          0.570    152
+ss, 125 C  0.172         -1.162       5.58         287.7          0.572    158
+tt, -40 C  0.240         -0.993       5.28         313.7          0.600    165
+tt, 125 C  0.259         -0.996       4.88         311.1          0.601    165
+ff, -40 C  0.276         -0.745       3.43         337.6          0.630    153
+ff, 125 C  0.288         -0.757       3.37         334.7          0.628    149
+=========  ============  ===========  ===========  =============  =======  =======
+
+The open switches still hang their junctions on the idle tail nodes at pe_cur 0, so boost0
+is 0.012 to 0.016 dB lower than without the capacitors (-0.993 against -0.981 dB at typical,
+-40 C, in a copy of the pe_cur 0 deck with the former txdrv, and -1.162 against -1.150 dB at
+ss, 125 C). A 20u and 10u pair of switches halved that shift but left the N tails at 0.146 V
+in the scratch deck. The in-window level of the N tails is only 0.19 to 0.22 V at ss, -40 C
+after a boosted low pad, so the margin stays small until the slow corner's windows fall below
+one UI. The emphasis current still reaches the pad tens of ps after the window gates open,
+because the dummies let go only after a window gate has opened, and until then the switch
+and its dummy share the tail current. Narrower dummies hand over sooner but lower the tails
+in the steering state and lower boost0. With every dummy at half width, boost3 rose to 7.29
+and 7.25 dB at the slow corner and 4.80 and 4.84 dB at the fast corner, but the tails fell to
+0.124 V at ss, -40 C and boost0 to -1.209 dB at ss, 125 C (runs ``txdc_dummyhalf_slow`` and
+``txdc_dummyhalf_fast``, with the pre-driver's final loads). With only the P dummies at half
+width, boost3 read 6.31 to 6.33 dB at the slow corner and 4.00 to 4.02 dB at the fast corner,
+the tails 0.152 V at ss, -40 C and boost0 -1.198 dB at ss, 125 C (runs ``txdc_dummyp_*``).
+Both were undone, because boost0 got worse and the fast corner stayed below 5 dB. The
+handover must come from steering drives that release the dummies as the window gate opens.
+Not fixed.
+
+Operating points of the txdc runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each of the five ``txdc`` runs spent about 10 s of CPU in its operating point, where direct
+Newton iteration failed and dynamic gmin stepping took about 1900 iterations. The start-up
+run now writes its last state (pe_cur 3, data low, after the waits), and each pe_cur run takes
+the transmitter and pad voltages from it as nodesets. The nodes that the emphasis enables set
+are left out, because a wrong guess there brought the gmin stepping back at pe_cur 0 and 1,
+and so are the channel's 4600 nodes, whose nodesets alone cost ngspice 10 s. The operating
+points then take 11 to 62 iterations. The figures of two slow-corner runs with and without the
+nodesets (``txdc_hold1`` and ``txdc_ns1``) agree in every digit printed, and the pad and tail
+voltages of the pe_cur 1 operating point agree to seven digits. One ``txdc`` point took 130
+to 174 s of CPU in the runs of this pass, against 215 to 228 s in the runs before the change,
+on a machine shared with other runs, which moves the CPU figures by up to about 30 %. The
+20 ps step ceiling of the pe_cur runs is kept and is most of what remains.
+
+After the pre-driver's loads were raised, the start-up run at ss, -40 C stopped on a time
+step too small 34 ns after the power-down release, as it had with the 24u trim device. The
+start-up run now carries rshunt = 1e12 ohm, which cured it and moved the settled levels by
+less than 0.01 mV at ss, 125 C, where the run had passed without it. The CPU of that run did
+not change (43 s against 46 s side by side).
+
 6. Pre-driver
 =============
 
@@ -733,6 +839,58 @@ Skewing the driver inverter that feeds the pull-down, with one shared input inve
 kept the old delay but slowed the pull-down's gate, so the pad edge grew to 47 to 48 ps at
 the slow corner and the N gates crossed at only 0.79 to 0.91 V, where the N tail still
 dipped 51 to 105 mV. The skew moved to the input inverters, whose loads are small.
+
+Load resistors raised for the 6.0 mA budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Most of the block's current is static, (VDD less the low level) over the load resistor of the
+one P drive and the one N drive that are low. With the split drives the pad edge at the slow
+corner came out at 31 to 37 ps in the ``txdc`` bench, well inside 50 ps, so the loads could
+be raised. The P loads went from about 315 to 410 ohm (rppd 3.5u x 5.3u) and the N loads
+from 494 to 650 ohm (2.5u x 6u). The P drive's slower rise only lowers the P crossing, and
+the N crossing falls by about 0.06 V but stays above 0.9 V. The table gives the ``predrv``
+bench (schematic, 56 bits, runs ``predrv_r32_*``) against the former loads (runs
+``predrv_base_*``).
+
+=========  =====  ============  ===========  =======  =======  ========  =============
+Point      Low V  P rise/fall   N rise/fall  P cross  N cross  Delay ps  I mA (before)
+=========  =====  ============  ===========  =======  =======  ========  =============
+ss, -40 C  0.064  101.9 / 22.5  56.6 / 29.4  0.069    0.990    163.2     4.40 (5.52)
+ss, 125 C  0.083  104.6 / 26.6  58.3 / 34.2  0.093    0.981    171.1     4.27 (5.33)
+tt, -40 C  0.064  93.7 / 17.3   52.5 / 21.5  0.064    0.955    122.0     5.09 (6.40)
+tt, 125 C  0.084  96.4 / 20.8   54.0 / 25.6  0.088    0.951    129.9     4.94 (6.18)
+ff, -40 C  0.069  86.0 / 13.7   48.8 / 16.3  0.067    0.916    93.8      5.88 (7.39)
+ff, 125 C  0.092  88.4 / 16.9   50.2 / 20.0  0.094    0.930    102.4     5.70 (7.14)
+=========  =====  ============  ===========  =======  =======  ========  =============
+
+The delay to the P crossing moved by 1.4 ps at most, so the window alignment against the
+replica is kept. Intermediate loads of 350 and 555 ohm drew 5.6 to 5.8 mA at typical and
+6.5 to 6.7 mA at the fast corner. The planted fault (the P pull-down cut to 10u) still lifts
+the low level to 0.21 and 0.26 V at the slow corner with the new loads (a direct run of the
+bench deck on the patched cell).
+
+Through the whole transmitter the new loads slow the pad edge by 1.6 to 3.8 ps. The slower
+N rise lowers the N crossing, so the main N tail dips further at the crossing (0.174 V at
+ss, -40 C, where it read about 0.20 V before) and gives back part of that charge as
+overshoot, which moves boost0 up by 0.02 to 0.05 dB. The table gives the ``txdc`` figures
+(schematic, 96-bit settled runs, runs ``txdc_pd2_slow``, ``txdc_pd_typical`` and
+``txdc_pd_fast``) with the figures of the former loads in brackets (runs ``txdc_slow_h44``,
+``txdc_typ_h44`` and ``txdc_fast_h44``). The typical and fast runs were made before the
+start-up run got its shunt (see Operating points of the txdc runs), which moves only the
+start-up levels, by less than 0.01 mV. The last column is the smallest main N tail Vds over
+the boosted bits of the pe_cur 3 run at -40 C.
+
+=========  =============  ===============  ===========  =============  ===============
+Point      Pad edge (ps)  boost0 (dB)      boost3 (dB)  Tail Vds (V)   Main N tail (V)
+=========  =============  ===============  ===========  =============  ===============
+ss, -40 C  32.8 (31.2)    -0.800 (-0.836)  5.63 (5.64)  0.161 (0.161)  0.174
+ss, 125 C  37.0 (36.7)    -1.139 (-1.162)  5.57 (5.58)  0.172 (0.172)  not read
+tt, -40 C  30.8 (28.2)    -0.947 (-0.993)  5.26 (5.28)  0.207 (0.240)  0.207
+tt, 125 C  35.5 (32.1)    -0.964 (-0.996)  4.86 (4.88)  0.229 (0.259)  not read
+ff, -40 C  30.7 (26.9)    -0.716 (-0.745)  3.44 (3.43)  0.242 (0.276)  0.242
+ff, 125 C  34.4 (31.0)    -0.733 (-0.757)  3.36 (3.37)  0.256 (0.288)  not read
+=========  =============  ===============  ===========  =============  ===============
+
+The lane, duty and model benches were not run with the new loads.
 
 7. Delay lines and window gates
 ===============================

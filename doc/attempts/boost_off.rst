@@ -86,3 +86,14 @@ sit at the level of the pad that the window connects it to. The first needs an e
 the window gates in pe_gates (one for each bridge). The second needs the replica to carry
 the pad levels at pe_cur 0, for example a standing current of about 1.4 mA through its
 100 ohm, which shifts the replica at the other settings.
+
+Later changes that move boost0
+==============================
+Two changes aimed at other rows move boost0 a little (``txdc`` bench, schematic). The
+switched hold capacitors between the emphasis tail nodes (attempts on row tail_headroom)
+leave their switch junctions on the idle tail nodes at pe_cur 0 and lower boost0 by 0.012 to
+0.016 dB. The pre-driver's higher load resistors lower the N gate crossing, so the main N tail
+stores a little charge again and boost0 rises by 0.02 to 0.05 dB. With both, boost0 reads
+-1.139 dB at ss, 125 C, -0.800 dB at ss, -40 C, -0.947 and -0.964 dB at typical and -0.716 and
+-0.733 dB at the fast corner (runs ``txdc_pd2_slow``, ``txdc_pd_typical`` and
+``txdc_pd_fast``). Neither is a fix of the cause described above, and the row stays open.
