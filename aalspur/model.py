@@ -32,7 +32,8 @@ TIE_TOLERANCE_V  = 1e-9
 SHORTEST_UI      = 16
 PE_CODES         = (1, 2, 3)
 CODES            = (0, 1, 2, 3)
-FORMAT_VERSION   = 1
+FORMAT_VERSION   = 3
+TIMING_SHAPE     = (2, 2, 2)
 
 
 class ModelError(ValueError):
@@ -67,6 +68,16 @@ class Responses:
                                    # of each aggressor's bench driver at t = 0 (300 mVppd into its line)
     corner: str = ""
     channel: int = 24
+    edge_terms: dict = None        # (pe_cur, early, late) -> {"fall": D, "one": C1, "zero": C0}, each from the
+                                   # bit's leading edge at t = 0 and settling to zero: D is the falling edge's
+                                   # response less the rising one's (both taken positive-going), C1 and C0 the
+                                   # response of a lone one or zero less its two edges as given by S and D
+    edge_timing: np.ndarray = None # s, [parity, bit k-2, bit k]: start of an edge bit k against its slot kT on
+                                   # the serialiser's grid, bit k-1 being the complement of bit k; without it
+                                   # odd bits start e late and even bits on time
+
+
+EDGE_TERMS = ("fall", "one", "zero")
 
 
 def _array(value, name):
@@ -113,9 +124,9 @@ def validate(responses):
     if not isinstance(responses.emphasis_step, dict):
         raise ModelError("emphasis_step must be a dict of pe_cur to array")
     keys = set(responses.emphasis_step)
-    if keys != set(PE_CODES):
-        raise ModelError(f"emphasis_step keys are {sorted(keys, key=str)}, expected pe_cur 1, 2 and 3")
-    emphasis = {code: _array(responses.emphasis_step[code], f"emphasis_step[{code}]") for code in PE_CODES}
+    if not keys or not keys <= set(PE_CODES):
+        raise ModelError(f"emphasis_step keys are {sorted(keys, key=str)}, expected some of pe_cur 1, 2 and 3")
+    emphasis = {code: _array(responses.emphasis_step[code], f"emphasis_step[{code}]") for code in sorted(keys)}
 
     delays = {}
     for name in ("early_delay", "late_delay"):
@@ -135,8 +146,32 @@ def validate(responses):
     aggressors = [_array(step, f"aggressor_step[{index}]")
                   for index, step in enumerate(responses.aggressor_step)]
 
-    arrays = [("main_step", main)] + [(f"emphasis_step[{code}]", emphasis[code]) for code in PE_CODES]
+    timing = None
+    if responses.edge_timing is not None:
+        try:
+            timing = np.asarray(responses.edge_timing, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError("edge_timing is not a numeric array") from None
+        if timing.shape != TIMING_SHAPE or not np.all(np.isfinite(timing)):
+            raise ModelError(f"edge_timing must be a finite array of shape {TIMING_SHAPE}")
+        if np.abs(timing).max() >= ui / 4:
+            raise ModelError(f"edge_timing moves an edge by {np.abs(timing).max() * 1e12:.1f} ps, "
+                             "a quarter UI or more")
+
+    terms = {}
+    if not isinstance(responses.edge_terms, (dict, type(None))):
+        raise ModelError("edge_terms must be a dict of preset tuples")
+    for key, entry in (responses.edge_terms or {}).items():
+        if not (isinstance(key, tuple) and len(key) == 3 and isinstance(entry, dict)
+                and set(entry) == set(EDGE_TERMS)):
+            raise ModelError(f"edge_terms[{key!r}] must map a preset tuple to fall, one and zero")
+        preset = check_preset(dict(zip(("pe_cur", "early", "late"), key)))
+        terms[tuple(preset.values())] = {name: _array(entry[name], f"edge_terms[{key}][{name}]")
+                                         for name in EDGE_TERMS}
+
+    arrays = [("main_step", main)] + [(f"emphasis_step[{code}]", emphasis[code]) for code in emphasis]
     arrays += [(f"aggressor_step[{index}]", step) for index, step in enumerate(aggressors)]
+    arrays += [(f"edge_terms[{key}][{name}]", entry[name]) for key, entry in terms.items() for name in EDGE_TERMS]
     tail = int(round(SETTLE_UI * ui / dt))
     for name, array in arrays:
         if array.size != length:
@@ -145,11 +180,18 @@ def validate(responses):
         if change > SETTLE_FRACTION * final:
             raise ModelError(f"{name} is not settled: it moves {change * 1e3:.2f} mV over its last "
                              f"{SETTLE_UI} UI, more than {SETTLE_FRACTION:.0%} of the main step")
+    # A term left at a level would add it once an edge, without bound.
+    for key, entry in terms.items():
+        for name in EDGE_TERMS:
+            if abs(entry[name][-1]) > SETTLE_FRACTION * final:
+                raise ModelError(f"edge_terms[{key}][{name}] settles at {entry[name][-1] * 1e3:.2f} mV, "
+                                 "not at zero")
 
     return Responses(dt=dt, ui=ui, main_step=main, emphasis_step=emphasis,
                      early_delay=delays["early_delay"], late_delay=delays["late_delay"],
                      duty_distortion=duty, aggressor_step=aggressors,
-                     corner=str(responses.corner), channel=int(responses.channel))
+                     corner=str(responses.corner), channel=int(responses.channel), edge_terms=terms,
+                     edge_timing=timing)
 
 
 def check_preset(preset):
@@ -194,6 +236,8 @@ def step_at(responses, preset, x):
     x = np.asarray(x, dtype=float)
     step = _sampled(responses.main_step, responses.dt, x)
     if preset["pe_cur"]:
+        if preset["pe_cur"] not in responses.emphasis_step:
+            raise ModelError(f"no emphasis step was measured at pe_cur {preset['pe_cur']}")
         emphasis = responses.emphasis_step[preset["pe_cur"]]
         d_e = responses.early_delay[preset["early"]]
         d_l = responses.late_delay[preset["late"]]
@@ -236,6 +280,51 @@ def window(responses, early, late):
     return (float(responses.late_delay[late]) - float(responses.early_delay[early])) / float(responses.ui)
 
 
+def edge_terms_at(responses, preset, x):
+    """Edge terms D(x), C1(x) and C0(x) of a preset, zero where none were measured.
+
+    The bridges do not switch alike on both edges, and an emphasis window
+    that opens while the gates of the one before still conduct is cut
+    short, so S alone misses two things. A falling edge gives -(S(x) + D(x)), and a bit that differs from
+    both neighbours adds C1 (a one) or C0 (a zero) from its leading edge.
+    """
+    x = np.asarray(x, dtype=float)
+    entry = (responses.edge_terms or {}).get((preset["pe_cur"], preset["early"], preset["late"]))
+    if entry is None:
+        return {name: np.zeros(x.shape) for name in EDGE_TERMS}
+    return {name: _sampled(entry[name], responses.dt, x) for name in EDGE_TERMS}
+
+
+def has_edge_terms(responses, preset):
+    return (preset["pe_cur"], preset["early"], preset["late"]) in (responses.edge_terms or {})
+
+
+# ------------------------------------------------------------------------------
+# Serial edge timing
+# ------------------------------------------------------------------------------
+
+def edge_offsets(responses):
+    """Start of an edge bit against its slot, s, as [parity, bit k-2, bit k]."""
+    if responses.edge_timing is not None:
+        return np.asarray(responses.edge_timing, dtype=float)
+    table = np.zeros(TIMING_SHAPE)
+    table[1] = responses.duty_distortion
+    return table
+
+
+def bit_starts(responses, bits, start=0.0, parity=0):
+    """Start time of each bit, bit k in the slot from start + kT, of parity k + parity.
+
+    Bits before the sequence hold its first bit. Only the starts of edge
+    bits change a waveform, the others are given for completeness.
+    """
+    bits = np.asarray(bits).astype(int)
+    index = np.arange(bits.size)
+    earlier = np.concatenate([np.full(2, bits[0]), bits[:-2]])[:bits.size]
+    offsets = edge_offsets(responses)[(index + parity) % 2, earlier, bits]
+    return start + index * responses.ui + offsets
+
+
 # ==============================================================================
 # Peak distortion
 # ==============================================================================
@@ -265,12 +354,81 @@ def half_eye(responses, preset, taus, parity=0):
     """Inner half-eye b(tau) = h(tau) - sum over k != 0 of |h(tau + kT)|, and h(tau).
 
     The worst pattern puts every other bit against the sampled one, so b is
-    the lowest sample of a one and, mirrored, the highest of a zero.
+    the lowest sample of a one and, mirrored, the highest of a zero. With
+    edge terms the bits no longer add independently, and b is half the gap
+    between the chain's lowest one and highest zero.
     """
     offsets, cursors = _cursors(responses, preset, taus, parity)
     main = cursors[:, offsets == 0][:, 0]
+    if has_edge_terms(responses, preset) or responses.edge_timing is not None:
+        lowest, highest = chain_extremes(responses, preset, taus, parity)
+        return 0.5 * (lowest - highest), main
     others = np.abs(cursors[:, offsets != 0]).sum(axis=1)
     return main - others, main
+
+
+def chain_extremes(responses, preset, taus, parity=0):
+    """Lowest sample of a one and highest of a zero over every bit pattern, at each tau.
+
+    Bit j starts at t_j and its edge terms reach back to its neighbours, so
+    the sample of bit n at nT + tau is
+
+        v = (b_first-1 - 1/2) S(inf) + sum over j of g_j(b_j-2, b_j-1, b_j, b_j+1)
+
+        g_j = (b_j - b_j-1) S(x_j) - [b_j-1 > b_j] D(x_j)
+              + [b_j-1 != b_j != b_j+1] (b_j C1(x_j) + (1 - b_j) C0(x_j))
+
+    with x_j = nT + tau - t_j, and t_j = jT plus the edge offset of the
+    parity of j + parity, b_j-2 and b_j. Each term depends on four
+    neighbouring bits only, so a pass over j that keeps the best sum for
+    each state (b_j-1, b_j, b_j+1) finds the exact extreme. Without edge
+    terms and edge timing this is the peak distortion of half_eye.
+    """
+    ui = responses.ui
+    taus = np.asarray(taus, dtype=float)
+    first = -int(math.ceil((span(responses, preset) - taus.min()) / ui)) - 1
+    last = int(math.ceil(taus.max() / ui)) + 1
+    bits = np.arange(first, last + 1)
+    table = edge_offsets(responses)
+    settled = responses.main_step[-1]
+    states = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+
+    # Step and terms of every column at each start that its bits can give
+    shapes = {}
+    for earlier in (0, 1):
+        for bit in (0, 1):
+            starts = bits * ui + table[(bits + parity) % 2, earlier, bit]
+            x = taus[:, None] - starts[None, :]
+            shapes[(earlier, bit)] = (step_at(responses, preset, x), edge_terms_at(responses, preset, x))
+
+    def term(column, earlier, before, bit, after):
+        if before == bit:
+            return 0.0
+        step, terms = shapes[(earlier, bit)]
+        value = (bit - before) * step[:, column]
+        if before > bit:
+            value = value - terms["fall"][:, column]
+        if bit != after:
+            value = value + terms["one" if bit else "zero"][:, column]
+        return value
+
+    def extreme(target, sign):
+        # best[(a, b, c)] holds the smallest sign * v over the bits up to c = b_j, with a, b = b_j-2, b_j-1
+        best = {(a, b, c): np.full(taus.size, sign * (b - 0.5) * settled) for a, b, c in states}
+        for column, bit_index in enumerate(bits):
+            following = {}
+            for before, bit, after in states:
+                options = [best[(earlier, before, bit)] + sign * term(column, earlier, before, bit, after)
+                           for earlier in (0, 1)]
+                following[(before, bit, after)] = np.minimum(*options)
+            if bit_index == 0:
+                for state in following:
+                    if state[1] != target:
+                        following[state] = np.full(taus.size, np.inf)
+            best = following
+        return sign * np.minimum.reduce(list(best.values()))
+
+    return extreme(1, 1.0), extreme(0, -1.0)
 
 
 def aggressor_sweep(responses, index, phases):
@@ -302,7 +460,7 @@ class Eye:
     corner: str
     channel: int
     ui: float
-    taus: np.ndarray                 # sampling delay after the victim bit's serial input crossing
+    taus: np.ndarray                 # sampling delay after the victim bit's slot start, s
     eye: np.ndarray                  # worst-case eye height, no noise or jitter
     contour: np.ndarray              # eye height at 1e-12
     best: int                        # index of the best phase in taus
@@ -455,28 +613,41 @@ def _symbols(bits, name):
     return 2.0 * bits.astype(float) - 1.0
 
 
-def waveform(responses, preset, bits, t, start=0.0, aggressors=(), parity=0):
+def waveform(responses, preset, bits, t, start=0.0, aggressors=(), parity=0, starts=None):
     """Far-end differential waveform of a victim bit sequence and aggressor sequences.
 
-    Victim bit k starts at start + kT, plus e when k + parity is odd. Each
-    aggressor is (bits, offset) with its bit k starting at offset + kT. Every
-    sequence holds its first bit before it starts, so the waveform begins
-    settled.
+    Victim bit k starts as bit_starts places it, or at starts[k] when the
+    start times are given. Each aggressor is (bits,
+    offset) with its bit k starting at offset + kT. Every sequence holds its
+    first bit before it starts and its last bit after it ends, so the
+    waveform begins settled.
     """
     responses = validate(responses)
     preset = check_preset(preset)
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
         raise ModelError("time must be a 1-D increasing array of finite values")
-    ui, duty = responses.ui, responses.duty_distortion
+    ui = responses.ui
 
     symbols = _symbols(bits, "victim bits")
-    index = np.arange(symbols.size)
-    starts = start + index * ui + duty * ((index + parity) % 2)
+    if starts is None:
+        starts = bit_starts(responses, symbols > 0, start, parity)
+    else:
+        starts = _array(starts, "bit starts")
+        if starts.size != symbols.size or np.any(np.diff(starts) <= 0):
+            raise ModelError("bit starts must increase, one a bit")
     settled = responses.main_step[-1]
     v = np.full(t.size, symbols[0] * settled / 2)
-    for k in np.flatnonzero(np.diff(symbols)) + 1:
-        v += (symbols[k] - symbols[k - 1]) / 2 * step_at(responses, preset, t - starts[k])
+    edges = np.flatnonzero(np.diff(symbols)) + 1
+    for k in edges:
+        x = t - starts[k]
+        v += (symbols[k] - symbols[k - 1]) / 2 * step_at(responses, preset, x)
+        if has_edge_terms(responses, preset):
+            terms = edge_terms_at(responses, preset, x)
+            if symbols[k] < 0:
+                v -= terms["fall"]
+            if k + 1 < symbols.size and symbols[k + 1] != symbols[k]:
+                v += terms["one" if symbols[k] > 0 else "zero"]
 
     if len(aggressors) > 2:
         raise ModelError("at most two aggressors")
@@ -494,9 +665,10 @@ def waveform(responses, preset, bits, t, start=0.0, aggressors=(), parity=0):
     return v
 
 
-def sequence_eye(responses, preset, bits, pattern, t, judge_from, start=0.0, aggressors=(), parity=0):
+def sequence_eye(responses, preset, bits, pattern, t, judge_from, start=0.0, aggressors=(), parity=0,
+                 starts=None):
     """Model eye of a given sequence, judged as the transistor waveform is judged."""
-    v = waveform(responses, preset, bits, t, start, aggressors, parity)
+    v = waveform(responses, preset, bits, t, start, aggressors, parity, starts)
     try:
         result = measure.analyse(t, v, responses.ui, pattern, judge_from)
     except measure.MeasureError as error:
@@ -567,11 +739,17 @@ def save_responses(responses, path):
         "main_step": responses.main_step,
         "early_delay": np.array(responses.early_delay),
         "late_delay": np.array(responses.late_delay),
+        "emphasis_codes": np.array(sorted(responses.emphasis_step)),
+        "edge_presets": np.array(sorted(responses.edge_terms), dtype=int).reshape(-1, 3),
+        "edge_timing": np.zeros(0) if responses.edge_timing is None else responses.edge_timing,
     }
-    for code in PE_CODES:
-        arrays[f"emphasis_step_{code}"] = responses.emphasis_step[code]
+    for code, step in responses.emphasis_step.items():
+        arrays[f"emphasis_step_{code}"] = step
     for index, step in enumerate(responses.aggressor_step, start=1):
         arrays[f"aggressor_step_{index}"] = step
+    for key, entry in responses.edge_terms.items():
+        for name in EDGE_TERMS:
+            arrays[_term_name(key, name)] = entry[name]
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
         np.savez(path, **arrays)
@@ -580,8 +758,16 @@ def save_responses(responses, path):
     return path
 
 
+def _term_name(key, name):
+    return "edge_" + "_".join(str(int(code)) for code in key) + "_" + name
+
+
 def load_responses(path):
-    """Reads and checks a Responses written by save_responses."""
+    """Reads and checks a Responses written by save_responses.
+
+    Files of format 1 hold every emphasis code and no edge terms, and files
+    of format 1 and 2 no edge timing.
+    """
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such responses file")
@@ -591,23 +777,42 @@ def load_responses(path):
     except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
         raise ModelError(f"{path}: not a responses file ({error})") from None
 
-    names = ["format_version", "dt", "ui", "duty_distortion", "corner", "channel", "main_step",
-             "early_delay", "late_delay"]
-    names += [f"emphasis_step_{code}" for code in PE_CODES] + ["aggressor_step_1", "aggressor_step_2"]
+    if "format_version" not in stored:
+        raise ModelError(f"{path}: missing format_version")
+    version = int(stored["format_version"])
+    if version not in (1, 2, FORMAT_VERSION):
+        raise ModelError(f"{path}: format version {version} is not 1 to {FORMAT_VERSION}")
+    names = ["dt", "ui", "duty_distortion", "corner", "channel", "main_step", "early_delay", "late_delay",
+             "aggressor_step_1", "aggressor_step_2"]
+    if version > 1:
+        names += ["emphasis_codes", "edge_presets"]
+    if version > 2:
+        names += ["edge_timing"]
     missing = [name for name in names if name not in stored]
     if missing:
         raise ModelError(f"{path}: missing {', '.join(missing)}")
-    if int(stored["format_version"]) != FORMAT_VERSION:
-        raise ModelError(f"{path}: format version {stored['format_version']} is not {FORMAT_VERSION}")
+    try:
+        codes = [int(code) for code in stored["emphasis_codes"]] if version > 1 else list(PE_CODES)
+        presets = [tuple(int(code) for code in row) for row in stored["edge_presets"]] if version > 1 else []
+        timing = stored["edge_timing"] if version > 2 else np.zeros(0)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{path}: garbled field ({error})") from None
+    names = [f"emphasis_step_{code}" for code in codes]
+    names += [_term_name(key, name) for key in presets for name in EDGE_TERMS]
+    missing = [name for name in names if name not in stored]
+    if missing:
+        raise ModelError(f"{path}: missing {', '.join(missing)}")
     try:
         responses = Responses(
             dt=float(stored["dt"]), ui=float(stored["ui"]),
             main_step=stored["main_step"],
-            emphasis_step={code: stored[f"emphasis_step_{code}"] for code in PE_CODES},
+            emphasis_step={code: stored[f"emphasis_step_{code}"] for code in codes},
             early_delay=list(stored["early_delay"]), late_delay=list(stored["late_delay"]),
             duty_distortion=float(stored["duty_distortion"]),
             aggressor_step=[stored["aggressor_step_1"], stored["aggressor_step_2"]],
-            corner=str(stored["corner"]), channel=int(stored["channel"]))
+            corner=str(stored["corner"]), channel=int(stored["channel"]),
+            edge_terms={key: {name: stored[_term_name(key, name)] for name in EDGE_TERMS} for key in presets},
+            edge_timing=timing if timing.size else None)
     except (TypeError, ValueError) as error:
         raise ModelError(f"{path}: garbled field ({error})") from None
     try:

@@ -206,6 +206,78 @@ def slot_bits(t, v, level, first, ui, duty):
     return (np.interp(middles, t, v) > level).astype(np.uint8)
 
 
+def slot_edges(t, v, level, first, ui, duty):
+    """Bits of a serial waveform as slot_bits reads them, and the start time of each bit.
+
+    A bit that differs from the one before starts at the crossing of level
+    nearest to its slot's start, and must find one within half a UI. Any
+    other bit starts at its slot's start.
+    """
+    bits = slot_bits(t, v, level, first, ui, duty)
+    index = np.arange(bits.size)
+    starts = first + index * ui + duty * (index % 2)
+    rises = crossings(t, v, level, rising=True)
+    falls = crossings(t, v, level, rising=False)
+    for k in np.flatnonzero(np.diff(bits)) + 1:
+        times = rises if bits[k] else falls
+        if times.size == 0:
+            raise ResponseError(f"no crossing for the edge of bit {k}")
+        nearest = times[np.argmin(np.abs(times - starts[k]))]
+        if abs(nearest - starts[k]) > ui / 2:
+            raise ResponseError(f"bit {k}: nearest crossing lies {abs(nearest - starts[k]) * 1e12:.0f} ps "
+                                "from its slot")
+        starts[k] = nearest
+    return bits, starts
+
+
+def slot_origin(t, v, level, start, ui):
+    """Start of the slot grid modulo T, the mean of every crossing after start on the circle."""
+    if not (np.isfinite(ui) and ui > 0):
+        raise ResponseError(f"ui {ui!r} must be positive")
+    times = np.concatenate([crossings(t, v, level, rising=True), crossings(t, v, level, rising=False)])
+    times = times[times > start]
+    if times.size < MIN_EDGES:
+        raise ResponseError(f"only {times.size} crossings after {start * 1e9:.3f} ns")
+    angle = 2 * np.pi * times / ui
+    mean = np.angle(np.exp(1j * angle).mean())
+    spread = np.abs(np.angle(np.exp(1j * (angle - mean)))) * ui / (2 * np.pi)
+    if spread.max() > ui / 4:
+        raise ResponseError(f"a crossing lies {spread.max() * 1e12:.0f} ps off the slot grid")
+    return float((mean % (2 * np.pi)) * ui / (2 * np.pi))
+
+
+def edge_timing(bits, starts, first, ui, after):
+    """Mean start of the edge bits against their slots by parity, bit k-2 and bit k, s.
+
+    Slot k starts at first + kT and has the parity of k. Only edges of bits k
+    from after on count (after >= 2). Returns the [2, 2, 2] table, the
+    number of edges in each entry and each counted edge's residual.
+    """
+    bits = np.asarray(bits).astype(int)
+    starts = np.asarray(starts, dtype=float)
+    if bits.ndim != 1 or starts.shape != bits.shape:
+        raise ResponseError("bits and starts must be 1-D and of one length")
+    if after < 2:
+        raise ResponseError("edges before bit 2 have no bit k-2")
+    edges = np.flatnonzero(np.diff(bits)) + 1
+    edges = edges[edges >= after]
+    offsets = starts[edges] - (first + edges * ui)
+    keys = (edges % 2, bits[edges - 2], bits[edges])
+    table, counts = np.zeros((2, 2, 2)), np.zeros((2, 2, 2), dtype=int)
+    residuals = np.zeros(edges.size)
+    for parity in (0, 1):
+        for earlier in (0, 1):
+            for bit in (0, 1):
+                chosen = (keys[0] == parity) & (keys[1] == earlier) & (keys[2] == bit)
+                if not chosen.any():
+                    raise ResponseError(f"no edge of parity {parity} with bit k-2 = {earlier} and "
+                                        f"bit k = {bit}")
+                table[parity, earlier, bit] = offsets[chosen].mean()
+                counts[parity, earlier, bit] = chosen.sum()
+                residuals[chosen] = offsets[chosen] - table[parity, earlier, bit]
+    return table, counts, residuals
+
+
 def duty_error(t, v, level, start):
     """High-time error e: high bits last T + e and low bits T - e."""
     high, low = alternate_widths(t, v, level, start)

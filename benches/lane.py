@@ -2,8 +2,12 @@
 # lane.py  PRBS7 through the transistor lane and 24-inch channel
 # ==============================================================================
 
+import dataclasses
+import json
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
@@ -24,6 +28,7 @@ JUDGE_FROM = 25e-9
 CLOCK_DELAY = 100e-12
 FIRST_PAR_EDGE = 1.4e-9
 AGGRESSOR_OFFSET = 0.3 * UI
+COMPARE_BITS = 40
 DIVIDER_STATE = "\n".join(
     f".ic v(xlane.xdiv{index}.slave)={{vdd}} v(xlane.xdiv{index}.slave_b)=0 "
     f"v(xlane.xdiv{index}.master)=0 v(xlane.xdiv{index}.master_b)={{vdd}}"
@@ -75,15 +80,57 @@ def aggressor_count(stop):
     return int(stop / UI) + 8
 
 
-def model_eye(env, responses, preset, timing, offsets, t, pattern):
-    """The model's eye on the lane's own victim and aggressor bits."""
+def data_bits(stop):
+    """PRBS7 words of a run to stop, with two to spare."""
+    words = int(stop / benchlib.WORD_PERIOD) + 2
+    return prbs.bits(7, words * benchlib.WORD_BITS)
+
+
+def model_eyes(env, responses, preset, timing, offsets, t, pattern):
+    """The model's eye on the lane's own victim and aggressor bits.
+
+    The victim's edges are placed by the serialiser run's timing table. The
+    same bits on an even and odd grid, a parity's mean offset apart, show
+    what the table adds. The lane's own serial crossings are compared with
+    the table, and used for nothing else.
+    """
     serial_t, serial = measure.read_wave(env["dir"] / "serial.txt")
     first = timing["phase"]
-    bits = response.slot_bits(serial_t, serial, env["vdd"] / 2, first, UI, timing["duty"])
+    bits, crossings = response.slot_edges(serial_t, serial, env["vdd"] / 2, first, UI, 0.0)
     aggressors = list(zip(benchlib.aggressor_bits(aggressor_count(STOP)), offsets))
-    result, _ = model.sequence_eye(responses, preset, bits, pattern, t, JUDGE_FROM,
-                                   start=first, aggressors=aggressors)
-    return result
+    timed = model.sequence_eye(responses, preset, bits, pattern, t, JUDGE_FROM, start=first,
+                               aggressors=aggressors)
+    grid = dataclasses.replace(responses, edge_timing=None)
+    slots = model.sequence_eye(grid, preset, bits, pattern, t, JUDGE_FROM, start=first, aggressors=aggressors)
+
+    # Lane crossings against the table, judged bits only
+    starts = model.bit_starts(responses, bits, first)
+    edges = np.flatnonzero(np.diff(bits)) + 1
+    edges = edges[crossings[edges] > JUDGE_FROM]
+    residual = crossings[edges] - starts[edges]
+    return timed, slots, residual
+
+
+def comparison_png(t, far, modelled, result, path, title):
+    """Far-end waveform of the lane and of the model over the first judged bits."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+
+    shown = (t >= JUDGE_FROM) & (t <= JUDGE_FROM + COMPARE_BITS * UI)
+    figure = Figure(figsize=(9.0, 3.6), dpi=100)
+    axes = figure.subplots()
+    axes.plot(t[shown] * 1e9, far[shown] * 1e3, color="tab:blue", label="transistor")
+    axes.plot(t[shown] * 1e9, modelled[shown] * 1e3, color="tab:orange", linestyle="--", label="model")
+    samples = JUDGE_FROM + (np.arange(COMPARE_BITS) + result["phase_ui"]) * UI
+    axes.plot(samples * 1e9, np.interp(samples, t, far) * 1e3, "o", color="tab:blue", markersize=3)
+    axes.axhline(0.0, color="gray", linewidth=0.6)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("far end (mV)")
+    axes.legend(fontsize=7, loc="upper right")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 def main():
@@ -95,19 +142,16 @@ def main():
     preset["dcc"], cpu_training = linkruns.trained_code(env, folder / "training")
 
     # Block runs and the model at this corner, worst aggressor phases
-    timing, cpu_blocks = linkruns.timing_runs(env, folder / "blocks", preset["dcc"])
-    responses, _, seconds = linkruns.channel_runs(env, folder / "blocks", LENGTH, timing)
-    cpu_blocks += seconds
+    timing, cpu_timing = linkruns.timing_runs(env, folder / "blocks", preset["dcc"])
+    responses, _, cpu_responses = linkruns.channel_runs(env, folder / "blocks", LENGTH, timing, preset)
     estimate = model.analyse(responses, preset)
     offsets = [(timing["phase"] + phase * UI) % UI for phase in estimate.aggressor_phases_ui]
 
     # Transistor lane
     channel_file = folder / "ch24.spice"
     channel.write_netlist(24, channel_file)
-    words = int(STOP / benchlib.WORD_PERIOD) + 2
-    data_bits = prbs.bits(7, words * benchlib.WORD_BITS)
     deck_file = folder / "lane_run.sp"
-    deck_file.write_text(deck(env, channel_file, data_bits, STOP, preset, offsets))
+    deck_file.write_text(deck(env, channel_file, data_bits(STOP), STOP, preset, offsets))
     _, cpu = benchlib.run_ngspice(deck_file, folder)
     benchlib.check_launch_timing(folder / "ckpar.txt", FIRST_PAR_EDGE)
 
@@ -118,10 +162,20 @@ def main():
                     f"Far-end eye, schematic, {env['corner']}, {result['bits_checked']} bits")
 
     # Model on the same bit and aggressor sequences
-    predicted = model_eye(env, responses, preset, timing, offsets, t, pattern)
+    (predicted, modelled), (on_slots, _), residual = model_eyes(
+        env, responses, preset, timing, offsets, t, pattern)
+    np.savetxt(folder / "model_far.txt", np.column_stack([t, modelled]))
+    model.save_responses(responses, folder / f"responses_{env['corner']}_{LENGTH}.npz")
+    saved = {key: value.tolist() if isinstance(value, np.ndarray) else value for key, value in timing.items()}
+    (folder / "timing.json").write_text(json.dumps({**saved, "offsets": [float(offset) for offset in offsets]},
+                                                   indent=1))
+    comparison_png(t, v, modelled, result, folder / "model_far.png",
+                   f"Far end, schematic against model, {env['corner']}, first {COMPARE_BITS} judged bits")
     if result["eye_height_mv"] <= 0:
         raise BenchError(f"transistor eye is closed ({result['eye_height_mv']:.2f} mV)")
-    error_pct = 100 * abs(predicted["eye_height_mv"] - result["eye_height_mv"]) / result["eye_height_mv"]
+
+    def error(eye):
+        return 100 * abs(eye["eye_height_mv"] - result["eye_height_mv"]) / result["eye_height_mv"]
 
     print(f"dcc = {preset['dcc']}")
     print(f"pe_cur = {preset['pe_cur']}")
@@ -136,13 +190,24 @@ def main():
     print(f"model_eye_height_mv = {predicted['eye_height_mv']:.2f}")
     print(f"model_eye_width_ui = {predicted['eye_width_ui']:.3f}")
     print(f"model_errors = {predicted['errors']}")
-    print(f"model_eye_error_pct = {error_pct:.2f}")
+    print(f"model_eye_error_pct = {error(predicted):.2f}")
+    print(f"model_slot_eye_height_mv = {on_slots['eye_height_mv']:.2f}")
+    print(f"model_slot_eye_error_pct = {error(on_slots):.2f}")
     print(f"model_margin_mv = {estimate.margin_mv:.3f}")
     print(f"model_margin_ui = {estimate.margin_ui:.4f}")
-    print(f"duty_distortion_ps = {timing['duty'] * 1e12:.3f}")
+    linkruns.report_timing(timing["edge_timing"])
+    print(f"serial_table_rms_ps = {timing['edge_rms'] * 1e12:.2f}")
+    print(f"serial_lane_mean_ps = {residual.mean() * 1e12:.2f}")
+    print(f"serial_lane_rms_ps = {np.sqrt(np.mean(residual ** 2)) * 1e12:.2f}")
+    print(f"serial_lane_max_ps = {np.abs(residual).max() * 1e12:.2f}")
     print(f"bits_simulated = {int(STOP / UI)}")
     print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
-    print(f"block_cpu_s = {cpu_training + cpu_blocks:.1f}")
+    print(f"block_cpu_s = {cpu_training + cpu_timing + cpu_responses:.1f}")
+    print(f"training_cpu_s = {cpu_training:.1f}")
+    print(f"timing_cpu_s = {cpu_timing:.1f}")
+    print(f"serialiser_cpu_s = {timing['serialiser_cpu']:.1f}")
+    print(f"response_cpu_s = {cpu_responses:.1f}")
+    print(f"lane_cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -10,9 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
 import lane
-from benchlib import UI, BenchError
+from benchlib import UI, WORD_BITS, BenchError
 
-from aalspur import channel, model, response
+from aalspur import channel, model, prbs, response
 
 # ------------------------------------------------------------------------------
 # Run settings
@@ -32,10 +32,12 @@ AGGRESSOR_SWING   = 0.3
 AGGRESSOR_EDGE    = 60e-12
 DELAY_RUN         = 4
 DELAY_EDGES       = 2
-DUTY_STOP         = 14e-9
-DUTY_FROM         = 10e-9
-DUTY_STEP         = "5p"
 CHANNELS          = (24, 8)
+
+# The lane's words give every entry of the serial timing table two edges
+# between SERIAL_FROM and SERIAL_STOP.
+SERIAL_STOP       = 44e-9
+SERIAL_FROM       = 11e-9
 
 
 def count(span_ui):
@@ -119,8 +121,8 @@ def step_run(env, folder, channel_file, subckt, pe_cur, late):
     return values, (opening, closing), cpu
 
 
-def transmitter_steps(env, folder, channel_file, subckt):
-    """Main step at pe_cur 0, the emphasis step of each setting and the window offset.
+def transmitter_steps(env, folder, channel_file, subckt, pe_codes=model.PE_CODES):
+    """Main step at pe_cur 0, the emphasis step of each setting asked for and the window offset.
 
     The emphasis current does not switch at the gate crossings, because the
     steering pair takes the tails over ahead of the window gates. A second
@@ -128,7 +130,8 @@ def transmitter_steps(env, folder, channel_file, subckt):
     every late delay, and each E is telescoped over the effective window.
     """
     steps, windows, cpu = {}, {}, 0.0
-    runs = [(pe_cur, EXTRACTION["late"]) for pe_cur in range(4)] + [(3, CALIBRATION_LATE)]
+    measured = sorted(set(pe_codes) | {3})
+    runs = [(pe_cur, EXTRACTION["late"]) for pe_cur in [0] + measured] + [(3, CALIBRATION_LATE)]
     for pe_cur, late in runs:
         key = (pe_cur, late)
         steps[key], windows[key], seconds = step_run(
@@ -145,7 +148,7 @@ def transmitter_steps(env, folder, channel_file, subckt):
     offset, _ = response.window_offset(areas, gate_windows)
 
     emphasis = {}
-    for pe_cur in (1, 2, 3):
+    for pe_cur in sorted(set(pe_codes)):
         opening, closing = windows[(pe_cur, EXTRACTION["late"])]
         pulse = response.without_settled_level(steps[(pe_cur, EXTRACTION["late"])] - base, DT, UI)
         values = response.emphasis_step(pulse, DT, opening, closing + offset, count(RESPONSE_UI))
@@ -156,6 +159,73 @@ def transmitter_steps(env, folder, channel_file, subckt):
         response.check_settled(values, DT, UI, f"emphasis step at pe_cur {pe_cur}")
         emphasis[pe_cur] = values
     return main, emphasis, offset, cpu
+
+
+# ------------------------------------------------------------------------------
+# Edge terms of one preset
+# ------------------------------------------------------------------------------
+
+def edge_deck(env, channel_file, subckt, preset, name, bits):
+    saves = ["v(rxp)-v(rxn)", "v(serial)"]
+    return f"""{benchlib.deck_head(env, f'{name} run, pe_cur {preset["pe_cur"]}')}
+
+{serial_source(env, bits)}
+{code_levels(preset['early'], preset['late'], preset['pe_cur'])}
+{transmitter()}
+
+* Pads, channel and receiver, aggressors quiet
+{benchlib.channel_block(channel_file, subckt)}
+{benchlib.quiet_aggressors(env['vdd'])}
+
+{analysis(name, saves, len(bits) * UI)}"""
+
+
+def edge_terms(env, folder, channel_file, subckt, responses, preset):
+    """Falling-edge and lone-bit terms of a preset, against the model's own S.
+
+    Three runs start settled: a falling step, a lone one among zeros and a
+    lone zero among ones. Each term is what the run shows beyond S and the
+    terms before it, so the model reproduces the three runs. The small level
+    that a term keeps at its end is removed from its half-peak point on,
+    because a level would add up once an edge.
+    """
+    level, length = env["vdd"] / 2, count(RESPONSE_UI)
+    hold = RESPONSE_UI + SPARE_UI
+    runs = {"fall": [1] * LEAD_UI + [0] * hold,
+            "one": [0] * LEAD_UI + [1] + [0] * hold,
+            "zero": [1] * LEAD_UI + [0] + [1] * hold}
+    x = DT * np.arange(length)
+
+    # Far end from the leading serial crossing, and the lone bit's width
+    waves, widths, cpu = {}, {}, 0.0
+    for name, bits in runs.items():
+        text = edge_deck(env, channel_file, subckt, preset, name, bits)
+        t, (far, serial), seconds = run(env, folder / f"edge_{name}", name, text, 2)
+        cpu += seconds
+        rising = bits[LEAD_UI] == 1
+        lead = response.first_crossing(t, serial, level, rising=rising, after=0.0)
+        if name != "fall":
+            widths[name] = response.first_crossing(t, serial, level, rising=not rising, after=lead) - lead
+        waves[name] = response.step(t, far, lead, DT, length, quiet=(0.0, lead))
+
+    def step(y):
+        return model.step_at(responses, preset, y)
+
+    def fall(y):
+        return np.interp(y, x, terms["fall"], left=0.0, right=terms["fall"][-1])
+
+    def settled(name, values):
+        values = response.without_settled_level(values, DT, UI)
+        response.check_settled(values, DT, UI, f"{name} term", scale=np.abs(values).max())
+        return values
+
+    # A falling edge gives -(S + D), so each run less its edges leaves its term.
+    terms = {"fall": settled("fall", -waves["fall"] - step(x))}
+    width = widths["one"]
+    terms["one"] = settled("one", waves["one"] - (step(x) - step(x - width) - fall(x - width)))
+    width = widths["zero"]
+    terms["zero"] = settled("zero", waves["zero"] - (-step(x) - fall(x) + step(x - width)))
+    return terms, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -268,90 +338,75 @@ def window_delays(env, folder):
 
 
 # ------------------------------------------------------------------------------
-# Duty distortion of the serialiser clock
+# Serial edge timing of the serialiser
 # ------------------------------------------------------------------------------
 
-CLOCK_PATH = ("xckin", "xdcc", "xckgen", "xdiv1", "xm2", "xtx", "xfilt", "xsa")
-CLOCK_WIRES = ("cw_ck", "cw_ckb", "cw_ckbuf", "cw_ckdc", "cw_ck2", "cw_ck2b", "cw_serial")
+def serialiser_deck(env, bits, dcc, stop):
+    """Clock path, dividers, tree and detector of the lane with their wire loads, sending the lane's words.
 
-
-def lane_lines(path, names):
-    """Instance lines of the lane's top level, with their continuation lines."""
-    lines, inside, keep, current = {}, False, False, None
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split(";")[0].split(" $")[0].rstrip()
-        words = line.split()
-        if not words or line.lstrip().startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "lane"
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if words[0] == "+":
-            if keep:
-                lines[current] += "\n" + line
-            continue
-        current, keep = words[0].lower(), words[0].lower() in names
-        if keep:
-            lines[current] = line
-    missing = [name for name in names if name not in lines]
-    if missing:
-        raise BenchError("the lane's top level has no " + ", ".join(missing))
-    return [lines[name] for name in names]
-
-
-def duty_deck(env, dcc):
-    """Clock path and last stage, loaded as in the lane, sending 1010.
-
-    The last stage's inputs are held at 1 and 0, so it alternates on each
-    clock edge. Its instance and loads are copied from the lane's top level.
+    The transmitter is left out. The input stages of its three delay cells
+    load the serial net, as in the tree bench.
     """
-    preset = {"dcc": dcc, "pe_cur": 0, **EXTRACTION}
-    cells = "\n".join(lane_lines(env["root"] / "circuits" / "lane.spice", CLOCK_PATH + CLOCK_WIRES))
-    return f"""{benchlib.deck_head(env, 'duty distortion')}
-vvss      vss 0 0
+    # Imported here, because tree imports lane, which imports this module
+    import tree
+    ports = " ".join(f"d{index}" for index in range(WORD_BITS))
+    levels = benchlib.static_levels([(f"dcc{bit}", dcc >> bit & 1) for bit in range(4, -1, -1)]
+                                    + [("swap", 0), ("cmp_clk", 0)])
+    return f"""{benchlib.deck_head(env, 'serialiser timing')}
 
-* Bench clock, 1.25 GHz at 50 % behind 50 ohm
+.subckt tree_lane ck_in {ports} ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 swap cmp_clk cmp_out serial vdd vss
+{tree.lane_body(env['root'])}
+.ends tree_lane
+
+* Bench clock, 1.25 GHz behind 50 ohm
 vck       ck_src 0 pulse(0 {{vdd}} {lane.CLOCK_DELAY} 50p 50p 350p 800p)
 rck       ck_src ck_in 50
 
-* Static inputs of the last stage and control levels
-{benchlib.static_levels([("s2_0", 1), ("s2_1", 0)])}
-{benchlib.control_levels(preset)}
+* Parallel data from kit flip-flops on ck_par
+{benchlib.word_sources(bits, lane.FIRST_PAR_EDGE, env['vdd'])}
 
-* Clock path, last stage, transmitter and detector of the lane
-{cells}
+* Static control levels
+{levels}
 
-* Pads held at half the supply, each through 50 ohm
-vterm     vterm 0 {env['vdd'] / 2:.4f}
-cpad_txp  txp  0 {benchlib.PAD_CAP}
-cpad_txn  txn  0 {benchlib.PAD_CAP}
-rload_p   txp  vterm 50
-rload_n   txn  vterm 50
+xt ck_in {ports} ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 swap cmp_clk cmp_out serial vdd 0 tree_lane
 
-* The detector filters start at their mean level, so their slow charge does not load the clock.
-.ic v(vf_p)={env['vdd'] / 2:.4f} v(vf_n)={env['vdd'] / 2:.4f}
+* Transmitter input load
+{tree.serial_loads()}
 
-{analysis('duty', ['v(serial)'], DUTY_STOP, DUTY_STEP)}"""
+* Dividers start with q low, as in the lane
+{tree.divider_state(0)}
+
+{analysis('serialiser', ['v(serial)', 'v(ck_par)'], stop)}"""
 
 
-def serial_timing(env, folder, dcc=None):
-    """High-time error of the last stage's clock and the phase of its rising bits, s."""
-    dcc = lane.PRESET["dcc"] if dcc is None else dcc
-    t, (serial,), cpu = run(env, folder / "duty", "duty", duty_deck(env, dcc), 1)
+def serialiser_timing(env, folder, dcc, stop=SERIAL_STOP):
+    """Edge timing table of the serial net on the lane's own words, and the CPU time.
+
+    The slot grid is the mean of the crossings after SERIAL_FROM. Every edge
+    bit there is placed on the grid by its parity, the bit two before and
+    its own value, the history on which the last stage's timing depends.
+    """
+    folder = Path(folder) / "serialiser"
+    bits = lane.data_bits(stop)
+    t, (serial, ck_par), cpu = run(env, folder, "serialiser", serialiser_deck(env, bits, dcc, stop), 2)
+    np.savetxt(folder / "ckpar.txt", np.column_stack([t, ck_par]))
+    benchlib.check_launch_timing(folder / "ckpar.txt", lane.FIRST_PAR_EDGE)
+
     level = env["vdd"] / 2
-    duty = response.duty_error(t, serial, level, DUTY_FROM)
-    phase = response.rise_phase(t, serial, level, DUTY_FROM, 2 * UI)
-    return duty, phase, cpu
-
-
-def duty_distortion(env, folder, dcc=None):
-    duty, _, cpu = serial_timing(env, folder, dcc)
-    return duty, cpu
+    first = response.slot_origin(t, serial, level, SERIAL_FROM, UI)
+    read, starts = response.slot_edges(t, serial, level, first, UI, 0.0)
+    after = int(np.ceil((SERIAL_FROM - first) / UI))
+    sent = read[after:]
+    pattern = prbs.bits(7, prbs.period(7))
+    circle = np.concatenate([pattern, pattern[:sent.size]])
+    if sent.size < 2 * 7 or not any(np.array_equal(circle[shift:shift + sent.size], sent)
+                                    for shift in range(pattern.size)):
+        raise BenchError(f"serialiser run: the {sent.size} bits after {SERIAL_FROM * 1e9:.0f} ns "
+                         "are not a run of PRBS7")
+    table, counts, residuals = response.edge_timing(read, starts, first, UI, after)
+    return {"phase": first, "edge_timing": table, "edge_counts": counts,
+            "edge_rms": float(np.sqrt(np.mean(residuals ** 2))), "edges": int(residuals.size),
+            "duty": float(table[1].mean() - table[0].mean())}, cpu
 
 
 def trained_code(env, folder):
@@ -371,34 +426,57 @@ def trained_code(env, folder):
 # ------------------------------------------------------------------------------
 
 def timing_runs(env, folder, dcc=None):
-    """Gate delays per code and the duty distortion, shared by both channels."""
+    """Gate delays per code and the serial edge timing, shared by both channels."""
     early, late, cpu = window_delays(env, Path(folder))
-    duty, phase, seconds = serial_timing(env, Path(folder), dcc)
-    return {"early": early, "late": late, "duty": duty, "phase": phase}, cpu + seconds
+    serial, seconds = serialiser_timing(env, Path(folder), lane.PRESET["dcc"] if dcc is None else dcc)
+    return {"early": early, "late": late, **serial, "serialiser_cpu": seconds}, cpu + seconds
 
 
-def channel_runs(env, folder, length, timing):
-    """Responses of one channel length at the bench's corner, the window offset and the CPU time."""
-    folder = Path(folder)
-    channel_file = channel.write_netlist(length, folder / f"ch{length}.spice")
+def channel_runs(env, folder, length, timing, preset=None):
+    """Responses of one channel length at the bench's corner, the window offset and the CPU time.
+
+    With a preset, only its emphasis code is measured (with pe_cur 3, which
+    the window calibration needs) and the preset's edge terms are added.
+    """
+    folder = Path(folder) / f"ch{length}"
+    channel_file = channel.write_netlist(length, folder.parent / f"ch{length}.spice")
     subckt = channel.subcircuit_name(length)
-    main, emphasis, offset, cpu = transmitter_steps(env, folder / f"ch{length}", channel_file, subckt)
-    aggressors, seconds = aggressor_steps(env, folder / f"ch{length}", channel_file, subckt)
-    responses = model.Responses(
+    codes = model.PE_CODES if preset is None else sorted({preset["pe_cur"], 3} - {0})
+    main, emphasis, offset, cpu = transmitter_steps(env, folder, channel_file, subckt, codes)
+    aggressors, seconds = aggressor_steps(env, folder, channel_file, subckt)
+    cpu += seconds
+    responses = model.validate(model.Responses(
         dt=DT, ui=UI, main_step=main, emphasis_step=emphasis,
         early_delay=timing["early"], late_delay=[delay + offset for delay in timing["late"]],
-        duty_distortion=timing["duty"], aggressor_step=aggressors, corner=env["corner"], channel=length)
-    return responses, offset, cpu + seconds
+        duty_distortion=timing["duty"], aggressor_step=aggressors, corner=env["corner"], channel=length,
+        edge_timing=timing["edge_timing"]))
+    if preset is not None:
+        preset = model.check_preset(preset)
+        terms, seconds = edge_terms(env, folder, channel_file, subckt, responses, preset)
+        cpu += seconds
+        responses.edge_terms = {tuple(preset.values()): terms}
+        responses = model.validate(responses)
+    return responses, offset, cpu
 
 
-def block_runs(env, folder, lengths=(24,), dcc=None):
+def block_runs(env, folder, lengths=(24,), dcc=None, preset=None):
     """Responses of each channel length at the bench's corner, and the CPU time."""
     timing, cpu = timing_runs(env, folder, dcc)
     results = {}
     for length in lengths:
-        results[length], _, seconds = channel_runs(env, folder, length, timing)
+        results[length], _, seconds = channel_runs(env, folder, length, timing, preset)
         cpu += seconds
     return results, cpu
+
+
+def report_timing(table):
+    """Serial edge timing table, entries named by parity and bits k-2, k-1 and k."""
+    table = np.asarray(table)
+    print(f"serial_parity_ps = {1e12 * (table[1].mean() - table[0].mean()):.3f}")
+    for parity in (0, 1):
+        for earlier in (0, 1):
+            for bit in (0, 1):
+                print(f"serial_edge_p{parity}_{earlier}{1 - bit}{bit}_ps = {1e12 * table[parity, earlier, bit]:.2f}")
 
 
 def report(responses):
@@ -419,7 +497,9 @@ def main():
     for code in range(4):
         print(f"early_delay_ps_{code} = {1e12 * timing['early'][code]:.2f}")
         print(f"late_gate_delay_ps_{code} = {1e12 * timing['late'][code]:.2f}")
-    print(f"duty_distortion_ps = {1e12 * timing['duty']:.3f}")
+    report_timing(timing["edge_timing"])
+    print(f"serial_table_rms_ps = {1e12 * timing['edge_rms']:.2f}")
+    print(f"serialiser_cpu_s = {timing['serialiser_cpu']:.1f}")
 
     # Each channel is saved as soon as it is done
     for length in CHANNELS:

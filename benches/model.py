@@ -20,7 +20,7 @@ def main():
     preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
 
     code, cpu = linkruns.trained_code(env, env["dir"] / "training")
-    results, seconds = linkruns.block_runs(env, env["dir"], (LENGTH,), dcc=code)
+    results, seconds = linkruns.block_runs(env, env["dir"], (LENGTH,), dcc=code, preset=preset)
     cpu += seconds
     responses = results[LENGTH]
     model.save_responses(responses, env["dir"] / f"responses_{env['corner']}_{LENGTH}.npz")
@@ -49,7 +49,7 @@ def main():
 
     # Block figures behind the model
     linkruns.report(responses)
-    print(f"duty_distortion_ps = {1e12 * responses.duty_distortion:.3f}")
+    linkruns.report_timing(responses.edge_timing)
     print(f"cpu_s = {cpu:.1f}")
 
 

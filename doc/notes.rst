@@ -1219,6 +1219,44 @@ of 260 bits through the same ideal driver, channel and aggressors in ngspice mat
 model's waveform of that sequence within 0.08 mV and its eye height within 0.01 mV.
 Not fixed.
 
+Edges that do not add
+~~~~~~~~~~~~~~~~~~~~~
+The model first built every waveform from one rising step S, with a falling edge taken
+as -S and each edge independent of its neighbours. At the slow corner that read the
+lane's eye 39 % high (see Model against the lane at the slow corner, in the next
+chapter). Three terms of the committed preset are now measured and added to S:
+
+============  =================================================================  ==========================
+Term          Added to the waveform                                              Slow corner, 3/0/3 (peak)
+============  =================================================================  ==========================
+D             falling step less rising step, subtracted at every falling edge    -3.9 mV
+C1            response of a lone one (010) less its two edges                     +16.6 mV
+C0            response of a lone zero (101) less its two edges                    -3.8 mV
+============  =================================================================  ==========================
+
+The peaks in the table come from the ``model`` bench at the slow corner (schematic,
+no bits simulated). C1 and C0 are added from the lone bit's leading edge. Each term
+depends on three neighbouring bits only, so the worst one and the worst zero at each
+sampling phase are found exactly by one pass over the bits that keeps the best sum
+for each pair of adjacent bits. Without terms that pass gives the same eye as the
+peak-distortion sum. The terms are measured for the committed preset only, and the
+preset choice of ``make presets`` still takes S alone. At the slow corner the terms
+cost margin_mv 6.2 mV at late code 3, 2.3 mV at late code 2 and 1.4 mV at late
+code 1 (early 0), and the order of the three presets does not change. Not fixed.
+
+Edges off the even and odd grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model placed every odd bit e after its slot and every even bit on it, with e from
+the duty run. The lane's serial edges follow the data as well as the clock (see
+Serialiser timing from a block run, in the next chapter), so the model now takes a
+table of edge offsets from the serialiser run. An edge that starts bit k is placed at
+kT plus the table's entry for the parity of k, bit k-2 and bit k (bit k-1 is the
+complement of bit k). With edge timing the sampled value depends on four neighbouring
+bits, so the pass that finds the worst one and the worst zero keeps the best sum for
+each three adjacent bits. With e alone the table holds 0 for even and e for odd bits,
+and the model gives the eye that it gave before. The model's known-answer tests check
+the pass against every pattern of ten bits around the sampled one.
+
 11. Block runs of the link model
 ================================
 
@@ -1304,6 +1342,161 @@ circuit. In the fault-free runs the calibration window is 0.36 UI at the slow co
 and E(inf) over the main step stays at 0.68 to 0.70 over the three corners. Taking
 both runs at early code 0, with late codes 3 and 1, would keep the calibration
 window above 0.5 UI. Not fixed.
+
+Model against the lane at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ``lane`` bench at the slow corner (schematic, 225 bits simulated, 162 compared,
+preset pe_cur 3, early 0, late 3, DCC code 6) gave a far-end eye of 52.52 mV, and the
+model on the same victim and aggressor bits read 72.96 mV (38.92 %). The bench now
+keeps both far-end waveforms in its run folder (``far.txt``, ``model_far.txt`` and a
+plot, ``model_far.png``). Sampled at the lane's own phase (0.22 UI), bits equal to the
+one before differed by 1 to 3 mV on average, bits after an edge by 3 to 8 mV, and lone
+bits (010 and 101) by up to 13 to 16 mV. The difference did not follow
+the aggressors (correlation -0.01 with their sum), and the model placed them at the
+bench's phases. Two causes were found.
+
+- The emphasis of a lone bit's second edge is cut short. Runs of the transmitter and
+  channel alone (scratch decks of the bench's step deck with the preset's codes,
+  schematic, slow corner, an ideal serial edge) show the falling
+  edge of a 010 pulse reaching the pads with a smaller and shorter emphasis pulse
+  than the superposed steps give, because the window gates of the second edge open
+  while those of the first still conduct. The superposed steps missed the far end of
+  such a pulse by 15.3 mV at early 0 and late 3 (gate window 1.20 UI), by 10.9 mV at
+  early 1 and late 2 (1.06 UI) and by 4.6 mV at early 0 and late 0 (0.91 UI). The
+  falling step itself differs little: it crosses mid-level 4.5 ps after the rising
+  one at the far end and 10 ps at the pads.
+- The lane's serial edges do not sit on the slot grid that the duty run gives. In the
+  lane, odd bits start 16.0 ps early (an alternate-width error e of -16.0 ps, bit k
+  starting at kT plus e when k is odd), against -2.4 ps from the duty run at the same
+  code, and single edges scatter by 5 to 8 ps rms.
+
+The suspected emphasis step from short calibration windows was not the cause here.
+At pe_cur 3, early 0 and late 3 the step composed from M and E matched a direct step
+run of that preset within 2.0 mV, with the same settled level (260.1 mV).
+
+The model now carries the three edge terms of the committed preset (see Edges that do
+not add, under the link model). For a first comparison the bench placed the model's
+victim edges at the lane's own serial crossings, and printed the model's eye on the duty
+run's slot grid beside it. Those runs (schematic, 225 bits simulated, 162 compared) gave
+the figures in the table below, with the lane's alternate-width error in the last column.
+
+=========  ===============  ==============  =========  ==================  ===============
+Corner     Transistor (mV)  Model (mV)      Error      Model on slot grid  Lane e (ps)
+=========  ===============  ==============  =========  ==================  ===============
+slow       51.90            55.58           7.09 %     67.13 mV            -16.2
+typical    64.79            64.92           0.21 %     67.59 mV            -1.4
+fast       57.18            56.00           2.05 %     58.10 mV            -11.8
+=========  ===============  ==============  =========  ==================  ===============
+
+With the terms the model's worst aggressor phases moved (0.992 UI at slow, 0.566 UI at
+typical and 0.238 UI at fast), so the transistor eyes differ from the earlier runs
+(52.52, 65.08 and 62.32 mV). The edge terms lower the model margins at the slow corner
+from -23.5 mV to -29.7 mV (margin_ui stays at -0.15 UI), because every lone one now
+loses part of its second edge's emphasis.
+
+Edges read from the run under comparison are not block parameters, so the bench now takes
+them from the serialiser run (see Serialiser timing from a block run).
+
+Serialiser timing from a block run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The duty run drives the last serialiser stage with static inputs, so it sees the clock
+but not the data path. In the lane runs alternate bits differed by -16.2 ps at slow,
+-1.4 ps at typical and -11.8 ps at fast, against -2.4, +9.2 and -7.9 ps from the duty run
+at the same codes. The model's edge timing now comes from a run of the serialiser alone:
+the clock path, dividers, tree and duty detector of the lane's top level with their wire
+loads (as the ``tree`` bench builds them), the transmitter left out and the input stages
+of its three delay cells on the serial net. The run takes the lane's PRBS7 words, the
+lane's DCC code and the lane's divider start states at the corner, so its slot grid is
+the lane's. It replaces the duty run in the ``lane``, ``model`` and ``linkruns`` benches.
+
+In the slow-corner lane run with the code 6, single serial edges scattered by 8.0 ps rms
+about an even and odd grid. An offset for each of the 16 bit positions in the word left
+7.2 ps rms, and 5.5 ps with rising and falling edges apart. The edges fell into eight
+tight groups instead, set by the parity of the bit, bit k-2 and bit k (bit k-1 is the
+complement on an edge). A table of those eight means leaves 0.45 ps rms in the
+serialiser run. The entries at the three corners, taken from 11 to 44 ns of the
+serialiser run in the ``lane`` bench runs below, are given in the following table (ps,
+against the run's mean grid, bits k-2, k-1 and k). Parity is counted from the first slot
+after t = 0, so which half is even is not the same at every corner.
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+Corner     Even bits                       Odd bits
+---------  ------------------------------  ------------------------------
+\          010     001     110     101     010     001     110     101
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+slow       6.12    13.91   16.08   -2.06   -6.16   -3.79   4.58    -19.71
+typical    0.47    2.25    5.89    -5.71   2.01    -1.24   6.71    -9.21
+fast       -5.30   -4.32   -1.85   -10.20  6.01    11.70   10.49   3.98
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+
+An edge whose input of the last stage changed in the bit before (001 and 110) starts
+10 to 16 ps later at the slow corner than one of the same direction whose input held
+(101 and 010), so the last stage's edges follow its inputs' arrival as well as the
+clock. The cause inside the tree was not probed. A 90 ns serialiser run at the slow
+corner, compared edge by edge with the serial net of the earlier slow lane run (same
+words and code, 93 edges after 11 ns), placed the edges 1.06 ps late on average, with
+1.34 ps rms and 2.9 ps at most, which is the inverter load standing in for the delay
+cells. A table from 11 to 44 ns of that run predicts the lane's judged edges within
+1.41 ps rms, against 1.40 ps from the whole 90 ns, so the bench stops at 44 ns, where
+every entry holds two edges.
+
+The ``lane`` bench with the table (schematic, 225 bits simulated, 162 compared) gives
+the figures in the table below. The model's eye is built on the table, and the grid
+eye on an even and odd grid a parity's mean offset apart (``serial_parity_ps``). The
+lane's serial crossings are compared with the table (``serial_lane_rms_ps``, judged
+edges only) and used for nothing else. The last column gives the serialiser run's CPU
+seconds.
+
+=========  ===============  ==========  =======  =========  ==========  ==============  ==============
+Corner     Transistor (mV)  Model (mV)  Error    Grid (mV)  Grid error  Lane rms (ps)   Serialiser (s)
+=========  ===============  ==========  =======  =========  ==========  ==============  ==============
+slow       52.25            56.17       7.51 %   62.76      20.11 %     1.44            132.9
+typical    64.68            65.54       1.33 %   67.82      4.85 %      2.47            141.4
+fast       56.69            56.32       0.66 %   58.01      2.32 %      2.36            199.3
+=========  ===============  ==========  =======  =========  ==========  ==============  ==============
+
+The table costs the model's margins at the slow corner 9.8 mV against the slot grid of
+the duty run: margin_mv is -39.5 mV and margin_ui -0.150 UI, because the worst pattern
+now also places each edge at its worst history. On the same responses the model gives
+-34.4 mV with each entry replaced by its parity's mean and -28.9 mV with every edge on
+the slot grid. Not fixed.
+
+Lane bench cost
+~~~~~~~~~~~~~~~
+The first slow-corner ``lane`` run took 875 s of CPU: 82 s for the DCC training, 74 s
+for the gate delays and the duty run, 177 s for the step and aggressor runs and 527 s
+for the 225-bit lane itself. The bench now prints each part, and the runs with the edge
+terms gave the figures in the table below (CPU seconds).
+
+=========  ========  ======  =========  =====  =========
+Corner     Training  Timing  Responses  Lane   Whole run
+=========  ========  ======  =========  =====  =========
+slow       62        60      166        499    799
+typical    61        71      235        604    981
+fast       64        72      235        791    1172
+=========  ========  ======  =========  =====  =========
+
+The same decks moved by up to 20 % in CPU time from run to run with the load of the
+machine. The lane deck is the largest share, and its length and 25 ps step ceiling are
+set by the bits that the eye rows judge. The ``lane`` and ``model`` benches now measure
+only the committed preset's emphasis code and pe_cur 3 (which the window calibration
+needs), which saves two step runs, and add the three edge-term runs of that preset, so
+the responses take one step run (25 to 35 s) more than before. The ``model`` bench at
+the slow corner took 391 s of CPU. The benches share no results, so the training and
+block runs are repeated by each bench at each corner.
+
+The serialiser run that replaced the duty run takes 133 to 199 s, against about 40 s
+for the duty run, and the runs with it gave the figures in the table below (CPU
+seconds, timing includes the serialiser run). The ``model`` bench at the slow corner
+took 448 s.
+
+=========  ========  ======  =========  =====  =========
+Corner     Training  Timing  Responses  Lane   Whole run
+=========  ========  ======  =========  =====  =========
+slow       55        153     194        556    957
+typical    58        162     193        620    1032
+fast       58        218     225        834    1335
+=========  ========  ======  =========  =====  =========
 
 12. Duty bench
 ==============

@@ -2,6 +2,7 @@
 # test_model.py  Link model tests on responses with known answers
 # ==============================================================================
 
+import dataclasses
 import itertools
 
 import numpy as np
@@ -277,6 +278,207 @@ def test_waveform_places_edges_and_aggressors():
 
 
 # ------------------------------------------------------------------------------
+# Edge terms
+# ------------------------------------------------------------------------------
+
+def with_terms(r, preset, fall=0.0, one=0.0, zero=0.0, first=2e-9):
+    """Flat edge terms over the bit that follows their edge, zero after it."""
+    key = (preset["pe_cur"], preset["early"], preset["late"])
+    shape = cursor_pulse([1.0], first)
+    r.edge_terms = {key: {"fall": fall * shape, "one": one * shape, "zero": zero * shape}}
+    return r
+
+
+@pytest.mark.parametrize("preset", [OFF, {"pe_cur": 3, "early": 0, "late": 3}])
+@pytest.mark.parametrize("duty", [0.0, 12e-12, -12e-12])
+def test_chain_without_terms_is_peak_distortion(preset, duty):
+    r = model.validate(responses(step_from_pulse(cursor_pulse([0.01, 0.10, 0.03, -0.02], 2e-9)), duty=duty))
+    taus = np.arange(0, 4 * UI, UI / 32)
+    for parity in (0, 1):
+        boundary, _ = model.half_eye(r, preset, taus, parity)
+        lowest, highest = model.chain_extremes(r, preset, taus, parity)
+        assert np.allclose(0.5 * (lowest - highest), boundary, atol=1e-12)
+
+
+@pytest.mark.parametrize("fall, one, zero, eye", [
+    (0.0, -0.02, 0.0, 0.18),
+    (0.0, -0.02, 0.03, 0.15),
+    (-0.01, -0.02, 0.03, 0.14),
+    (0.01, 0.0, 0.0, 0.20),
+    (0.0, 0.02, -0.02, 0.20),
+])
+def test_edge_terms_give_hand_computed_eye(fall, one, zero, eye):
+    # One flat cursor of 0.1 V and no ISI: a lone one sits at 0.1 + C1, a lone
+    # zero at -0.1 - D + C0, and a zero after a longer one at -0.1 - D.
+    r = with_terms(responses(step_from_pulse(cursor_pulse([0.10], 2e-9))), OFF, fall, one, zero)
+    result = model.analyse(r, OFF, noise_rms=0.0, jitter_rms=0.0)
+    assert result.eye_mv == pytest.approx(eye * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("duty", [0.0, 12e-12])
+def test_chain_equals_worst_pattern_with_terms(duty):
+    r = responses(step_from_pulse(cursor_pulse([0.01, 0.10, 0.03, -0.02], 2e-9)), duty=duty)
+    r = with_terms(r, OFF, fall=0.004, one=-0.015, zero=0.006)
+    r.edge_terms[(0, 0, 0)]["one"] = cursor_pulse([-0.015, 0.005, -0.004], 2e-9)
+    eye = model.analyse(r, OFF, noise_rms=0.0, jitter_rms=0.0)
+    picks = eye.taus[::16]
+
+    worst = np.full(picks.size, np.inf)
+    for n in (8, 9):
+        ones = np.full(picks.size, np.inf)
+        zeros = np.full(picks.size, -np.inf)
+        for pattern in itertools.product((0, 1), repeat=9):
+            bits = np.zeros(n + 6, dtype=int)
+            bits[n - 5:n + 4] = pattern
+            v = model.waveform(r, OFF, bits, n * UI + picks)
+            if bits[n]:
+                ones = np.minimum(ones, v)
+            else:
+                zeros = np.maximum(zeros, v)
+        worst = np.minimum(worst, ones - zeros)
+
+    assert np.allclose(eye.eye[::16], worst, atol=1e-12)
+
+
+def test_waveform_adds_terms_at_their_edges():
+    main = first_order_step()
+    r = responses(main)
+    preset = {"pe_cur": 0, "early": 0, "late": 0}
+    fall, one, zero = bump(1e-9, 4e-3), bump(1.2e-9, -3e-3), bump(1.4e-9, 2e-3)
+    r.edge_terms = {(0, 0, 0): {"fall": fall, "one": one, "zero": zero}}
+    t = np.arange(6000) * 1e-12
+    bits = np.array([0, 0, 1, 0, 0, 1, 1, 0, 1])
+    plain = model.waveform(responses(main), preset, bits, t)
+    v = model.waveform(r, preset, bits, t)
+
+    def at(term, k):
+        return np.interp(t - k * UI, grid(), term, left=0.0, right=term[-1])
+
+    # Falls at bits 3 and 7, lone ones at bits 2 and 8, a lone zero at bit 7;
+    # the last bit is held, so bit 8 counts as lone only through bit 7's edge.
+    expected = -at(fall, 3) - at(fall, 7) + at(one, 2) + at(zero, 7)
+    assert np.allclose(v - plain, expected, atol=1e-12)
+
+
+def test_waveform_takes_given_bit_starts():
+    main = first_order_step()
+    r = responses(main, duty=10e-12)
+    t = np.arange(3000) * 1e-12
+    bits = np.array([0, 0, 1, 1])
+    starts = np.array([0.0, 400e-12, 830e-12, 1200e-12])
+    v = model.waveform(r, OFF, bits, t, starts=starts)
+    expected = -main[-1] / 2 + np.interp(t - 830e-12, grid(), main, left=0.0)
+    assert np.allclose(v, expected, atol=1e-12)
+    with pytest.raises(model.ModelError, match="one a bit"):
+        model.waveform(r, OFF, bits, t, starts=starts[:3])
+
+
+# ------------------------------------------------------------------------------
+# Serial edge timing
+# ------------------------------------------------------------------------------
+
+# Entries [parity, bit k-2, bit k], all different so a swapped index shows
+TABLE = np.array([[[1e-12, 2e-12], [3e-12, 4e-12]], [[-5e-12, 6e-12], [7e-12, -8e-12]]])
+
+
+def test_bit_starts_follow_the_timing_table():
+    r = responses(first_order_step(), duty=30e-12)
+    r.edge_timing = TABLE
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    starts = model.bit_starts(r, bits, start=100e-12)
+    slots = 100e-12 + np.arange(bits.size) * UI
+    # Bits before the sequence hold its first bit; bit 1 is odd, after a one, a zero
+    expected = [TABLE[0, 1, 1], TABLE[1, 1, 0], TABLE[0, 1, 1], TABLE[1, 0, 1],
+                TABLE[0, 1, 0], TABLE[1, 1, 0], TABLE[0, 0, 1], TABLE[1, 0, 0]]
+    assert np.allclose(starts - slots, expected, rtol=0, atol=1e-18)
+    assert starts[4] - slots[4] == pytest.approx(3e-12)
+    assert starts[7] - slots[7] == pytest.approx(-5e-12)
+
+    shifted = model.bit_starts(r, bits, start=100e-12, parity=1)
+    assert shifted[1] - slots[1] == pytest.approx(TABLE[0, 1, 0])
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_bit_starts_without_table_keep_the_duty_grid(parity):
+    r = responses(first_order_step(), duty=12e-12)
+    bits = np.array([0, 1, 1, 0, 1, 0])
+    index = np.arange(bits.size)
+    expected = 50e-12 + index * UI + 12e-12 * ((index + parity) % 2)
+    assert np.allclose(model.bit_starts(r, bits, 50e-12, parity), expected, rtol=0, atol=1e-18)
+
+
+def test_waveform_places_edges_by_the_table():
+    main = first_order_step()
+    r = responses(main)
+    r.edge_timing = TABLE * 3
+    t = np.arange(4000) * 1e-12
+    bits = np.array([0, 0, 1, 1, 0, 1])
+    v = model.waveform(r, OFF, bits, t)
+
+    def at(when):
+        return np.interp(t - when, grid(), main, left=0.0)
+
+    # Rise at bit 2 (even, bit 0 before it), fall at 4 (even, a one before), rise at 5 (odd, a one before)
+    expected = (-main[-1] / 2 + at(2 * UI + 3 * TABLE[0, 0, 1]) - at(4 * UI + 3 * TABLE[0, 1, 0])
+                + at(5 * UI + 3 * TABLE[1, 1, 1]))
+    assert np.allclose(v, expected, atol=1e-12)
+
+
+@pytest.mark.parametrize("terms", [False, True])
+def test_chain_equals_worst_pattern_with_edge_timing(terms):
+    r = responses(step_from_pulse(cursor_pulse([0.01, 0.10, 0.03, -0.02], 2e-9)))
+    if terms:
+        r = with_terms(r, OFF, fall=0.004, one=-0.015, zero=0.006)
+    r.edge_timing = TABLE * 4
+    eye = model.analyse(r, OFF, noise_rms=0.0, jitter_rms=0.0)
+    plain = model.analyse(dataclasses.replace(r, edge_timing=None), OFF, noise_rms=0.0, jitter_rms=0.0)
+    picks = eye.taus[::16]
+
+    worst = np.full(picks.size, np.inf)
+    for n in (8, 9):
+        ones = np.full(picks.size, np.inf)
+        zeros = np.full(picks.size, -np.inf)
+        for pattern in itertools.product((0, 1), repeat=10):
+            bits = np.zeros(n + 6, dtype=int)
+            bits[n - 6:n + 4] = pattern
+            v = model.waveform(r, OFF, bits, n * UI + picks)
+            if bits[n]:
+                ones = np.minimum(ones, v)
+            else:
+                zeros = np.maximum(zeros, v)
+        worst = np.minimum(worst, ones - zeros)
+
+    assert np.allclose(eye.eye[::16], worst, atol=1e-12)
+    assert np.abs(eye.eye - plain.eye).max() > 1e-3
+
+
+@pytest.mark.parametrize("table, message", [
+    (np.zeros((2, 2)), "shape"),
+    (np.full((2, 2, 2), np.nan), "finite"),
+    (np.full((2, 2, 2), 120e-12), "quarter UI"),
+    ("late", "numeric"),
+])
+def test_malformed_edge_timing_fails(table, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.analyse(broken(lambda r: setattr(r, "edge_timing", table)), OFF)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: setattr(r, "edge_terms", {(0, 0, 0): {"fall": r.main_step * 0, "one": r.main_step * 0}}),
+     "fall, one and zero"),
+    (lambda r: setattr(r, "edge_terms", {(0, 0): {name: r.main_step * 0 for name in model.EDGE_TERMS}}),
+     "preset tuple"),
+    (lambda r: setattr(r, "edge_terms", {(0, 0, 5): {name: r.main_step * 0 for name in model.EDGE_TERMS}}),
+     "code 0 to 3"),
+    (lambda r: setattr(r, "edge_terms", {(0, 0, 0): {"fall": r.main_step * 0.1, "one": r.main_step * 0,
+                                                     "zero": r.main_step * 0}}), "not at zero"),
+])
+def test_malformed_edge_terms_fail(change, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.analyse(broken(change), OFF)
+
+
+# ------------------------------------------------------------------------------
 # Preset choice
 # ------------------------------------------------------------------------------
 
@@ -357,6 +559,51 @@ def test_save_and_load_round_trip(tmp_path):
         assert np.array_equal(back.emphasis_step[code], r.emphasis_step[code])
     assert back.early_delay == list(r.early_delay) and back.late_delay == list(r.late_delay)
     assert all(np.array_equal(a, b) for a, b in zip(back.aggressor_step, r.aggressor_step))
+    assert back.edge_terms == {}
+
+
+def test_round_trip_keeps_edge_terms_and_measured_codes(tmp_path):
+    r = with_terms(lossy(300e-12), BOOSTED, fall=0.002, one=-0.01, zero=0.003)
+    del r.emphasis_step[1], r.emphasis_step[2]
+    back = model.load_responses(model.save_responses(r, tmp_path / "slow.npz"))
+    assert sorted(back.emphasis_step) == [3]
+    assert list(back.edge_terms) == [(3, 0, 3)]
+    for name in model.EDGE_TERMS:
+        assert np.array_equal(back.edge_terms[(3, 0, 3)][name], r.edge_terms[(3, 0, 3)][name])
+    assert model.analyse(back, BOOSTED).margin_mv == pytest.approx(model.analyse(r, BOOSTED).margin_mv)
+
+
+def test_round_trip_keeps_edge_timing(tmp_path):
+    r = lossy(300e-12)
+    r.edge_timing = TABLE
+    back = model.load_responses(model.save_responses(r, tmp_path / "slow.npz"))
+    assert np.array_equal(back.edge_timing, TABLE)
+    assert model.analyse(back, BOOSTED).margin_mv == pytest.approx(model.analyse(r, BOOSTED).margin_mv)
+
+
+def test_format_two_file_loads_without_timing(tmp_path):
+    r = lossy(300e-12)
+    r.edge_timing = TABLE
+    path = model.save_responses(r, tmp_path / "new.npz")
+    with np.load(path) as data:
+        stored = {key: data[key] for key in data.files if key != "edge_timing"}
+    stored["format_version"] = np.array(2)
+    np.savez(tmp_path / "old.npz", **stored)
+    assert model.load_responses(tmp_path / "old.npz").edge_timing is None
+    stored["format_version"] = np.array(3)
+    np.savez(tmp_path / "short.npz", **stored)
+    with pytest.raises(model.ModelError, match="missing edge_timing"):
+        model.load_responses(tmp_path / "short.npz")
+
+
+def test_format_one_file_still_loads(tmp_path):
+    path = model.save_responses(lossy(300e-12), tmp_path / "new.npz")
+    with np.load(path) as data:
+        stored = {key: data[key] for key in data.files if key not in ("emphasis_codes", "edge_presets")}
+    stored["format_version"] = np.array(1)
+    np.savez(tmp_path / "old.npz", **stored)
+    back = model.load_responses(tmp_path / "old.npz")
+    assert sorted(back.emphasis_step) == [1, 2, 3] and back.edge_terms == {}
 
 
 def test_load_missing_file_fails(tmp_path):
@@ -406,7 +653,8 @@ def broken(change):
     (lambda r: setattr(r, "main_step", -r.main_step), "settle above zero"),
     (lambda r: setattr(r, "main_step", r.main_step[:2000]), "UI, at least"),
     (lambda r: r.emphasis_step.__setitem__(2, r.emphasis_step[2][:-5]), "samples"),
-    (lambda r: r.emphasis_step.pop(3), "pe_cur 1, 2 and 3"),
+    (lambda r: r.emphasis_step.pop(3), "measured at pe_cur 3"),
+    (lambda r: r.emphasis_step.clear(), "some of pe_cur 1, 2 and 3"),
     (lambda r: r.emphasis_step.__setitem__(0, r.main_step), "pe_cur 1, 2 and 3"),
     (lambda r: setattr(r, "early_delay", [0.0, 1e-11, 2e-11]), "4 values"),
     (lambda r: setattr(r, "late_delay", [0.0, 1e-11, float("nan"), 3e-11]), "not finite"),
@@ -418,7 +666,7 @@ def broken(change):
 ])
 def test_malformed_responses_fail(change, message):
     with pytest.raises(model.ModelError, match=message):
-        model.analyse(broken(change), OFF)
+        model.analyse(broken(change), {"pe_cur": 3, "early": 0, "late": 3})
 
 
 @pytest.mark.parametrize("preset", [

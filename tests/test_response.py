@@ -258,6 +258,94 @@ def test_slot_bits_fail_on_bad_slots():
         response.slot_bits(t, v * np.nan, 0.6, 200e-12, 400e-12, 0.0)
 
 
+def test_slot_edges_take_each_crossing():
+    t, v = alternating(410e-12, 390e-12)
+    bits, starts = response.slot_edges(t, v, 0.6, 200e-12, 400e-12, 0.0)
+    assert list(bits[:4]) == [1, 0, 1, 0]
+    # Slot 0 has no bit before it, the later edges sit on the 410 and 390 ps rhythm
+    assert starts[0] == pytest.approx(200e-12)
+    assert starts[1] == pytest.approx(starts[0] + 410e-12, abs=1e-13)
+    assert starts[2] == pytest.approx(starts[1] + 390e-12, abs=1e-13)
+
+
+def test_slot_edges_keep_the_slot_start_without_an_edge():
+    t = np.arange(0, 4e-9, 1e-12)
+    v = np.where((t > 1.2e-9) & (t < 2.4e-9), 1.2, 0.0)
+    bits, starts = response.slot_edges(t, v, 0.6, 0.0, 400e-12, 0.0)
+    assert list(bits[:8]) == [0, 0, 0, 1, 1, 1, 0, 0]
+    assert starts[4] == pytest.approx(1.6e-9)
+    assert starts[3] == pytest.approx(1.2e-9, abs=2e-12)
+
+
+def crossings_at(times, span=6e-9):
+    """A 0-1.2 V waveform that toggles at the given times, 20 ps edges."""
+    t = np.arange(0, span, 1e-12)
+    levels = np.zeros_like(t)
+    for index, when in enumerate(times):
+        levels += np.clip((t - when) / 20e-12 + 0.5, 0, 1) * (1 if index % 2 == 0 else -1)
+    return t, 1.2 * levels
+
+
+@pytest.mark.parametrize("origin", [123e-12, 5e-12, 395e-12])
+def test_slot_origin_is_the_mean_crossing(origin):
+    offsets = np.array([-12e-12, 8e-12, 4e-12, -6e-12, 10e-12, -4e-12, 0.0, 0.0])
+    times = 0.8e-9 + origin + np.array([0, 1, 3, 4, 6, 9, 10, 12]) * 400e-12 + offsets
+    t, v = crossings_at(times)
+    assert response.slot_origin(t, v, 0.6, 0.5e-9, 400e-12) == pytest.approx(origin, abs=0.3e-12)
+
+
+def test_slot_origin_fails_off_grid_or_short():
+    times = 1e-9 + np.array([0, 1, 2, 3, 4, 5]) * 400e-12
+    times[3] += 150e-12
+    t, v = crossings_at(times)
+    with pytest.raises(ResponseError, match="off the slot grid"):
+        response.slot_origin(t, v, 0.6, 0.5e-9, 400e-12)
+    with pytest.raises(ResponseError, match="crossings after"):
+        response.slot_origin(t, v, 0.6, 2.6e-9, 400e-12)
+
+
+def timed_bits(table, bits, first=200e-12):
+    bits = np.array(bits)
+    index = np.arange(bits.size)
+    starts = first + index * 400e-12
+    for k in np.flatnonzero(np.diff(bits)) + 1:
+        starts[k] += table[k % 2, bits[k - 2], bits[k]]
+    return bits, starts
+
+
+# Entries [parity, bit k-2, bit k], all different so a swapped index shows
+TABLE = np.array([[[1e-12, 2e-12], [3e-12, 4e-12]], [[-5e-12, 6e-12], [7e-12, -8e-12]]])
+EVERY_HISTORY = [0, 0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 0, 0, 1, 0, 1]
+
+
+def test_edge_timing_recovers_each_entry():
+    bits, starts = timed_bits(TABLE, EVERY_HISTORY)
+    table, counts, residuals = response.edge_timing(bits, starts, 200e-12, 400e-12, 2)
+    assert np.allclose(table, TABLE, rtol=0, atol=1e-18)
+    assert counts.sum() == residuals.size == np.count_nonzero(np.diff(bits)[1:])
+    assert np.all(counts > 0)
+    assert np.abs(residuals).max() < 1e-18
+
+    # A later edge of one entry moved by 2 ps shifts that mean and leaves a residual
+    last = np.flatnonzero(np.diff(bits)).max() + 1
+    starts[last] += 2e-12
+    table, counts, residuals = response.edge_timing(bits, starts, 200e-12, 400e-12, 2)
+    key = (last % 2, bits[last - 2], bits[last])
+    assert table[key] == pytest.approx(TABLE[key] + 2e-12 / counts[key])
+    assert np.sqrt(np.mean(residuals ** 2)) > 0
+
+
+def test_edge_timing_needs_every_history():
+    bits, starts = timed_bits(TABLE, [0, 0, 1, 0, 1, 0, 1, 0, 1, 0])
+    with pytest.raises(ResponseError, match="no edge of parity"):
+        response.edge_timing(bits, starts, 200e-12, 400e-12, 2)
+    bits, starts = timed_bits(TABLE, EVERY_HISTORY)
+    with pytest.raises(ResponseError, match="bit k-2"):
+        response.edge_timing(bits, starts, 200e-12, 400e-12, 1)
+    with pytest.raises(ResponseError, match="one length"):
+        response.edge_timing(bits, starts[:-1], 200e-12, 400e-12, 2)
+
+
 def test_duty_error_needs_enough_edges():
     t, v = alternating(400e-12, 400e-12, bits=6)
     with pytest.raises(ResponseError, match="edges"):

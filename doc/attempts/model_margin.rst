@@ -39,3 +39,33 @@ at the slow corner from -35.8 to -51.8 mV on those block runs. The window that t
 needs near one UI at the pad cannot be reached by a longer late code without holding back
 the next window in 1010 data, so the handover from the steering dummies to the emphasis
 switches is the remaining lever (attempt 4, if any, in ``doc/attempts/boost_max.rst``).
+
+4. Edge terms of the committed preset in the model
+==================================================
+The model's method was corrected, not the design. A lane run at the slow corner showed that
+a lone bit's second edge loses part of its emphasis pulse where the window gates of two
+edges overlap, and the model now adds the falling-edge and lone-bit terms measured at the
+committed preset (pe_cur 3, early 0, late 3). The ``model`` bench at the slow corner
+(schematic block runs with three more runs for the terms, DCC code 6, no bits simulated)
+gives an eye of -15.2 mV at 1e-12, margin_mv -29.7 mV and margin_ui -0.150 UI, against
+-9.1 mV, -23.5 mV and -0.150 UI from the same block runs without the terms. Terms measured
+in the same way for late codes 2 and 1 (early 0) give margin_mv -36.2 mV and -49.0 mV, so
+the shorter windows lose less to the terms (2.3 and 1.4 mV against 6.2 mV) but more through
+their weaker boost, and the committed preset stays the best of the three. These two runs
+were scratch runs of the bench's edge-term decks on the ``model`` bench's block responses.
+
+5. Serial edge timing from the serialiser run
+=============================================
+The model's method was corrected, not the design. The model placed odd bits a fixed
+high-time error after their slots, from a duty run that holds the last serialiser stage's
+inputs still. It now takes a table of edge offsets by parity, bit k-2 and bit k from a
+run of the serialiser alone on the lane's words (see Serialiser timing from a block run,
+in the design notes), which reproduces the lane's serial edges within 1.4 ps rms at the
+slow corner. The ``lane`` bench at the slow corner (run ``lane_slow_block``, schematic
+block runs, DCC code 6, preset pe_cur 3, early 0, late 3) gives margin_mv -39.5 mV and
+margin_ui -0.150 UI, against -29.7 mV and -0.150 UI on the duty run's grid. The table
+places every edge at its worst history, and edges that follow a changed input of the
+last stage start 10 to 16 ps late at the slow corner. On the same responses, with each
+entry replaced by its parity's mean the model gives -34.4 mV, and with every edge on the
+slot grid -28.9 mV (margin_ui -0.150 UI in both), so the serialiser's timing costs
+10.6 mV and the rest of the gap lies in the transmitter's responses.
