@@ -29,9 +29,8 @@ xdrv_w0_n d_w0 in_w0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xdrv_w0_p d_w0 in_w0 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cwire_w0 d_w0 0 30f
 
-irep_w0   vdd ibn_r_w0 20u
-iearly_w0 vdd ibn_e_w0 20u
-ilate_w0  vdd ibn_l_w0 20u
+* Line references from a bias block of the copy's own, as in the lane
+xbias_w0 vss ibn_tx_w0 ibp_tx_w0 ibn_cm_w0 ibn_r_w0 ibn_e_w0 ibn_l_w0 vref_w0 vdd vss bias
 
 xrep_w0   d_w0 dp_w0 dn_w0 ibn_r_w0 vdd vss dly_replica
 xearly_w0 d_w0 vss vss ibn_e_w0 d_e_w0 vdd vss dly_early
@@ -66,9 +65,7 @@ xdrv_w1_n d_w1 in_w1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xdrv_w1_p d_w1 in_w1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cwire_w1 d_w1 0 30f
 
-irep_w1   vdd ibn_r_w1 20u
-iearly_w1 vdd ibn_e_w1 20u
-ilate_w1  vdd ibn_l_w1 20u
+xbias_w1 vss ibn_tx_w1 ibp_tx_w1 ibn_cm_w1 ibn_r_w1 ibn_e_w1 ibn_l_w1 vref_w1 vdd vss bias
 
 xrep_w1   d_w1 dp_w1 dn_w1 ibn_r_w1 vdd vss dly_replica
 xearly_w1 d_w1 vss vss ibn_e_w1 d_e_w1 vdd vss dly_early
@@ -103,9 +100,7 @@ xdrv_w2_n d_w2 in_w2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xdrv_w2_p d_w2 in_w2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cwire_w2 d_w2 0 30f
 
-irep_w2   vdd ibn_r_w2 20u
-iearly_w2 vdd ibn_e_w2 20u
-ilate_w2  vdd ibn_l_w2 20u
+xbias_w2 vss ibn_tx_w2 ibp_tx_w2 ibn_cm_w2 ibn_r_w2 ibn_e_w2 ibn_l_w2 vref_w2 vdd vss bias
 
 xrep_w2   d_w2 dp_w2 dn_w2 ibn_r_w2 vdd vss dly_replica
 xearly_w2 d_w2 vss vss ibn_e_w2 d_e_w2 vdd vss dly_early
@@ -140,9 +135,7 @@ xdrv_w3_n d_w3 in_w3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xdrv_w3_p d_w3 in_w3 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cwire_w3 d_w3 0 30f
 
-irep_w3   vdd ibn_r_w3 20u
-iearly_w3 vdd ibn_e_w3 20u
-ilate_w3  vdd ibn_l_w3 20u
+xbias_w3 vss ibn_tx_w3 ibp_tx_w3 ibn_cm_w3 ibn_r_w3 ibn_e_w3 ibn_l_w3 vref_w3 vdd vss bias
 
 xrep_w3   d_w3 dp_w3 dn_w3 ibn_r_w3 vdd_rep vss dly_replica
 xearly_w3 d_w3 vss vss ibn_e_w3 d_e_w3 vdd_early vss dly_early
@@ -177,9 +170,7 @@ xdrv_e1_n d_e1 in_e1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xdrv_e1_p d_e1 in_e1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cwire_e1 d_e1 0 30f
 
-irep_e1   vdd ibn_r_e1 20u
-iearly_e1 vdd ibn_e_e1 20u
-ilate_e1  vdd ibn_l_e1 20u
+xbias_e1 vss ibn_tx_e1 ibp_tx_e1 ibn_cm_e1 ibn_r_e1 ibn_e_e1 ibn_l_e1 vref_e1 vdd vss bias
 
 xrep_e1   d_e1 dp_e1 dn_e1 ibn_r_e1 vdd vss dly_replica
 xearly_e1 d_e1 vss vdd ibn_e_e1 d_e_e1 vdd vss dly_early
@@ -214,9 +205,7 @@ xdrv_e2_n d_e2 in_e2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xdrv_e2_p d_e2 in_e2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cwire_e2 d_e2 0 30f
 
-irep_e2   vdd ibn_r_e2 20u
-iearly_e2 vdd ibn_e_e2 20u
-ilate_e2  vdd ibn_l_e2 20u
+xbias_e2 vss ibn_tx_e2 ibp_tx_e2 ibn_cm_e2 ibn_r_e2 ibn_e_e2 ibn_l_e2 vref_e2 vdd vss bias
 
 xrep_e2   d_e2 dp_e2 dn_e2 ibn_r_e2 vdd vss dly_replica
 xearly_e2 d_e2 vdd vss ibn_e_e2 d_e_e2 vdd vss dly_early
@@ -251,9 +240,7 @@ xdrv_e3_n d_e3 in_e3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xdrv_e3_p d_e3 in_e3 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cwire_e3 d_e3 0 30f
 
-irep_e3   vdd ibn_r_e3 20u
-iearly_e3 vdd ibn_e_e3 20u
-ilate_e3  vdd ibn_l_e3 20u
+xbias_e3 vss ibn_tx_e3 ibp_tx_e3 ibn_cm_e3 ibn_r_e3 ibn_e_e3 ibn_l_e3 vref_e3 vdd vss bias
 
 xrep_e3   d_e3 dp_e3 dn_e3 ibn_r_e3 vdd vss dly_replica
 xearly_e3 d_e3 vdd vdd ibn_e_e3 d_e_e3 vdd vss dly_early
@@ -295,6 +282,7 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran rep_f_t when v(dp_w0)='vdd/2' fall=1
 .meas tran rep_rise_ps param='(rep_r_t-rep_r_s)*1e12'
 .meas tran rep_fall_ps param='(rep_f_t-rep_f_s)*1e12'
+.meas tran rep_rf_ps param='rep_rise_ps-rep_fall_ps'
 .meas tran dn_f when v(dn_w0)='vdd/2' fall=1
 .meas tran dn_r when v(dn_w0)='vdd/2' rise=1
 .meas tran skew_rise_ps param='(rep_r_t-dn_f)*1e12'
@@ -421,8 +409,11 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran pw_nn3_ui param='pw_nn3/400e-12'
 
 * ------------------------------------------------------------------------------
-* Gate windows, isolated edges, mean of both pairs and both edges
+* Gate windows, isolated edges, each data edge and their mean
 * ------------------------------------------------------------------------------
+
+* A rising data edge opens g_pp and g_nn, a falling one g_pn and g_np. Each
+* delay is the mean of the pair's two gates from the data edge.
 
 .meas tran op0_d_r when v(d_w0)='vdd/2' rise=1
 .meas tran op0_d_f when v(d_w0)='vdd/2' fall=1
@@ -430,7 +421,9 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran op0_nn when v(g_nn_w0)='vdd/2' rise=1
 .meas tran op0_pn when v(g_pn_w0)='vdd/2' fall=1
 .meas tran op0_np when v(g_np_w0)='vdd/2' rise=1
-.meas tran gate_open_ps_e0 param='(((op0_pp+op0_nn)/2-op0_d_r)+((op0_pn+op0_np)/2-op0_d_f))*0.5e12'
+.meas tran gate_open_rise_ps_e0 param='((op0_pp+op0_nn)/2-op0_d_r)*1e12'
+.meas tran gate_open_fall_ps_e0 param='((op0_pn+op0_np)/2-op0_d_f)*1e12'
+.meas tran gate_open_ps_e0 param='(gate_open_rise_ps_e0+gate_open_fall_ps_e0)/2'
 
 .meas tran op1_d_r when v(d_e1)='vdd/2' rise=1
 .meas tran op1_d_f when v(d_e1)='vdd/2' fall=1
@@ -438,7 +431,9 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran op1_nn when v(g_nn_e1)='vdd/2' rise=1
 .meas tran op1_pn when v(g_pn_e1)='vdd/2' fall=1
 .meas tran op1_np when v(g_np_e1)='vdd/2' rise=1
-.meas tran gate_open_ps_e1 param='(((op1_pp+op1_nn)/2-op1_d_r)+((op1_pn+op1_np)/2-op1_d_f))*0.5e12'
+.meas tran gate_open_rise_ps_e1 param='((op1_pp+op1_nn)/2-op1_d_r)*1e12'
+.meas tran gate_open_fall_ps_e1 param='((op1_pn+op1_np)/2-op1_d_f)*1e12'
+.meas tran gate_open_ps_e1 param='(gate_open_rise_ps_e1+gate_open_fall_ps_e1)/2'
 
 .meas tran op2_d_r when v(d_e2)='vdd/2' rise=1
 .meas tran op2_d_f when v(d_e2)='vdd/2' fall=1
@@ -446,7 +441,9 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran op2_nn when v(g_nn_e2)='vdd/2' rise=1
 .meas tran op2_pn when v(g_pn_e2)='vdd/2' fall=1
 .meas tran op2_np when v(g_np_e2)='vdd/2' rise=1
-.meas tran gate_open_ps_e2 param='(((op2_pp+op2_nn)/2-op2_d_r)+((op2_pn+op2_np)/2-op2_d_f))*0.5e12'
+.meas tran gate_open_rise_ps_e2 param='((op2_pp+op2_nn)/2-op2_d_r)*1e12'
+.meas tran gate_open_fall_ps_e2 param='((op2_pn+op2_np)/2-op2_d_f)*1e12'
+.meas tran gate_open_ps_e2 param='(gate_open_rise_ps_e2+gate_open_fall_ps_e2)/2'
 
 .meas tran op3_d_r when v(d_e3)='vdd/2' rise=1
 .meas tran op3_d_f when v(d_e3)='vdd/2' fall=1
@@ -454,7 +451,9 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran op3_nn when v(g_nn_e3)='vdd/2' rise=1
 .meas tran op3_pn when v(g_pn_e3)='vdd/2' fall=1
 .meas tran op3_np when v(g_np_e3)='vdd/2' rise=1
-.meas tran gate_open_ps_e3 param='(((op3_pp+op3_nn)/2-op3_d_r)+((op3_pn+op3_np)/2-op3_d_f))*0.5e12'
+.meas tran gate_open_rise_ps_e3 param='((op3_pp+op3_nn)/2-op3_d_r)*1e12'
+.meas tran gate_open_fall_ps_e3 param='((op3_pn+op3_np)/2-op3_d_f)*1e12'
+.meas tran gate_open_ps_e3 param='(gate_open_rise_ps_e3+gate_open_fall_ps_e3)/2'
 
 .meas tran cl0_d_r when v(d_w0)='vdd/2' rise=1
 .meas tran cl0_d_f when v(d_w0)='vdd/2' fall=1
@@ -462,7 +461,9 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran cl0_nn when v(g_nn_w0)='vdd/2' fall=1
 .meas tran cl0_pn when v(g_pn_w0)='vdd/2' rise=1
 .meas tran cl0_np when v(g_np_w0)='vdd/2' fall=1
-.meas tran gate_close_ps_l0 param='(((cl0_pp+cl0_nn)/2-cl0_d_r)+((cl0_pn+cl0_np)/2-cl0_d_f))*0.5e12'
+.meas tran gate_close_rise_ps_l0 param='((cl0_pp+cl0_nn)/2-cl0_d_r)*1e12'
+.meas tran gate_close_fall_ps_l0 param='((cl0_pn+cl0_np)/2-cl0_d_f)*1e12'
+.meas tran gate_close_ps_l0 param='(gate_close_rise_ps_l0+gate_close_fall_ps_l0)/2'
 
 .meas tran cl1_d_r when v(d_w1)='vdd/2' rise=1
 .meas tran cl1_d_f when v(d_w1)='vdd/2' fall=1
@@ -470,7 +471,9 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran cl1_nn when v(g_nn_w1)='vdd/2' fall=1
 .meas tran cl1_pn when v(g_pn_w1)='vdd/2' rise=1
 .meas tran cl1_np when v(g_np_w1)='vdd/2' fall=1
-.meas tran gate_close_ps_l1 param='(((cl1_pp+cl1_nn)/2-cl1_d_r)+((cl1_pn+cl1_np)/2-cl1_d_f))*0.5e12'
+.meas tran gate_close_rise_ps_l1 param='((cl1_pp+cl1_nn)/2-cl1_d_r)*1e12'
+.meas tran gate_close_fall_ps_l1 param='((cl1_pn+cl1_np)/2-cl1_d_f)*1e12'
+.meas tran gate_close_ps_l1 param='(gate_close_rise_ps_l1+gate_close_fall_ps_l1)/2'
 
 .meas tran cl2_d_r when v(d_w2)='vdd/2' rise=1
 .meas tran cl2_d_f when v(d_w2)='vdd/2' fall=1
@@ -478,7 +481,9 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran cl2_nn when v(g_nn_w2)='vdd/2' fall=1
 .meas tran cl2_pn when v(g_pn_w2)='vdd/2' rise=1
 .meas tran cl2_np when v(g_np_w2)='vdd/2' fall=1
-.meas tran gate_close_ps_l2 param='(((cl2_pp+cl2_nn)/2-cl2_d_r)+((cl2_pn+cl2_np)/2-cl2_d_f))*0.5e12'
+.meas tran gate_close_rise_ps_l2 param='((cl2_pp+cl2_nn)/2-cl2_d_r)*1e12'
+.meas tran gate_close_fall_ps_l2 param='((cl2_pn+cl2_np)/2-cl2_d_f)*1e12'
+.meas tran gate_close_ps_l2 param='(gate_close_rise_ps_l2+gate_close_fall_ps_l2)/2'
 
 .meas tran cl3_d_r when v(d_w3)='vdd/2' rise=1
 .meas tran cl3_d_f when v(d_w3)='vdd/2' fall=1
@@ -486,7 +491,9 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran cl3_nn when v(g_nn_w3)='vdd/2' fall=1
 .meas tran cl3_pn when v(g_pn_w3)='vdd/2' rise=1
 .meas tran cl3_np when v(g_np_w3)='vdd/2' fall=1
-.meas tran gate_close_ps_l3 param='(((cl3_pp+cl3_nn)/2-cl3_d_r)+((cl3_pn+cl3_np)/2-cl3_d_f))*0.5e12'
+.meas tran gate_close_rise_ps_l3 param='((cl3_pp+cl3_nn)/2-cl3_d_r)*1e12'
+.meas tran gate_close_fall_ps_l3 param='((cl3_pn+cl3_np)/2-cl3_d_f)*1e12'
+.meas tran gate_close_ps_l3 param='(gate_close_rise_ps_l3+gate_close_fall_ps_l3)/2'
 
 .meas tran gwin_e0_l0_ui param='(gate_close_ps_l0-gate_open_ps_e0)/400'
 .meas tran gwin_e0_l1_ui param='(gate_close_ps_l1-gate_open_ps_e0)/400'
@@ -504,6 +511,18 @@ cw_nn_e3 g_nn_e3 0 10f
 .meas tran gwin_e3_l1_ui param='(gate_close_ps_l1-gate_open_ps_e3)/400'
 .meas tran gwin_e3_l2_ui param='(gate_close_ps_l2-gate_open_ps_e3)/400'
 .meas tran gwin_e3_l3_ui param='(gate_close_ps_l3-gate_open_ps_e3)/400'
+
+* Window after a rising data edge less the one after a falling edge
+.meas tran gwin_rf_ps_e0_l0 param='(gate_close_rise_ps_l0-gate_open_rise_ps_e0)-(gate_close_fall_ps_l0-gate_open_fall_ps_e0)'
+.meas tran gwin_rf_ps_e0_l1 param='(gate_close_rise_ps_l1-gate_open_rise_ps_e0)-(gate_close_fall_ps_l1-gate_open_fall_ps_e0)'
+.meas tran gwin_rf_ps_e0_l2 param='(gate_close_rise_ps_l2-gate_open_rise_ps_e0)-(gate_close_fall_ps_l2-gate_open_fall_ps_e0)'
+.meas tran gwin_rf_ps_e0_l3 param='(gate_close_rise_ps_l3-gate_open_rise_ps_e0)-(gate_close_fall_ps_l3-gate_open_fall_ps_e0)'
+
+* Window opening against the main path, rising less falling data edge
+.meas tran align_rf_ps_e0 param='(gate_open_rise_ps_e0-rep_rise_ps)-(gate_open_fall_ps_e0-rep_fall_ps)'
+.meas tran align_rf_ps_e1 param='(gate_open_rise_ps_e1-rep_rise_ps)-(gate_open_fall_ps_e1-rep_fall_ps)'
+.meas tran align_rf_ps_e2 param='(gate_open_rise_ps_e2-rep_rise_ps)-(gate_open_fall_ps_e2-rep_fall_ps)'
+.meas tran align_rf_ps_e3 param='(gate_open_rise_ps_e3-rep_rise_ps)-(gate_open_fall_ps_e3-rep_fall_ps)'
 
 * Late opening of the fourth 1010 window against the isolated one, as boost lost after a transition
 .meas tran bl0_d1 when v(d_w0)='vdd/2' rise=1

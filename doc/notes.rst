@@ -894,6 +894,111 @@ to 0.043 and 0.106 V with the faster steer_p release. Not fixed: the crossing of
 window gates of one bridge must keep a switch on, or the slow-corner gate windows must
 stay below one UI.
 
+Window set by the fixed delay of the late line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The late line has three starved stages and the early line one, so two stages of
+switch and inverter delay stay in the window and grow like gate delay, 1.8 times
+from the fast to the slow corner. Early, late and replica lines built on the same
+four starved stages and loads, with only the leg currents differing, were run in
+scratch copies of the ``dly`` deck (schematic, fixed 20 uA bias, early code 0). The
+line window at late code 3 was 0.844 UI at ff, -40 C and 0.892 UI at ss, 125 C, so
+the process spread fell from 1.49 to 1.06 times. They were not kept (see Steering
+from the window itself). Not fixed.
+
+Rising and falling edges through the lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A starved stage with its restoring inverter does not invert, so a rising data edge
+meets only rising ramps and a falling edge only falling ones, and the P and N
+imbalance of every stage adds up. The ``dly`` bench now prints the rise less fall
+difference of every line (``dly_*_rf_ps``), of the replica (``rep_rf_ps``), of the
+gate windows (``gwin_rf_ps_e0_l*``, window after a rising data edge less the one
+after a falling edge) and of the window opening against the main path
+(``align_rf_ps_e*``). Each copy of the bench now takes its line references from a
+bias block of its own, as in the lane, in place of ideal 20 uA sources. The table
+gives these differences in ps (schematic, one run of 13.4 ns a corner, early code 0,
+runs ``build/h2/dlyfinal_fast``, ``build/h2/dlyfinal_typ`` and ``build/h2/dlyfinal_slow``).
+
+=======  =======  =======  ======  ======  ==============  ==============  =======
+Corner   Replica  Early 0  Late 0  Late 3  Window, late 0  Window, late 3  Opening
+=======  =======  =======  ======  ======  ==============  ==============  =======
+fast     -6.1     +2.9     +16.4   -5.7    +13.8           -9.3            +11.8
+typical  -15.4    +3.8     +26.0   -8.9    +23.7           -12.7           +23.1
+slow     -19.6    +7.6     +28.5   -6.7    +20.8           -16.1           +32.2
+=======  =======  =======  ======  ======  ==============  ==============  =======
+
+The opening column is the largest. For a rising data edge the window opens up to
+32 ps later against the main path than for a falling one, because the replica's rising
+output comes early while the early line and pe_gates are slower on a rising edge. A
+narrower pull-up in the replica's first gate-delay inverter, which lightens the
+restoring inverter ahead of it and slows its own rising output, took the difference
+to -15.4 ps at the fast corner and -19.1 ps at the slow corner with 1.5u, but a 2.5u
+version stopped the ``txdc`` start-up run at ss, -40 C (see the attempts on
+boost_max) and was undone. The windows after a rising and a falling edge also
+differ by 9 to 24 ps, set by the late line, whose three stages all ramp the same way
+for one data edge. In the four-stage lines above an inverter between stages turned
+every second ramp the other way, so each edge met two rising and two falling ramps,
+and every line's rise less fall delay fell to 3 ps at ff, -40 C and 5 to 11 ps at ss,
+-40 C, but those lines were not kept. Not fixed.
+
+Late line loaded by the steering gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The steering gates take their late inputs from the first stage of pe_gates, so d_l
+drives about 200 fF through l_a and a pass gate, and the late line draws 588 uA at
+the fast corner in the ``dly`` bench (545 uA with ideal 20 uA references) against its
+0.5 mA budget. With d_e and d_l each taken through an
+equal 6u/12u inverter in pe_gates and the lines' output stages cut to 2u/4u, the
+four-stage late line drew 319 to 348 uA at ff, -40 C (scratch ``dly`` runs). Not
+fixed, since the buffered pe_gates was not kept.
+
+Ramp on the source side
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The node between a starving device and its switch is precharged to the rail and
+shares its charge with the ramp when the switch closes, so the starved delay is the
+difference of two charges and depends on the supply and thresholds. Swapping the two
+devices, so that the starving device drives the ramp, made every line four to five
+times slower in scratch runs at ff and ss, -40 C (early code 0 at 1.83 ns and
+2.85 ns), also with 10u/5u switches. While one side's switch is open its starving
+device keeps drawing on the ramp until its own source node has moved by a threshold,
+so the two sides fight through each edge. The swap was undone.
+
+Starved delay follows the threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a fixed 20 uA bias the matched lines track the process at one temperature but
+not the temperature. The line window at late code 3 was 0.659 UI at ff, 125 C and
+1.381 UI at ss, -40 C, against 0.844 and 0.892 UI above. A starved ramp must reach
+about a threshold before the restoring inverter switches, so its delay grows where
+thresholds are high, and the bandgap unit, which falls with the sheet resistance at
+the slow corner, adds to this in the lane. A reference taken from the gate-source
+voltage of a 10u/1u NMOS in moderate inversion over 12.5 kohm of rppd gave 19.5 to
+29.4 uA over the corners, highest at -40 C, and late code 3 then gave 0.646 UI at
+ff, -40 C and 0.955 UI at ss, -40 C (scratch ``dly`` runs with that reference in the
+bias block). The current rises at cold as the stage delay does, but hardly moves with
+the process, because the higher threshold at the slow process only offsets the higher
+resistor there. Not fixed: a window held to the UI over the process needs a replica
+line locked to the clock period.
+
+Steering from the window itself
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Where a window runs past one UI the next data edge closes the old window before any
+steering input moves, so the tails lose their path. Steering drives taken from the
+window itself (d_e against d_l, one stage ahead of the window gates), released only
+once a window gate of the other side had opened, with window gates that open through
+wide series devices and close through narrow parallel ones, were run with the matched
+lines in the ``txdc`` bench. boost3 rose to 4.58 and 4.65 dB at the fast corner, but
+fell to 3.51 and 3.80 dB at the slow corner, the N emphasis tails still reached
+0.06 V at the one-bit pulses there, and pe_gates drew 4.7 to 5.9 mA against 3.78 mA.
+At ss, -40 C the window was 0.95 UI, where the gap between two windows of a one-bit
+pulse is too short for the steering to turn the N dummies on, and the emphasis
+current opened 0.15 to 0.3 UI after the main crossing. The four stages also put the
+pad 1.2 ns behind the serial data at ss, -40 C, past the end of the ``txdc`` pe_cur 0
+run. The attempt was not kept (see the attempts on boost_max). Not fixed.
+
 8. Lane integration
 ===================
 

@@ -113,10 +113,91 @@ before. Removing a stage gained little, because the early line's one stage alrea
 that tracks needs early and late lines of the same stages and load, with the codes set
 by current alone. The late line was left as drawn.
 
+5. Matched lines, buffered window gates and steering from the window
+=====================================================================
+
+The early, late and replica lines were rebuilt around the same four starved
+stages and loads, so that the window is the difference of two leg currents
+alone, with every second ramp running the other way so that rising and falling
+data edges see the same stages. pe_gates took d_e and d_l through equal
+inverters, and its steering drives followed the window itself (d_e against
+d_l) one stage ahead of the window gates, releasing only once a window gate of
+the other side had opened. The window gates opened through wide series devices
+and closed through narrow parallel ones, so that two windows of one bridge
+overlap where d_e and d_l change together. The lines took a new reference from
+the bias block, the gate-source voltage of a 10u/1u NMOS over 12.5 kohm of rppd,
+in place of the bandgap unit. Late legs of 30, 25, 21 and 18 units were run
+first (run ``build/h2/txdc_fast_l18``), then 27, 22, 18 and 16 units (run
+``build/h2/txdc_fast``, whose folder attempt 6 reused), both at early 0 and late 3,
+as
+
+``signoff sim -j 2 --samples 0 signoff/aalspur.toml txdc --corner fast --out build/h2/RUN``
+
+=====================  ==========  ==========  ==================
+Point                  Late legs   boost3      Tail Vds
+=====================  ==========  ==========  ==================
+ff, -40 C              30 to 18    2.76 dB     0.286 V
+ff, 125 C              30 to 18    3.15 dB     0.298 V
+ff, -40 C              27 to 16    4.58 dB     0.275 V
+ff, 125 C              27 to 16    4.65 dB     0.162 V
+ss, -40 C              27 to 16    3.80 dB     0.060 V
+ss, 125 C              27 to 16    3.51 dB     0.056 V
+=====================  ==========  ==========  ==================
+
+The ``txdc`` bench could not be run at the slow corner (the folder of that run,
+``build/h2/txdc_slow``, was reused by attempt 6). The four stages put the pad about 1.2 ns behind the serial data at ss, -40 C,
+so the last boosted window of the pe_cur 0 to 2 patterns, which end four bits
+after their last transition, reached past the end of the run. The slow rows
+above are scratch runs of the bench's own pe_cur 3 run (``txdc.emphasis``, 130
+bits) at the slow process with the kit's corner libraries, in
+``build/h2/scratch/fin_ss_*``. Widening the release edges of the steering
+inverters gave 3.83 dB and 0.060 V at ss, -40 C.
+
+The fast corner gained 1.1 to 1.3 dB, and boost0 stayed at -0.76 and -0.79 dB
+there. The slow corner lost 1.9 to 2.0 dB against attempt 3, and the N emphasis
+tails still fall to 0.06 V at the one-bit pulses, where the window at ss, -40 C
+is 0.95 UI and the steering pulse between two windows is too short to turn the
+N dummies on. The emphasis current at the pad reached only 80 to 90 % of its
+fast-corner peak at ss, -40 C and opened 0.15 to 0.3 UI after the main crossing
+in scratch pad runs, so the window gates and the steering of this attempt cost
+boost at the slow corner. The matched lines did track the process: with a fixed
+20 uA bias the line window at late 3 was 0.844 UI at ff, -40 C and 0.892 UI at
+ss, 125 C. They did not track the temperature (1.381 UI at ss, -40 C and 0.659 UI
+at ff, 125 C), and the new reference brought ss, -40 C only to 0.955 UI against
+0.646 UI at ff, -40 C. None of this attempt was kept. The circuits are as in
+attempt 3, and the cells of this attempt are kept in ``build/h2/tried``.
+
+6. Replica rising edge held back
+================================
+
+The circuits of attempt 3 were kept, with one change in the replica. The ``dly``
+bench (with the lines fed from the bias block) showed that a rising data edge opened
+the window later against the main path than a falling one, by 11.8 ps at the fast
+corner and 32.2 ps at the slow corner (``align_rf_ps_e0``). A 1.5u pull-up in place of
+4u in the replica's first gate-delay inverter turned this into -15.4 and -19.1 ps
+(scratch ``dly`` runs), and 2.5u, between the two, was run in the ``txdc`` bench
+(runs ``build/h2/txdc_fast`` and ``build/h2/txdc_slow``, early 0, late 3).
+
+=============  ==========  ==================  ==========
+Point          boost3      Tail Vds            boost0
+=============  ==========  ==================  ==========
+ff, -40 C      3.46 dB     0.263 V             -0.710 dB
+ff, 125 C      3.28 dB     0.268 V             -0.716 dB
+ss, 125 C      5.52 dB     0.105 V             -1.122 dB
+=============  ==========  ==================  ==========
+
+The boost moved by 0.03 dB or less against attempt 3, and boost0 at ss, 125 C by
++0.03 dB. At ss, -40 C the start-up run stopped on a time step too small at the
+replica's bias leg (``xtx.xrep.leg``, 53 ns, while the bias block starts), so that
+point gave no figures. The change was undone, and the typical corner was not run.
+
 Next
 ====
 
 The one-bit pulse at the slow corner needs the gate windows of early 0 and late 3 below
 one UI, or a crossing of the two window gates of one bridge that keeps a switch on. The
-fast corner needs the window to track, which needs the matched early and late lines
-above.
+fast corner needs the window to track. Matched starved lines track the process at one
+temperature but not the temperature, because a starved stage's delay follows the
+threshold of its restoring inverter, so a window held to the UI needs a replica line
+locked to the clock period. Such a lock also sets the lines' latency, which the
+``txdc`` patterns limit to about 1.1 ns at the slow corner.
