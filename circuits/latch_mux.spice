@@ -57,20 +57,25 @@ Xck_n1     ck_dn      b_late      vss        vss  sg13_lv_nmos  w=0.30u l=0.13u 
 * ------------------------------------------------------------------------------
 * Mux, A while ck is high and B while ck is low
 * ------------------------------------------------------------------------------
-Xma_p1     ma_up      a_hold      vdd        vdd  sg13_lv_pmos  w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u  $ fast select into output driver
-Xma_p2     y_n        ckb         ma_up      vdd  sg13_lv_pmos  w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u  $ fast select into output driver
-Xma_n2     y_n        ck          ma_dn      vss  sg13_lv_nmos  w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u  $ fast select into output driver
-Xma_n1     ma_dn      a_hold      vss        vss  sg13_lv_nmos  w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u  $ fast select into output driver
 
-Xmb_p1     mb_up      b_late      vdd        vdd  sg13_lv_pmos  w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u  $ matches A branch
+* The data device of each branch is twice its select device, so the branch
+* switches much like one clocked device and y_n falls through one NMOS and rises
+* through one PMOS, as y does in the driver. The driver ratio then holds the
+* rising and falling delays within 2 ps of each other at the three corners.
+Xma_p1     ma_up      a_hold      vdd        vdd  sg13_lv_pmos  w=4.00u l=0.13u ng=1 as=1.360p ad=1.360p ps=8.68u pd=8.68u  $ twice the select, see note
+Xma_p2     y_n        ckb         ma_up      vdd  sg13_lv_pmos  w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u  $ sets the ckb load
+Xma_n2     y_n        ck          ma_dn      vss  sg13_lv_nmos  w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u  $ sets the ck load
+Xma_n1     ma_dn      a_hold      vss        vss  sg13_lv_nmos  w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u  $ twice the select, see note
+
+Xmb_p1     mb_up      b_late      vdd        vdd  sg13_lv_pmos  w=4.00u l=0.13u ng=1 as=1.360p ad=1.360p ps=8.68u pd=8.68u  $ matches A branch
 Xmb_p2     y_n        ck          mb_up      vdd  sg13_lv_pmos  w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u  $ matches A branch
 Xmb_n2     y_n        ckb         mb_dn      vss  sg13_lv_nmos  w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u  $ matches A branch
-Xmb_n1     mb_dn      b_late      vss        vss  sg13_lv_nmos  w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u  $ matches A branch
+Xmb_n1     mb_dn      b_late      vss        vss  sg13_lv_nmos  w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u  $ matches A branch
 
 * ------------------------------------------------------------------------------
 * Output driver
 * ------------------------------------------------------------------------------
-Xy_n       y          y_n         vss        vss  sg13_lv_nmos  w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u  $ about 45 fF of delay lines and wire
-Xy_p       y          y_n         vdd        vdd  sg13_lv_pmos  w=4.00u l=0.13u ng=1 as=1.360p ad=1.360p ps=8.68u pd=8.68u  $ twice nmos
+Xy_n       y          y_n         vss        vss  sg13_lv_nmos  w=2.40u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ about 45 fF of delay lines and wire
+Xy_p       y          y_n         vdd        vdd  sg13_lv_pmos  w=4.30u l=0.13u ng=1 as=1.462p ad=1.462p ps=9.28u pd=9.28u  $ equal rise and fall at y, see note
 
 .ends latch_mux

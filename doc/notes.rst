@@ -197,6 +197,91 @@ grid. The words now start from state 0x4D21, which gives 137 edges and at least 
 every 32 bits. The nominal timing in the table above and the first setup search were
 run with the earlier words, which put fewer edges on each stage input.
 
+Rise and fall delays of the last stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On 1010 every stage before the last holds a static level, so the last stage then acts
+as a clocked inverter followed by its output driver. A rising data edge on the serial net
+is made by the stacked NMOS select of one branch and then the driver's PMOS, and a falling
+edge by the stacked PMOS select and then the driver's NMOS. With 1 um and 2 um in both
+devices of each stack and a 2u/4u driver, the falling serial edge lagged the rising one at
+every corner. The stacks behaved unlike the driver's single devices, so no driver ratio
+balanced all three corners. A driver alone at 2.4u/4.0u gave +0.1 ps at typical and
+-5.5 ps at the fast corner, and at 2.4u/4.4u +9.1 ps and +0.8 ps.
+
+The data device of each branch is now twice its select device (2 um NMOS, 4 um PMOS),
+so the select switches close to the rail like a single device, and the driver is
+2.4u/4.3u. The select devices keep their sizes, so the gate load on ck and ckb is unchanged,
+and the latch input devices that load the previous stage's output are unchanged too.
+Doubling the select devices as well (more ck and ckb load) gave a larger spread between
+the corners (+12.1, +15.6 and +2.4 ps) and was not kept.
+
+The figures come from scratch decks built from the duty bench's pattern deck and cut to
+the clock path and the last stage (schematic). ckin, dcc, ckgen, the first two dividers and
+the filters carry the lane's wire loads, the bench clock has 46 % duty, the 4:2 outputs are
+held at the word's levels and the serial net carries its 30 fF of wire and the input
+inverters of the three delay cells, each loaded by the switch pair that it drives. The
+codes are 18 at typical and fast and 14 at the slow corner. Widths are read over 18 whole
+bits from 4 ns on, at the serial net's local mid-level, and the words 0x5555 and 0xaaaa are
+averaged, which removes the clock part. A positive figure widens the data-one bits. Before
+the change the cut deck gave +5.2 ps (typical) and +2.7 ps (slow) for the select stage and
++12.2 ps and +20.2 ps for the driver, against +5.8, +1.7, +13.1 and +21.0 ps in the whole
+lane (see Sources of the edge part, under the duty bench).
+
+The next table gives the alternate-width difference at the serial net, the select
+stage's share of it (read at y_n) and the delay from the ck crossing to the serial
+crossing for each data edge, before and after the change.
+
+==========  ==========  ========  =========  ===========  ===========
+Corner      Cell        Mux ps    Serial ps  Rise ps      Fall ps
+==========  ==========  ========  =========  ===========  ===========
+Typical     before      +5.2      +17.4      138.9        148.0
+Typical     after       +4.2      +1.2       123.4        124.1
+Slow        before      +2.7      +22.9      195.6        206.7
+Slow        after       +1.0      -0.2       174.2        173.8
+Fast        before      +0.2      +7.1       102.5        106.7
+Fast        after       +0.1      -1.4       90.0         89.3
+==========  ==========  ========  =========  ===========  ===========
+
+The balance rests on the driver ratio. A change of 0.1 um in the driver's PMOS moves
+the serial figure by 1.4 ps (fast) to 3.2 ps (slow), so mismatch in the driver will spread
+it, and no mismatch samples were run. The larger data devices load a_hold and b_late with 6.6 um of gate in
+place of 3.6 um. In a scratch deck at the slow corner, with the data of latch A rising
+through an inverter pair, latch A took data that arrived 145 ps before the close of its
+clock before the change and needs 153 ps after it, judged by the serial level 450 ps after
+the close (eight bisection steps, 1.4 ps apart). Larger hold inverters made this worse
+(171 ps in an earlier form of the same deck), because they load a_n.
+
+The next table gives the ``tree`` bench at the slow corner (schematic, nominal mode, 64 bits
+compared) with the cell before the change, run from the same bench script on a netlist
+that held the earlier cell, and after it. Every bit was sent right in both runs. The
+faster stage outputs give the 2:1 stage 13 ps more data to close, more than the 8 ps more that
+its latch now needs, and take the same from close to data.
+
+============================  ========  ========
+Timing (slow corner)          Before    After
+============================  ========  ========
+Data to close, 4:2 (ps)       1014.7    1025.9
+Data to close, 2:1 (ps)       278.1     291.3
+Close to data, 4:2 (ps)       472.8     461.2
+Close to data, 2:1 (ps)       397.4     384.8
+Launch to bit 0 (ps)          8090.5    8062.8
+Errors                        0 of 64   0 of 64
+============================  ========  ========
+
+At the fast corner, where close to data is smallest, the same pair of runs gave 207.6 and
+200.8 ps at the 2:1 stage and 245.4 and 239.1 ps at the 4:2 stage, with every bit right.
+The latch input devices did not change, so their hold need should not either, but the hold
+sweep (``tree.py sweep hold:2_1``) was not run.
+
+The ``duty`` bench at typical (schematic, 62 bits of the lane, kept code 18 before and
+after) gave an edge part of 38.1 ps and a larger difference of 40.8 ps before the change,
+and 13.7 ps and 17.6 ps after it. The residual at the kept code (-0.46 ps) and the ckgen
+sum (-0.40 and -0.41 ps) did not move. The pads gain more than the serial net, probably
+because the sharper serial edges also change what the replica's input inverter adds,
+which was not probed. The rest of the
+edge part comes from the replica delay, so row duty is still missed.
+
 3. Clock path
 =============
 
