@@ -152,7 +152,10 @@ def code_errors(env, duty, folder, codes):
 
 def ripple_deck(env, code):
     vdd = env["vdd"]
-    stop = CLOCK_DELAY + (DECISIONS + 2) * WORD_CLOCK
+
+    # The first cmp_clk edge comes about 1 ns after the start, so the run ends
+    # half a word clock after the last decision it needs.
+    stop = CLOCK_DELAY + (DECISIONS - 0.5) * WORD_CLOCK
     levels = code_levels(code, vdd)
     sources = "\n".join(f"vc_{bit:<5} {bit:<5} 0 {levels[bit]:.4f}" for bit in CODE_BITS)
     return f"""{benchlib.deck_head(env, 'detector ripple')}
@@ -206,6 +209,7 @@ def detector_ripple(env, code, folder):
         edges = edges[edges < t[-1] - PERIOD]
         if edges.size < DECISIONS:
             raise clock.ClockError(f"{edges.size} cmp_clk edges, {DECISIONS} expected")
+        edges = edges[:DECISIONS]
         ripple = clock.sampled_ripple(t, difference, edges, PERIOD, env["vdd"])
     except clock.ClockError as error:
         raise BenchError(f"detector ripple: {error}") from error

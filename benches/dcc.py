@@ -20,7 +20,7 @@ from aalspur import clock
 
 DUTIES     = (0.40, 0.43, 0.46, 0.50, 0.54, 0.57, 0.60)
 BALANCE    = 0.46
-NEIGHBOURS = 2
+NEIGHBOURS = 1
 PS         = 1e12
 
 

@@ -102,17 +102,17 @@ Xm2_p       a3     a2     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36
 Xs_res      vdd    up_s   vss         rppd w=1u l=3u  $ same as the first stage, so both ramps track
 Xs_pck      xs     a3     up_s   vdd  sg13_lv_pmos w=12u l=0.13u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ as in the first stage
 Xs_nck      xs     a3     vss    vss  sg13_lv_nmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as in the first stage
-Xs_trim     vdd    xs     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=9 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ puts a 46 % clock mid-way in the fine band
+Xs_trim     vdd    xs     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=6 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ puts a 46 % clock mid-way in the fine band, off the code 15 to 16 carry at ss
 
 * low coarse legs on xs, codes 0 to 7
 Xlc_sw      xs     nor43  clc    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ on below code 8
 Xl0_sw      xs     lb0    cl0    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ about one switch per two unit caps, small against the resistor
 Xl1_sw      xs     lb1    cl1    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xl2_sw      xs     lb2    cl2    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xl2_sw      xs     lb2    cl2    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=11 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xlc_cap     vdd    clc    vdd    vdd  sg13_lv_pmos w=0.36u l=0.2u ng=1 m=5 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u  $ first low step
 Xl0_cap     vdd    cl0    vdd    vdd  sg13_lv_pmos w=0.36u l=0.2u ng=1 m=5 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
 Xl1_cap     vdd    cl1    vdd    vdd  sg13_lv_pmos w=0.36u l=0.2u ng=1 m=10 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
-Xl2_cap     vdd    cl2    vdd    vdd  sg13_lv_pmos w=0.36u l=0.2u ng=1 m=20 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
+Xl2_cap     vdd    cl2    vdd    vdd  sg13_lv_pmos w=0.36u l=0.2u ng=1 m=22 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u  $ two units over binary, holds the reach down at ff 125 C
 
 * output buffer
 Xo1_n       a5     xs     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -340,6 +340,135 @@ fall imbalance stays and moves with the corner. The cross-coupled output
 inverters were raised from 0.5u/1u to 2u/4u, half the output drivers, and the
 sum at code 16 with a 50 % clock became -0.32 ps, +0.48 ps and -0.09 ps.
 
+Output drivers unbalanced at ff and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The crossed-corner runs found the ck and ckb high times adding to 2.1 to
+2.5 ps more than the period at ff and 125 C, at every code and input duty,
+and the ``dcc`` run at ff, 1.26 V, 125 C with bcs passives read 2.28 ps
+(run ``build/h6/dcc_fast_hot_base``). Probes of every ckgen node at code 16
+with a 50 % clock (schematic, one period at 1 ps steps) showed that t3 and c3,
+the inputs of the output drivers, reached that corner with nearly equal rise
+and fall imbalance (0.56 ps apart), and that the output stage added 3.1 ps.
+Each output driver rose about 1.5 ps sooner than it fell, and the two drivers'
+shares add in the sum, where at -40 C they added 0.4 ps. The same deck with
+fs and sf transistors, which are not corners of the project and served only
+to gauge the sensitivity, read -8.7 and +10.6 ps at 125 C, so the sum followed
+the balance of N and P drive roughly as one unpaired inverter does.
+
+No single width removed the spread. Wider output drivers pulled the ff, 125 C
+point down but separated the ss points at -40 and 125 C, because the slower
+edges at the driver inputs let the output stage follow its switching
+threshold, and a stronger cross pair raised the hot points against the cold
+ones. The widths were therefore set together. The sum at code 16 was fitted
+linearly in eleven widths over the points of the table below, a minimax step
+was taken from the fit, and the rounded sizes were simulated again. The output
+drivers are now 6u/12u (11.75u for the ckb P device), the cross pair
+2.8u/5.2u, the drivers before them 1.8u/3.6u, t2 and c2 0.9u/1.8u and t1
+0.85u/1.7u. In every sizing tried, the difference between ss and ff at -40 C
+and the same difference at 125 C stayed about 2.4 ps apart, so about 0.6 ps is
+the best worst case that this topology gives, and the sum moves by 0.2 to
+0.7 ps for a 1 % change in one P width of the output stage.
+
+The sum at code 16 with a 50 % clock is given below for both sizings
+(schematic, one code a deck, five periods, the last two pulses, scratch decks
+under ``build/h6/scratch``).
+
+===========  ======  ======  ========  ============  ============
+Process      VDD     Temp    Passives  Before (ps)   After (ps)
+===========  ======  ======  ========  ============  ============
+tt           1.20 V  -40 C   typical   0.61          0.31
+tt           1.20 V  27 C    typical   -0.33         -0.52
+tt           1.20 V  125 C   typical   1.00          0.12
+ff           1.26 V  -40 C   bcs       0.29          -0.29
+ff           1.26 V  125 C   bcs       2.32          0.59
+ff           1.14 V  125 C   bcs       2.36          0.75
+ff           1.14 V  125 C   wcs       2.41          0.64
+ss           1.14 V  -40 C   wcs       0.67          0.70
+ss           1.14 V  125 C   wcs       -0.04         -0.50
+===========  ======  ======  ========  ============  ============
+
+Reach down at ff and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff, 1.26 V, 125 C with bcs passives the ramp resistors are at their lowest
+and the reach down read 78.5 ps against 80 ps (same run as above). The largest
+low leg (l2) now holds 22 unit caps instead of 20, with 11 switches, which
+moves codes 0 to 3 down by about 4.5 ps at that point. The step from code 3 to
+4, where l2 is exchanged for l1 and l0 and which was the smallest of the low
+band (8.4 ps), grows to 11.6 ps, and the other low steps grow by 0.3 ps at
+most. The largest low step at ss, 1.14 V, 125 C (code 0 to 1) went from 19.1
+to 19.4 ps in the scratch code table.
+
+46 % balance on the carry at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The new ckgen lowered the high-time error of ck by 1.0 to 1.8 ps over the
+corners, which moved the 46 % balance at the slow corner, 125 C, from code 14
+onto the carry between codes 15 and 16, a step of 2.54 ps against 2.5 ps (log
+``build/h6/keep/trim9_slow.log``, the run folder was not kept). At the slow
+corner the carries between codes 15 and 16 and between 23 and 24 step 2.7 to
+2.8 ps, against about 2.1 ps for the other fine codes. The trim on xs went
+from nine units to six. Each unit raises the table by about 0.85 ps at the
+slow corner and 0.57 ps at the fast corner, so the balance sits between codes
+13 and 14 at 125 C and between 14 and 15 at -40 C, off the carry at both ends.
+The reach down at ff, 1.26 V, 125 C gives back 1.7 ps of what the l2 leg
+gained.
+
+Cost of the corrector bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+One ``dcc`` run took 354 s of CPU at ff, 1.26 V, 125 C. The code table at
+50 % (32 codes) took about 110 s, the searches at the six other input duties
+(27 codes, two neighbours either side of the guide's code) about 76 s and the
+detector ripple run (154 ns of the whole clock path with the divider chain and
+the comparator) about 176 s. The searches now start one code either side of
+the guide, and the ripple run stops half a word clock after the tenth
+decision, where it ran two more word clocks, and measures exactly ten
+decisions as its row says. The code table keeps five periods a code, because
+the high time at code 31 was still 3.4 ps short in the first pulse.
+
+After the change the run at the same point took 372.9 s of CPU, with the
+searches at 17 codes and the ripple run at 122 ns. The machine carried more
+load during that run, and the unchanged code table took 131 s against 110 s
+before. Scaled by that ratio, the run costs about 315 s, of which the table
+takes 110 s, the searches 60 s and the ripple run 145 s. The part figures come
+from the file times of the single-threaded runs. The code table and the ripple
+run are what remains, and both are held by the words of their rows (every
+neighbouring code at 50 %, and ten decisions).
+
+Corrector rows at both temperatures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the three changes above, the ``dcc`` bench was run at each locked corner
+at -40 and 125 C (schematic, no mismatch samples), as
+
+``signoff sim signoff/aalspur.toml dcc --corner CORNER --at temp=-40,125 -j 1 --samples 0``
+
+into ``build/h6/dcc_fast_temps`` and ``build/h6/dcc_slow_temps``, and with one
+temperature a run into ``build/h6/dcc_typical_-40`` and
+``build/h6/dcc_typical_125``. Every row is met, as the following table shows.
+
+=====================  =======  =======  =======  =======  =======  =======  =======
+Figure                 Limit    tt       tt       ss       ss       ff       ff
+                                -40 C    125 C    -40 C    125 C    -40 C    125 C
+=====================  =======  =======  =======  =======  =======  =======  =======
+Residual (ps)          <= 10    4.74     6.04     6.44     6.71     6.57     4.73
+Largest step (ps)      <= 20    16.12    15.51    18.63    19.36    14.53    13.36
+Balance step (ps)      <= 2.5   1.64     1.72     2.03     1.94     1.47     1.43
+Balance codes                   17, 18   16, 17   14, 15   13, 14   18, 19   18, 19
+Reach up (ps)          >= 80    98.0     99.7     133.6    142.2    86.3     86.6
+Reach down (ps)        >= 80    104.0    94.9     113.7    109.5    90.3     82.0
+Clock sum (ps)         <= 1     0.408    0.199    0.857    0.652    0.406    0.691
+Filter ripple (ps)     <= 0.5   0.217    0.290    0.097    0.020    0.244    0.119
+CPU (s)                         390      380      397      373      407      373
+=====================  =======  =======  =======  =======  =======  =======  =======
+
+The clock sum at ss, -40 C is highest at code 0 with a 60 % clock (0.857 ps)
+and reads 0.69 to 0.78 ps over the fine band at 50 %, so its margin is the
+smallest of the table. The largest step at ss, 125 C is the code 0 to 1 step
+of the low band. At the typical corner's own 27 C (``build/h6/dcc_typical_27``) the clock
+sum reads 0.569 ps, the residual 5.33 ps and the balance step 1.78 ps, and at
+the fast, hot, low crossing (``build/h6/dcc_fast_hot_low``) the clock sum reads
+0.672 ps and the reach down 85.8 ps, with every row met at both points. The
+``dcc_balance`` row over its four mismatch samples at typical reads 1.67 to
+1.79 ps (``build/h6/dcc_balance_mismatch``).
+
 4. Bias block
 =============
 
@@ -1562,6 +1691,11 @@ bcs) gives 2.28 ps, so the supply moves it little. The ``dcc`` rows carry no tem
 list, so CI holds them at -40 C alone at the fast corner. Which device of the complement
 path sets the imbalance was not probed. Not fixed.
 
+Since mended in ckgen (see Output drivers unbalanced at ff and 125 C in chapter 3), after
+which the ``dcc`` run at ff, 1.26 V, 125 C, bcs reads 0.691 ps (run
+``build/h6/dcc_fast_temps``), the fast, hot, low crossing 0.672 ps (run
+``build/h6/dcc_fast_hot_low``) and ff, wcs 0.717 ps (run ``build/h6/dcc_ff_wcs``).
+
 Corrector reach down at ff and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The reach down is met at every crossing but reads 82.0 ps at fast, hot, low. The same
@@ -1569,6 +1703,9 @@ The reach down is met at every crossing but reads 82.0 ps at fast, hot, low. The
 86.6 ps). With wcs passives at ff, 1.14 V, 125 C it is 95.2 ps, so the corner of the ramp
 resistors moves the reach by about 13 ps. That point lies inside the specification's
 range but outside the locked corners and the four crossings. Not fixed.
+
+Since mended in the corrector (see Reach down at ff and 125 C in chapter 3), after which
+the same point reads 81.97 ps (run ``build/h6/dcc_fast_temps``).
 
 Known misses at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
