@@ -290,30 +290,62 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
        so boost at pe_cur 3 falls to 2.5 to 2.8 dB. The early and late lines' delays are mostly
        fixed gate delay and follow the process.
      - Serious
-     - *Open*. Faster steering pull-ups gave 3.3 to 3.5 dB. Matched early and late lines whose
-       codes are set by current alone are the next step (``doc/attempts/boost_max.rst``).
+     - *Open*. Faster steering pull-ups gave 3.3 to 3.5 dB. Four matched starved stages in every
+       line with a Vgs over rppd bias gave 4.6 dB at the fast corner but lost 2 dB at the slow
+       corner, because a starved stage's delay follows its inverter's threshold. A line locked to
+       the clock period is the next step (``doc/attempts/boost_max.rst``, six attempts).
      - Row ``boost_max`` on ``txdc`` at every corner and both temperatures.
    * - B8
      - At ss, -40 C, pe_cur 3, the N emphasis tails fall to about 0.04 to 0.10 V in a one-bit
        pulse, where the closing and opening window gates of one bridge cross while the dummies
        are off.
      - Serious
-     - *Open*. Keep one switch of each bridge on through that crossing.
+     - Each emphasis bridge has a cap_cmim between its P and N tail nodes, switched in by the
+       bridge's enable, which carries the tail current through the gap. The smallest tail Vds is
+       0.161 V at ss, -40 C (``doc/attempts/tail_headroom.rst``).
      - Row ``tail_headroom``.
 
    * - B9
      - With the main bridge back at 3 mA the trim gate sits at 0.70 V at ss, 125 C, near the end
        of the five-transistor amplifier's range, and the loop error reads 5.82 mV against 5 mV.
      - Minor
-     - *Open*. Re-centre the amplifier's mirror load or narrow the trim range inside txdrv.
-     - Row ``cmfb_loop_error`` on ``cmfb_loop``.
+     - *Open*. A cascoded input pair met the row (-2.7 to +2.7 mV) but was not kept, because the
+       specification names a five-transistor amplifier. The same miss is larger with ss devices
+       and bcs passives (12.1 mV, a crossed corner).
+     - Row ``cmfb_loop_error`` on ``cmfb_loop``, and ``make crossed``.
    * - B10
      - At the slow corner the model's eye on the lane's own sequences reads 72.96 mV against
        52.52 mV on transistors (38.9 %), while typical and fast agree within 6 %.
      - Serious
-     - *Open*. The cause is not yet found. One suspect, not checked, is the emphasis step taken
-       from calibration windows at early 1 (``window_calibration``).
-     - Row ``model_agreement`` on ``lane``.
+     - Two causes were found in the waveforms. A lone bit's second edge loses part of its
+       emphasis pulse where the window gates of two edges overlap, so the model now adds a
+       falling-edge term and lone-one and lone-zero terms measured at the committed preset. The
+       serial edges also move with the data (10 to 16 ps at the slow corner), so the model takes
+       each edge's time from a block run of the serialiser with the lane's words.
+     - Row ``model_agreement`` on ``lane``, and tests of the terms and the timing table.
+
+   * - B11
+     - On 1010 after correction the falling data edge reaches the pads later than the rising
+       one, so alternate bits differ by 38 ps at typical and 49 ps at the slow corner. The
+       single-ended path from the last serialiser stage to the split makes most of it.
+     - Serious
+     - *Open*. The last stage's mux and output driver were rebalanced (the serial net's share
+       fell from 17 to 23 ps to within 1.4 ps, and the pads' figure to 17.6 ps at typical). The
+       replica delay's first starved stage remains, and a main path whose every edge passes one
+       rising and one falling transition in each stage would cancel it.
+     - Rows ``duty`` and ``duty_mismatch`` on ``duty``.
+   * - B12
+     - Crossed corners: with ss devices and bcs passives at 1.14 V and 125 C the trim gate sits at
+       0.83 V in triode and the loop error reads 12.1 mV. At ff, 125 C the ck and ckb high times
+       add to 2.3 to 2.5 ps more than the period, and the corrector's reach down is 78.5 ps at
+       1.26 V.
+     - Minor
+     - See B9 for the loop. In ckgen each output driver rose about 1.5 ps sooner than it fell
+       and the two errors added, so the output stage, cross pair and drivers were resized
+       together, and the corrector's reach-down leg went from 20 to 22 unit capacitors. Every
+       ``dcc`` row now holds at -40 C and 125 C at every corner (sum 0.86 ps at worst, reach down
+       82.0 ps at ff, 1.26 V, 125 C).
+     - ``make crossed`` (outside CI), and the ``dcc`` rows at both temperatures in CI.
 
 2. Changes to the plan
 ======================
