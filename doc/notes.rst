@@ -430,7 +430,7 @@ Output drivers unbalanced at ff and 125 C
 The crossed-corner runs found the ck and ckb high times adding to 2.1 to
 2.5 ps more than the period at ff and 125 C, at every code and input duty,
 and the ``dcc`` run at ff, 1.26 V, 125 C with bcs passives read 2.28 ps
-(run ``build/h6/dcc_fast_hot_base``). Probes of every ckgen node at code 16
+(run ``build/runs/dcc_fast_hot_base``). Probes of every ckgen node at code 16
 with a 50 % clock (schematic, one period at 1 ps steps) showed that t3 and c3,
 the inputs of the output drivers, reached that corner with nearly equal rise
 and fall imbalance (0.56 ps apart), and that the output stage added 3.1 ps.
@@ -456,7 +456,7 @@ the best worst case that this topology gives, and the sum moves by 0.2 to
 
 The sum at code 16 with a 50 % clock is given below for both sizings
 (schematic, one code a deck, five periods, the last two pulses, scratch decks
-under ``build/h6/scratch``).
+under ``build/runs/scratch``).
 
 ===========  ======  ======  ========  ============  ============
 Process      VDD     Temp    Passives  Before (ps)   After (ps)
@@ -488,7 +488,7 @@ to 19.4 ps in the scratch code table.
 The new ckgen lowered the high-time error of ck by 1.0 to 1.8 ps over the
 corners, which moved the 46 % balance at the slow corner, 125 C, from code 14
 onto the carry between codes 15 and 16, a step of 2.54 ps against 2.5 ps (log
-``build/h6/keep/trim9_slow.log``, the run folder was not kept). At the slow
+``build/runs/keep/trim9_slow.log``, the run folder was not kept). At the slow
 corner the carries between codes 15 and 16 and between 23 and 24 step 2.7 to
 2.8 ps, against about 2.1 ps for the other fine codes. The trim on xs went
 from nine units to six. Each unit raises the table by about 0.85 ps at the
@@ -525,9 +525,9 @@ at -40 and 125 C (schematic, no mismatch samples), as
 
 ``signoff sim signoff/aalspur.toml dcc --corner CORNER --at temp=-40,125 -j 1 --samples 0``
 
-into ``build/h6/dcc_fast_temps`` and ``build/h6/dcc_slow_temps``, and with one
-temperature a run into ``build/h6/dcc_typical_-40`` and
-``build/h6/dcc_typical_125``. Every row is met, as the following table shows.
+into ``build/runs/dcc_fast_temps`` and ``build/runs/dcc_slow_temps``, and with one
+temperature a run into ``build/runs/dcc_typical_-40`` and
+``build/runs/dcc_typical_125``. Every row is met, as the following table shows.
 
 =====================  =======  =======  =======  =======  =======  =======  =======
 Figure                 Limit    tt       tt       ss       ss       ff       ff
@@ -547,12 +547,12 @@ CPU (s)                         390      380      397      373      407      373
 The clock sum at ss, -40 C is highest at code 0 with a 60 % clock (0.857 ps)
 and reads 0.69 to 0.78 ps over the fine band at 50 %, so its margin is the
 smallest of the table. The largest step at ss, 125 C is the code 0 to 1 step
-of the low band. At the typical corner's own 27 C (``build/h6/dcc_typical_27``) the clock
+of the low band. At the typical corner's own 27 C (``build/runs/dcc_typical_27``) the clock
 sum reads 0.569 ps, the residual 5.33 ps and the balance step 1.78 ps, and at
-the fast, hot, low crossing (``build/h6/dcc_fast_hot_low``) the clock sum reads
+the fast, hot, low crossing (``build/runs/dcc_fast_hot_low``) the clock sum reads
 0.672 ps and the reach down 85.8 ps, with every row met at both points. The
 ``dcc_balance`` row over its four mismatch samples at typical reads 1.67 to
-1.79 ps (``build/h6/dcc_balance_mismatch``).
+1.79 ps (``build/runs/dcc_balance_mismatch``).
 
 4. Bias block
 =============
@@ -1290,7 +1290,7 @@ after a falling edge) and of the window opening against the main path
 (``align_rf_ps_e*``). Each copy of the bench now takes its line references from a
 bias block of its own, as in the lane, in place of ideal 20 uA sources. The table
 gives these differences in ps (schematic, one run of 13.4 ns a corner, early code 0,
-runs ``build/h2/dlyfinal_fast``, ``build/h2/dlyfinal_typ`` and ``build/h2/dlyfinal_slow``).
+runs ``build/runs/dlyfinal_fast``, ``build/runs/dlyfinal_typ`` and ``build/runs/dlyfinal_slow``).
 
 =======  =======  =======  ======  ======  ==============  ==============  =======
 Corner   Replica  Early 0  Late 0  Late 3  Window, late 0  Window, late 3  Opening
@@ -1606,7 +1606,8 @@ The emphasis runs keep a 20 ps ceiling. At 100 ps boost3 read up to 0.27 dB lowe
 typical, and 200 ps with trtol = 1 moved the edge by 3 ps and cost more at pe_cur 3.
 The waits now run at a 4 ns ceiling, which moved the settled levels by less than
 0.02 mV against 1 ns and cut the start-up run from 112 s to 46 s of CPU. One txdc run
-takes 230 to 290 s of CPU.
+then took 230 to 290 s of CPU, and 130 to 220 s once the pe_cur runs started from the
+start-up run's state (see Operating points of the txdc runs, under the output stage).
 
 9. Logic
 ========
@@ -2031,6 +2032,9 @@ between the named nodes (xm2 below the lane, xrep below the transmitter). The
 pre-driver and main bridge row comes from the pe_cur 0 runs, and the emphasis row is the
 change of the output stage's share from pe_cur 0 to pe_cur 3. The first row is the small
 part of the clock's own asymmetry that follows the word, and the rows add up to the last.
+The table was taken with the former last stage. Its two rows were rebalanced since (see
+Rise and fall delays of the last stage, under the serialiser), and the duty bench then read
+an edge part of 13.7 ps and a larger difference of 17.6 ps at typical.
 
 ===================================  =======================  ==========  =======
 Block                                Nodes                    Typical ps  Slow ps
@@ -2399,8 +2403,8 @@ path sets the imbalance was not probed. Not fixed.
 
 Since mended in ckgen (see Output drivers unbalanced at ff and 125 C in chapter 3), after
 which the ``dcc`` run at ff, 1.26 V, 125 C, bcs reads 0.691 ps (run
-``build/h6/dcc_fast_temps``), the fast, hot, low crossing 0.672 ps (run
-``build/h6/dcc_fast_hot_low``) and ff, wcs 0.717 ps (run ``build/h6/dcc_ff_wcs``).
+``build/runs/dcc_fast_temps``), the fast, hot, low crossing 0.672 ps (run
+``build/runs/dcc_fast_hot_low``) and ff, wcs 0.717 ps (run ``build/runs/dcc_ff_wcs``).
 
 Corrector reach down at ff and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2411,7 +2415,7 @@ resistors moves the reach by about 13 ps. That point lies inside the specificati
 range but outside the locked corners and the four crossings. Not fixed.
 
 Since mended in the corrector (see Reach down at ff and 125 C in chapter 3), after which
-the same point reads 81.97 ps (run ``build/h6/dcc_fast_temps``).
+the same point reads 81.97 ps (run ``build/runs/dcc_fast_temps``).
 
 Known misses at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

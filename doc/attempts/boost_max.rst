@@ -127,11 +127,11 @@ and closed through narrow parallel ones, so that two windows of one bridge
 overlap where d_e and d_l change together. The lines took a new reference from
 the bias block, the gate-source voltage of a 10u/1u NMOS over 12.5 kohm of rppd,
 in place of the bandgap unit. Late legs of 30, 25, 21 and 18 units were run
-first (run ``build/h2/txdc_fast_l18``), then 27, 22, 18 and 16 units (run
-``build/h2/txdc_fast``, whose folder attempt 6 reused), both at early 0 and late 3,
+first (run ``build/runs/txdc_fast_l18``), then 27, 22, 18 and 16 units (run
+``build/runs/txdc_fast``, whose folder attempt 6 reused), both at early 0 and late 3,
 as
 
-``signoff sim -j 2 --samples 0 signoff/aalspur.toml txdc --corner fast --out build/h2/RUN``
+``signoff sim -j 2 --samples 0 signoff/aalspur.toml txdc --corner fast --out build/runs/RUN``
 
 =====================  ==========  ==========  ==================
 Point                  Late legs   boost3      Tail Vds
@@ -145,12 +145,12 @@ ss, 125 C              27 to 16    3.51 dB     0.056 V
 =====================  ==========  ==========  ==================
 
 The ``txdc`` bench could not be run at the slow corner (the folder of that run,
-``build/h2/txdc_slow``, was reused by attempt 6). The four stages put the pad about 1.2 ns behind the serial data at ss, -40 C,
+``build/runs/txdc_slow``, was reused by attempt 6). The four stages put the pad about 1.2 ns behind the serial data at ss, -40 C,
 so the last boosted window of the pe_cur 0 to 2 patterns, which end four bits
 after their last transition, reached past the end of the run. The slow rows
 above are scratch runs of the bench's own pe_cur 3 run (``txdc.emphasis``, 130
 bits) at the slow process with the kit's corner libraries, in
-``build/h2/scratch/fin_ss_*``. Widening the release edges of the steering
+``build/runs/scratch/fin_ss_*``. Widening the release edges of the steering
 inverters gave 3.83 dB and 0.060 V at ss, -40 C.
 
 The fast corner gained 1.1 to 1.3 dB, and boost0 stayed at -0.76 and -0.79 dB
@@ -165,7 +165,7 @@ boost at the slow corner. The matched lines did track the process: with a fixed
 ss, 125 C. They did not track the temperature (1.381 UI at ss, -40 C and 0.659 UI
 at ff, 125 C), and the new reference brought ss, -40 C only to 0.955 UI against
 0.646 UI at ff, -40 C. None of this attempt was kept. The circuits are as in
-attempt 3, and the cells of this attempt are kept in ``build/h2/tried``.
+attempt 3, and the cells of this attempt are kept in ``build/runs/tried``.
 
 6. Replica rising edge held back
 ================================
@@ -176,7 +176,7 @@ the window later against the main path than a falling one, by 11.8 ps at the fas
 corner and 32.2 ps at the slow corner (``align_rf_ps_e0``). A 1.5u pull-up in place of
 4u in the replica's first gate-delay inverter turned this into -15.4 and -19.1 ps
 (scratch ``dly`` runs), and 2.5u, between the two, was run in the ``txdc`` bench
-(runs ``build/h2/txdc_fast`` and ``build/h2/txdc_slow``, early 0, late 3).
+(runs ``build/runs/txdc_fast`` and ``build/runs/txdc_slow``, early 0, late 3).
 
 =============  ==========  ==================  ==========
 Point          boost3      Tail Vds            boost0

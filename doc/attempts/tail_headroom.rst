@@ -7,7 +7,7 @@ boosted bit at pe_cur 3, crossing included, at -40 and 125 C. The window of each
 0.5 UI before its pad crossing and closes 0.25 UI after the bit. Every figure below is from
 schematic runs into the 24-inch channel, run as
 
-``signoff sim signoff/aalspur.toml txdc --corner CORNER --at temp=-40,125 -j 2 --samples 0 --out build/h3/RUN``
+``signoff sim signoff/aalspur.toml txdc --corner CORNER --at temp=-40,125 -j 2 --samples 0 --out build/runs/RUN``
 
 or from a scratch copy of the ``txdc`` pe_cur 3 deck with a shorter pattern (12 zeros, 8 ones,
 the bench's 14 mixed bits and 6 zeros, 40 bits at ss, 1.14 V, -40 C), which probes the
