@@ -11,7 +11,8 @@ latch-muxes, clocked from a divide-by-two chain of the 1.25 GHz bench clock afte
 corrector. The serial data drives a resistive-load pre-driver with separate P and N gate drives
 and a 3 mA push-pull H-bridge. A second H-bridge of 0, 1, 2 or 3 mA adds pre-emphasis during the
 window between an early and a late delayed copy of the data, and is steered into a replica load
-while the window is closed. A five-transistor CMFB amplifier holds the pad common mode at VDD/2,
+while the window is closed. A switched capacitor between the P and N tail nodes of each emphasis
+bridge carries its tail current where the windows of a one-bit pulse meet. A five-transistor CMFB amplifier holds the pad common mode at VDD/2,
 and an rppd back-termination of 100 ohm differential terminates the pads. The bias block forces
 a bandgap voltage across rppd, so the swing tracks only the back-termination.
 
@@ -19,7 +20,9 @@ The bring-up logic releases power-down, waits for the tails and the common-mode 
 the duty code with a StrongARM comparator reading the RC-filtered true and complement clocks
 (once with straight and once with swapped inputs, keeping their mean), loads the channel's
 pre-emphasis preset and sends PRBS7. The presets come from a peak-distortion link model fed with
-block responses taken on transistors at each corner.
+block responses taken on transistors at each corner. For the committed preset the model adds the
+falling edge's difference from the rising one and the terms of lone ones and zeros, and it places
+every serial edge at the time that a block run of the serialiser with the same words gives.
 
 The lane is supplied from one 1.2 V rail (1.14 to 1.26 V) and specified from -40 to 125 C.
 The channels are the project's own RLGC models of a 24-inch and an 8-inch FR4 stripline, and no
@@ -174,6 +177,10 @@ The presets of both channels come from the link model (``make presets``), which 
 responses from schematic runs at the typical, slow and fast corners and keeps the preset that
 maximises the smallest margin over the three corners. They are the register defaults, written
 into ``rtl/presets_pkg.sv``. The model's figures for each corner are in ``doc/presets.rst``.
+The presets were chosen on step responses alone, and the ``make presets`` run was made before the
+last serialiser stage and the clock generator were resized. The 24-inch margins in the table come
+from the ``model`` bench of the CI run, which adds the falling-edge and lone-bit terms of the
+committed preset.
 
 .. list-table::
    :header-rows: 1
@@ -188,12 +195,12 @@ into ``rtl/presets_pkg.sv``. The model's figures for each corner are in ``doc/pr
      - 3
      - 0
      - 3
-     - -23.5 mV, -0.150 UI (model)
+     - -36.4 mV, -0.150 UI (model, ``model`` bench with the edge terms)
    * - 8-inch
      - 3
-     - 0
+     - 1
      - 3
-     - +141.0 mV, +0.629 UI (model)
+     - +145.3 mV, +0.586 UI (model, step responses of ``make presets``)
 
 6. Results
 ==========
@@ -226,33 +233,39 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - ``lane``, schematic, 225 bits simulated, 162 compared
    * - Far-end eye height
      - >= 35 mV at slow
-     - 65.08 mV
-     - 52.52 mV
-     - 62.32 mV
+     - 64.05 mV
+     - 53.98 mV
+     - 60.93 mV
      - ``lane``, schematic, 162 bits
    * - Far-end eye width at 0 V
      - >= 0.45 UI at slow
-     - 0.621 UI
-     - 0.595 UI
      - 0.608 UI
+     - 0.631 UI
+     - 0.580 UI
      - ``lane``, schematic, 162 bits
    * - Model eye height on the lane's own sequences
      -
-     - 68.61 mV
-     - 72.96 mV
-     - 66.00 mV
+     - 64.72 mV
+     - 59.73 mV
+     - 59.06 mV
      - ``lane``, model
    * - Model against transistor eye height
      - <= 20 %
-     - 5.43 %
-     - **38.92 %**
-     - 5.91 %
+     - 1.05 %
+     - 10.66 %
+     - 3.07 %
      - ``lane``, model and schematic
+   * - The same with every serial edge on an even and odd grid
+     -
+     - 7.19 %
+     - 23.87 %
+     - 1.90 %
+     - ``lane``, model and schematic, printed only
    * - Steady pad swing, settled, two temperatures
      - 260 to 340 mVppd
-     - 311.2 to 313.8
-     - 287.7 to 289.5
-     - 334.7 to 337.7
+     - 311.5 to 314.2
+     - 288.3 to 290.1
+     - 335.0 to 338.0
      - ``txdc``, schematic, 228 bits after 6 us of waits
    * - Pad common mode, two temperatures
      - 0.55 to 0.65 V
@@ -262,74 +275,74 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - ``txdc``, schematic, same bits
    * - Common mode over 10 mismatch samples
      - 0.55 to 0.65 V
-     - 0.598 to 0.601
+     - 0.596 to 0.604
      -
      -
      - ``txdc``, schematic, seeds 1 to 10
    * - Boost at pe_cur 0, two temperatures
      - -1 to 1 dB
-     - -0.98
-     - **-1.15** to -0.84
-     - -0.74 to -0.73
+     - -0.96 to -0.95
+     - **-1.14** to -0.80
+     - -0.73 to -0.71
      - ``txdc``, schematic, 114 bits a setting
    * - Boost at pe_cur 3, two temperatures
      - >= 5 dB
-     - **4.79** to 5.28
-     - 5.51 to 5.69
-     - **3.31 to 3.49**
+     - **4.86** to 5.26
+     - 5.56 to 5.63
+     - **3.36 to 3.44**
      - ``txdc``, schematic, 130 bits
    * - Smallest boost step
      - >= 0.5 dB
-     - 1.55
-     - 1.55
-     - 1.21
+     - 1.72
+     - 1.64
+     - 1.36
      - ``txdc``, schematic, 114 to 130 bits a setting
    * - Smallest tail Vds over boosted bits, whole bit
      - >= 0.15 V
-     - 0.206
-     - **0.043**
-     - 0.263
+     - 0.207
+     - 0.162
+     - 0.241
      - ``txdc``, schematic, 130 bits at pe_cur 3
-   * - 20 to 80 % pad edge, no emphasis
+   * - 20 to 80 % pad edge, no emphasis, two temperatures
      - <= 50 ps at slow
      -
-     - 31.2 to 36.7 ps
+     - 32.8 to 37.0 ps
      -
      - ``txdc``, schematic, 114 bits
    * - Pre-driver low level
      - <= 0.15 V
-     - 0.111
-     - 0.111
-     - 0.120
+     - 0.084
+     - 0.083
+     - 0.092
      - ``predrv``, schematic, 56 bits
    * - Differential return loss to 1.25 GHz
      - >= 12 dB
-     - 15.60
-     - 16.77
-     - 14.32
+     - 15.46
+     - 16.57
+     - 14.23
      - ``rl``, schematic, small-signal, no bits
    * - Energy per bit at pe_cur 3
      - <= 18 pJ/bit
-     - 8.36 (20.9 mW)
+     - 7.80 (19.5 mW)
      -
      -
      - ``power``, schematic, 127 of 175 bits
    * - Alternate bit widths after correction, 46 % clock
      - <= 12 ps
-     - **40.8 ps**
-     - **54.1 ps**
-     - **14.1 ps**
+     - **16.6 ps**
+     - **30.3 ps**
+     - 3.7 ps
      - ``duty``, schematic, 62 bits a corner
    * - The same over 8 mismatch samples
      - <= 12 ps
-     - **4.2 to 75.3 ps**
+     - **8.5 to 43.9 ps**
      -
      -
      - ``duty``, schematic, 62 bits a sample
    * - Model margin at 1e-12, voltage
      - >= 5 mV at slow
      -
-     - **-23.5 mV**
+     - **-36.4 mV**
      -
      - ``model``, model from schematic block runs
    * - Model margin at 1e-12, time
@@ -340,39 +353,45 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - ``model``, model from schematic block runs
    * - CMFB phase margin with the 24-inch line
      - >= 45 deg
-     - 56.2 to 71.4
-     - 55.1 to 74.2
-     - 59.5 to 71.1
+     - 56.3 to 71.6
+     - 55.1 to 74.4
+     - 59.6 to 71.2
      - ``cmfb_loop``, schematic, small-signal
    * - CMFB loop error
      - -5 to 5 mV
-     - 0.07 to 0.78
-     - 3.48 to **5.82**
-     - -3.91 to -3.55
+     - 0.09 to 0.84
+     - 3.52 to **5.96**
+     - -3.86 to -3.53
      - ``cmfb_loop``, schematic, operating point
    * - DCC residual after the best code, 40 to 60 % input
      - <= 10 ps
-     - 5.89
-     - 7.85
-     - 4.91
+     - 4.74 to 6.03
+     - 6.43 to 6.70
+     - 4.74 to 6.58
      - ``dcc``, schematic, 5 clock periods a code
    * - DCC step where 46 % balances
      - <= 2.5 ps
-     - 1.67 (1.64 to 1.78 over 4 samples)
-     - 2.03
-     - 1.49
+     - 1.64 to 1.71 (1.67 to 1.79 over 4 samples)
+     - 1.94 to 2.03
+     - 1.43 to 1.47
      - ``dcc`` and ``dcc_balance``, schematic
+   * - Largest DCC step
+     - <= 20 ps
+     - 15.5 to 16.1
+     - 18.6 to 19.4
+     - 13.4 to 14.5
+     - ``dcc``, schematic
    * - DCC reach up and down
      - >= 80 ps
-     - 96.7, 99.2
-     - 141.0, 106.7
-     - 85.8, 86.9
+     - 98.0 to 99.7, 94.9 to 104.0
+     - 133.5 to 142.2, 109.5 to 113.7
+     - 86.3 to 86.6, 82.0 to 90.3
      - ``dcc``, schematic
    * - ckgen high-time sum error
      - <= 1 ps
-     - 0.43
-     - 0.18
-     - 0.54
+     - 0.20 to 0.40
+     - 0.67 to 0.84
+     - 0.41 to 0.69
      - ``dcc``, schematic
    * - Logic bench failures, 35 % time-out flagged, unknown outputs after reset
      - 0, 1, 0
@@ -381,28 +400,36 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      -
      - ``logic``, RTL on Icarus
 
-The DCC codes that the logic found on the detector model with a 50 % bench clock were 7 at
-typical and 6 at the slow and fast corners. The lane ran with them, the 24-inch preset and each
-aggressor at the phase that the model found worst at that corner (0.559, 0.981 and 0.231 UI
-after a victim edge at typical, slow and fast).
+The DCC code that the logic found on the detector model with a 50 % bench clock was 6 at every
+corner. The lane ran with it, the 24-inch preset and each aggressor at the phase that the model
+found worst at that corner (0.566, 0.004 and 0.254 UI after a victim edge at typical, slow and
+fast). The model's eye places every serial edge at the time that a block run of the serialiser
+with the lane's words gives, and the row below it in the table gives the same comparison with the
+edges on an even and odd grid, for reference.
 
 7. Energy
 =========
 
-The lane draws 20.9 mW at typical with PRBS7 at pe_cur 3, which is 8.36 pJ/bit, dividers and
+The lane draws 19.5 mW at typical with PRBS7 at pe_cur 3, which is 7.80 pJ/bit, dividers and
 clock buffers included (``power``, schematic, 127 of 175 bits). The emphasis tails are steered
 at every bit, so this figure holds at every pattern. The breakdown by block is not measured yet.
 
 8. Plots
 ========
 
-The far-end eye at the slow corner comes from the ``lane`` bench (schematic, 162 bits).
+The far-end eyes at the typical, slow and fast corners come from the ``lane`` bench of the same
+run (schematic, 162 bits each). Each plot of that run is copied from its run folder and reduced to
+64 colours.
+
+.. image:: img/eye_typical.png
 
 .. image:: img/eye_slow.png
 
-The margin scan at the slow corner is a model figure, made with ``python -m aalspur.model
-build/presets/spec/linkruns/slow/responses_slow_24.npz --preset 3 0 3 --png
-doc/img/margin_slow.png`` after ``make presets``.
+.. image:: img/eye_fast.png
+
+The margin scan at the slow corner is a model figure, drawn by the ``model`` bench of the same run
+(``margins.png`` in its run folder) from schematic block runs, with the committed preset's edge
+terms and the serialiser's edge timing.
 
 .. image:: img/margin_slow.png
 

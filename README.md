@@ -30,22 +30,24 @@ The datasheet (`doc/datasheet.rst`) has the full table.
 | Row | Limit | Typical | Slow | Fast | Run and bits |
 |---|---|---|---|---|---|
 | PRBS7 errors, 24-inch channel, aggressors at worst phase | 0 | 0 | 0 | 0 | `lane`, 225 bits simulated, 162 compared |
-| Far-end eye height | ≥ 35 mV at slow | 65.08 mV | 52.52 mV | 62.32 mV | `lane`, 162 bits |
-| Far-end eye width at 0 V | ≥ 0.45 UI at slow | 0.621 UI | 0.595 UI | 0.608 UI | `lane`, 162 bits |
-| Model eye against transistor eye | ≤ 20 % | 5.43 % | **38.92 %** | 5.91 % | `lane`, model on the lane's own sequences |
-| Steady pad swing, settled, two temperatures | 260 to 340 mVppd | 311.2 to 313.8 | 287.7 to 289.5 | 334.7 to 337.7 | `txdc`, 228 bits after 6 µs of waits |
+| Far-end eye height | ≥ 35 mV at slow | 64.05 mV | 53.98 mV | 60.93 mV | `lane`, 162 bits |
+| Far-end eye width at 0 V | ≥ 0.45 UI at slow | 0.608 UI | 0.631 UI | 0.580 UI | `lane`, 162 bits |
+| Model eye against transistor eye | ≤ 20 % | 1.05 % | 10.66 % | 3.07 % | `lane`, model on the lane's own sequences |
+| Steady pad swing, settled, two temperatures | 260 to 340 mVppd | 311.5 to 314.2 | 288.3 to 290.1 | 335.0 to 338.0 | `txdc`, 228 bits after 6 µs of waits |
 | Pad common mode, two temperatures | 0.55 to 0.65 V | 0.600 to 0.601 | 0.573 to 0.575 | 0.627 | `txdc`, same bits |
-| Common mode over 10 mismatch samples | 0.55 to 0.65 V | 0.598 to 0.601 | | | `txdc`, seeds 1 to 10 |
-| Boost at pe_cur 0, two temperatures | −1 to 1 dB | −0.98 | **−1.15** to −0.84 | −0.74 to −0.73 | `txdc`, 114 bits a setting |
-| Boost at pe_cur 3, two temperatures | ≥ 5 dB | **4.79** to 5.28 | 5.51 to 5.69 | **3.31 to 3.49** | `txdc`, 130 bits |
-| Smallest boost step | ≥ 0.5 dB | 1.55 | 1.55 | 1.21 | `txdc` |
-| Smallest tail Vds over boosted bits, whole bit | ≥ 0.15 V | 0.206 | **0.043** | 0.263 | `txdc`, 130 bits at pe_cur 3 |
-| Differential return loss to 1.25 GHz | ≥ 12 dB | 15.60 | 16.77 | 14.32 | `rl`, small-signal, no bits |
-| Energy per bit at pe_cur 3 | ≤ 18 pJ/bit | 8.36 | | | `power`, 127 of 175 bits |
-| Alternate bit widths after correction, 46 % clock | ≤ 12 ps | **40.8** | **54.1** | **14.1** | `duty`, 62 bits |
-| Model margin at 1e-12, voltage and time | ≥ 5 mV, ≥ 0.1 UI at slow | | **−23.5 mV, −0.150 UI** | | `model`, from schematic block runs |
-| CMFB phase margin with the 24-inch line | ≥ 45° | 56.2 to 71.4 | 55.1 to 74.2 | 59.5 to 71.1 | `cmfb_loop`, small-signal |
-| DCC residual after the best code, 40 to 60 % | ≤ 10 ps | 5.89 | 7.85 | 4.91 | `dcc`, 5 periods a code |
+| Common mode over 10 mismatch samples | 0.55 to 0.65 V | 0.596 to 0.604 | | | `txdc`, seeds 1 to 10 |
+| Boost at pe_cur 0, two temperatures | −1 to 1 dB | −0.96 to −0.95 | **−1.14** to −0.80 | −0.73 to −0.71 | `txdc`, 114 bits a setting |
+| Boost at pe_cur 3, two temperatures | ≥ 5 dB | **4.86** to 5.26 | 5.56 to 5.63 | **3.36 to 3.44** | `txdc`, 130 bits |
+| Smallest boost step | ≥ 0.5 dB | 1.72 | 1.64 | 1.36 | `txdc` |
+| Smallest tail Vds over boosted bits, whole bit | ≥ 0.15 V | 0.207 | 0.162 | 0.241 | `txdc`, 130 bits at pe_cur 3 |
+| Differential return loss to 1.25 GHz | ≥ 12 dB | 15.46 | 16.57 | 14.23 | `rl`, small-signal, no bits |
+| Energy per bit at pe_cur 3 | ≤ 18 pJ/bit | 7.80 | | | `power`, 127 of 175 bits |
+| Alternate bit widths after correction, 46 % clock | ≤ 12 ps | **16.6** | **30.3** | 3.7 | `duty`, 62 bits |
+| The same over 8 mismatch samples | ≤ 12 ps | **8.5 to 43.9** | | | `duty`, 62 bits a sample |
+| Model margin at 1e-12, voltage and time | ≥ 5 mV, ≥ 0.1 UI at slow | | **−36.4 mV, −0.150 UI** | | `model`, from schematic block runs |
+| CMFB phase margin with the 24-inch line | ≥ 45° | 56.3 to 71.6 | 55.1 to 74.4 | 59.6 to 71.2 | `cmfb_loop`, small-signal |
+| CMFB loop error, two temperatures | −5 to 5 mV | 0.09 to 0.84 | 3.52 to **5.96** | −3.86 to −3.53 | `cmfb_loop`, operating point |
+| DCC residual after the best code, 40 to 60 %, worse of two temperatures | ≤ 10 ps | 6.03 | 6.70 | 6.58 | `dcc`, 5 periods a code |
 | Logic bench failures, time-out flagged, unknown outputs | 0, 1, 0 | 0 of 44, 1, 0 | | | `logic`, RTL on Icarus |
 
 Figures in bold miss their limit and stand in `signoff/pending`, as do the parts not built yet:
@@ -55,8 +57,9 @@ verdict of this run is `SIGNOFF OPEN`. The lane's far-end eye at the slow corner
 
 ![Far-end eye at the slow corner](doc/img/eye_slow.png)
 
-The model's margin scan at the slow corner (model, from schematic block runs of `make presets`)
-and the duty search of the RTL on Icarus around the detector model at a 46 % clock are shown
+The model's margin scan at the slow corner (the `model` bench of the same run, from schematic
+block runs, with the committed preset's edge terms and the serialiser's edge timing) and the duty
+search of the RTL on Icarus around the detector model at a 46 % clock are shown
 below.
 
 ![Model margin scan at the slow corner](doc/img/margin_slow.png)
@@ -85,9 +88,11 @@ make check    # tests, then signoff run on every configuration, as CI runs them
 ```
 
 `make lane` prints the lane's figures and writes its eye even when a row of the lane bench is
-missed, and says so. Longer runs are make targets whose results are recorded in `doc/`:
-`make presets` (block runs at three corners and the preset package), `make tree` (serialiser
-timing and divider start states), `make logic-plot` and `make channel-plot`.
+missed, and says so. A clean-clone `.ci/run` took 42 minutes on 8 cores in the run of the table
+above. Longer runs are make targets whose results are recorded in `doc/`: `make presets` (block runs at
+three corners and the preset package), `make tree` (serialiser timing and divider start states),
+`make crossed` (each block's bench at the crossed corners of process, supply, temperature and
+passives), `make logic-plot` and `make channel-plot`.
 
 Every Python package that the project names is served from PyPI, so no substitute is used.
 
