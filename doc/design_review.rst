@@ -10,7 +10,7 @@ plan by hand (R1 to R11). The second review added four cases (S1 to S4) on the s
 duty corrector's step size, start-up from power-down and the duty bench's pattern. The first lane on
 transistors was then reviewed from its netlists, benches and waveforms (L1 to L12), and the changed
 plan once more by hand (C1 to C5). Building the logic, the link model and the duty bench found
-further faults (B1 to B10). The table below gives each failing case, its severity, the fix taken into
+further faults (B1 to B10), and the crossed corners and the edges of the main path found B11 and B12. The table below gives each failing case, its severity, the fix taken into
 the design, and the run that covers it. A run marked *later* comes with a part of the lane that is
 not built yet, and a fix marked *open* is listed in ``signoff/pending``.
 Figures quoted in the table come from schematic ngspice runs of the bench named beside them.
@@ -151,7 +151,7 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Tail headroom was read from 0.2 to 0.8 UI after each transition, outside the crossing.
      - Serious
      - The smallest tail Vds over the whole of every boosted bit, crossing included.
-     - Row ``tail_headroom`` on ``txdc`` (*open* for the emphasis N tails on one-bit runs).
+     - Row ``tail_headroom`` on ``txdc`` (see B8 for the emphasis N tails on one-bit runs).
    * - L4
      - With the 24-inch line attached (an 82 pF open stub in common mode) the CMFB loop had 3.8 to
        45 degrees of phase margin and up to 18.3 mV of loop error.
@@ -168,14 +168,15 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Monotonic code with +-80 ps of reach at every corner, steps of 2.5 ps or less where a 46 %
        clock balances and no step above 20 ps elsewhere.
      - ``dcc`` prints the residual after the best code for 40 to 60 % inputs (row
-       ``dcc_residual``), the steps and the reach at every corner, and ``dcc_balance`` over
-       mismatch samples.
+       ``dcc_residual``), the steps and the reach at every corner and both temperatures, and
+       ``dcc_balance`` over mismatch samples.
    * - L6
      - The ck and ckb high times added up to 802.6 ps at the fast corner, an error the balanced
        detector cannot see.
      - Serious
      - ckgen's two paths are matched so the sum stays within 1 ps of the period.
-     - Row ``ckgen_sum`` on ``dcc`` at every corner, and row ``duty``.
+     - Row ``ckgen_sum`` on ``dcc`` at every corner and both temperatures (see B12), and row
+       ``duty``.
    * - L7
      - The level, latency, boost, edge, worst-pick, return-loss and energy functions of the benches
        had no tests.

@@ -2424,12 +2424,14 @@ The other misses have causes that are already recorded in these notes.
 - Tail headroom reads 0.043 V at slow, cold, a point the row already holds, and 0.112 V at
   ss, bcs. A ``txdc`` run at the slow corner's 125 C point reads 0.106 V, so that locked
   point misses the row as well and the bcs passives move it little (see Tail collapse on
-  single bits).
+  single bits). Since mended by the tail hold capacitors (see Tail hold across the window
+  crossing, under the output stage): the CI run reads 0.162 V at ss, -40 C and 0.173 V at
+  ss, 125 C. The crossings with bcs passives were not run again.
 - boost0 reads -1.09 dB at ss, bcs against -1.153 dB at the slow corner's 125 C point,
   because the idle emphasis tails charge through the window (see Emphasis tails charged
   through the window at pe_cur 0).
-- boost3 reads 3.83 dB at fast, hot, low and 4.21 dB at ff, wcs, with the gate window of
-  the preset (early 1, late 2) at 0.75 UI against 1.10 UI at the ss crossings (see Short
+- boost3 reads 3.83 dB at fast, hot, low and 4.21 dB at ff, wcs, with the ``dly`` bench's
+  gate window at early 1 and late 2 at 0.75 UI against 1.10 UI at the ss crossings (see Short
   emphasis window at the fast corner). The ``dly`` figures agree within 1 % between the two
   runs, so the 0.38 dB that the wcs passives give comes from the pre-driver, the output
   stage or the bias. That share was not separated further.
