@@ -312,7 +312,7 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Minor
      - *Open*. A cascoded input pair met the row (-2.7 to +2.7 mV) but was not kept, because the
        specification names a five-transistor amplifier. The same miss is larger with ss devices
-       and bcs passives (12.1 mV, a crossed corner).
+       and bcs passives (13.5 mV, a crossed corner).
      - Row ``cmfb_loop_error`` on ``cmfb_loop``, and ``make crossed``.
    * - B10
      - At the slow corner the model's eye on the lane's own sequences reads 72.96 mV against
@@ -337,7 +337,7 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Rows ``duty`` and ``duty_mismatch`` on ``duty``.
    * - B12
      - Crossed corners: with ss devices and bcs passives at 1.14 V and 125 C the trim gate sits at
-       0.83 V in triode and the loop error reads 12.1 mV. At ff, 125 C the ck and ckb high times
+       0.83 V in triode and the loop error reads 12.1 mV (13.5 mV with the later pre-driver loads). At ff, 125 C the ck and ckb high times
        add to 2.3 to 2.5 ps more than the period, and the corrector's reach down is 78.5 ps at
        1.26 V.
      - Minor

@@ -843,7 +843,7 @@ Three fixes were tried and none was kept.
   change of the architecture that needs its own review first.
 
 The amplifier is the five-transistor one above, with the 26.8u trim device. The crossed
-corner with ss devices and bcs passives reads 12.1 mV (see Crossed corners). Not fixed.
+corner with ss devices and bcs passives reads 13.5 mV (see Crossed corners). Not fixed.
 
 Start-up time step at a 24u trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2439,3 +2439,25 @@ The other misses have causes that are already recorded in these notes.
 The three reference runs named above (``txdc`` and ``cmfb_loop`` at ss, 1.14 V, 125 C,
 wcs, and ``dcc`` at ff, 1.26 V, 125 C, bcs) took 210 s, 14 s and 413 s of CPU and are not
 part of ``make crossed``.
+
+Second pass with the mended blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make -j 6 crossed`` was run again after the tail hold capacitors, the pre-driver's new
+loads, the rebalanced last serialiser stage and the resized clock generator had gone in
+(schematic, all 32 runs, 4602 s of CPU). 28 runs met every row. The next table gives the
+figures that moved or miss, one run each.
+
+==============  ============  ===========  ===========  ============  =============
+Crossing        Tail Vds (V)  boost0 (dB)  boost3 (dB)  Loop err mV   ckgen sum ps
+==============  ============  ===========  ===========  ============  =============
+slow, cold      0.162         -0.80        5.63         3.52          0.84
+fast, hot, low  0.205         -0.81        **3.91**     1.79          0.67
+ss, bcs         0.156         **-1.10**    5.36         **13.47**     0.65
+ff, wcs         0.214         -0.95        **4.39**     -2.06         0.71
+==============  ============  ===========  ===========  ============  =============
+
+The tail headroom and the clock rows now hold at every crossing, and the tree sent every
+bit right at each. The misses are boost_max at both fast crossings and boost_off at ss,
+bcs, whose causes are those at the locked corners, and the loop error at ss, bcs, which
+grew from 12.1 to 13.5 mV with the pre-driver's new loads. The loop error is held at the
+locked corners by its row and at this crossing only by ``make crossed``. Not fixed.
