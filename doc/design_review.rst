@@ -337,9 +337,9 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Rows ``duty`` and ``duty_mismatch`` on ``duty``.
    * - B12
      - Crossed corners: with ss devices and bcs passives at 1.14 V and 125 C the trim gate sits at
-       0.83 V in triode and the loop error reads 12.1 mV (13.5 mV with the later pre-driver loads). At ff, 125 C the ck and ckb high times
-       add to 2.3 to 2.5 ps more than the period, and the corrector's reach down is 78.5 ps at
-       1.26 V.
+       0.83 V in triode and the loop error reads 12.1 mV (13.5 mV with the later pre-driver
+       loads). At ff, 125 C the ck and ckb high times add to 2.3 to 2.5 ps more than the period,
+       and the corrector's reach down is 78.5 ps at 1.26 V.
      - Minor
      - See B9 for the loop. In ckgen each output driver rose about 1.5 ps sooner than it fell
        and the two errors added, so the output stage, cross pair and drivers were resized
