@@ -88,7 +88,7 @@ make check    # tests, then signoff run on every configuration, as CI runs them
 ```
 
 `make lane` prints the lane's figures and writes its eye even when a row of the lane bench is
-missed, and says so. A clean-clone `.ci/run` took 42 minutes on 8 cores in the run of the table
+missed, and says so. On a fresh clone it took 25 minutes on one core, set-up included. A clean-clone `.ci/run` took 42 minutes on 8 cores in the run of the table
 above. Longer runs are make targets whose results are recorded in `doc/`: `make presets` (block runs at
 three corners and the preset package), `make tree` (serialiser timing and divider start states),
 `make crossed` (each block's bench at the crossed corners of process, supply, temperature and
