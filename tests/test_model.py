@@ -169,6 +169,25 @@ def test_duty_distortion_narrows_eye_by_the_short_bit(duty):
     assert eye.best_phase - plain.best_phase == pytest.approx(duty / 2, abs=UI / 128)
 
 
+def worst_pattern_eye(r, picks, before):
+    """Eye at each pick over every pattern of the bits from before bits ahead of
+    the sampled one to three after it, sampled on an even and on an odd bit."""
+    worst = np.full(picks.size, np.inf)
+    for n in (8, 9):
+        ones = np.full(picks.size, np.inf)
+        zeros = np.full(picks.size, -np.inf)
+        for pattern in itertools.product((0, 1), repeat=before + 4):
+            bits = np.zeros(n + 6, dtype=int)
+            bits[n - before:n + 4] = pattern
+            v = model.waveform(r, OFF, bits, n * UI + picks)
+            if bits[n]:
+                ones = np.minimum(ones, v)
+            else:
+                zeros = np.maximum(zeros, v)
+        worst = np.minimum(worst, ones - zeros)
+    return worst
+
+
 @pytest.mark.parametrize("duty", [0.0, 12e-12, -12e-12])
 def test_peak_distortion_equals_worst_pattern(duty):
     # Every pattern of the eight bits that the pulse reaches, sampled on an
@@ -177,19 +196,7 @@ def test_peak_distortion_equals_worst_pattern(duty):
     eye = model.analyse(r, OFF, noise_rms=0.0, jitter_rms=0.0)
     picks = eye.taus[::16]
 
-    worst = np.full(picks.size, np.inf)
-    for n in (8, 9):
-        ones = np.full(picks.size, np.inf)
-        zeros = np.full(picks.size, -np.inf)
-        for pattern in itertools.product((0, 1), repeat=8):
-            bits = np.zeros(n + 6, dtype=int)
-            bits[n - 4:n + 4] = pattern
-            v = model.waveform(r, OFF, bits, n * UI + picks)
-            if bits[n]:
-                ones = np.minimum(ones, v)
-            else:
-                zeros = np.maximum(zeros, v)
-        worst = np.minimum(worst, ones - zeros)
+    worst = worst_pattern_eye(r, picks, before=4)
 
     assert np.allclose(eye.eye[::16], worst, atol=1e-12)
 
@@ -323,19 +330,7 @@ def test_chain_equals_worst_pattern_with_terms(duty):
     eye = model.analyse(r, OFF, noise_rms=0.0, jitter_rms=0.0)
     picks = eye.taus[::16]
 
-    worst = np.full(picks.size, np.inf)
-    for n in (8, 9):
-        ones = np.full(picks.size, np.inf)
-        zeros = np.full(picks.size, -np.inf)
-        for pattern in itertools.product((0, 1), repeat=9):
-            bits = np.zeros(n + 6, dtype=int)
-            bits[n - 5:n + 4] = pattern
-            v = model.waveform(r, OFF, bits, n * UI + picks)
-            if bits[n]:
-                ones = np.minimum(ones, v)
-            else:
-                zeros = np.maximum(zeros, v)
-        worst = np.minimum(worst, ones - zeros)
+    worst = worst_pattern_eye(r, picks, before=5)
 
     assert np.allclose(eye.eye[::16], worst, atol=1e-12)
 
@@ -434,19 +429,7 @@ def test_chain_equals_worst_pattern_with_edge_timing(terms):
     plain = model.analyse(dataclasses.replace(r, edge_timing=None), OFF, noise_rms=0.0, jitter_rms=0.0)
     picks = eye.taus[::16]
 
-    worst = np.full(picks.size, np.inf)
-    for n in (8, 9):
-        ones = np.full(picks.size, np.inf)
-        zeros = np.full(picks.size, -np.inf)
-        for pattern in itertools.product((0, 1), repeat=10):
-            bits = np.zeros(n + 6, dtype=int)
-            bits[n - 6:n + 4] = pattern
-            v = model.waveform(r, OFF, bits, n * UI + picks)
-            if bits[n]:
-                ones = np.minimum(ones, v)
-            else:
-                zeros = np.maximum(zeros, v)
-        worst = np.minimum(worst, ones - zeros)
+    worst = worst_pattern_eye(r, picks, before=6)
 
     assert np.allclose(eye.eye[::16], worst, atol=1e-12)
     assert np.abs(eye.eye - plain.eye).max() > 1e-3
