@@ -148,46 +148,8 @@ def emphasis_step(difference, dt, opening, closing, count):
 
 
 # ------------------------------------------------------------------------------
-# Alternate bit widths
+# Serial slots and edge timing
 # ------------------------------------------------------------------------------
-
-def alternate_widths(t, v, level, start):
-    """Mean widths of the high and the low bits of a 1010 pattern after start."""
-    t, v = _waveform(t, v)
-    rises = crossings(t, v, level, rising=True)
-    falls = crossings(t, v, level, rising=False)
-    rises, falls = rises[rises > start], falls[falls > start]
-    edges = np.sort(np.concatenate([rises, falls]))
-    if edges.size < 2 * MIN_EDGES + 1:
-        raise ResponseError(f"only {edges.size} edges after {start * 1e9:.3f} ns")
-    is_rise = np.isin(edges, rises)
-    if np.any(is_rise[1:] == is_rise[:-1]):
-        raise ResponseError("edges do not alternate")
-    widths = np.diff(edges)
-    high = widths[is_rise[:-1]]
-    low = widths[~is_rise[:-1]]
-    return float(high.mean()), float(low.mean())
-
-
-def rise_phase(t, v, level, start, period):
-    """Phase of the rising crossings of a 1010 pattern after start, modulo period.
-
-    The crossings are averaged on the circle, so a phase near zero that
-    wraps between samples still reads as one value.
-    """
-    if not (np.isfinite(period) and period > 0):
-        raise ResponseError(f"period {period!r} must be positive")
-    rises = crossings(t, v, level, rising=True)
-    rises = rises[rises > start]
-    if rises.size < MIN_EDGES:
-        raise ResponseError(f"only {rises.size} rising edges after {start * 1e9:.3f} ns")
-    angle = 2 * np.pi * rises / period
-    mean = np.angle(np.exp(1j * angle).mean())
-    spread = np.abs(np.angle(np.exp(1j * (angle - mean))))
-    if spread.max() * period / (2 * np.pi) > 0.05 * period:
-        raise ResponseError("rising edges do not repeat at the period")
-    return float((mean % (2 * np.pi)) * period / (2 * np.pi))
-
 
 def slot_bits(t, v, level, first, ui, duty):
     """Bits of a serial waveform, one a slot from first to the end of the waveform.
@@ -276,12 +238,6 @@ def edge_timing(bits, starts, first, ui, after):
                 counts[parity, earlier, bit] = chosen.sum()
                 residuals[chosen] = offsets[chosen] - table[parity, earlier, bit]
     return table, counts, residuals
-
-
-def duty_error(t, v, level, start):
-    """High-time error e: high bits last T + e and low bits T - e."""
-    high, low = alternate_widths(t, v, level, start)
-    return 0.5 * (high - low)
 
 
 # ------------------------------------------------------------------------------

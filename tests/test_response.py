@@ -211,34 +211,6 @@ def alternating(high, low, bits=20, edge=30e-12):
     return t, np.interp(t, times, values)
 
 
-def test_duty_error_sign_and_size():
-    t, v = alternating(410e-12, 390e-12)
-    assert response.alternate_widths(t, v, 0.6, 0.0) == pytest.approx((410e-12, 390e-12), abs=0.01e-12)
-    assert response.duty_error(t, v, 0.6, 0.0) == pytest.approx(10e-12, abs=0.01e-12)
-    t, v = alternating(390e-12, 410e-12)
-    assert response.duty_error(t, v, 0.6, 0.0) == pytest.approx(-10e-12, abs=0.01e-12)
-
-
-def test_rise_phase_of_a_1010_pattern():
-    t, v = alternating(410e-12, 390e-12)
-    # First rise at 200 ps, then one every 800 ps
-    assert response.rise_phase(t, v, 0.6, 0.0, 800e-12) == pytest.approx(200e-12, abs=0.05e-12)
-    assert response.rise_phase(t, v, 0.6, 0.0, 400e-12) == pytest.approx(200e-12, abs=0.05e-12)
-    shifted = np.interp(t - 650e-12, t, v, left=0.0)
-    assert response.rise_phase(t, shifted, 0.6, 0.0, 800e-12) == pytest.approx(50e-12, abs=0.05e-12)
-
-
-def test_rise_phase_fails_on_a_wrong_period_or_few_edges():
-    t, v = alternating(410e-12, 390e-12)
-    with pytest.raises(ResponseError, match="repeat"):
-        response.rise_phase(t, v, 0.6, 0.0, 700e-12)
-    with pytest.raises(ResponseError, match="period"):
-        response.rise_phase(t, v, 0.6, 0.0, 0.0)
-    t, v = alternating(400e-12, 400e-12, bits=6)
-    with pytest.raises(ResponseError, match="rising edges"):
-        response.rise_phase(t, v, 0.6, 0.0, 800e-12)
-
-
 def test_slot_bits_read_each_slot_at_its_middle():
     t, v = alternating(410e-12, 390e-12)
     bits = response.slot_bits(t, v, 0.6, 200e-12, 400e-12, 10e-12)
@@ -344,15 +316,6 @@ def test_edge_timing_needs_every_history():
         response.edge_timing(bits, starts, 200e-12, 400e-12, 1)
     with pytest.raises(ResponseError, match="one length"):
         response.edge_timing(bits, starts[:-1], 200e-12, 400e-12, 2)
-
-
-def test_duty_error_needs_enough_edges():
-    t, v = alternating(400e-12, 400e-12, bits=6)
-    with pytest.raises(ResponseError, match="edges"):
-        response.duty_error(t, v, 0.6, 0.0)
-    t = np.arange(0, 5e-9, 1e-12)
-    with pytest.raises(ResponseError, match="edges"):
-        response.duty_error(t, np.zeros_like(t), 0.6, 0.0)
 
 
 # ------------------------------------------------------------------------------
