@@ -310,9 +310,11 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - With the main bridge back at 3 mA the trim gate sits at 0.70 V at ss, 125 C, near the end
        of the five-transistor amplifier's range, and the loop error reads 5.82 mV against 5 mV.
      - Minor
-     - *Open*. A cascoded input pair met the row (-2.7 to +2.7 mV) but was not kept, because the
-       specification names a five-transistor amplifier. The same miss is larger with ss devices
-       and bcs passives (13.5 mV, a crossed corner).
+     - A cascoded input pair met the row but was not kept, because the specification names a
+       five-transistor amplifier. The amplifier now has a PMOS input pair and an NMOS mirror
+       load, whose balanced level (one NMOS Vgs) follows the trim gate's need. ``cmfb_loop``
+       reads -1.56 to +0.47 mV at the six locked points and 3.44 mV with ss devices and bcs
+       passives (``doc/attempts/cmfb_loop_error.rst``).
      - Row ``cmfb_loop_error`` on ``cmfb_loop``, and ``make crossed``.
    * - B10
      - At the slow corner the model's eye on the lane's own sequences reads 72.96 mV against

@@ -842,8 +842,9 @@ Three fixes were tried and none was kept.
   kept, because the specification names a five-transistor amplifier, and a cascoded one is a
   change of the architecture that needs its own review first.
 
-The amplifier is the five-transistor one above, with the 26.8u trim device. The crossed
-corner with ss devices and bcs passives reads 13.5 mV (see Crossed corners). Not fixed.
+That amplifier, with the 26.8u trim device, read 13.5 mV at the crossed corner with ss
+devices and bcs passives (see Crossed corners). Fixed by the PMOS input pair of the next
+section but one.
 
 Start-up time step at a 24u trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -919,6 +920,75 @@ step too small 34 ns after the power-down release, as it had with the 24u trim d
 start-up run now carries rshunt = 1e12 ohm, which cured it and moved the settled levels by
 less than 0.01 mV at ss, 125 C, where the run had passed without it. The CPU of that run did
 not change (43 s against 46 s side by side).
+
+CMFB amplifier with a PMOS input pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The NMOS-pair amplifier missed the loop error at ss, 125 C (5.96 mV) and, with bcs passives
+at the same point, by far more (13.5 mV). Its balanced level, VDD less one PMOS Vsg, falls
+at ss and rises at ff and with VDD, while the trim gate needs more at ss and at 125 C. No
+resizing helped enough, because an NMOS in this kit reaches a gm/gds of only 50 to 60 even
+at L = 8u, so the gain of an NMOS pair stays near 30 to 50. The best resize (4u/14u pair,
+10u/6u load) met the six locked points at -3.67 to +3.84 mV but left about 8 mV at ss with
+bcs passives, where the trim device sits in triode and needs 0.85 V.
+
+The amplifier now has a PMOS input pair (64u/2u, eight fingers, n-well on VDD) and an NMOS
+mirror load (2u/6u). Its balanced level is one NMOS Vgs, which moves with the trim gate's
+need over process, temperature and supply, and the PMOS pair gives gains of 66 to 107 at the
+three corners. The bias block's 20 uA PMOS output (Xout_cm) drives the pair's common source
+directly and is the tail, so the amplifier keeps five transistors and the NMOS diode and
+tail mirror are gone. The sense input stays on the diode side, so the loop keeps its sign.
+The pair's gm is two to three times the old one, so the zero resistor was shortened to 64u
+(about 16.5 kohm) and the capacitor widened to 85u x 85u (about 10.8 pF), which keeps the
+zero near 0.9 MHz. The table gives the ``cmfb_loop`` figures (schematic, small-signal,
+steady data, runs ``loop_slow``, ``loop_typical``, ``loop_fast``, ``ss_bcs``,
+``fast_hot_low`` and ``ff_wcs``).
+
+==================  ============  =========  ============  ==========
+Point               Margin (deg)  Unity MHz  DC gain (dB)  Error (mV)
+==================  ============  =========  ============  ==========
+tt, -40 C           59.8          6.19       55.5          -0.03
+tt, 125 C           70.4          2.52       44.9          -0.75
+ss, -40 C           58.4          5.94       58.0          +0.47
+ss, 125 C           73.1          2.02       43.1          +0.35
+ff, -40 C           62.1          5.86       51.2          -0.49
+ff, 125 C           69.5          2.70       42.1          -1.56
+ss, bcs, 125 C      83.3          1.34       21.3          +3.44
+ff, 1.14 V, 125 C   75.0          2.22       39.2          -0.69
+ff, wcs, 125 C      74.2          2.47       42.8          -1.20
+==================  ============  =========  ============  ==========
+
+Every run crosses unity once, and above 20 MHz the loop gain stays at -15.4 dB or below.
+The common source sits at 1.06 V at ss, -40 C, so the bias source keeps only 84 mV of Vsd
+there and passes 15.6 uA in place of 20 uA. The pair's headroom is the limit of this
+form: at ss with bcs passives the common source sits at 1.00 V, so at the 0.85 V output the
+reference-side device keeps 0.14 V of Vsd, just under its 0.17 V saturation voltage, and
+the gain falls to about 19, which sets the 3.44 mV there. Each attempt is recorded in
+the attempts on row cmfb_loop_error.
+
+From power-down release with the pads at 0 V (``cmfb_start``, steady data, each corner at
+its own temperature, runs ``start_typical``, ``start_slow`` and ``start_fast``) the common
+mode overshoots once to 0.837 V (tt), 0.817 V (ss, 125 C) and 0.801 V (ff, -40 C) and
+settles within 1 mV in 1.25, 1.63 and 0.99 us, inside the first 2 us wait. At ss, -40 C
+(run ``start_slow_cold``) the peak is 0.909 V, against 0.837 V in the crossed runs with the
+former amplifier, and the common mode settles in 1.49 us. With bcs passives at ss, 125 C it
+peaks at 0.796 V and settles in 1.29 us. The larger capacitor slows the slewing of vcmfb. A
+70u x 70u capacitor with the same resistor gave 55.5 degrees at ss, -40 C and a start-up peak
+of 0.891 V there, but with two more excursions beyond 1 mV, so the larger one was kept.
+
+The ``txdc`` figures hardly move, as the table shows (schematic, 96-bit settled runs, runs
+``txdc_base_slow`` and ``txdc_base_typical`` with the former amplifier, ``txdc_slow`` and
+``txdc_typical`` with this one, each value given as former, then new).
+
+=========  ===============  =============  ===============  =============  ===============
+Point      vcm (V)          Swing (mVppd)  boost0 (dB)      boost3 (dB)    Tail Vds (V)
+=========  ===============  =============  ===============  =============  ===============
+ss, -40 C  0.5729, 0.5699   290.1, 290.2   -0.803, -0.799   5.625, 5.627   0.1615, 0.1612
+ss, 125 C  0.5754, 0.5698   288.3, 288.4   -1.142, -1.135   5.561, 5.567   0.1727, 0.1721
+tt, -40 C  0.5996, 0.5994   314.2, 314.1   -0.947, -0.947   5.263, 5.264   0.2068, 0.2068
+tt, 125 C  0.6011, 0.5988   311.5, 311.5   -0.964, -0.961   4.862, 4.864   0.2289, 0.2286
+=========  ===============  =============  ===============  =============  ===============
+
+The fast corner's ``txdc`` and the mismatch samples were not run with the new amplifier.
 
 6. Pre-driver
 =============
@@ -2387,7 +2457,10 @@ against 0.21 V on its drain, so the trim device runs in triode. The loop error i
 between the amplifier's balanced output level (0.48 to 0.66 V over corners, see CMFB loop
 with the line attached) and the trim gate, divided by the amplifier gain, and here the gap
 grows while the DC loop gain falls to 21.3 dB. Phase margin (83 degrees) and start-up
-(0.81 V peak, settled in 1.58 us) are met. Not fixed.
+(0.81 V peak, settled in 1.58 us) are met.
+
+Since mended by the PMOS-input amplifier (see CMFB amplifier with a PMOS input pair, in the
+chapter on the common-mode loop), after which ``cmfb_loop`` at ss, bcs reads 3.44 mV.
 
 Clock sum at ff and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2460,4 +2533,9 @@ The tail headroom and the clock rows now hold at every crossing, and the tree se
 bit right at each. The misses are boost_max at both fast crossings and boost_off at ss,
 bcs, whose causes are those at the locked corners, and the loop error at ss, bcs, which
 grew from 12.1 to 13.5 mV with the pre-driver's new loads. The loop error is held at the
-locked corners by its row and at this crossing only by ``make crossed``. Not fixed.
+locked corners by its row and at this crossing only by ``make crossed``.
+
+The PMOS-input CMFB amplifier came after this pass. Its ``cmfb_loop`` runs at the four
+crossings read +0.47 mV (slow, cold), -0.69 mV (fast, hot, low), +3.44 mV (ss, bcs) and
+-1.20 mV (ff, wcs), with 58.4 to 83.3 degrees of phase margin, and ``cmfb_start`` at slow,
+cold peaks at 0.909 V. The other benches of ``make crossed`` were not run again with it.
