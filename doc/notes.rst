@@ -1976,6 +1976,24 @@ typical    58        162     193        620    1032
 fast       58        218     225        834    1335
 =========  ========  ======  =========  =====  =========
 
+Window offset follows the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The step runs start from their operating point and take the first edge 2 UI later, and
+the window offset comes from pulse areas summed over the whole 101 UI of the runs. The
+operating point is solved only within the Newton tolerances, and an error there decays
+during the run and adds to the area. In a trial at the slow corner the step decks found
+their operating point by source stepping instead of gmin stepping. The pads of the
+pe_cur 0 deck then started 80 uV further apart (differential) than with gmin stepping,
+while the pe_cur 3 deck at late code 0 agreed within 0.1 uV. The window offset moved by 4.2 ps (every
+window figure by 0.0106 UI), the emphasis step from 144.69 to 142.83 mV and margin_mv
+from -36.418 to -36.539 mV (``model`` bench, schematic, slow corner, both runs on the
+same machine load). At the typical corner the two solutions agreed within 0.1 uV at the
+pads and no margin figure moved. The decks keep gmin stepping, whose solutions at pe_cur 0
+and 3 agreed within 1 uV there, but nothing bounds the error that another corner or a
+mismatch sample may leave. A quiet span before the edge, long enough for the common-mode
+loop to settle, or areas taken against the level just before the edge would remove the
+dependence. Not fixed.
+
 12. Duty bench
 ==============
 
@@ -2461,3 +2479,54 @@ bit right at each. The misses are boost_max at both fast crossings and boost_off
 bcs, whose causes are those at the locked corners, and the loop error at ss, bcs, which
 grew from 12.1 to 13.5 mV with the pre-driver's new loads. The loop error is held at the
 locked corners by its row and at this crossing only by ``make crossed``. Not fixed.
+
+14. Benches
+===========
+
+Bench run time
+~~~~~~~~~~~~~~
+A clean-clone run of every row on 8 cores took about 46 minutes, of which the spec rows
+took 2054 s and the planted faults 575 s, nearly all of it the ``model`` bench at the
+slow corner for the fault on the bias block's early leg. The cuts below were tried on
+the ``txdc``, ``dcc``, ``duty`` and ``model`` benches (schematic, CPU seconds of ngspice
+as each bench prints them, two runs sharing the machine). A cut was kept only if every
+printed figure stayed within what its measurement resolves, and none was kept.
+
+The next table gives each trial with the bench's CPU before and after it.
+
+============  ===========  ==========  =========  ==========================================
+Bench         Corner       Before (s)  After (s)  Trial and outcome
+============  ===========  ==========  =========  ==========================================
+model         slow         519.1       464.4      Transmitter decks solved by source stepping,
+                                                  window offset moved 4.2 ps, not kept
+model         typical      598.2       453.1      Same trial, window figures moved 0.0001 UI
+txdc          typical      197.0       206.6      Start-up deck solved by source stepping,
+              (-40 C)                             no saving inside the transient, not kept
+dcc           typical      361.1       347.2      Four clock periods a code instead of five,
+              (125 C)                             figures moved 0.001 ps at most
+duty          typical      23.4        16.7       Offset deck alone with a 200 ps step ceiling,
+                                                  comparator decisions flip, not kept
+============  ===========  ==========  =========  ==========================================
+
+The ``model`` run at typical before the trial shared the machine with up to three other
+runs, so most of its saving there is load. Source stepping found the operating point of
+the ``txdc`` start-up deck in 0.9 s where gmin stepping took 10.5 s, both at the same
+node voltages, but only in an operating-point run. With the pads held by ``.ic`` in the
+transient both took about 42 s.
+
+With four periods the 32-code table deck alone took 109.1 s against 121.6 s, and the
+``dcc`` run at -40 C took 353.0 s against 410.3 s (the earlier run shared the machine
+with more runs). The stored waveforms of every code at the four crossed corners and of
+the training runs at the three locked corners, cut after four periods, moved the high
+times and the ck plus ckb sums by 0.006 ps at most. Three periods put the first,
+unsettled pulse into the count, which fails the period check. The code runs of
+``benches/clockruns.py`` still use five periods.
+
+Other cuts were ruled out from stored waveforms without a run. The figure of row
+common_mode_mismatch (``txdc.vcm_v``) is the worst common mode over the settled runs of
+all five ``txdc`` transients, so the sample runs need every transient. In the ``duty``
+pattern runs the width difference moves by 0.1 to 0.6 ps when the window starts or ends
+a bit pair earlier. The link model's main step at the slow corner still rises by 2.9 mV
+from 64 to 96 UI, so the step runs cannot end earlier. Some entries of the serialiser
+timing table hold only two edges between 11 and 44 ns, and the same waveform cut at
+40 ns moved entries by up to 0.9 ps. Not fixed.
