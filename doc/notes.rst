@@ -1371,6 +1371,87 @@ current opened 0.15 to 0.3 UI after the main crossing. The four stages also put 
 pad 1.2 ns behind the serial data at ss, -40 C, past the end of the ``txdc`` pe_cur 0
 run. The attempt was not kept (see the attempts on boost_max). Not fixed.
 
+Line bias locked to the clock period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A block of its own, ``window_lock``, sets the bias of the early and late lines from
+the 625 MHz clock. A divide-by-two gives 312.5 MHz, which drives replica lines at
+early code 0 and late code 3, each loaded by a copy of the first stage of pe_gates
+with the steering gates behind it. An XNOR of the two replica outputs is low for one
+window after every clock edge, so its mean, filtered over 4 ns, is the window over
+4 UI. A five-transistor amplifier with 30 kohm source resistors compares that level
+with a resistor divider of the supply and integrates the difference on the gates of
+the PMOS outputs, which feed the replica lines and both main lines alike. A 3 uA
+floor, mirrored from a 20 uA output of the bias block, keeps every line moving while
+the hold node is parked at the supply in power-down. A switched-capacitor reference
+was not chosen, because a current in proportion to C x V x f would still leave the
+switch and inverter delay of each stage, most of the window, to follow the
+threshold. The loop measures the window itself.
+
+In a scratch sweep of the present lines on ideal bench currents
+(``build/runs/scratch``), a window of 0.9 UI at early 0 and late 3 took about 6 uA at
+ff, 125 C, 12 uA at typical and 28 uA at ss, -40 C, and at 5 uA the window at
+ss, -40 C was 1.8 to 2.1 UI. A comparison on
+the 625 MHz clock, whose half period is 2 UI, would fold back there, so the replica
+lines run on the divided clock, and the floor is set between the two ends.
+
+The following failures were met in the ``window_lock`` bench and fixed in the cell.
+
+- An XNOR fed by one inverter and an inverter pair on each line read the window
+  about 30 ps long at typical. Each pulse ends through two series PMOS whose middle
+  node the pulse has discharged, so the XNOR's rising edge came late, and one edge
+  of each pulse passed one stage more than the other. A split into true and
+  complement through an inverter pair and a pass gate with an inverter, as in
+  pe_gates, and 8u in place of 4u pull-ups read 6 ps short (scratch runs with the
+  hold node driven from the bench).
+- Without source resistors and with a 1 pF plate, the amplifier slewed past the lock
+  while the replica lines' references still lagged, and the bias overshot from the
+  4.7 uA floor to 34 uA at typical before it turned back (scratch run, 140 ns).
+- At ss, -40 C the loop stopped at 28 uA with vctl at the amplifier's lowest output
+  (0.45 V), because 20u/0.5u outputs behind 5 kohm needed 0.69 V of gate drive
+  there (run ``build/runs/r1_ssc``). 40u/0.5u outputs without resistors, and a 4:1
+  divider on the filtered XNOR that takes the amplifier's common mode down by a
+  fifth, reached 38 uA at 0.62 V (run ``build/runs/r2_ssc``).
+- The amplifier's offset at the lock point, with the detector, put the main window
+  at 0.820 UI at typical against a detector target of 0.885 UI (run
+  ``build/runs/r2_typ``). The divider was set for 0.9 UI at typical from that run.
+- At ff, 125 C a 4 uA floor, which read 5.5 uA there through the short floor
+  mirror's drain voltage, plus the 2.6 uA that the loop still gave with vctl at the
+  top of the amplifier's range (1.08 V), held the window at 0.797 UI (an earlier run
+  in ``build/runs/final_ffh``, whose folder the run below reused). The floor is now
+  3 uA through 2u/2u devices, and the amplifier's loads are 8u/1u.
+
+The table gives the line window at early 0 and late 3, as the mean of an isolated
+rising and falling data edge, with the lock and with the bias block's 20 uA in the
+same deck, and the lock's state before the data. Settling is the last exit of the
+main early line's bias from a band of 1 % round its final value, from the end of
+power-down. The supply column is the lock's own current, without the bias that it
+delivers to the main lines. Every figure is from the ``window_lock`` bench (schematic,
+one transient of 530 ns a point, runs ``build/runs/final_*``).
+
+=================  =========  ============  ==================  ===================  ========  ======
+Point              Bias (uA)  Late 3, lock  Late 3, bias block  Late 2, 1, 0, lock   Settling  Supply
+=================  =========  ============  ==================  ===================  ========  ======
+typical, 27 C      11.9       0.925 UI      0.769 UI            0.803, 0.646, 0.473  275 ns    514 uA
+ff, -40 C          7.1        0.917 UI      0.599 UI            0.778, 0.594, 0.347  307 ns    526 uA
+ff, 125 C          6.0        0.883 UI      0.585 UI            0.745, 0.582, 0.375  178 ns    577 uA
+ss, -40 C          26.5       0.932 UI      1.073 UI            0.841, 0.735, 0.644  240 ns    557 uA
+ss, 125 C          20.0       0.949 UI      0.981 UI            0.869, 0.778, 0.692  225 ns    543 uA
+ff, 1.14 V, 125 C  7.3        0.912 UI      0.653 UI            0.785, 0.629, 0.445  191 ns    515 uA
+=================  =========  ============  ==================  ===================  ========  ======
+
+The window at late 3 stays within 0.88 to 0.95 UI over the six points, against
+0.59 to 1.07 UI on the bias block, so the lock holds the temperature as well as the
+process, because the replica lines are the same cells on the same bias. The lower
+codes divide the same bias through their legs and keep their own spread. What is left
+comes from two parts that partly cancel. The detector's reading at the lock point
+moves from 0.82 UI to 0.93 UI, largest where vctl sits low in the amplifier's
+range and smallest where it sits near the top (1.10 V at ff, 125 C), and the main
+window reads 0.00 to 0.08 UI above the detector. The block draws 0.51 to 0.58 mA of
+its own, more than the late line's 0.5 mA budget, and the bench does not break that
+down. It is not in txdrv, the lane or the ``txdc`` bench, so the boost row is not
+moved by it. Not fixed.
+
 8. Lane integration
 ===================
 
