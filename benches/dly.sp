@@ -35,7 +35,7 @@ xbias_w0 vss ibn_tx_w0 ibp_tx_w0 ibn_cm_w0 ibn_r_w0 ibn_e_w0 ibn_l_w0 vref_w0 vd
 xrep_w0   d_w0 dp_w0 dn_w0 ibn_r_w0 vdd vss dly_replica
 xearly_w0 d_w0 vss vss ibn_e_w0 d_e_w0 vdd vss dly_early
 xlate_w0  d_w0 vss vss ibn_l_w0 d_l_w0 vdd vss dly_late
-xpe_w0    d_e_w0 d_l_w0 g_pp_w0 g_pn_w0 g_np_w0 g_nn_w0 steer_p_w0 steer_n_w0 vdd vss pe_gates
+xpe_w0    d_e_w0 d_l_w0 g_pp_w0 g_pn_w0 g_np_w0 g_nn_w0 steer_p_w0 steer_n_w0 vdd vdd vdd vss pe_gates
 csteer_p_w0 steer_p_w0 0 210f
 csteer_n_w0 steer_n_w0 0 65f
 
@@ -70,7 +70,7 @@ xbias_w1 vss ibn_tx_w1 ibp_tx_w1 ibn_cm_w1 ibn_r_w1 ibn_e_w1 ibn_l_w1 vref_w1 vd
 xrep_w1   d_w1 dp_w1 dn_w1 ibn_r_w1 vdd vss dly_replica
 xearly_w1 d_w1 vss vss ibn_e_w1 d_e_w1 vdd vss dly_early
 xlate_w1  d_w1 vss vdd ibn_l_w1 d_l_w1 vdd vss dly_late
-xpe_w1    d_e_w1 d_l_w1 g_pp_w1 g_pn_w1 g_np_w1 g_nn_w1 steer_p_w1 steer_n_w1 vdd vss pe_gates
+xpe_w1    d_e_w1 d_l_w1 g_pp_w1 g_pn_w1 g_np_w1 g_nn_w1 steer_p_w1 steer_n_w1 vdd vdd vdd vss pe_gates
 csteer_p_w1 steer_p_w1 0 210f
 csteer_n_w1 steer_n_w1 0 65f
 
@@ -105,7 +105,7 @@ xbias_w2 vss ibn_tx_w2 ibp_tx_w2 ibn_cm_w2 ibn_r_w2 ibn_e_w2 ibn_l_w2 vref_w2 vd
 xrep_w2   d_w2 dp_w2 dn_w2 ibn_r_w2 vdd vss dly_replica
 xearly_w2 d_w2 vss vss ibn_e_w2 d_e_w2 vdd vss dly_early
 xlate_w2  d_w2 vdd vss ibn_l_w2 d_l_w2 vdd vss dly_late
-xpe_w2    d_e_w2 d_l_w2 g_pp_w2 g_pn_w2 g_np_w2 g_nn_w2 steer_p_w2 steer_n_w2 vdd vss pe_gates
+xpe_w2    d_e_w2 d_l_w2 g_pp_w2 g_pn_w2 g_np_w2 g_nn_w2 steer_p_w2 steer_n_w2 vdd vdd vdd vss pe_gates
 csteer_p_w2 steer_p_w2 0 210f
 csteer_n_w2 steer_n_w2 0 65f
 
@@ -140,7 +140,7 @@ xbias_w3 vss ibn_tx_w3 ibp_tx_w3 ibn_cm_w3 ibn_r_w3 ibn_e_w3 ibn_l_w3 vref_w3 vd
 xrep_w3   d_w3 dp_w3 dn_w3 ibn_r_w3 vdd_rep vss dly_replica
 xearly_w3 d_w3 vss vss ibn_e_w3 d_e_w3 vdd_early vss dly_early
 xlate_w3  d_w3 vdd vdd ibn_l_w3 d_l_w3 vdd_late vss dly_late
-xpe_w3    d_e_w3 d_l_w3 g_pp_w3 g_pn_w3 g_np_w3 g_nn_w3 steer_p_w3 steer_n_w3 vdd_pe vss pe_gates
+xpe_w3    d_e_w3 d_l_w3 g_pp_w3 g_pn_w3 g_np_w3 g_nn_w3 steer_p_w3 steer_n_w3 vdd_pe vdd_pe vdd_pe vss pe_gates
 csteer_p_w3 steer_p_w3 0 210f
 csteer_n_w3 steer_n_w3 0 65f
 
@@ -175,7 +175,7 @@ xbias_e1 vss ibn_tx_e1 ibp_tx_e1 ibn_cm_e1 ibn_r_e1 ibn_e_e1 ibn_l_e1 vref_e1 vd
 xrep_e1   d_e1 dp_e1 dn_e1 ibn_r_e1 vdd vss dly_replica
 xearly_e1 d_e1 vss vdd ibn_e_e1 d_e_e1 vdd vss dly_early
 xlate_e1  d_e1 vss vss ibn_l_e1 d_l_e1 vdd vss dly_late
-xpe_e1    d_e_e1 d_l_e1 g_pp_e1 g_pn_e1 g_np_e1 g_nn_e1 steer_p_e1 steer_n_e1 vdd vss pe_gates
+xpe_e1    d_e_e1 d_l_e1 g_pp_e1 g_pn_e1 g_np_e1 g_nn_e1 steer_p_e1 steer_n_e1 vdd vdd vdd vss pe_gates
 csteer_p_e1 steer_p_e1 0 210f
 csteer_n_e1 steer_n_e1 0 65f
 
@@ -210,7 +210,7 @@ xbias_e2 vss ibn_tx_e2 ibp_tx_e2 ibn_cm_e2 ibn_r_e2 ibn_e_e2 ibn_l_e2 vref_e2 vd
 xrep_e2   d_e2 dp_e2 dn_e2 ibn_r_e2 vdd vss dly_replica
 xearly_e2 d_e2 vdd vss ibn_e_e2 d_e_e2 vdd vss dly_early
 xlate_e2  d_e2 vss vss ibn_l_e2 d_l_e2 vdd vss dly_late
-xpe_e2    d_e_e2 d_l_e2 g_pp_e2 g_pn_e2 g_np_e2 g_nn_e2 steer_p_e2 steer_n_e2 vdd vss pe_gates
+xpe_e2    d_e_e2 d_l_e2 g_pp_e2 g_pn_e2 g_np_e2 g_nn_e2 steer_p_e2 steer_n_e2 vdd vdd vdd vss pe_gates
 csteer_p_e2 steer_p_e2 0 210f
 csteer_n_e2 steer_n_e2 0 65f
 
@@ -245,7 +245,7 @@ xbias_e3 vss ibn_tx_e3 ibp_tx_e3 ibn_cm_e3 ibn_r_e3 ibn_e_e3 ibn_l_e3 vref_e3 vd
 xrep_e3   d_e3 dp_e3 dn_e3 ibn_r_e3 vdd vss dly_replica
 xearly_e3 d_e3 vdd vdd ibn_e_e3 d_e_e3 vdd vss dly_early
 xlate_e3  d_e3 vss vss ibn_l_e3 d_l_e3 vdd vss dly_late
-xpe_e3    d_e_e3 d_l_e3 g_pp_e3 g_pn_e3 g_np_e3 g_nn_e3 steer_p_e3 steer_n_e3 vdd vss pe_gates
+xpe_e3    d_e_e3 d_l_e3 g_pp_e3 g_pn_e3 g_np_e3 g_nn_e3 steer_p_e3 steer_n_e3 vdd vdd vdd vss pe_gates
 csteer_p_e3 steer_p_e3 0 210f
 csteer_n_e3 steer_n_e3 0 65f
 

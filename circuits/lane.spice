@@ -15,7 +15,7 @@
 xrep     serial dp dn ibn_r vdd vss                        dly_replica
 xearly   serial e1 e0 ibn_e d_e vdd vss                    dly_early
 xlate    serial l1 l0 ibn_l d_l vdd vss                    dly_late
-xpeg     d_e d_l g_pp g_pn g_np g_nn steer_p steer_n vdd vss  pe_gates
+xpeg     d_e d_l g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 vdd vss  pe_gates
 xpre     dp dn gpp gpn gnp gnn vdd vss                     predrv
 
 * ------------------------------------------------------------------------------

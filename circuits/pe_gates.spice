@@ -5,7 +5,7 @@
 * Junction areas: as = ad = W*0.34u and ps = pd = 2*(W+0.34u) on every device.
 * Every device is one finger; m repeats a whole device with its junctions.
 
-.subckt pe_gates d_e d_l g_pp g_pn g_np g_nn steer_p steer_n vdd vss
+.subckt pe_gates d_e d_l g_pp g_pn g_np g_nn steer_p steer_n pe1 pe0 vdd vss
 
 * ------------------------------------------------------------------------------
 * Matched true and complement of both edges
@@ -38,16 +38,45 @@ xkeep_l_t_n l_true l_comp vss vss sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p p
 xkeep_l_t_p l_true l_comp vdd vdd sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 * ------------------------------------------------------------------------------
+* Enable from pe_cur
+* ------------------------------------------------------------------------------
+
+* At pe_cur 0 the emphasis tails are off and their nodes float, so every window
+* gate is held closed to keep those nodes off the pads. The dummies stay on.
+xpe_off_pa pe_off_mid pe1    vdd        vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; static register levels
+xpe_off_pb pe_off     pe0    pe_off_mid vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xpe_off_na pe_off     pe1    vss        vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xpe_off_nb pe_off     pe0    vss        vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xen_n      en         pe_off vss        vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; static, into 384u of rail device gate
+xen_p      en         pe_off vdd        vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xen_b_n    en_b       en     vss        vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; static, into 512u of rail device gate
+xen_b_p    en_b       en     vdd        vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* g_pp and g_pn never open together, so their pull-down stacks share one rail
+* device, and g_np and g_nn share one in their pull-up stacks. Both sit in
+* series with the opening edge, so they are made wide enough that the opening
+* moves by less than 1 ps at typical.
+xp_en      p_en       en     vss        vss sg13_lv_nmos w=16u  l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u m=24  ; window opens 0.8 ps later at typical
+xn_en      n_en       en_b   vdd        vdd sg13_lv_pmos w=16u  l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u m=32  ; PMOS, so wider for the same step
+
+* The shared nodes would float at pe_cur 0 and take charge from a held gate
+* each time its stack turns on. Tying each to the far rail turns the stack off.
+xp_en_off  p_en       en     vdd        vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; static, against the rail device leakage
+xn_en_off  n_en       en_b   vss        vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; static
+
+* ------------------------------------------------------------------------------
 * Window with d_e high
 * ------------------------------------------------------------------------------
 
 xg_pp_pa g_pp     l_comp vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; drives the 60u P switch directly
 xg_pp_pb g_pp     e_true vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xg_pp_na g_pp_mid l_comp vss      vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_pp_na g_pp_mid l_comp p_en     vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_pp_ph g_pp     en     vdd      vdd sg13_lv_pmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; holds the closed gate at pe_cur 0, small for the edge loads
 xg_pp_nb g_pp     e_true g_pp_mid vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; opening edge on the inner gate
 xg_nn_na g_nn     l_true vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; drives the 24u N switch directly
 xg_nn_nb g_nn     e_comp vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xg_nn_pa g_nn_mid l_true vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_nn_pa g_nn_mid l_true n_en     vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_nn_nh g_nn     en_b   vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u   ; holds the closed gate at pe_cur 0, small for the edge loads
 xg_nn_pb g_nn     e_comp g_nn_mid vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; opening edge on the inner gate
 
 * ------------------------------------------------------------------------------
@@ -56,11 +85,13 @@ xg_nn_pb g_nn     e_comp g_nn_mid vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.4
 
 xg_pn_pa g_pn     l_true vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; drives the 60u P switch directly
 xg_pn_pb g_pn     e_comp vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xg_pn_na g_pn_mid l_true vss      vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_pn_na g_pn_mid l_true p_en     vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_pn_ph g_pn     en     vdd      vdd sg13_lv_pmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; holds the closed gate at pe_cur 0, small for the edge loads
 xg_pn_nb g_pn     e_comp g_pn_mid vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; opening edge on the inner gate
 xg_np_na g_np     l_comp vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; drives the 24u N switch directly
 xg_np_nb g_np     e_true vss      vss sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xg_np_pa g_np_mid l_comp vdd      vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_np_pa g_np_mid l_comp n_en     vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xg_np_nh g_np     en_b   vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u   ; holds the closed gate at pe_cur 0, small for the edge loads
 xg_np_pb g_np     e_true g_np_mid vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; opening edge on the inner gate
 
 * ------------------------------------------------------------------------------

@@ -797,8 +797,8 @@ the replica's mid level, so every window connects them to the pads through weakl
 conducting switches. Over the window the P tail nodes rise about 80 mV and the N tail
 nodes fall about 45 mV at ss, 125 C, which takes about 7 % off the differential level
 until the window closes. The shared drives hid this behind the overshoot of the
-crossing. Not fixed: the window gates of an idle bridge must stay off, or the replica must
-carry the pad levels at pe_cur 0 (see the attempts on boost_off).
+crossing. The window gates now stay closed at pe_cur 0 (see Window gates held closed at
+pe_cur 0, in the chapter on the pre-emphasis window).
 
 Boost at pe_cur 3 lower with the main bridge at 3 mA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1440,6 +1440,59 @@ pulse is too short for the steering to turn the N dummies on, and the emphasis
 current opened 0.15 to 0.3 UI after the main crossing. The four stages also put the
 pad 1.2 ns behind the serial data at ss, -40 C, past the end of the ``txdc`` pe_cur 0
 run. The attempt was not kept (see the attempts on boost_max). Not fixed.
+
+Window gates held closed at pe_cur 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window gates switched at every setting, so at pe_cur 0 each window tied the floating
+emphasis tail nodes to the pads (see Emphasis tails charged through the window at pe_cur 0).
+pe_gates now takes pe1 and pe0 and, while both are low, holds g_pp and g_pn high and g_np
+and g_nn low, so the dummies keep the tails through steer_p and steer_n. The enable breaks
+the opening stack of each gate at its rail end. g_pp and g_pn never open together, so their
+pull-down stacks share one NMOS rail device, and g_np and g_nn share one PMOS in their
+pull-up stacks. A 1u PMOS on each P-switch gate and a 0.5u NMOS on each N-switch gate hold
+the closed level.
+
+Rail devices of 48u in each stack delayed the window opening by 6.2 ps at typical, and
+shared devices of 192u and 256u by 1.6 ps (scratch ``dly`` decks). The kept sizes are 384u
+(NMOS) and 512u (PMOS). The ``dly`` bench at pe_cur 3 (schematic, seven copies, runs
+``dly_before_typical`` and ``dly_after2_typical``, and at the slow corner a scratch deck
+with the previous pe_gates against ``dly_after2_slow``) gives these moves.
+
+=================================  =================  =================
+Figure                             tt, 27 C           ss, 125 C
+=================================  =================  =================
+Opening delay, every early code    +0.80 ps           +1.11 ps
+Closing delay, late codes 0 to 3   +0.08 to +0.16 ps  +0.13 to +0.21 ps
+Gate window, early code 0          -0.64 to -0.72 ps  -0.89 to -0.97 ps
+Opening alignment, rise less fall  0.03 ps or less    0.02 ps or less
+P-gate opening edge, 20 to 80 %    +0.98 ps           +1.37 ps
+N-gate opening edge, 20 to 80 %    +1.28 ps           +1.82 ps
+Closing edges, 20 to 80 %          +0.21 to +0.24 ps  +0.33 to +0.35 ps
+=================================  =================  =================
+
+The P-gate opening edge falls and the N-gate opening edge rises. The line delays, the
+replica and the 1010 blanking moved by less than 0.2 ps. boost0 rose by 0.31 to 0.69 dB over
+the corners (see the attempts on boost_off).
+
+In the first cut the two shared nodes floated at pe_cur 0. Each stack still turned on at its
+window and shared charge with them, so the first window at pe_cur 0 pulled g_pp down to
+0.63 V and g_nn up to 0.83 V (scratch ``dly`` deck at typical, one copy at pe_cur 0). A 2u
+PMOS now ties the P-gate node to VDD and a 1u NMOS the N-gate node to ground while the
+enable is low, so the stacks cannot conduct. The held gates then move by 37 mV or less over
+the 1010 run, and the gate-window measures of that copy find no crossing. The floating nodes
+also stopped the pe_cur 0 operating point of the ``txdc`` bench at ss, -40 C on a time step
+too small (run ``txdc_en_slow``), because the bench guides every setting with the node
+levels of pe_cur 3. With the ties every ``txdc`` run converges.
+
+Link-model gate runs at pe_cur 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block runs that feed the link model (``model`` and ``lane`` benches) take the window gate
+delays of every code from a deck with pe_cur 0, and read a gate window from the pe_cur 0 step
+run as from every other. The window gates no longer switch at pe_cur 0, so neither run finds
+its gate crossings. These benches were not run with the held gates. Not fixed: the delay deck
+must run at a setting other than 0, and the pe_cur 0 step run must not read a gate window.
 
 8. Lane integration
 ===================
@@ -2520,7 +2573,8 @@ The other misses have causes that are already recorded in these notes.
   ss, 125 C. The crossings with bcs passives were not run again.
 - boost0 reads -1.09 dB at ss, bcs against -1.153 dB at the slow corner's 125 C point,
   because the idle emphasis tails charge through the window (see Emphasis tails charged
-  through the window at pe_cur 0).
+  through the window at pe_cur 0). The window gates were later held closed at pe_cur 0,
+  and the ss, bcs crossing was not run again.
 - boost3 reads 3.83 dB at fast, hot, low and 4.21 dB at ff, wcs, with the ``dly`` bench's
   gate window at early 1 and late 2 at 0.75 UI against 1.10 UI at the ss crossings (see Short
   emphasis window at the fast corner). The ``dly`` figures agree within 1 % between the two

@@ -7,8 +7,8 @@ first txdc bench, which divided the peak of the first UI by the mean of the eigh
 an 8-bit run (schematic, one run of 144 bits per setting), and read 1.1 to 3.2 dB over the
 corners and both temperatures. Boost is now the centre-half mean of the first UI after a
 transition out of a settled run, over that run's settled level. Each attempt below is kept
-with what was changed, the figure reached and the run that gave it. The row stays open in
-``signoff/pending``.
+with what was changed, the figure reached and the run that gave it. Attempt 6 meets the row
+at both temperatures of every corner on the schematic.
 
 1. Inverter-driven N switches
 =============================
@@ -79,8 +79,8 @@ closes. With the emphasis switches and dummies cut to 1/40 of their width in a c
 netlist (a diagnostic only, whose level still moved 4 to 7 % over its last 8 UI), the same
 deck read -0.22 dB at ss, 125 C.
 
-Next
-====
+Steps named after attempt 5
+===========================
 The window gates of a bridge whose tail is off should not switch, or its tail node should
 sit at the level of the pad that the window connects it to. The first needs an enable on
 the window gates in pe_gates (one for each bridge). The second needs the replica to carry
@@ -97,3 +97,36 @@ stores a little charge again and boost0 rises by 0.02 to 0.05 dB. With both, boo
 -1.139 dB at ss, 125 C, -0.800 dB at ss, -40 C, -0.947 and -0.964 dB at typical and -0.716 and
 -0.733 dB at the fast corner (runs ``txdc_pd2_slow``, ``txdc_pd_typical`` and
 ``txdc_pd_fast``). Neither is a fix of the cause described above, and the row stays open.
+
+6. Window gates held closed at pe_cur 0
+=======================================
+The first of the steps named after attempt 5 was taken, with one enable for both bridges.
+pe_gates holds its four window gates closed while pe1 and pe0 are both low, through one wide
+rail device in the opening stacks of the P-switch gates and one in those of the N-switch
+gates, whose shared nodes are tied to the far rail at pe_cur 0. At the other settings the
+windows open 0.8 ps later at typical and 1.1 ps later at ss, 125 C (``dly`` bench, see
+Window gates held closed at pe_cur 0 in the design notes). The idle tail nodes now stay on
+the replica at pe_cur 0. The ``txdc`` bench (schematic, settled runs of 96 bits, one run per
+setting, runs ``txdc_en2_slow``, ``txdc_en2_typical`` and ``txdc_en2_fast``) reads the
+figures below, with boost0 before the change from the runs named above and the swing in
+mVppd.
+
+=========  =========  =========  =======  =======  =======  =====  ===========  ========  =======
+Point      Before     boost0     boost1   boost2   boost3   Swing  Common mode  Tail Vds  Edge
+=========  =========  =========  =======  =======  =======  =====  ===========  ========  =======
+ss, -40 C  -0.800 dB  -0.411 dB  1.90 dB  3.99 dB  5.63 dB  290.2  0.570 V      0.161 V   33.4 ps
+ss, 125 C  -1.139 dB  -0.449 dB  1.72 dB  3.84 dB  5.56 dB  288.4  0.570 V      0.172 V   37.3 ps
+tt, -40 C  -0.947 dB  -0.409 dB  1.49 dB  3.48 dB  5.26 dB  314.1  0.600 V      0.207 V   30.8 ps
+tt, 125 C  -0.964 dB  -0.412 dB  1.26 dB  3.14 dB  4.85 dB  311.5  0.599 V      0.229 V   34.6 ps
+ff, -40 C  -0.716 dB  -0.405 dB  0.70 dB  2.07 dB  3.43 dB  337.9  0.629 V      0.240 V   29.1 ps
+ff, 125 C  -0.733 dB  -0.404 dB  0.64 dB  2.00 dB  3.35 dB  334.9  0.629 V      0.256 V   32.3 ps
+=========  =========  =========  =======  =======  =======  =====  ===========  ========  =======
+
+Against run ``txdc_slow`` of the circuit before the change (boost0 -0.803 and -1.142 dB),
+boost1 to boost3 moved by less than 0.01 dB, the swing by 0.1 mVppd and the tail headroom by
+0.001 V or less, the pad edge grew by 0.28 and 0.62 ps, and the common mode fell by 3 and
+6 mV. The smallest step between settings is now boost1 less boost0, 1.05 to 1.11 dB at the
+fast corner. boost0 reads -0.40 to -0.45 dB at every point, a little above the -0.63 dB of
+the ideal current source, so the row is met on the schematic at both temperatures of every
+corner. A first cut whose shared nodes floated at pe_cur 0 read -0.45 dB at typical, 125 C
+and stopped on a time step too small at ss, -40 C (run ``txdc_en_slow``).
