@@ -2120,6 +2120,127 @@ balanced at every corner and sample, or a main path in which each data edge pass
 rising and one falling transition in every stage, such as complementary lines that form dp
 and dn. Both are changes to dly_replica and latch_mux. Not fixed.
 
+Complementary lines in the main-path delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The replica delay now forms dp and dn from two matched lines that share the bias legs and
+the starving references. The dp line takes the serial net through an inverter and the dn
+line through a pass gate. Each line then has a buffer, a starved stage with its restoring
+inverter, the gate-delay pair, a pre stage and an output inverter, and the cross-coupled
+keepers stay at the outputs. On every data edge one line's ramp rises while the other's
+falls, so each edge of dp - dn is the mean of one rising and one falling ramp in matched
+stages. The leg went from 24 to 28 units (see the end of this section).
+
+A line driven straight from the pass gate ran 15 ps late on its falling ramp at typical
+against the line behind the inverter. A starved stage starts its ramp only when the switch
+of the other side turns off, near the top of its input edge, and the pass gate's output
+reaches the rails slowly. Each line now has its own buffer of the same size, so both
+starved stages see inverter edges of one shape, and the two lines then added +30.1 and
+-27.7 ps of width at the slow corner, which cancel within 2.4 ps.
+
+The inverter and the pass gate at the input do not cancel one another, and their sum is
+set by the inverter's NMOS width. At 2u/2u, balanced in scratch decks that drive the last
+stage's driver from ideal 40 ps edges, the replica still added 7.3, 9.6 and 7.6 ps of
+edge part in the lane at typical, slow and fast, because the lane's serial edges are
+slower. The figures come from the pattern decks of runs duty_typ, duty_slow and duty_fast
+under build/runs, run again with every node of the path saved (schematic, 31 bits of each
+word, both words averaged, scratch folder build/runs/lanep). The next table gives the edge
+part at the serial net, the mean of dp and dn, and the pads.
+
+=========  =========  ==========  ========  ===============
+Corner     Serial ps  dp, dn ps   Pads ps   Pads less dp, dn
+=========  =========  ==========  ========  ===============
+Typical    +2.2       +9.5        +0.8      -8.7
+Slow       +3.3       +12.9       +15.5     +2.6
+Fast       -1.5       +6.1        -4.7      -10.8
+=========  =========  ==========  ========  ===============
+
+The part added after dp and dn (pre-driver, both bridges and the emphasis window) moves
+by 13 ps between the corners, and the early line's output alone has an edge part of
+-12.6, -25.5 and -13.3 ps there. A replica that adds the same small amount at every corner
+is then the best that the main path can do, and with the clock parts of these runs row
+duty leaves it +0.5 to +2.9 ps.
+The inverter's NMOS was cut to 1.6u, tuned in scratch decks that drive the driver with the
+lane's own y_n waveform at each corner, where the replica then adds +0.5, +2.5 and +1.7 ps.
+The next table gives the ``duty`` bench at the kept code with the leg at 26 units (runs
+duty_typ2, duty_slow2 and duty_fast2 under build/runs) and at 28 units (runs duty_typ3,
+duty_slow3 and duty_fast3).
+
+=========  ====  =====  ==============  =============  ============
+Corner     Code  Leg    width_diff ps   Clock part ps  Edge part ps
+=========  ====  =====  ==============  =============  ============
+Typical    17    26     7.80            -2.77          -5.04
+Slow       13    26     7.28            -2.70          +4.59
+Fast       18    26     9.37            -1.46          -7.91
+Typical    17    28     6.76            -2.35          -4.42
+Slow       13    28     8.30            -3.39          +4.91
+Fast       18    28     8.43            -0.33          -8.10
+=========  ====  =====  ==============  =============  ============
+
+The leg sets the main path's delay against the emphasis window. With 26 units the mean
+delay to dp kept its place against the window within 1.1 ps at every corner, but the
+``txdc`` bench read boost3 0.07 dB lower than before at ff, -40 C and 0.04 dB lower at
+ss, -40 C. In copies of the tree run at ff, -40 C alone, boost3 read 3.334, 3.368 and
+3.414 dB at 25, 26 and 27 units, so a faster main path gains about 0.04 dB a unit. The
+leg is now 28 units. The next table gives the ``txdc`` bench (schematic, both
+temperatures, early 0 and late 3, boost0 in dB) before the change and with the final
+cell. The fast figures before come from a copy of the tree that holds the former cell,
+and the slow ones from an earlier run of the bench on the same tree.
+
+=========  ========  ========  ========  ========  ========  ========
+Point      boost3    boost3    boost0    boost0    Tail Vds  Tail Vds
+\          before    after     before    after     before    after
+=========  ========  ========  ========  ========  ========  ========
+ff, -40 C  3.442 dB  3.461 dB  -0.712    -0.714    0.241 V   0.252 V
+ff, 125 C  3.364 dB  3.423 dB  -0.731    -0.736    0.255 V   0.273 V
+ss, -40 C  5.625 dB  5.620 dB  -0.803    -0.839    0.1615 V  0.1601 V
+ss, 125 C  5.561 dB  5.580 dB  -1.142    -1.113    0.1727 V  0.1715 V
+=========  ========  ========  ========  ========  ========  ========
+
+At ss, -40 C the tail Vds was 0.1605 V with 26 units and is 0.1601 V with 28, against
+0.1615 V before, so the loss of 1 to 1.4 mV comes with the new lines and not with the leg.
+Its cause was not probed.
+
+The ``dly`` bench (schematic, isolated edges behind a 2u/4u inverter and 30 fF) gives the
+alignment below. The figures after the change come from runs dly_typ3, dly_slow3 and
+dly_fast3 under build/runs. Those before it come from run dly_typ_before at typical and, at
+the other corners, from the bench's own deck run again with the former cell (scratch
+folder build/runs/dlyold). Window less
+main is gate_open_ps_e0 less the mean of rep_rise_ps and rep_fall_ps.
+
+=================  ======  ======  ======  ======  ======  ======
+Figure (ps, uA)    Typ     Typ     Slow    Slow    Fast    Fast
+\                  before  after   before  after   before  after
+=================  ======  ======  ======  ======  ======  ======
+rep_rise_ps        354.3   363.7   471.1   485.3   271.1   273.3
+rep_fall_ps        369.8   360.1   490.7   480.2   277.1   274.6
+gate_open_ps_e0    405.2   410.2   553.9   561.3   302.6   306.0
+Window less main   43.1    48.3    73.0    78.6    28.5    32.1
+align_rf_ps_e0     23.1    6.0     32.2    9.9     11.8    8.3
+skew_rise_ps       -9.3    5.8     -12.8   9.3     -6.2    2.1
+skew_fall_ps       -3.6    -4.8    -6.4    -8.6    -3.0    -0.9
+i_rep_ua           339.8   471.6   315.7   437.5   375.7   520.6
+=================  ======  ======  ======  ======  ======  ======
+
+The main path's mean delay to dp is within 2 ps of its former value, but the two new
+inputs load the serial net, so the early line's input switches later and the window gates
+open 3.4 to 7.4 ps later after the serial edge. The window therefore opens 3.6 to 5.6 ps
+later against dp than before. Against dp - dn the move is larger (about 8 ps at
+typical), because dn used to cross 5 to 10 ps after dp and the two now cross together on
+average.
+Each output alone keeps part of the inverter's and the pass gate's rise and fall
+difference, so dp leads dn by up to 9 ps on one edge and lags on the other, which dp - dn
+does not see. The replica draws 130 uA more, about 0.06 pJ a bit at typical.
+
+Row duty_mismatch is still missed. The eight samples at typical (run build/runs/duty_mc,
+``--samples 8``) read 5.7 to 14.9 ps against 8.5 to 43.9 ps before the change, and three
+exceed 12 ps (13.6, 13.8 and 14.9 ps). Their edge parts span -10.8 to +9.2 ps and their
+clock parts -8.6 to +3.8 ps, at kept codes 11 to 19. In dp - dn a mismatch between the
+two lines is halved, but each line's starved stage still turns a few millivolts of
+threshold into picoseconds. In scratch decks with ideal serial edges and five seeds, the
+replica's share of the width moved over 14.4 ps (-8.5 to +5.9 ps), against 31.7 ps over
+six seeds for the former cell. The nominal edge part at typical (-4.4 ps) also leaves
+the samples little room on the negative side. Not fixed.
+
 Operating point of the pattern runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The bench cost about 270 s of CPU at typical and 400 s at the slow corner, most of it in

@@ -10,7 +10,7 @@ which changes sign with the word, and an edge part, which does not. Before the a
 below the bench read 40.8 ps at typical, 54.1 ps at the slow corner and 14.1 ps at the fast
 corner, with edge parts of 38 and 49 ps at typical and slow, and 4 to 75 ps over the samples.
 Each attempt is kept with what was changed, the figure reached and the run that gave it.
-The rows stay open in ``signoff/pending``.
+Row duty is met since attempt 3, and row duty_mismatch stays open in ``signoff/pending``.
 
 1. Last serialiser stage rebalanced
 ===================================
@@ -31,11 +31,52 @@ window (attempt 5 on row boost_max), brought the lines' own rise and fall differ
 11 ps, but cost 2 dB of boost at the slow corner and were not kept. The duty bench was not
 run on them.
 
+3. Complementary main-path lines
+================================
+The replica delay was rebuilt as two matched lines that share the bias legs. The dp line
+takes the serial net through an inverter and the dn line through a pass gate, and each
+line has a buffer, a starved stage with its restoring inverter, the gate-delay pair, a
+pre stage and an output inverter. On every data edge one line's ramp rises while the
+other's falls, so the starved stage's rise and fall difference no longer reaches
+dp - dn (see Complementary lines in the main-path delay, in the design notes).
+
+With the input inverter at 2u/2u, balanced in scratch decks that drive the last stage's
+driver from ideal 40 ps edges, and the leg at 26 units, the ``duty`` bench read 3.85 ps at
+typical, 18.67 ps at the slow corner and 4.90 ps at the fast corner (runs
+``build/runs/duty_typ``, ``build/runs/duty_slow`` and ``build/runs/duty_fast``). Pattern decks
+of those runs with every node of the path saved showed that the replica still added 7 to
+10 ps of edge part in the lane, where the serial edges are slower than in the scratch
+decks. The inverter's NMOS was cut to 1.6u, tuned in scratch decks that drive the driver
+with the lane's own y_n waveform at each corner, which gave 7.80, 7.28 and 9.37 ps (runs
+``duty_typ2``, ``duty_slow2`` and ``duty_fast2``). The leg then went to 28 units to keep
+boost3 of the ``txdc`` bench at its former value, and the bench read the figures below
+(runs ``build/runs/duty_typ3``, ``build/runs/duty_slow3`` and ``build/runs/duty_fast3``, each
+``signoff sim -j 1 --samples 0 signoff/aalspur.toml duty --corner CORNER``, schematic,
+62 bits of the lane).
+
+The next table gives width_diff_ps with its clock and edge parts at the kept code, before
+the change and after it. The slow and fast figures before the change are those of the
+pending list, which were not run again.
+
+=========  ====  ==========  =========  =========  ============  ============
+Corner     Code  Before ps   After ps   Clock ps   Edge before   Edge after
+=========  ====  ==========  =========  =========  ============  ============
+Typical    17    16.61       6.76       -2.35      14.61         -4.42
+Slow       13    30.3        8.30       -3.39      not run       +4.91
+Fast       18    3.7         8.43       -0.33      not run       -8.10
+=========  ====  ==========  =========  =========  ============  ============
+
+Row duty is met at the three corners. Row duty_mismatch is not. Its eight samples
+(``--samples 8 --corner typical -j 2``, run ``build/runs/duty_mc``) read 5.7 to 14.9 ps
+against 8.5 to 43.9 ps before, with three samples above 12 ps. The change is kept.
+
 Next
 ====
 
-The largest share left is the replica delay's first starved stage (+18.5 ps at typical and
-+30.7 ps at the slow corner, and -17.7 ps in one mismatch sample), then the true and
-complement split (+10.3 and +17.6 ps). A main path in which every data edge passes one
-rising and one falling transition in each stage, such as complementary lines that form dp
-and dn, would cancel both.
+The replica now adds a small edge part at every corner, and what is left at the corners
+is added after dp and dn. The pre-driver, both bridges and the emphasis window add -8.7,
++2.6 and -10.8 ps at typical, slow and fast, and the early line's output alone has an
+edge part of -12.6 to -25.5 ps, so a window that opens at the same time after rising and
+falling data edges at every corner would narrow the spread. The samples need a smaller
+spread from the two starved stages (larger restoring inverters or source devices) and
+from the last stage's branches, whose mismatch makes clock parts of up to 8.6 ps.
