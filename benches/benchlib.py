@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -112,20 +111,23 @@ def run_ngspice(deck, folder):
     folder = Path(folder)
     write_spiceinit(folder)
     log_path = folder / (Path(deck).stem + ".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # The CPU time is read from this child alone, because decks can run side by
+    # side and the children's total would take in the others as they end.
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+
     text = log_path.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
            or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
+    if process.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or text.splitlines()[-10:])
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return text, cpu
+        raise BenchError(f"ngspice failed on {deck} (exit {process.returncode}):\n{tail}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def guard(main):

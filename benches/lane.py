@@ -138,12 +138,12 @@ def main():
     folder = env["dir"]
     preset = dict(presets.read_package(env["root"] / PACKAGE)[LENGTH])
 
-    # DCC code that the logic finds on the detector model, 50 % bench clock
-    preset["dcc"], cpu_training = linkruns.trained_code(env, folder / "training")
-
-    # Block runs and the model at this corner, worst aggressor phases
-    timing, cpu_timing = linkruns.timing_runs(env, folder / "blocks", preset["dcc"])
-    responses, _, cpu_responses = linkruns.channel_runs(env, folder / "blocks", LENGTH, timing, preset)
+    # DCC code that the logic finds on the detector model (50 % bench clock), block runs
+    # and the model at this corner, worst aggressor phases
+    runs = linkruns.corner_runs(env, folder / "blocks", (LENGTH,), folder / "training", preset)
+    preset["dcc"], timing = runs["dcc"], runs["timing"]
+    cpu_training, cpu_timing = runs["training_cpu"], runs["timing_cpu"]
+    responses, _, cpu_responses = runs["channels"][LENGTH]
     estimate = model.analyse(responses, preset)
     offsets = [(timing["phase"] + phase * UI) % UI for phase in estimate.aggressor_phases_ui]
 

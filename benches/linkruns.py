@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ import benchlib
 import lane
 from benchlib import UI, WORD_BITS, BenchError
 
-from aalspur import channel, model, prbs, response
+from aalspur import channel, jobs, model, prbs, response
 
 # ------------------------------------------------------------------------------
 # Run settings
@@ -33,6 +34,10 @@ AGGRESSOR_EDGE    = 60e-12
 DELAY_RUN         = 4
 DELAY_EDGES       = 2
 CHANNELS          = (24, 8)
+
+# Decks of one corner run side by side, each ngspice single threaded. The count
+# is fixed so that a run does not depend on the machine that it runs on.
+WORKERS           = 4
 
 # The lane's words give every entry of the serial timing table two edges
 # between SERIAL_FROM and SERIAL_STOP.
@@ -121,22 +126,23 @@ def step_run(env, folder, channel_file, subckt, pe_cur, late):
     return values, (opening, closing), cpu
 
 
-def transmitter_steps(env, folder, channel_file, subckt, pe_codes=model.PE_CODES):
+def step_codes(pe_codes):
+    """Emphasis and late codes of the step runs, pe_cur 0 first and the calibration run last."""
+    measured = sorted(set(pe_codes) | {3})
+    return [(pe_cur, EXTRACTION["late"]) for pe_cur in [0] + measured] + [(3, CALIBRATION_LATE)]
+
+
+def transmitter_steps(runs, pe_codes):
     """Main step at pe_cur 0, the emphasis step of each setting asked for and the window offset.
 
-    The emphasis current does not switch at the gate crossings, because the
+    runs holds each step run of step_codes under its (pe_cur, late) key. The
+    emphasis current does not switch at the gate crossings, because the
     steering pair takes the tails over ahead of the window gates. A second
     pe_cur 3 run with a shorter late code sizes that offset, which is added to
     every late delay, and each E is telescoped over the effective window.
     """
-    steps, windows, cpu = {}, {}, 0.0
-    measured = sorted(set(pe_codes) | {3})
-    runs = [(pe_cur, EXTRACTION["late"]) for pe_cur in [0] + measured] + [(3, CALIBRATION_LATE)]
-    for pe_cur, late in runs:
-        key = (pe_cur, late)
-        steps[key], windows[key], seconds = step_run(
-            env, folder / f"step{pe_cur}_late{late}", channel_file, subckt, pe_cur, late)
-        cpu += seconds
+    steps = {key: values for key, (values, _, _) in runs.items()}
+    windows = {key: window for key, (_, window, _) in runs.items()}
 
     base = steps[(0, EXTRACTION["late"])]
     main = base[:count(RESPONSE_UI)]
@@ -158,7 +164,7 @@ def transmitter_steps(env, folder, channel_file, subckt, pe_codes=model.PE_CODES
                                       arrival + SMOOTH_AFTER_UI * UI, SMOOTH_BLEND_UI * UI)
         response.check_settled(values, DT, UI, f"emphasis step at pe_cur {pe_cur}")
         emphasis[pe_cur] = values
-    return main, emphasis, offset, cpu
+    return main, emphasis, offset
 
 
 # ------------------------------------------------------------------------------
@@ -180,33 +186,40 @@ def edge_deck(env, channel_file, subckt, preset, name, bits):
 {analysis(name, saves, len(bits) * UI)}"""
 
 
-def edge_terms(env, folder, channel_file, subckt, responses, preset):
-    """Falling-edge and lone-bit terms of a preset, against the model's own S.
-
-    Three runs start settled: a falling step, a lone one among zeros and a
-    lone zero among ones. Each term is what the run shows beyond S and the
-    terms before it, so the model reproduces the three runs. The small level
-    that a term keeps at its end is removed from its half-peak point on,
-    because a level would add up once an edge.
-    """
-    level, length = env["vdd"] / 2, count(RESPONSE_UI)
+def edge_patterns():
+    """Bits of the falling step, the lone one among zeros and the lone zero among ones."""
     hold = RESPONSE_UI + SPARE_UI
-    runs = {"fall": [1] * LEAD_UI + [0] * hold,
+    return {"fall": [1] * LEAD_UI + [0] * hold,
             "one": [0] * LEAD_UI + [1] + [0] * hold,
             "zero": [1] * LEAD_UI + [0] + [1] * hold}
-    x = DT * np.arange(length)
 
-    # Far end from the leading serial crossing, and the lone bit's width
-    waves, widths, cpu = {}, {}, 0.0
-    for name, bits in runs.items():
-        text = edge_deck(env, channel_file, subckt, preset, name, bits)
-        t, (far, serial), seconds = run(env, folder / f"edge_{name}", name, text, 2)
-        cpu += seconds
-        rising = bits[LEAD_UI] == 1
-        lead = response.first_crossing(t, serial, level, rising=rising, after=0.0)
-        if name != "fall":
-            widths[name] = response.first_crossing(t, serial, level, rising=not rising, after=lead) - lead
-        waves[name] = response.step(t, far, lead, DT, length, quiet=(0.0, lead))
+
+def edge_run(env, folder, channel_file, subckt, preset, name):
+    """Far end of one edge-term run from its leading serial crossing, the lone bit's width and the CPU time."""
+    bits = edge_patterns()[name]
+    level = env["vdd"] / 2
+    text = edge_deck(env, channel_file, subckt, preset, name, bits)
+    t, (far, serial), cpu = run(env, folder, name, text, 2)
+    rising = bits[LEAD_UI] == 1
+    lead = response.first_crossing(t, serial, level, rising=rising, after=0.0)
+    width = None
+    if name != "fall":
+        width = response.first_crossing(t, serial, level, rising=not rising, after=lead) - lead
+    return response.step(t, far, lead, DT, count(RESPONSE_UI), quiet=(0.0, lead)), width, cpu
+
+
+def edge_terms(responses, preset, runs):
+    """Falling-edge and lone-bit terms of a preset, against the model's own S.
+
+    runs holds the three edge runs of edge_patterns by name, each started
+    settled. Each term is what the run shows beyond S and the terms before
+    it, so the model reproduces the three runs. The small level that a term
+    keeps at its end is removed from its half-peak point on, because a level
+    would add up once an edge.
+    """
+    x = DT * np.arange(count(RESPONSE_UI))
+    waves = {name: wave for name, (wave, _, _) in runs.items()}
+    widths = {name: width for name, (_, width, _) in runs.items()}
 
     def step(y):
         return model.step_at(responses, preset, y)
@@ -225,7 +238,7 @@ def edge_terms(env, folder, channel_file, subckt, responses, preset):
     terms["one"] = settled("one", waves["one"] - (step(x) - step(x - width) - fall(x - width)))
     width = widths["zero"]
     terms["zero"] = settled("zero", waves["zero"] - (-step(x) - fall(x) + step(x - width)))
-    return terms, cpu
+    return terms
 
 
 # ------------------------------------------------------------------------------
@@ -425,25 +438,45 @@ def trained_code(env, folder):
 # Block runs of one corner
 # ------------------------------------------------------------------------------
 
-def timing_runs(env, folder, dcc=None):
-    """Gate delays per code and the serial edge timing, shared by both channels."""
-    early, late, cpu = window_delays(env, Path(folder))
-    serial, seconds = serialiser_timing(env, Path(folder), lane.PRESET["dcc"] if dcc is None else dcc)
-    return {"early": early, "late": late, **serial, "serialiser_cpu": seconds}, cpu + seconds
+def trained_timing(env, training, folder):
+    """Trained DCC code, then the serial edge timing at that code, with the CPU time of each."""
+    code, training_cpu = trained_code(env, training)
+    serial, cpu = serialiser_timing(env, folder, code)
+    return code, training_cpu, serial, cpu
 
 
-def channel_runs(env, folder, length, timing, preset=None):
-    """Responses of one channel length at the bench's corner, the window offset and the CPU time.
+def emphasis_codes(preset=None):
+    """Every emphasis setting, or a preset's own with pe_cur 3, which the window calibration needs."""
+    if preset is None:
+        return model.PE_CODES
+    return sorted({model.check_preset(preset)["pe_cur"], 3} - {0})
 
-    With a preset, only its emphasis code is measured (with pe_cur 3, which
-    the window calibration needs) and the preset's edge terms are added.
-    """
+
+def channel_jobs(env, folder, length, preset=None):
+    """Step, aggressor and edge-term runs of one channel length, each a job under its own key."""
     folder = Path(folder) / f"ch{length}"
     channel_file = channel.write_netlist(length, folder.parent / f"ch{length}.spice")
     subckt = channel.subcircuit_name(length)
-    codes = model.PE_CODES if preset is None else sorted({preset["pe_cur"], 3} - {0})
-    main, emphasis, offset, cpu = transmitter_steps(env, folder, channel_file, subckt, codes)
-    aggressors, seconds = aggressor_steps(env, folder, channel_file, subckt)
+    work = {}
+    for pe_cur, late in step_codes(emphasis_codes(preset)):
+        work[("step", length, pe_cur, late)] = partial(
+            step_run, env, folder / f"step{pe_cur}_late{late}", channel_file, subckt, pe_cur, late)
+    work[("aggressor", length)] = partial(aggressor_steps, env, folder, channel_file, subckt)
+    if preset is not None:
+        checked = model.check_preset(preset)
+        for name in edge_patterns():
+            work[("edge", length, name)] = partial(
+                edge_run, env, folder / f"edge_{name}", channel_file, subckt, checked, name)
+    return work
+
+
+def channel_responses(env, length, timing, done, preset=None):
+    """Responses of one channel length from its finished jobs, the window offset and the CPU time."""
+    codes = emphasis_codes(preset)
+    steps = {(pe_cur, late): done[("step", length, pe_cur, late)] for pe_cur, late in step_codes(codes)}
+    cpu = sum(seconds for _, _, seconds in steps.values())
+    main, emphasis, offset = transmitter_steps(steps, codes)
+    aggressors, seconds = done[("aggressor", length)]
     cpu += seconds
     responses = model.validate(model.Responses(
         dt=DT, ui=UI, main_step=main, emphasis_step=emphasis,
@@ -452,21 +485,36 @@ def channel_runs(env, folder, length, timing, preset=None):
         edge_timing=timing["edge_timing"]))
     if preset is not None:
         preset = model.check_preset(preset)
-        terms, seconds = edge_terms(env, folder, channel_file, subckt, responses, preset)
-        cpu += seconds
-        responses.edge_terms = {tuple(preset.values()): terms}
+        runs = {name: done[("edge", length, name)] for name in edge_patterns()}
+        cpu += sum(seconds for _, _, seconds in runs.values())
+        responses.edge_terms = {tuple(preset.values()): edge_terms(responses, preset, runs)}
         responses = model.validate(responses)
     return responses, offset, cpu
 
 
-def block_runs(env, folder, lengths=(24,), dcc=None, preset=None):
-    """Responses of each channel length at the bench's corner, and the CPU time."""
-    timing, cpu = timing_runs(env, folder, dcc)
-    results = {}
+def corner_runs(env, folder, lengths, training, preset=None):
+    """Trained DCC code, timing and each channel length's responses at the bench's corner.
+
+    Every deck is a job of its own and WORKERS of them run at a time. The
+    serialiser run needs the trained code, so it follows the training in one
+    job, which goes first because that chain is the longest. With a preset,
+    only its emphasis code is measured (with pe_cur 3) and the preset's edge
+    terms are added. Each length gives its responses, window offset and CPU
+    time.
+    """
+    folder = Path(folder)
+    work = {"serialiser": partial(trained_timing, env, training, folder),
+            "delays": partial(window_delays, env, folder)}
     for length in lengths:
-        results[length], _, seconds = channel_runs(env, folder, length, timing, preset)
-        cpu += seconds
-    return results, cpu
+        work.update(channel_jobs(env, folder, length, preset))
+    done = jobs.run(work, WORKERS)
+
+    code, training_cpu, serial, serial_cpu = done["serialiser"]
+    early, late, delay_cpu = done["delays"]
+    timing = {"early": early, "late": late, **serial, "serialiser_cpu": serial_cpu}
+    channels = {length: channel_responses(env, length, timing, done, preset) for length in lengths}
+    return {"dcc": code, "timing": timing, "channels": channels,
+            "training_cpu": training_cpu, "timing_cpu": delay_cpu + serial_cpu}
 
 
 def report_timing(table):
@@ -490,10 +538,10 @@ def report(responses):
 
 def main():
     env = benchlib.environment()
-    code, cpu = trained_code(env, env["dir"] / "training")
-    timing, seconds = timing_runs(env, env["dir"], code)
-    cpu += seconds
-    print(f"dcc = {code}")
+    runs = corner_runs(env, env["dir"], CHANNELS, env["dir"] / "training")
+    timing = runs["timing"]
+    cpu = runs["training_cpu"] + runs["timing_cpu"]
+    print(f"dcc = {runs['dcc']}")
     for code in range(4):
         print(f"early_delay_ps_{code} = {1e12 * timing['early'][code]:.2f}")
         print(f"late_gate_delay_ps_{code} = {1e12 * timing['late'][code]:.2f}")
@@ -501,9 +549,8 @@ def main():
     print(f"serial_table_rms_ps = {1e12 * timing['edge_rms']:.2f}")
     print(f"serialiser_cpu_s = {timing['serialiser_cpu']:.1f}")
 
-    # Each channel is saved as soon as it is done
     for length in CHANNELS:
-        responses, offset, seconds = channel_runs(env, env["dir"], length, timing)
+        responses, offset, seconds = runs["channels"][length]
         cpu += seconds
         print(f"window_offset_ps_{length} = {1e12 * offset:.2f}")
         report(responses)

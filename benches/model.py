@@ -19,10 +19,10 @@ def main():
     env = benchlib.environment()
     preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
 
-    code, cpu = linkruns.trained_code(env, env["dir"] / "training")
-    results, seconds = linkruns.block_runs(env, env["dir"], (LENGTH,), dcc=code, preset=preset)
-    cpu += seconds
-    responses = results[LENGTH]
+    runs = linkruns.corner_runs(env, env["dir"], (LENGTH,), env["dir"] / "training", preset)
+    code = runs["dcc"]
+    responses, _, seconds = runs["channels"][LENGTH]
+    cpu = runs["training_cpu"] + runs["timing_cpu"] + seconds
     model.save_responses(responses, env["dir"] / f"responses_{env['corner']}_{LENGTH}.npz")
     eye = model.analyse(responses, preset)
     model.plot_margins(eye, responses, env["dir"] / "margins.png")

@@ -2600,6 +2600,13 @@ times and the ck plus ckb sums by 0.006 ps at most. Three periods put the first,
 unsettled pulse into the count, which fails the period check. The code runs of
 ``benches/clockruns.py`` still use five periods.
 
+The decks of the block runs behind the ``model``, ``linkruns`` and ``lane`` benches now
+run four at a time, each ngspice single threaded, and the serialiser run follows the
+training in one job because it needs the trained code. The ``model`` bench (schematic)
+then printed the same figures and wrote the same waveforms as the serial code, and at the
+slow corner on a shared machine it took 326 s of wall time against 566 s for 542 s of
+ngspice CPU in both, with the training and serialiser chain setting its length.
+
 Other cuts were ruled out from stored waveforms without a run. The figure of row
 common_mode_mismatch (``txdc.vcm_v``) is the worst common mode over the settled runs of
 all five ``txdc`` transients, so the sample runs need every transient. In the ``duty``
