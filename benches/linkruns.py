@@ -32,6 +32,7 @@ AGGRESSOR_UI      = 48
 AGGRESSOR_SWING   = 0.3
 AGGRESSOR_EDGE    = 60e-12
 DELAY_RUN         = 4
+DELAY_PE_CUR      = 3      # window gates are held closed at pe_cur 0
 DELAY_EDGES       = 2
 CHANNELS          = (24, 8)
 
@@ -120,9 +121,15 @@ def step_run(env, folder, channel_file, subckt, pe_cur, late):
     t, (far, serial, g_pp, g_nn), cpu = run(
         env, folder, "step", step_deck(env, channel_file, subckt, pe_cur, late), 4)
     edge = response.first_crossing(t, serial, level, rising=True, after=0.0)
+    values = response.step(t, far, edge, DT, count(RESPONSE_UI + SPARE_UI - 1), quiet=(0.0, edge))
+
+    # pe_gates holds the window closed at pe_cur 0, so that run has no window
+    if pe_cur == 0:
+        if np.min(g_pp) < level or np.max(g_nn) > level:
+            raise BenchError("window gates moved at pe_cur 0")
+        return values, None, cpu
     opening = response.gate_edge(t, g_pp, g_nn, level, edge, opening=True) - edge
     closing = response.gate_edge(t, g_pp, g_nn, level, edge, opening=False) - edge
-    values = response.step(t, far, edge, DT, count(RESPONSE_UI + SPARE_UI - 1), quiet=(0.0, edge))
     return values, (opening, closing), cpu
 
 
@@ -307,7 +314,7 @@ def delay_deck(env):
     for code in range(4):
         s = f"_{code}"
         lines += [f"* Early and late code {code}", serial_source(env, bits, s),
-                  code_levels(code, code, 0, s), transmitter(s),
+                  code_levels(code, code, DELAY_PE_CUR, s), transmitter(s),
                   f"cpad_txp{s} txp{s} 0 {benchlib.PAD_CAP}",
                   f"cpad_txn{s} txn{s} 0 {benchlib.PAD_CAP}",
                   f"rload_p{s} txp{s} vterm 50",

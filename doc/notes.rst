@@ -1572,8 +1572,8 @@ Link-model gate runs at pe_cur 0
 The block runs that feed the link model (``model`` and ``lane`` benches) take the window gate
 delays of every code from a deck with pe_cur 0, and read a gate window from the pe_cur 0 step
 run as from every other. The window gates no longer switch at pe_cur 0, so neither run finds
-its gate crossings. These benches were not run with the held gates. Not fixed: the delay deck
-must run at a setting other than 0, and the pe_cur 0 step run must not read a gate window.
+its gate crossings. The delay deck now runs at pe_cur 3, and the pe_cur 0 step run reads no
+window and fails if either gate crosses the mid-level.
 
 8. Lane integration
 ===================
