@@ -8,11 +8,13 @@ Aalspur transmitter lane
 Aalspur is one 2.5 Gb/s NRZ current-mode transmitter lane in IHP SG13G2 1.2 V CMOS. The logic
 takes a 32-bit word at 78.125 MHz and hands 16 bits at 156.25 MHz to a 16:1 tree of CMOS
 latch-muxes, clocked from a divide-by-two chain of the 1.25 GHz bench clock after a 5-bit duty
-corrector. The serial data drives a resistive-load pre-driver with separate P and N gate drives
-and a 3 mA push-pull H-bridge. A second H-bridge of 0, 1, 2 or 3 mA adds pre-emphasis during the
+corrector. The serial data passes two complementary current-starved lines, one forming each
+pre-driver input, so that every differential edge takes one rising and one falling ramp. It then
+drives a resistive-load pre-driver with separate P and N gate drives and a 3 mA push-pull
+H-bridge. A second H-bridge of 0, 1, 2 or 3 mA adds pre-emphasis during the
 window between an early and a late delayed copy of the data, and is steered into a replica load
-while the window is closed. A switched capacitor between the P and N tail nodes of each emphasis
-bridge carries its tail current where the windows of a one-bit pulse meet. A five-transistor CMFB amplifier holds the pad common mode at VDD/2,
+while the window is closed. At pe_cur 0 the window gates are held closed. A switched capacitor between the P and N tail nodes of each emphasis
+bridge carries its tail current where the windows of a one-bit pulse meet. A five-transistor CMFB amplifier (PMOS input pair, NMOS mirror load) holds the pad common mode at VDD/2,
 and an rppd back-termination of 100 ohm differential terminates the pads. The bias block forces
 a bandgap voltage across rppd, so the swing tracks only the back-termination.
 

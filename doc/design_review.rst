@@ -145,8 +145,8 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
        pre-driver so that the P gates cross low and the N gates cross high.
      - ``tests/test_pad.py`` (a flat NRZ with a 50 ps spike reads 0 dB, known levels read their
        ratio in both orders) and the ideal-driver case through the channel, which reads -0.64 dB.
-       ``benches/predrv.sp`` prints both crossing levels. Row ``boost_off`` (*open*, records in
-       ``doc/attempts/boost_off.rst``).
+       ``benches/predrv.sp`` prints both crossing levels. Row ``boost_off``, met once the window
+       gates were held closed at pe_cur 0 (records in ``doc/attempts/boost_off.rst``).
    * - L3
      - Tail headroom was read from 0.2 to 0.8 UI after each transition, outside the crossing.
      - Serious
@@ -332,10 +332,11 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
        one, so alternate bits differ by 38 ps at typical and 49 ps at the slow corner. The
        single-ended path from the last serialiser stage to the split makes most of it.
      - Serious
-     - *Open*. The last stage's mux and output driver were rebalanced (the serial net's share
-       fell from 17 to 23 ps to within 1.4 ps, and the pads' figure to 17.6 ps at typical). The
-       replica delay's first starved stage remains, and a main path whose every edge passes one
-       rising and one falling transition in each stage would cancel it.
+     - The last stage's mux and output driver were rebalanced (the serial net's share fell from
+       17 to 23 ps to within 1.4 ps). The main-path delay is now two complementary starved lines,
+       one forming dp and one dn, so each differential edge takes one rising and one falling
+       ramp. Row ``duty`` is met at the three corners. *Open* for ``duty_mismatch``, where the
+       mismatch of the two lines and of the last stage's branches leaves up to 14.9 ps.
      - Rows ``duty`` and ``duty_mismatch`` on ``duty``.
    * - B12
      - Crossed corners: with ss devices and bcs passives at 1.14 V and 125 C the trim gate sits at
