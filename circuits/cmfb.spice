@@ -5,46 +5,48 @@
 * Junction areas: one finger as = ad = W*0.34u and ps = pd = 2*(W+0.34u).
 * With ng fingers (even) as = ad = W*0.17u and ps = pd = W + ng*0.34u.
 
-* The tail is the bias block's 20 uA PMOS output (Xout_cm), which drives the
-* tail port directly, so the cell holds the pair and the mirror load.
-
-.subckt cmfb vcm_sense vref tail vcmfb vdd vss
+.subckt cmfb vcm_sense vref ibn vcmfb vdd vss
 
 * ------------------------------------------------------------------------------
-* Input pair
+* Tail, 20 uA
+* ------------------------------------------------------------------------------
+
+* Wide for a low saturation voltage. At ss the tail node falls to 0.12 V and
+* the tail still passes 15 uA.
+xdiode ibn  ibn vss vss sg13_lv_nmos w=16u l=1u ng=2
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtail  tail ibn vss vss sg13_lv_nmos w=16u l=1u ng=2
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* ------------------------------------------------------------------------------
+* Input pair and mirror load
 * ------------------------------------------------------------------------------
 
 * Sense input on the diode side, so vcmfb rises with vcm_sense.
-* Wide and split into fingers for weak inversion, so the common source stays
-* below 1.06 V at ss, -40 C and leaves the bias source 80 mV. The n-well sits
-* on VDD because its body effect raises Vsg most where the common source is
-* lowest (ss, 125 C), which keeps the reference side saturated up to 0.85 V.
-xin_sense mirror vcm_sense tail vdd sg13_lv_pmos w=64u l=2u ng=8
-+ as=10.88p ad=10.88p ps=66.72u pd=66.72u
-xin_ref   vcmfb  vref      tail vdd sg13_lv_pmos w=64u l=2u ng=8
-+ as=10.88p ad=10.88p ps=66.72u pd=66.72u
+* Long and near moderate inversion, so the tail node sits low enough to leave
+* the reference-side device 0.3 V of Vds at ff, where vcmfb is lowest.
+xin_sense mirror vcm_sense tail vss sg13_lv_nmos w=8u l=8u ng=2
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xin_ref   vcmfb  vref      tail vss sg13_lv_nmos w=8u l=8u ng=2
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ------------------------------------------------------------------------------
-* Mirror load
-* ------------------------------------------------------------------------------
-
-* The balanced output is one NMOS Vgs, so it moves with the trim gate's need
-* over process, temperature and supply, and the loop error (that gap over the
-* gain) stays within 2 mV at the three corners.
-xload_d   mirror mirror vss vss sg13_lv_nmos w=2u l=6u
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_o   vcmfb  mirror vss vss sg13_lv_nmos w=2u l=6u
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Balanced output level (VDD less one Vsg) set near the middle of the
+* 0.50 to 0.66 V that the trim gate needs over corners, because the loop
+* error is that difference over the amplifier gain.
+xload_d   mirror mirror vdd vdd sg13_lv_pmos w=10u l=4u ng=2
++ as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xload_o   vcmfb  mirror vdd vdd sg13_lv_pmos w=10u l=4u ng=2
++ as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
 
 * The line's 164 pF of common-mode capacitance is the dominant pole. The
-* series RC makes the amplifier flat at gm x 16.5 kohm above its zero near
-* 0.9 MHz, so the loop crosses unity at 2.0 to 6.2 MHz as an integrator, well
+* series RC makes the amplifier flat at gm x 25 kohm above its zero near
+* 0.9 MHz, so the loop crosses unity at 1.4 to 4.4 MHz as an integrator, well
 * below the line's quarter-wave resonance near 60 MHz.
-xzero vcmfb comp vss rppd w=1u l=64u
-xcomp comp  vss      cap_cmim w=85u l=85u
+xzero vcmfb comp vss rppd w=1u l=96u
+xcomp comp  vss      cap_cmim w=70u l=70u
 
 .ends cmfb

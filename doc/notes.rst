@@ -2180,6 +2180,21 @@ typical    58        162     193        620    1032
 fast       58        218     225        834    1335
 =========  ========  ======  =========  =====  =========
 
+Aggressor tail past 48 UI at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the PMOS-input CMFB amplifier the ``lane`` bench at the fast corner stopped in its block
+runs, because the second aggressor's step at the victim's receiver still moved 1.35 % over its
+last 8 UI of the 48 UI that the aggressor deck gave each edge (1 % is allowed). The same deck
+with the former amplifier read 0.91 %. The aggressors couple into one victim line each, so
+part of their edge reaches the victim's common mode. The common-mode loop answers through the
+main N tail, which also sets the differential level, so the crosstalk carries a tail at the
+loop's speed, and the faster loop of the new amplifier makes it larger. In the same deck with
+the edges 96 UI apart (schematic, fast corner, scratch copy of the CI run's deck) the two
+steps move 0.27 % and 0.08 % over their last 8 UI, and the second one ends at -0.42 mV
+against -0.26 mV when cut at 48 UI, so the shorter run also misread the tail. The aggressor
+deck now gives each edge 96 UI, the length of the other responses, which doubles that deck's
+run time.
+
 Window offset follows the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The step runs start from their operating point and take the first edge 2 UI later, and
