@@ -14,7 +14,7 @@ drives a resistive-load pre-driver with separate P and N gate drives and a 3 mA 
 H-bridge. A second H-bridge of 0, 1, 2 or 3 mA adds pre-emphasis during the
 window between an early and a late delayed copy of the data, and is steered into a replica load
 while the window is closed. At pe_cur 0 the window gates are held closed. A switched capacitor between the P and N tail nodes of each emphasis
-bridge carries its tail current where the windows of a one-bit pulse meet. A five-transistor CMFB amplifier (PMOS input pair, NMOS mirror load) holds the pad common mode at VDD/2,
+bridge carries its tail current where the windows of a one-bit pulse meet. A five-transistor CMFB amplifier holds the pad common mode at VDD/2,
 and an rppd back-termination of 100 ohm differential terminates the pads. The bias block forces
 a bandgap voltage across rppd, so the swing tracks only the back-termination.
 
@@ -180,7 +180,8 @@ responses from schematic runs at the typical, slow and fast corners and keeps th
 maximises the smallest margin over the three corners. They are the register defaults, written
 into ``rtl/presets_pkg.sv``. The model's figures for each corner are in ``doc/presets.rst``.
 The presets were chosen on step responses alone, and the ``make presets`` run was made before the
-last serialiser stage and the clock generator were resized. The 24-inch margins in the table come
+last serialiser stage and the clock generator were resized, before the main path became two
+complementary lines and before the window gates were held closed at pe_cur 0. The 24-inch margins in the table come
 from the ``model`` bench of the CI run, which adds the falling-edge and lone-bit terms of the
 committed preset.
 
@@ -197,7 +198,7 @@ committed preset.
      - 3
      - 0
      - 3
-     - -36.4 mV, -0.150 UI (model, ``model`` bench with the edge terms)
+     - -34.4 mV, -0.150 UI (model, ``model`` bench with the edge terms)
    * - 8-inch
      - 3
      - 1
@@ -235,39 +236,39 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - ``lane``, schematic, 225 bits simulated, 162 compared
    * - Far-end eye height
      - >= 35 mV at slow
-     - 64.05 mV
-     - 53.98 mV
-     - 60.93 mV
+     - 65.99 mV
+     - 55.61 mV
+     - 62.00 mV
      - ``lane``, schematic, 162 bits
    * - Far-end eye width at 0 V
      - >= 0.45 UI at slow
-     - 0.608 UI
-     - 0.631 UI
-     - 0.580 UI
+     - 0.594 UI
+     - 0.591 UI
+     - 0.588 UI
      - ``lane``, schematic, 162 bits
    * - Model eye height on the lane's own sequences
      -
-     - 64.72 mV
-     - 59.73 mV
-     - 59.06 mV
+     - 66.68 mV
+     - 62.49 mV
+     - 59.12 mV
      - ``lane``, model
    * - Model against transistor eye height
      - <= 20 %
      - 1.05 %
-     - 10.66 %
-     - 3.07 %
+     - 12.37 %
+     - 4.65 %
      - ``lane``, model and schematic
    * - The same with every serial edge on an even and odd grid
      -
-     - 7.19 %
-     - 23.87 %
-     - 1.90 %
+     - 6.31 %
+     - 23.95 %
+     - 0.12 %
      - ``lane``, model and schematic, printed only
    * - Steady pad swing, settled, two temperatures
      - 260 to 340 mVppd
-     - 311.5 to 314.2
+     - 311.5 to 314.1
      - 288.3 to 290.1
-     - 335.0 to 338.0
+     - 334.9 to 338.0
      - ``txdc``, schematic, 228 bits after 6 us of waits
    * - Pad common mode, two temperatures
      - 0.55 to 0.65 V
@@ -277,38 +278,38 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - ``txdc``, schematic, same bits
    * - Common mode over 10 mismatch samples
      - 0.55 to 0.65 V
-     - 0.596 to 0.604
+     - 0.598 to 0.601
      -
      -
      - ``txdc``, schematic, seeds 1 to 10
    * - Boost at pe_cur 0, two temperatures
      - -1 to 1 dB
-     - -0.96 to -0.95
-     - **-1.14** to -0.80
-     - -0.73 to -0.71
+     - -0.43 to -0.42
+     - -0.45
+     - -0.42 to -0.41
      - ``txdc``, schematic, 114 bits a setting
    * - Boost at pe_cur 3, two temperatures
      - >= 5 dB
-     - **4.86** to 5.26
-     - 5.56 to 5.63
-     - **3.36 to 3.44**
+     - **4.86** to 5.27
+     - 5.58 to 5.62
+     - **3.41 to 3.45**
      - ``txdc``, schematic, 130 bits
    * - Smallest boost step
      - >= 0.5 dB
-     - 1.72
+     - 1.70
      - 1.64
-     - 1.36
+     - 1.10
      - ``txdc``, schematic, 114 to 130 bits a setting
    * - Smallest tail Vds over boosted bits, whole bit
      - >= 0.15 V
-     - 0.207
-     - 0.162
-     - 0.241
+     - 0.221
+     - 0.160
+     - 0.252
      - ``txdc``, schematic, 130 bits at pe_cur 3
    * - 20 to 80 % pad edge, no emphasis, two temperatures
      - <= 50 ps at slow
      -
-     - 32.8 to 37.0 ps
+     - 29.9 to 35.4 ps
      -
      - ``txdc``, schematic, 114 bits
    * - Pre-driver low level
@@ -325,26 +326,26 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - ``rl``, schematic, small-signal, no bits
    * - Energy per bit at pe_cur 3
      - <= 18 pJ/bit
-     - 7.80 (19.5 mW)
+     - 7.83 (19.6 mW)
      -
      -
      - ``power``, schematic, 127 of 175 bits
    * - Alternate bit widths after correction, 46 % clock
      - <= 12 ps
-     - **16.6 ps**
-     - **30.3 ps**
-     - 3.7 ps
+     - 6.8 ps
+     - 7.9 ps
+     - 8.8 ps
      - ``duty``, schematic, 62 bits a corner
    * - The same over 8 mismatch samples
      - <= 12 ps
-     - **8.5 to 43.9 ps**
+     - **4.2 to 15.4 ps**
      -
      -
      - ``duty``, schematic, 62 bits a sample
    * - Model margin at 1e-12, voltage
      - >= 5 mV at slow
      -
-     - **-36.4 mV**
+     - **-34.4 mV**
      -
      - ``model``, model from schematic block runs
    * - Model margin at 1e-12, time
@@ -404,7 +405,7 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
 
 The DCC code that the logic found on the detector model with a 50 % bench clock was 6 at every
 corner. The lane ran with it, the 24-inch preset and each aggressor at the phase that the model
-found worst at that corner (0.566, 0.004 and 0.254 UI after a victim edge at typical, slow and
+found worst at that corner (0.570, 0.008 and 0.254 UI after a victim edge at typical, slow and
 fast). The model's eye places every serial edge at the time that a block run of the serialiser
 with the lane's words gives, and the row below it in the table gives the same comparison with the
 edges on an even and odd grid, for reference.
@@ -412,7 +413,7 @@ edges on an even and odd grid, for reference.
 7. Energy
 =========
 
-The lane draws 19.5 mW at typical with PRBS7 at pe_cur 3, which is 7.80 pJ/bit, dividers and
+The lane draws 19.6 mW at typical with PRBS7 at pe_cur 3, which is 7.83 pJ/bit, dividers and
 clock buffers included (``power``, schematic, 127 of 175 bits). The emphasis tails are steered
 at every bit, so this figure holds at every pattern. The breakdown by block is not measured yet.
 

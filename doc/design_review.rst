@@ -310,11 +310,11 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - With the main bridge back at 3 mA the trim gate sits at 0.70 V at ss, 125 C, near the end
        of the five-transistor amplifier's range, and the loop error reads 5.82 mV against 5 mV.
      - Minor
-     - A cascoded input pair met the row but was not kept, because the specification names a
-       five-transistor amplifier. The amplifier now has a PMOS input pair and an NMOS mirror
-       load, whose balanced level (one NMOS Vgs) follows the trim gate's need. ``cmfb_loop``
-       reads -1.56 to +0.47 mV at the six locked points and 3.44 mV with ss devices and bcs
-       passives (``doc/attempts/cmfb_loop_error.rst``).
+     - *Open*. A cascoded input pair met the row but was not kept, because the specification
+       names a five-transistor amplifier. A PMOS input pair with an NMOS mirror load met it too
+       (-1.56 to +0.47 mV, 3.44 mV with ss devices and bcs passives), but its faster loop left
+       unsettled tails in the link model's responses at the fast corner, so it was taken out
+       (``doc/attempts/cmfb_loop_error.rst``).
      - Row ``cmfb_loop_error`` on ``cmfb_loop``, and ``make crossed``.
    * - B10
      - At the slow corner the model's eye on the lane's own sequences reads 72.96 mV against
@@ -336,7 +336,7 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
        17 to 23 ps to within 1.4 ps). The main-path delay is now two complementary starved lines,
        one forming dp and one dn, so each differential edge takes one rising and one falling
        ramp. Row ``duty`` is met at the three corners. *Open* for ``duty_mismatch``, where the
-       mismatch of the two lines and of the last stage's branches leaves up to 14.9 ps.
+       mismatch of the two lines and of the last stage's branches leaves up to 15.4 ps.
      - Rows ``duty`` and ``duty_mismatch`` on ``duty``.
    * - B12
      - Crossed corners: with ss devices and bcs passives at 1.14 V and 125 C the trim gate sits at

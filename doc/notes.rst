@@ -843,8 +843,8 @@ Three fixes were tried and none was kept.
   change of the architecture that needs its own review first.
 
 That amplifier, with the 26.8u trim device, read 13.5 mV at the crossed corner with ss
-devices and bcs passives (see Crossed corners). Fixed by the PMOS input pair of the next
-section but one.
+devices and bcs passives (see Crossed corners). The PMOS input pair of the next section but
+one met both and was taken out again. Not fixed.
 
 Start-up time step at a 24u trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -989,6 +989,16 @@ tt, 125 C  0.6011, 0.5988   311.5, 311.5   -0.964, -0.961   4.862, 4.864   0.228
 =========  ===============  =============  ===============  =============  ===============
 
 The fast corner's ``txdc`` and the mismatch samples were not run with the new amplifier.
+
+The amplifier was taken out again after a clean-clone CI run. Its loop crosses unity at 2.0
+to 6.2 MHz against 1.4 to 4.4 MHz, and the link model's block runs at the fast corner then
+stopped on responses that had not settled: the second aggressor step moved 1.35 % over its
+last 8 UI of 48 (see Aggressor tail past 48 UI at the fast corner), and with 96 UI the
+falling-edge term of the committed preset moved 1.05 % over its last 8 UI of 96 UI, both
+against 1 %. The common-mode loop sets the differential level through the main N tail, so a
+faster loop leaves a larger tail in every response. The cell is the NMOS-pair amplifier
+again. A PMOS pair with a compensation that keeps the former crossing was not tried. Not
+fixed.
 
 6. Pre-driver
 =============
@@ -2182,8 +2192,8 @@ fast       58        218     225        834    1335
 
 Aggressor tail past 48 UI at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the PMOS-input CMFB amplifier the ``lane`` bench at the fast corner stopped in its block
-runs, because the second aggressor's step at the victim's receiver still moved 1.35 % over its
+With a PMOS-input CMFB amplifier (since taken out) the ``lane`` bench at the fast corner
+stopped in its block runs, because the second aggressor's step at the victim's receiver still moved 1.35 % over its
 last 8 UI of the 48 UI that the aggressor deck gave each edge (1 % is allowed). The same deck
 with the former amplifier read 0.91 %. The aggressors couple into one victim line each, so
 part of their edge reaches the victim's common mode. The common-mode loop answers through the
@@ -2193,7 +2203,8 @@ the edges 96 UI apart (schematic, fast corner, scratch copy of the CI run's deck
 steps move 0.27 % and 0.08 % over their last 8 UI, and the second one ends at -0.42 mV
 against -0.26 mV when cut at 48 UI, so the shorter run also misread the tail. The aggressor
 deck now gives each edge 96 UI, the length of the other responses, which doubles that deck's
-run time.
+run time, and this stays with the NMOS-pair amplifier because the longer run also reads the
+tail better.
 
 Window offset follows the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2747,8 +2758,8 @@ with the line attached) and the trim gate, divided by the amplifier gain, and he
 grows while the DC loop gain falls to 21.3 dB. Phase margin (83 degrees) and start-up
 (0.81 V peak, settled in 1.58 us) are met.
 
-Since mended by the PMOS-input amplifier (see CMFB amplifier with a PMOS input pair, in the
-chapter on the common-mode loop), after which ``cmfb_loop`` at ss, bcs reads 3.44 mV.
+A PMOS-input amplifier (see CMFB amplifier with a PMOS input pair, in the chapter on the
+common-mode loop) read 3.44 mV there but was taken out again. Not fixed.
 
 Clock sum at ff and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2824,8 +2835,8 @@ bcs, whose causes are those at the locked corners, and the loop error at ss, bcs
 grew from 12.1 to 13.5 mV with the pre-driver's new loads. The loop error is held at the
 locked corners by its row and at this crossing only by ``make crossed``.
 
-The PMOS-input CMFB amplifier came after this pass. Its ``cmfb_loop`` runs at the four
-crossings read +0.47 mV (slow, cold), -0.69 mV (fast, hot, low), +3.44 mV (ss, bcs) and
+A PMOS-input CMFB amplifier was tried after this pass and taken out again. Its ``cmfb_loop``
+runs at the four crossings read +0.47 mV (slow, cold), -0.69 mV (fast, hot, low), +3.44 mV (ss, bcs) and
 -1.20 mV (ff, wcs), with 58.4 to 83.3 degrees of phase margin, and ``cmfb_start`` at slow,
 cold peaks at 0.909 V. The other benches of ``make crossed`` were not run again with it.
 

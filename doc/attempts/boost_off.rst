@@ -129,4 +129,7 @@ boost1 to boost3 moved by less than 0.01 dB, the swing by 0.1 mVppd and the tail
 fast corner. boost0 reads -0.40 to -0.45 dB at every point, a little above the -0.63 dB of
 the ideal current source, so the row is met on the schematic at both temperatures of every
 corner. A first cut whose shared nodes floated at pe_cur 0 read -0.45 dB at typical, 125 C
-and stopped on a time step too small at ss, -40 C (run ``txdc_en_slow``).
+and stopped on a time step too small at ss, -40 C (run ``txdc_en_slow``). These runs carried
+a PMOS-input CMFB amplifier that was later taken out, which accounts for the common-mode
+shift. The clean-clone CI run with the NMOS-pair amplifier and the complementary main-path
+lines read boost0 -0.41 to -0.45 dB at every corner and both temperatures.

@@ -110,7 +110,7 @@ brings the crossing down to 5.9 MHz. At ss, -40 C an 80u resistor with the old c
 gave 52.2 degrees, the 64u resistor 55.5 degrees, and with the wider capacitor 58.4 degrees
 (runs ``rc_80u_70u``, ``rc_64u_70u`` and ``rc_64u_85u``).
 
-The kept amplifier gives the following (runs ``loop_slow``, ``loop_typical`` and
+The final sizes give the following (runs ``loop_slow``, ``loop_typical`` and
 ``loop_fast``, then ``ss_bcs``, ``slow_cold``, ``fast_hot_low`` and ``ff_wcs``):
 
 ==================  ==========  ============  =========  ============  ==========
@@ -129,3 +129,13 @@ ff, wcs, 125 C      -1.20       74.2          2.47       42.8          0.511
 
 The row is met at every point, and so is cmfb_phase_margin. Every run crossed unity once,
 and above 20 MHz the loop gain stays at -15.4 dB or below (-21.5 dB before).
+
+In a clean-clone CI run with this amplifier the ``lane`` bench at the fast corner stopped in
+its block runs, because responses of the link model had not settled: the second aggressor
+step moved 1.35 % over its last 8 UI of 48, and with 96 UI the falling-edge term of the
+committed preset moved 1.05 % over its last 8 UI of 96 UI, both against 1 %. The same
+aggressor deck with the NMOS-pair amplifier read 0.91 %. The common-mode loop sets the
+differential level through the main N tail, so the faster loop leaves a larger tail in every
+response. The amplifier was taken out, and the cell is the NMOS pair of item 1 again. A
+PMOS pair with a larger compensation capacitor, which would keep the former crossing near
+1.4 to 4.4 MHz, is the next step. The row stays open in ``signoff/pending``.

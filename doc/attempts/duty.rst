@@ -68,7 +68,9 @@ Fast       18    3.7         8.43       -0.33      not run       -8.10
 
 Row duty is met at the three corners. Row duty_mismatch is not. Its eight samples
 (``--samples 8 --corner typical -j 2``, run ``build/runs/duty_mc``) read 5.7 to 14.9 ps
-against 8.5 to 43.9 ps before, with three samples above 12 ps. The change is kept.
+against 8.5 to 43.9 ps before, with three samples above 12 ps. The change is kept. The
+clean-clone CI run that followed, with the window gates held closed at pe_cur 0 as well,
+read 6.8, 7.9 and 8.8 ps at typical, slow and fast and 4.2 to 15.4 ps over the samples.
 
 Next
 ====
