@@ -8,6 +8,13 @@ PY      := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
+# Benches that signoff runs side by side, times the decks that each bench runs
+# side by side (AALSPUR_WORKERS), stay within the machine's cores.
+CORES           := $(shell nproc)
+SIGNOFF_JOBS    ?= $(CORES)
+AALSPUR_WORKERS ?= $(shell echo $$(( $(CORES) / $(SIGNOFF_JOBS) > 0 ? $(CORES) / $(SIGNOFF_JOBS) : 1 )))
+export AALSPUR_WORKERS
+
 .PHONY: setup lane tree crossed presets test signoff check channel-plot logic-plot clean
 
 # ------------------------------------------------------------------------------
@@ -28,7 +35,7 @@ setup: $(VENV)/.done
 
 lane: setup
 	@rm -rf build/lane; mkdir -p build/lane; \
-	signoff sim signoff/aalspur.toml lane --corner typical --out build/lane/sim \
+	AALSPUR_WORKERS=$(CORES) signoff sim signoff/aalspur.toml lane --corner typical --out build/lane/sim \
 	  > build/lane/sim.log 2>&1; status=$$?; cat build/lane/sim.log; \
 	eye=build/lane/sim/spec/lane/typical/eye.png; \
 	if [ ! -f $$eye ]; then echo "lane run failed: no eye written" >&2; exit 1; fi; \
@@ -104,7 +111,7 @@ PRESET_FILES    = $(foreach corner,$(PRESET_CORNERS),$(PRESET_RUNS)/spec/linkrun
 
 presets: setup
 	rm -rf $(PRESET_RUNS)
-	signoff sim -j 3 --samples 0 signoff/aalspur.toml linkruns --corner $(subst $(space),$(comma),$(PRESET_CORNERS)) \
+	AALSPUR_WORKERS=$$(( $(CORES) / 3 > 0 ? $(CORES) / 3 : 1 )) signoff sim -j 3 --samples 0 signoff/aalspur.toml linkruns --corner $(subst $(space),$(comma),$(PRESET_CORNERS)) \
 	  --out $(PRESET_RUNS)
 	$(PY) -m aalspur.presets --channel24 $(call PRESET_FILES,24) --channel8 $(call PRESET_FILES,8) \
 	  --out rtl/presets_pkg.sv --table doc/presets.rst
@@ -118,9 +125,11 @@ test: setup
 	$(VENV)/bin/pytest -q tests
 
 signoff: setup
-	@status=0; for config in $(RUNS); do \
-	  echo "==== signoff run $$config"; \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
+	@if [ $$(( $(SIGNOFF_JOBS) * $(AALSPUR_WORKERS) )) -gt $(CORES) ]; then \
+	  echo "signoff: SIGNOFF_JOBS=$(SIGNOFF_JOBS) times AALSPUR_WORKERS=$(AALSPUR_WORKERS) exceeds $(CORES) cores" >&2; exit 1; fi; \
+	status=0; for config in $(RUNS); do \
+	  echo "==== signoff run -j $(SIGNOFF_JOBS) $$config, AALSPUR_WORKERS=$(AALSPUR_WORKERS)"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
 	  cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo "==== signoff/pending"; cat signoff/pending; exit $$status

@@ -2,7 +2,25 @@
 # jobs.py  Independent bench jobs run side by side
 # ==============================================================================
 
+import os
 from concurrent.futures import ThreadPoolExecutor
+
+WORKERS_VARIABLE = "AALSPUR_WORKERS"
+
+
+def bench_workers(environ=None):
+    """Decks one bench may run side by side, from AALSPUR_WORKERS, 1 when unset.
+
+    The make targets set it so that the benches that signoff runs side by side,
+    times this count, stay within the machine's cores.
+    """
+    environ = os.environ if environ is None else environ
+    text = environ.get(WORKERS_VARIABLE, "").strip()
+    if not text:
+        return 1
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"{WORKERS_VARIABLE}={text!r} is not a whole number of at least 1")
+    return int(text)
 
 
 def run(jobs, workers):

@@ -36,10 +36,6 @@ DELAY_PE_CUR      = 3      # window gates are held closed at pe_cur 0
 DELAY_EDGES       = 2
 CHANNELS          = (24, 8)
 
-# Decks of one corner run side by side, each ngspice single threaded. The count
-# is fixed so that a run does not depend on the machine that it runs on.
-WORKERS           = 4
-
 # The lane's words give every entry of the serial timing table two edges
 # between SERIAL_FROM and SERIAL_STOP.
 SERIAL_STOP       = 44e-9
@@ -502,7 +498,7 @@ def channel_responses(env, length, timing, done, preset=None):
 def corner_runs(env, folder, lengths, training, preset=None):
     """Trained DCC code, timing and each channel length's responses at the bench's corner.
 
-    Every deck is a job of its own and WORKERS of them run at a time. The
+    Every deck is a job of its own, and jobs.bench_workers() of them run at a time. The
     serialiser run needs the trained code, so it follows the training in one
     job, which goes first because that chain is the longest. With a preset,
     only its emphasis code is measured (with pe_cur 3) and the preset's edge
@@ -514,7 +510,7 @@ def corner_runs(env, folder, lengths, training, preset=None):
             "delays": partial(window_delays, env, folder)}
     for length in lengths:
         work.update(channel_jobs(env, folder, length, preset))
-    done = jobs.run(work, WORKERS)
+    done = jobs.run(work, jobs.bench_workers())
 
     code, training_cpu, serial, serial_cpu = done["serialiser"]
     early, late, delay_cpu = done["delays"]

@@ -148,3 +148,23 @@ def test_a_job_that_is_not_callable_is_refused():
 def test_a_bad_worker_count_is_refused(workers):
     with pytest.raises(ValueError, match="worker count"):
         jobs.run({"deck": lambda: 1}, workers)
+
+
+# ------------------------------------------------------------------------------
+# Worker count from the environment
+# ------------------------------------------------------------------------------
+
+def test_workers_default_to_one_when_unset():
+    assert jobs.bench_workers({}) == 1
+    assert jobs.bench_workers({"AALSPUR_WORKERS": " "}) == 1
+
+
+def test_workers_read_from_the_environment():
+    assert jobs.bench_workers({"AALSPUR_WORKERS": "2"}) == 2
+    assert jobs.bench_workers({"AALSPUR_WORKERS": "8"}) == 8
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "1.5", "4 4"])
+def test_garbled_worker_count_fails(text):
+    with pytest.raises(ValueError, match="AALSPUR_WORKERS"):
+        jobs.bench_workers({"AALSPUR_WORKERS": text})
