@@ -6,14 +6,23 @@ Aalspur design review findings
 ===========
 
 The plan was reviewed twice before design work. The first review worked concrete cases through the
-plan by hand (R1 to R11). The second review added four cases (S1 to S4) on the slow-corner swing, the
-duty corrector's step size, start-up from power-down and the duty bench's pattern. The first lane on
-transistors was then reviewed from its netlists, benches and waveforms (L1 to L12), and the changed
-plan once more by hand (C1 to C5). Building the logic, the link model and the duty bench found
-further faults (B1 to B10), and the crossed corners and the edges of the main path found B11 and B12. The table below gives each failing case, its severity, the fix taken into
-the design, and the run that covers it. A run marked *later* comes with a part of the lane that is
-not built yet, and a fix marked *open* is listed in ``signoff/pending``.
-Figures quoted in the table come from schematic ngspice runs of the bench named beside them.
+plan by hand (R1 to R11). The second review added four cases (S1 to S4) on the slow-corner swing,
+the duty corrector's step size, start-up from power-down and the duty bench's pattern. The first
+lane on transistors was then reviewed from its netlists, benches and waveforms (L1 to L12), and the
+changed plan once more by hand (C1 to C5). Building the logic, the link model and the duty bench
+found further faults (B1 to B10), and the crossed corners and the edges of the main path found B11
+and B12. The trained lane was then reviewed from its netlists, benches, link model, logic and
+pending list, with short runs at one corner each and a recomputed ideal-driver bound (T1 to T13),
+and the plan as changed for those findings was reviewed once more by hand (V1 to V5).
+
+The table below gives each failing case, its severity, the fix taken into the design, and the
+test or run that covers it. A run marked *later* comes with a part of the lane that is not built
+yet, a fix marked *open* is listed in ``signoff/pending`` under the key or row named beside it,
+and *not started* marks a test that comes with an open fix. Figures of R1 to B12 come from
+schematic ngspice runs of the bench named beside them. Figures of T1 to T13 and V1 to V5 are
+those of the review (Design review of the architecture, sections Review of the trained lane and
+Review of the changed plan, third), and a figure marked *CI run* is printed by the clean-clone CI
+run of the change that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -109,9 +118,9 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Serious
      - The DCC legs are starved by a resistor-set current, so the steps vary little over corners;
        fine steps of 3 ps or less over 35 ps at every corner.
-     - ``benches/clk.sp`` prints the code table at each corner. Mid-band steps are 2.2 to 3.0 ps
-       at every corner, but the band ends reach 4.0 ps at the slow corner (listed as
-       ``dcc_steps``). Row ``duty`` (*later*).
+     - ``dcc`` prints the steps at every corner and both temperatures (rows ``dcc_step`` and
+       ``dcc_balance_step``), and ``dcc_balance`` over mismatch samples at typical only (listed
+       as ``dcc_slow_mismatch``). Row ``duty``.
    * - S3
      - No transistor run leaves power-down, so a bias block with a zero-current state or a slow CMFB
        loop would pass every row.
@@ -206,9 +215,10 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
    * - L11
      - One pre-driver side was always low through about 114 ohm, near 10 mA.
      - Minor
-     - The split drives are sized for the edge first. The pre-driver now draws 6.2 to 6.4 mA at
-       typical.
-     - ``benches/predrv.sp`` prints the current (``predrv_current``, *open* against 6 mA).
+     - The split drives are sized for the edge first, and their load resistors were then raised
+       to about 410 and 650 ohm. The pre-driver draws 4.27 to 5.88 mA over the corners against
+       its 6 mA budget (``predrv`` bench, schematic, 56 bits, at commit 08c5c4a).
+     - ``benches/predrv.sp`` prints the current at every corner. No row holds it.
    * - L12
      - The 2.65 mA main current was a change made to centre an unsettled figure.
      - Serious
@@ -219,13 +229,16 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Serious
      - The fault that moves a model row is planted in the bias block, which stays schematic.
      - ``[[fault]] bias_early_leg`` (the early line's bias leg cut from 5 to 2 units), caught by
-       ``model_margin_voltage``.
+       row ``early_step_max`` on ``model`` (see T7).
    * - C2
      - The drawn stage's own bench has no CMFB loop, so a 2 % tail mismatch drives the pads to a
        rail.
      - Serious
-     - The bench holds txdrv alone, each pad loaded by 50 ohm to a VDD/2 source.
-     - Bench ``txdrv_rl`` of the output stage's configuration (*later*, with the layout).
+     - The bench holds txdrv alone, each pad loaded by 50 ohm to a VDD/2 source, and those loads
+       are the measurement port's reference (V5).
+     - Bench ``txdrv_rl`` of ``signoff/txdrv.toml`` on the schematic and
+       ``tests/test_txdrv_rl.py`` (see T6). The drawn stage's run comes with the layout
+       (*later*).
    * - C3
      - A truncated mean of two flip codes that differ by an odd count leaves the kept code 1.5
        steps from the balance.
@@ -242,26 +255,31 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
    * - C5
      - The output wires were to be sized for too little current.
      - Serious
-     - Supply and output wires carry 7.5 mA at 125 C.
-     - The layout of the output stage (*later*).
+     - Pad and drain wires carry 7.5 mA at 125 C, and supply and ground wires 8.5 mA (V5).
+     - The layout of the output stage (*later*, see T11).
    * - B1
      - An ideal current-mode driver at a = 1 with a one-UI window misses both model margins on
        the 24-inch channel (eye 11.5 mV at 1e-12, -2.9 mV and -0.064 UI).
      - Serious
-     - None within the plan's limits. The window close to one UI, the full emphasis current and
-       the DCC's residual are the levers left.
-     - Rows ``model_margin_voltage`` and ``model_margin_time`` (*open*).
+     - None within the specified currents (see T1 and V1). The design's loss against the ideal
+       driver is the figure to close.
+     - Rows ``model_margin_voltage`` and ``model_margin_time`` (*open*), and the records of
+       attempts on those rows.
    * - B2
      - The emphasis current's window is 98 to 199 ps shorter than its gate crossings, so the
        longest window was 0.79 UI at the slow corner.
      - Serious
-     - *Open* in the window gates, steering and delay lines.
+     - *Open* (listed as ``emphasis_handover``). The handover is to be made inside the final
+       stage of pe_gates (T2).
      - ``model`` prints the window of every code pair, ``linkruns`` the window offset.
    * - B3
      - Falling pad edges cross their mid-level late, so 0x55555555 and 0xAAAAAAAA differ by 25 to
        39 ps at the pads, against 4 ps of rise and fall asymmetry in the budget.
      - Serious
-     - *Open* in the window timing of the emphasis bridge.
+     - The last serialiser stage was rebalanced and the main-path delay became two
+       complementary starved lines (B11). Row ``duty`` is met at the three corners (6.8, 7.9 and
+       8.8 ps in the clean-clone CI run at commit 23d7254). The window's own rise and fall
+       difference is listed as ``window_rise_fall``.
      - Row ``duty``, figure ``width_edge_part_ps``.
    * - B4
      - The StrongARM behind the duty filters decided erratically over about 20 mV at the fast
@@ -293,8 +311,10 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Serious
      - *Open*. Faster steering pull-ups gave 3.3 to 3.5 dB. Four matched starved stages in every
        line with a Vgs over rppd bias gave 4.6 dB at the fast corner but lost 2 dB at the slow
-       corner, because a starved stage's delay follows its inverter's threshold. A line locked to
-       the clock period is the next step (``doc/attempts/boost_max.rst``, six attempts).
+       corner, because a starved stage's delay follows its inverter's threshold. A line bias
+       locked to the clock period held the window at late 3 to 0.88 to 0.95 UI at block level
+       but is not in the transmitter (T3, listed as ``window_lock_integration``). Seven attempts
+       are recorded in the attempts on row boost_max.
      - Row ``boost_max`` on ``txdc`` at every corner and both temperatures.
    * - B8
      - At ss, -40 C, pe_cur 3, the N emphasis tails fall to about 0.04 to 0.10 V in a one-bit
@@ -350,6 +370,191 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
        ``dcc`` row now holds at -40 C and 125 C at every corner (sum 0.86 ps at worst, reach down
        82.0 ps at ff, 1.26 V, 125 C).
      - ``make crossed`` (outside CI), and the ``dcc`` rows at both temperatures in CI.
+   * - T1
+     - The ideal-driver bound of B1 was taken at a = 1 and at the 3 mA driver's main level (-2.9 mV
+       and -0.064 UI, recomputed -3.3 mV and -0.073 UI). The slow corner's own steps give an
+       emphasis-to-main ratio a of 1.09 (E/M 0.546), at which an ideal driver with a one-UI window
+       gives +6.3 mV and +0.085 UI, and its main step (261.74 mV) is about 10 % below the 3 mA
+       driver's.
+     - Serious
+     - ``model`` prints ``a_ratio`` and the ideal-driver margins at its corner's own main step, at
+       a = 1 (``margin_ideal_a1_mv``, ``margin_ideal_a1_ui``) and at the measured a
+       (``margin_ideal_mv``, ``margin_ideal_ui``), with ``ideal_gap_mv`` beside ``margin_mv`` and
+       ``margin_ui``. The attempts on the model rows are recorded one to a file.
+     - ``model`` at the slow corner (*CI run*). Known-answer tests in ``tests/test_model.py`` (a
+       -V to +V main step and a 0 to V emphasis step read a = 1.00).
+   * - T2
+     - At the committed preset (slow, pe_cur 3, early 0, late 3) the model sits 40.7 mV below the
+       ideal driver. The pad window is 0.815 UI against a gate window near one UI, because the
+       dummies hand the tail back 98 to 199 ps after the gates (12.9 mV). The step shapes cost
+       10.6 mV, the serialiser's history 6.3 mV (T10), the lone bit's edge terms 5.9 mV and the
+       parity of the serial edges 5.0 mV.
+     - Serious
+     - *Open*, once the whole specification is built. The handover is made inside the final
+       stage of pe_gates, make before break by a few picoseconds with skewed drivers (the P pair
+       crossing below about 0.3 V, the N pair above about 0.85 V), T10 is fixed, and the duty is
+       detected on the last stage's own branches or a replica of them (listed as
+       ``emphasis_handover``).
+     - *Not started*. The model margins and ``ideal_gap_mv`` at the slow corner (rows
+       ``model_margin_voltage`` and ``model_margin_time``, *open*).
+   * - T3
+     - The delay-locked bias holds the line window at 0.88 to 0.95 UI, but the 98 to 199 ps
+       handover stays outside the loop. Integrated as it stands it shortens the slow corner's
+       window from 0.981 to 0.949 UI (margin -37.0 mV against -34.4 mV), starves the early line
+       to 6 to 7 uA at the fast corner, and adds 0.51 to 0.58 mA and a ck2 load.
+     - Serious
+     - *Open* (listed as ``window_lock_integration``). The handover comes first (T2). A locked
+       bias, if still needed, locks a replica that includes pe_gates and a switch-and-dummy
+       pair, with the main-path lines on the same bias.
+     - *Not started*. Row ``boost_max`` (*open*).
+   * - T4
+     - Boost was the mean of the rising and falling transitions, and the falling one is weaker at
+       every setting (3.57 and 3.33 dB at ff, -40 C, pe_cur 3, printed as 3.45 dB).
+     - Serious
+     - ``txdc`` prints the boost of each transition, and the rows and the steps take the weaker
+       one.
+     - Rows ``boost_off``, ``boost_max`` and ``boost_monotonic`` on ``txdc`` (*CI run*).
+       Known-answer tests in ``tests/test_pad.py`` with unequal rise and fall, in both orders.
+   * - T5
+     - The register defaults and the 8-inch figures came from a preset run made before the last
+       serialiser stage was rebalanced, the main path became two complementary lines and the
+       window gates were held closed at pe_cur 0, and no pending row said so.
+     - Serious
+     - The presets are run again on the present circuits at three corners (``make presets``),
+       and the package and the datasheet name that run by command and commit.
+     - The preset run (``make presets``), named by command and commit in the package and the
+       datasheet.
+   * - T6
+     - The locked row of the drawn stage (``signoff/txdrv.limits.toml``) was included by no
+       configuration, so it was neither run nor pending.
+     - Serious
+     - ``signoff/txdrv.toml`` includes it, with bench ``txdrv_rl`` on the schematic and the
+       output stage's layout empty until drawn. The 50 ohm pad loads are the measurement port's
+       reference (C2, V5).
+     - Bench ``txdrv_rl`` on the schematic (*CI run*) and the known-answer test
+       ``tests/test_txdrv_rl.py``. The layout items are listed under keys starting ``txdrv:``
+       (*later*).
+   * - T7
+     - Fault ``bias_early_leg`` aimed at ``model_margin_voltage``, which fails without it, so it
+       caught nothing. The patch works (at typical the early code 0 delay moves from 253.7 to
+       317.3 ps).
+     - Serious
+     - ``model`` prints ``early_step_max_ps`` and ``early_step_min_ps``, held by rows
+       ``early_step_max`` and ``early_step_min`` (20 +- 5 ps) at every corner, and the fault aims
+       at ``early_step_max`` (17.5 to 22.3 ps at the largest step today, 39.0 ps with the fault).
+     - Rows ``early_step_max`` and ``early_step_min`` on ``model`` at every corner and
+       ``[[fault]] bias_early_leg`` (*CI run*).
+   * - T8
+     - Each lane and model bench ran four block decks at once while signoff ran benches side by
+       side, so the load reached 20 to 23 on 8 cores and the clean-clone runs took 39 to 46
+       minutes against 30. The model fault's rerun at three corners took most of the 575 s of the
+       fault phase.
+     - Serious for the landing
+     - Benches run their block decks ``AALSPUR_WORKERS`` at a time, and ``make`` runs signoff
+       with ``-j`` set so that the product stays within the core count. The model fault aims at
+       a short row (T7).
+     - The clean-clone CI run (*CI run*), whose time is recorded in the README.
+   * - T9
+     - Over the 8 samples the edge part of the duty spans -10.8 to +9.2 ps. By the kit's Pelgrom
+       figures the main-path lines give about 5.4 ps sigma of width (2.8 ps from the N starving
+       source, 1.1 ps from the P source, 1.2 ps a ramp from the restoring inverter), and the last
+       stage's select devices 1 to 1.5 ps.
+     - Serious for ``duty_mismatch``
+     - *Open*, once the whole specification is built. Starving sources at L = 1 um with the same
+       width, and a 3u/6u restoring inverter in place of the MOS ramp loads, then the 8 samples
+       again.
+     - *Not started*. Row ``duty_mismatch`` (*open*).
+   * - T10
+     - Edges of the last serialiser stage in the same direction after a changed input are 10 to
+       16 ps late at the slow corner, 4.7 to 8.0 ps at typical and 3.5 to 7.7 ps at fast. It
+       persists at fast with 380 ps of setup to spare, so the nodes between the data and select
+       devices likely hold the level of bit k-2.
+     - Minor at 2.5 Gb/s, serious for the model rows
+     - *Open*, once the whole specification is built (listed as ``serial_edge_history``). Those
+       nodes are probed, then the stack is reordered or the stage becomes a transmission-gate
+       mux.
+     - *Not started*. Rows ``model_margin_voltage`` and ``model_margin_time`` (*open*).
+   * - T11
+     - The output stage's drawing needs more than its netlist says: matching across three tail
+       arrays fed by one diode, source drop (1 mV is about 2 % of tail current at L = 1 um), and
+       wire currents above those of C5.
+     - Serious for the layout
+     - The drawn stage follows the plan's output stage: supply and ground wires for 8.5 mA, pad
+       and drain wires for 7.5 mA and the termination's heads for 4 mA at 125 C, one
+       common-centroid array per polarity holding its diode and three tails, and Kelvin-connected
+       sources. lane.spice then drops ``cw_txp`` and ``cw_txn`` and keeps only the wire loads
+       outside the drawn area, and the neutralising capacitors are tuned again on the extracted
+       stage.
+     - The output stage's layout (*later*, listed as ``layout_output_stage``).
+   * - T12
+     - Attempt records cited about 40 run folders under ``build/``, this table named pending
+       items that no longer existed (``dcc_steps``, ``predrv_current``), B7 counted six attempts
+       where the record has seven, and B3 was shown open though row ``duty`` is met. The power
+       and rl benches used stale codes (DCC 7, early 1, late 2, aggressors at 0.3 UI).
+     - Minor
+     - Records name the command and the commit of each run, the table follows the pending list,
+       and ``power`` and ``rl`` read the preset package.
+     - The attempt records and this table (S2, L11, B3, B7). Benches ``power`` and ``rl``
+       (*CI run*).
+   * - T13
+     - The stock front end stops at the RTL's package, and the stock constraints (one clock, 20 %
+       I/O delays) do not fit the logic's clocks and paths. The RTL itself synthesises cleanly
+       (about 2,000 cells, 315 flip-flops, no latch).
+     - Minor
+     - The flow sets the slang front end and its own constraints: ck_par at 6.4 ns and ck_word at
+       12.8 ns, synchronous with the divider delay as latency, the ck_word sample on the falling
+       edge of ck_par timed, d[15:0] with the first stage's setup and a hold minimum, the static
+       codes and ``cmp_out`` as false paths, and ``rst_n`` released into each clock domain through
+       its own synchroniser.
+     - The OpenROAD flow of the logic (*later*, rows ``flow_route``, ``flow_antenna``,
+       ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast``).
+   * - V1
+     - Interpolating the bounds (a = 1, 1.09 and 1.2 give -3.3, +6.3 and +17.9 mV) puts 5 mV at
+       a >= 1.08 and 0.1 UI at a >= 1.11, that is 3.24 to 3.32 mA of emphasis over a 3 mA main,
+       against the specified 0 to 3 mA and a <= 1.04 with the plan's +-2 % mirrors. The bound
+       also used the 3 mA driver's main level.
+     - Serious
+     - None within the specified currents. Both model rows stay printed as unmet with their best
+       figures, the bound and the attempts are recorded one to a file, and the design's loss
+       against the bound (``ideal_gap_mv``, 40.7 mV at the slow corner in the review) is tracked.
+     - As T1. The records of attempts on rows ``model_margin_voltage`` and
+       ``model_margin_time``.
+   * - V2
+     - Exact complements from one stage cross near 0.57 V at 1.14 V, so with the P tail node at
+       its 0.99 V limit the switch and the dummy each get at most 0.42 V of source-gate voltage,
+       and the tail falls to 0.04 to 0.07 V of Vds at every window edge.
+     - Serious
+     - *Open* with T2 (listed as ``emphasis_handover``). The handover is made before break
+       inside the final stage with skewed drivers and a few picoseconds of overlap, and ``txdc``
+       prints the tail Vds on a lone bit at ss, -40 C with that fix.
+     - *Not started*. Row ``tail_headroom``.
+   * - V3
+     - The ratio a fails today without the fault and does not move with the early line's slip,
+       and the early steps had no tolerance in the plan, so any limit between 22.3 and 39.0 ps
+       would have been chosen after the fact.
+     - Serious
+     - The plan states the early codes' steps as 20 +- 5 ps at every corner, and the fault aims
+       at that figure as ``model`` prints it (T7).
+     - As T7.
+   * - V4
+     - The benches' recorded CPU adds up to about 13,000 s (lane 3,300, model 1,450, txdc with
+       samples 2,600, dcc 2,200, duty with samples 2,400, the rest 1,000), 27 minutes of eight
+       busy cores before faults, tests and set-up. The lane transient costs 2.2 to 3.7 CPU s a
+       bit against the plan's 1.
+     - Serious for the landing
+     - The cap of T8 removes contention. The lane transient's CPU a bit is the lever (solver
+       options, time step, device count), with its figures shown unchanged at one corner, and the
+       result is recorded in the README and in the design notes (Benches).
+     - The clean-clone CI run (*CI run*).
+   * - V5
+     - The supply entry carries 8.1 to 8.3 mA (6.97 mA of tails at bcs and 125 C with +2 %
+       mirrors, and 1.15 mA in the steering replica divider), ground the same, and the
+       termination 3.6 mA on a boosted bit. PMOS and NMOS tails cannot be interdigitated. Across
+       the pads the 50 ohm loads of the stage's own bench read 9.5 dB of return loss on their own.
+     - Serious for the layout
+     - The wire currents and the common-centroid arrays of T11. Bench ``txdrv_rl`` takes its
+       50 ohm pad loads as the measurement port's reference (T6).
+     - The output stage's layout (*later*), and bench ``txdrv_rl`` (*CI run*).
 
 2. Changes to the plan
 ======================

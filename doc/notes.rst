@@ -430,7 +430,8 @@ Output drivers unbalanced at ff and 125 C
 The crossed-corner runs found the ck and ckb high times adding to 2.1 to
 2.5 ps more than the period at ff and 125 C, at every code and input duty,
 and the ``dcc`` run at ff, 1.26 V, 125 C with bcs passives read 2.28 ps
-(run ``build/runs/dcc_fast_hot_base``). Probes of every ckgen node at code 16
+(``dcc`` bench on the circuits of commit 60a6490, recorded at commit cd87f4b). Probes of
+every ckgen node at code 16
 with a 50 % clock (schematic, one period at 1 ps steps) showed that t3 and c3,
 the inputs of the output drivers, reached that corner with nearly equal rise
 and fall imbalance (0.56 ps apart), and that the output stage added 3.1 ps.
@@ -455,8 +456,8 @@ the best worst case that this topology gives, and the sum moves by 0.2 to
 0.7 ps for a 1 % change in one P width of the output stage.
 
 The sum at code 16 with a 50 % clock is given below for both sizings
-(schematic, one code a deck, five periods, the last two pulses, scratch decks
-under ``build/runs/scratch``).
+(schematic, one code a deck, five periods, the last two pulses, scratch decks not
+committed, recorded at commit cd87f4b).
 
 ===========  ======  ======  ========  ============  ============
 Process      VDD     Temp    Passives  Before (ps)   After (ps)
@@ -487,8 +488,9 @@ to 19.4 ps in the scratch code table.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The new ckgen lowered the high-time error of ck by 1.0 to 1.8 ps over the
 corners, which moved the 46 % balance at the slow corner, 125 C, from code 14
-onto the carry between codes 15 and 16, a step of 2.54 ps against 2.5 ps (log
-``build/runs/keep/trim9_slow.log``, the run folder was not kept). At the slow
+onto the carry between codes 15 and 16, a step of 2.54 ps against 2.5 ps (``dcc`` bench
+with the new ckgen and the trim at nine units, not committed, recorded at commit cd87f4b,
+only its log kept). At the slow
 corner the carries between codes 15 and 16 and between 23 and 24 step 2.7 to
 2.8 ps, against about 2.1 ps for the other fine codes. The trim on xs went
 from nine units to six. Each unit raises the table by about 0.85 ps at the
@@ -525,9 +527,8 @@ at -40 and 125 C (schematic, no mismatch samples), as
 
 ``signoff sim signoff/aalspur.toml dcc --corner CORNER --at temp=-40,125 -j 1 --samples 0``
 
-into ``build/runs/dcc_fast_temps`` and ``build/runs/dcc_slow_temps``, and with one
-temperature a run into ``build/runs/dcc_typical_-40`` and
-``build/runs/dcc_typical_125``. Every row is met, as the following table shows.
+on the circuits of commit cd87f4b, which records the runs, with each temperature run on its
+own at typical. Every row is met, as the following table shows.
 
 =====================  =======  =======  =======  =======  =======  =======  =======
 Figure                 Limit    tt       tt       ss       ss       ff       ff
@@ -547,12 +548,12 @@ CPU (s)                         390      380      397      373      407      373
 The clock sum at ss, -40 C is highest at code 0 with a 60 % clock (0.857 ps)
 and reads 0.69 to 0.78 ps over the fine band at 50 %, so its margin is the
 smallest of the table. The largest step at ss, 125 C is the code 0 to 1 step
-of the low band. At the typical corner's own 27 C (``build/runs/dcc_typical_27``) the clock
-sum reads 0.569 ps, the residual 5.33 ps and the balance step 1.78 ps, and at
-the fast, hot, low crossing (``build/runs/dcc_fast_hot_low``) the clock sum reads
-0.672 ps and the reach down 85.8 ps, with every row met at both points. The
-``dcc_balance`` row over its four mismatch samples at typical reads 1.67 to
-1.79 ps (``build/runs/dcc_balance_mismatch``).
+of the low band. At the typical corner's own 27 C the clock sum reads 0.569 ps, the
+residual 5.33 ps and the balance step 1.78 ps, and at the fast, hot, low crossing (``dcc``
+on ``benches/crossed.toml``) the clock sum reads 0.672 ps and the reach down 85.8 ps, with
+every row met at both points. The ``dcc_balance`` row over its four mismatch samples at
+typical reads 1.67 to 1.79 ps (``dcc_balance`` bench at typical). These runs are on the same
+commit.
 
 4. Bias block
 =============
@@ -867,8 +868,8 @@ the two tails pass their current through it whatever the gate timing, at about 0
 100 ps. An NMOS switch gated by the bridge's enable connects its low plate, because a bare
 capacitor would be charged from the pads in every window at pe_cur 0. The record of the
 attempts is in the attempts on row tail_headroom. The table gives the ``txdc`` figures with
-the capacitors (schematic, 96-bit settled runs, runs ``txdc_slow_h44``, ``txdc_typ_h44`` and
-``txdc_fast_h44``).
+the capacitors (schematic, 96-bit settled runs at the three corners, on the circuits of
+commit 08c5c4a before its pre-driver loads, recorded at that commit).
 
 =========  ============  ===========  ===========  =============  =======  =======
 Point      Tail Vds (V)  boost0 (dB)  boost3 (dB)  Swing (mVppd)  vcm (V)  CPU (s)
@@ -892,10 +893,11 @@ because the dummies let go only after a window gate has opened, and until then t
 and its dummy share the tail current. Narrower dummies hand over sooner but lower the tails
 in the steering state and lower boost0. With every dummy at half width, boost3 rose to 7.29
 and 7.25 dB at the slow corner and 4.80 and 4.84 dB at the fast corner, but the tails fell to
-0.124 V at ss, -40 C and boost0 to -1.209 dB at ss, 125 C (runs ``txdc_dummyhalf_slow`` and
-``txdc_dummyhalf_fast``, with the pre-driver's final loads). With only the P dummies at half
-width, boost3 read 6.31 to 6.33 dB at the slow corner and 4.00 to 4.02 dB at the fast corner,
-the tails 0.152 V at ss, -40 C and boost0 -1.198 dB at ss, 125 C (runs ``txdc_dummyp_*``).
+0.124 V at ss, -40 C and boost0 to -1.209 dB at ss, 125 C (``txdc`` at the slow and fast
+corners on the circuits of commit 08c5c4a with the dummies changed, not committed, recorded
+at that commit). With only the P dummies at half width, boost3 read 6.31 to 6.33 dB at the
+slow corner and 4.00 to 4.02 dB at the fast corner, the tails 0.152 V at ss, -40 C and boost0
+-1.198 dB at ss, 125 C (runs of the same kind).
 Both were undone, because boost0 got worse and the fast corner stayed below 5 dB. The
 handover must come from steering drives that release the dummies as the window gate opens.
 Not fixed.
@@ -940,8 +942,8 @@ tail mirror are gone. The sense input stays on the diode side, so the loop keeps
 The pair's gm is two to three times the old one, so the zero resistor was shortened to 64u
 (about 16.5 kohm) and the capacitor widened to 85u x 85u (about 10.8 pF), which keeps the
 zero near 0.9 MHz. The table gives the ``cmfb_loop`` figures (schematic, small-signal,
-steady data, runs ``loop_slow``, ``loop_typical``, ``loop_fast``, ``ss_bcs``,
-``fast_hot_low`` and ``ff_wcs``).
+steady data, at the three corners and on ``benches/crossed.toml`` at three crossings, on the
+circuits of commit 6f40f6b, which records the runs).
 
 ==================  ============  =========  ============  ==========
 Point               Margin (deg)  Unity MHz  DC gain (dB)  Error (mV)
@@ -966,18 +968,19 @@ the gain falls to about 19, which sets the 3.44 mV there. Each attempt is record
 the attempts on row cmfb_loop_error.
 
 From power-down release with the pads at 0 V (``cmfb_start``, steady data, each corner at
-its own temperature, runs ``start_typical``, ``start_slow`` and ``start_fast``) the common
+its own temperature, on the circuits of commit 6f40f6b) the common
 mode overshoots once to 0.837 V (tt), 0.817 V (ss, 125 C) and 0.801 V (ff, -40 C) and
 settles within 1 mV in 1.25, 1.63 and 0.99 us, inside the first 2 us wait. At ss, -40 C
-(run ``start_slow_cold``) the peak is 0.909 V, against 0.837 V in the crossed runs with the
+(same bench and commit) the peak is 0.909 V, against 0.837 V in the crossed runs with the
 former amplifier, and the common mode settles in 1.49 us. With bcs passives at ss, 125 C it
 peaks at 0.796 V and settles in 1.29 us. The larger capacitor slows the slewing of vcmfb. A
 70u x 70u capacitor with the same resistor gave 55.5 degrees at ss, -40 C and a start-up peak
 of 0.891 V there, but with two more excursions beyond 1 mV, so the larger one was kept.
 
-The ``txdc`` figures hardly move, as the table shows (schematic, 96-bit settled runs, runs
-``txdc_base_slow`` and ``txdc_base_typical`` with the former amplifier, ``txdc_slow`` and
-``txdc_typical`` with this one, each value given as former, then new).
+The ``txdc`` figures hardly move, as the table shows (schematic, 96-bit settled runs at the
+slow and typical corners, on the circuits of commit ea92b0f with the former amplifier and of
+commit 6f40f6b with this one, recorded at commit 6f40f6b, each value given as former, then
+new).
 
 =========  ===============  =============  ===============  =============  ===============
 Point      vcm (V)          Swing (mVppd)  boost0 (dB)      boost3 (dB)    Tail Vds (V)
@@ -1142,8 +1145,8 @@ corner came out at 31 to 37 ps in the ``txdc`` bench, well inside 50 ps, so the 
 be raised. The P loads went from about 315 to 410 ohm (rppd 3.5u x 5.3u) and the N loads
 from 494 to 650 ohm (2.5u x 6u). The P drive's slower rise only lowers the P crossing, and
 the N crossing falls by about 0.06 V but stays above 0.9 V. The table gives the ``predrv``
-bench (schematic, 56 bits, runs ``predrv_r32_*``) against the former loads (runs
-``predrv_base_*``).
+bench (schematic, 56 bits, on the circuits of commit 08c5c4a, which records the runs)
+against the former loads (the same bench on the circuits of commit 9ab810a).
 
 =========  =====  ============  ===========  =======  =======  ========  =============
 Point      Low V  P rise/fall   N rise/fall  P cross  N cross  Delay ps  I mA (before)
@@ -1166,9 +1169,9 @@ Through the whole transmitter the new loads slow the pad edge by 1.6 to 3.8 ps. 
 N rise lowers the N crossing, so the main N tail dips further at the crossing (0.174 V at
 ss, -40 C, where it read about 0.20 V before) and gives back part of that charge as
 overshoot, which moves boost0 up by 0.02 to 0.05 dB. The table gives the ``txdc`` figures
-(schematic, 96-bit settled runs, runs ``txdc_pd2_slow``, ``txdc_pd_typical`` and
-``txdc_pd_fast``) with the figures of the former loads in brackets (runs ``txdc_slow_h44``,
-``txdc_typ_h44`` and ``txdc_fast_h44``). The typical and fast runs were made before the
+(schematic, 96-bit settled runs at the three corners, on the circuits of commit 08c5c4a,
+which records the runs) with the figures of the former loads in brackets (the runs with the
+capacitors above). The typical and fast runs were made before the
 start-up run got its shunt (see Operating points of the txdc runs), which moves only the
 start-up levels, by less than 0.01 mV. The last column is the smallest main N tail Vds over
 the boosted bits of the pe_cur 3 run at -40 C.
@@ -1330,8 +1333,8 @@ The 8u pull-ups of steer_p took the P dummies off their tails well after the win
 gates had opened, so the pad saw a window shorter than the gates'. Widening them to
 24u raised boost3 at early 0 and late 3 from 2.84 and 2.48 dB to 3.49 and 3.31 dB at the
 fast corner (-40 and 125 C) and from 5.58 and 5.10 dB to 5.69 and 5.51 dB at the slow
-corner (``txdc`` bench, schematic, runs ``build/window/base_*`` and
-``build/window/steerp_*``). Widening the steer_n pull-downs as well gave 0.3 to 0.5 dB
+corner (``txdc`` bench, schematic, the first attempts on row boost_max, recorded at commit
+0c1ce6b). Widening the steer_n pull-downs as well gave 0.3 to 0.5 dB
 more at the fast corner but took the N emphasis tails to 0.027 V at the slow corner, and
 was undone. Not fixed: the fast corner stays 1.5 dB short of the boost row.
 
@@ -1370,7 +1373,8 @@ after a falling edge) and of the window opening against the main path
 (``align_rf_ps_e*``). Each copy of the bench now takes its line references from a
 bias block of its own, as in the lane, in place of ideal 20 uA sources. The table
 gives these differences in ps (schematic, one run of 13.4 ns a corner, early code 0,
-runs ``build/runs/dlyfinal_fast``, ``build/runs/dlyfinal_typ`` and ``build/runs/dlyfinal_slow``).
+``dly`` bench at the three corners on the circuits of commit 5012b83, which records the
+runs).
 
 =======  =======  =======  ======  ======  ==============  ==============  =======
 Corner   Replica  Early 0  Late 0  Late 3  Window, late 0  Window, late 3  Opening
@@ -1468,8 +1472,8 @@ was not chosen, because a current in proportion to C x V x f would still leave t
 switch and inverter delay of each stage, most of the window, to follow the
 threshold. The loop measures the window itself.
 
-In a scratch sweep of the present lines on ideal bench currents
-(``build/runs/scratch``), a window of 0.9 UI at early 0 and late 3 took about 6 uA at
+In a scratch sweep of the present lines on ideal bench currents (not committed, recorded
+at commit e8041be), a window of 0.9 UI at early 0 and late 3 took about 6 uA at
 ff, 125 C, 12 uA at typical and 28 uA at ss, -40 C, and at 5 uA the window at
 ss, -40 C was 1.8 to 2.1 UI. A comparison on
 the 625 MHz clock, whose half period is 2 UI, would fold back there, so the replica
@@ -1489,16 +1493,16 @@ The following failures were met in the ``window_lock`` bench and fixed in the ce
   4.7 uA floor to 34 uA at typical before it turned back (scratch run, 140 ns).
 - At ss, -40 C the loop stopped at 28 uA with vctl at the amplifier's lowest output
   (0.45 V), because 20u/0.5u outputs behind 5 kohm needed 0.69 V of gate drive
-  there (run ``build/runs/r1_ssc``). 40u/0.5u outputs without resistors, and a 4:1
-  divider on the filtered XNOR that takes the amplifier's common mode down by a
-  fifth, reached 38 uA at 0.62 V (run ``build/runs/r2_ssc``).
+  there (``window_lock`` at ss, -40 C on that cut, not committed). 40u/0.5u outputs
+  without resistors, and a 4:1 divider on the filtered XNOR that takes the amplifier's
+  common mode down by a fifth, reached 38 uA at 0.62 V (the same bench on the next cut).
 - The amplifier's offset at the lock point, with the detector, put the main window
-  at 0.820 UI at typical against a detector target of 0.885 UI (run
-  ``build/runs/r2_typ``). The divider was set for 0.9 UI at typical from that run.
+  at 0.820 UI at typical against a detector target of 0.885 UI (the same cut at
+  typical). The divider was set for 0.9 UI at typical from that run.
 - At ff, 125 C a 4 uA floor, which read 5.5 uA there through the short floor
   mirror's drain voltage, plus the 2.6 uA that the loop still gave with vctl at the
-  top of the amplifier's range (1.08 V), held the window at 0.797 UI (an earlier run
-  in ``build/runs/final_ffh``, whose folder the run below reused). The floor is now
+  top of the amplifier's range (1.08 V), held the window at 0.797 UI (an earlier cut
+  at ff, 125 C, not committed). The floor is now
   3 uA through 2u/2u devices, and the amplifier's loads are 8u/1u.
 
 The table gives the line window at early 0 and late 3, as the mean of an isolated
@@ -1507,7 +1511,8 @@ same deck, and the lock's state before the data. Settling is the last exit of th
 main early line's bias from a band of 1 % round its final value, from the end of
 power-down. The supply column is the lock's own current, without the bias that it
 delivers to the main lines. Every figure is from the ``window_lock`` bench (schematic,
-one transient of 530 ns a point, runs ``build/runs/final_*``).
+one transient of 530 ns a point, on the block of commit e8041be, which records the runs, as
+listed in the attempts on row boost_max).
 
 =================  =========  ============  ==================  ===================  ========  ======
 Point              Bias (uA)  Late 3, lock  Late 3, bias block  Late 2, 1, 0, lock   Settling  Supply
@@ -1573,7 +1578,8 @@ PMOS now ties the P-gate node to VDD and a 1u NMOS the N-gate node to ground whi
 enable is low, so the stacks cannot conduct. The held gates then move by 37 mV or less over
 the 1010 run, and the gate-window measures of that copy find no crossing. The floating nodes
 also stopped the pe_cur 0 operating point of the ``txdc`` bench at ss, -40 C on a time step
-too small (run ``txdc_en_slow``), because the bench guides every setting with the node
+too small (a first cut, not committed, recorded at commit 6434fb7), because the bench guides
+every setting with the node
 levels of pe_cur 3. With the ties every ``txdc`` run converges.
 
 Link-model gate runs at pe_cur 0
@@ -2389,10 +2395,10 @@ The inverter and the pass gate at the input do not cancel one another, and their
 set by the inverter's NMOS width. At 2u/2u, balanced in scratch decks that drive the last
 stage's driver from ideal 40 ps edges, the replica still added 7.3, 9.6 and 7.6 ps of
 edge part in the lane at typical, slow and fast, because the lane's serial edges are
-slower. The figures come from the pattern decks of runs duty_typ, duty_slow and duty_fast
-under build/runs, run again with every node of the path saved (schematic, 31 bits of each
-word, both words averaged, scratch folder build/runs/lanep). The next table gives the edge
-part at the serial net, the mean of dp and dn, and the pads.
+slower. The figures come from the pattern decks of the ``duty`` runs of that first cut at
+the three corners, run again with every node of the path saved (schematic, 31 bits of each
+word, both words averaged, not committed, recorded at commit ecfb2a8). The next table gives
+the edge part at the serial net, the mean of dp and dn, and the pads.
 
 =========  =========  ==========  ========  ===============
 Corner     Serial ps  dp, dn ps   Pads ps   Pads less dp, dn
@@ -2409,9 +2415,10 @@ is then the best that the main path can do, and with the clock parts of these ru
 duty leaves it +0.5 to +2.9 ps.
 The inverter's NMOS was cut to 1.6u, tuned in scratch decks that drive the driver with the
 lane's own y_n waveform at each corner, where the replica then adds +0.5, +2.5 and +1.7 ps.
-The next table gives the ``duty`` bench at the kept code with the leg at 26 units (runs
-duty_typ2, duty_slow2 and duty_fast2 under build/runs) and at 28 units (runs duty_typ3,
-duty_slow3 and duty_fast3).
+The next table gives the ``duty`` bench at the kept code with the leg at 26 units (not
+committed) and at 28 units (the circuits of commit ecfb2a8), each run as
+``signoff sim -j 1 --samples 0 signoff/aalspur.toml duty --corner CORNER`` and recorded at
+commit ecfb2a8.
 
 =========  ====  =====  ==============  =============  ============
 Corner     Code  Leg    width_diff ps   Clock part ps  Edge part ps
@@ -2449,10 +2456,11 @@ At ss, -40 C the tail Vds was 0.1605 V with 26 units and is 0.1601 V with 28, ag
 Its cause was not probed.
 
 The ``dly`` bench (schematic, isolated edges behind a 2u/4u inverter and 30 fF) gives the
-alignment below. The figures after the change come from runs dly_typ3, dly_slow3 and
-dly_fast3 under build/runs. Those before it come from run dly_typ_before at typical and, at
-the other corners, from the bench's own deck run again with the former cell (scratch
-folder build/runs/dlyold). Window less
+alignment below. The figures after the change come from the ``dly`` bench at the three
+corners on the circuits of commit ecfb2a8. Those before it come from the same bench at
+typical on the circuits of commit ea92b0f and, at the other corners, from the bench's own
+deck run again with the former cell (scratch runs, not committed). All are recorded at
+commit ecfb2a8. Window less
 main is gate_open_ps_e0 less the mean of rep_rise_ps and rep_fall_ps.
 
 =================  ======  ======  ======  ======  ======  ======
@@ -2479,8 +2487,9 @@ Each output alone keeps part of the inverter's and the pass gate's rise and fall
 difference, so dp leads dn by up to 9 ps on one edge and lags on the other, which dp - dn
 does not see. The replica draws 130 uA more, about 0.06 pJ a bit at typical.
 
-Row duty_mismatch is still missed. The eight samples at typical (run build/runs/duty_mc,
-``--samples 8``) read 5.7 to 14.9 ps against 8.5 to 43.9 ps before the change, and three
+Row duty_mismatch is still missed. The eight samples at typical (``duty`` bench with
+``--samples 8`` on the circuits of commit ecfb2a8) read 5.7 to 14.9 ps against 8.5 to 43.9
+ps before the change, and three
 exceed 12 ps (13.6, 13.8 and 14.9 ps). Their edge parts span -10.8 to +9.2 ps and their
 clock parts -8.6 to +3.8 ps, at kept codes 11 to 19. In dp - dn a mismatch between the
 two lines is halved, but each line's starved stage still turns a few millivolts of
@@ -2606,8 +2615,9 @@ temperature ranges allow the other combinations as well, and the kit's resistor 
 capacitor corners vary independently of the transistor corner. Each block's shortest
 configured bench was therefore run once at four crossings by ``make crossed``, outside CI.
 The target runs ``signoff sim`` on ``benches/crossed.toml``, which includes the sign-off
-configuration and adds the two passive corners, and keeps each run in
-``build/crossed/CROSSING/BENCH``. Unless a reference run is named, every figure in this
+configuration and adds the two passive corners. This pass ran on the circuits of commit
+60a6490, which records it, and the second pass below on those of commit 70a29fc, recorded
+at commit 1e7f759. Unless a reference run is named, every figure in this
 section comes from those runs (schematic, no extraction, no mismatch samples), and the
 deck header of every run was checked against its crossing.
 
@@ -2774,9 +2784,9 @@ list, so CI holds them at -40 C alone at the fast corner. Which device of the co
 path sets the imbalance was not probed. Not fixed.
 
 Since mended in ckgen (see Output drivers unbalanced at ff and 125 C in chapter 3), after
-which the ``dcc`` run at ff, 1.26 V, 125 C, bcs reads 0.691 ps (run
-``build/runs/dcc_fast_temps``), the fast, hot, low crossing 0.672 ps (run
-``build/runs/dcc_fast_hot_low``) and ff, wcs 0.717 ps (run ``build/runs/dcc_ff_wcs``).
+which the ``dcc`` run at ff, 1.26 V, 125 C, bcs reads 0.691 ps (the fast corner at 125 C),
+the fast, hot, low crossing 0.672 ps and ff, wcs 0.717 ps (both on
+``benches/crossed.toml``), all on the circuits of commit cd87f4b, which records them.
 
 Corrector reach down at ff and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2787,7 +2797,8 @@ resistors moves the reach by about 13 ps. That point lies inside the specificati
 range but outside the locked corners and the four crossings. Not fixed.
 
 Since mended in the corrector (see Reach down at ff and 125 C in chapter 3), after which
-the same point reads 81.97 ps (run ``build/runs/dcc_fast_temps``).
+the same point reads 81.97 ps (the fast corner at 125 C, on the circuits of commit
+cd87f4b).
 
 Known misses at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -8,12 +8,13 @@ out of a settled run, over that run's settled level, so an emphasis window short
 about 0.75 UI at the pad loses boost. Every figure below is from the ``txdc`` bench
 (schematic, one emphasis pattern per pe_cur setting into the 24-inch channel), run as
 
-``signoff sim -j 1 --samples 0 signoff/aalspur.toml txdc --corner CORNER --out build/window/RUN``
+``signoff sim -j 1 --samples 0 signoff/aalspur.toml txdc --corner CORNER``
 
 with ``--at temp=-40,125`` from attempt 2 on, since the corners' own temperatures are
 one of those two. The bench takes its window codes from the 24-inch preset of the preset
-package. Each attempt is kept with what was changed, the figures reached and the run.
-The row stays open in ``signoff/pending``.
+package. Each attempt is kept with what was changed, the figures reached and the commit
+of its runs. Where the tree that was run is not a commit, the attempt says so and names
+the commit that records it. The row stays open in ``signoff/pending``.
 
 1. Window codes from the preset package
 =======================================
@@ -21,7 +22,9 @@ The row stays open in ``signoff/pending``.
 The bench had its own codes (early 1, late 2). It now reads the 24-inch preset of the
 package, which holds early 0 and late 3 in the working tree at this time (early 1 and
 late 2 at the last commit). Nothing in the circuits was changed, and early 1 with late 2
-was not run again. Runs ``build/window/base_fast`` and ``build/window/base_slow``.
+was not run again. The runs, at the fast and slow corners, are recorded at commit 0c1ce6b.
+Their tree was not a commit: the circuits of commit 19ec383, the bench of commit 0c1ce6b
+and the preset that commit d108b0d later committed.
 
 =============  ==========  ==================
 Point          boost3      Tail Vds
@@ -43,8 +46,9 @@ since the gate windows of these codes run past one UI at the slow corner.
 The two-high stacks that release the dummies once a window gate has opened were
 widened, the PMOS pull-ups of steer_p from 8u to 24u and the NMOS pull-downs of steer_n
 from 3u to 9u, so the dummies let go of the tails sooner after the window opens. The
-order is kept, because each release still waits for a window gate. Runs
-``build/window/steer_fast`` and ``build/window/steer_slow``.
+order is kept, because each release still waits for a window gate. The runs, at the
+fast and slow corners, are recorded at commit 0c1ce6b. The wider steer_n pull-downs were
+not committed.
 
 =============  ==========  ==================
 Point          boost3      Tail Vds
@@ -64,8 +68,9 @@ itself only at threshold while the two window gates of the pulse cross.
 ==========================================
 
 The steer_n pull-downs went back to 3u and the steer_p pull-ups stayed at 24u. This is
-the state left in the circuits. Runs ``build/window/steerp_fast`` and
-``build/window/steerp_slow``.
+the state left in the circuits. The runs, at the fast and slow corners, are recorded at
+commit 0c1ce6b, which holds their circuits and bench. Their preset, early 0 and late 3, was
+committed at d108b0d, so that commit's tree is the one run.
 
 =============  ==========  ==================
 Point          boost3      Tail Vds
@@ -111,7 +116,8 @@ twice the MOS load that code's late delay spans 286 ps from fast to slow against
 before. Removing a stage gained little, because the early line's one stage already spans
 120 ps between the corners and the window is the difference of the two lines. A window
 that tracks needs early and late lines of the same stages and load, with the codes set
-by current alone. The late line was left as drawn.
+by current alone. The late line was left as drawn. The scratch decks were not committed,
+and the attempt is recorded at commit 0c1ce6b.
 
 5. Matched lines, buffered window gates and steering from the window
 =====================================================================
@@ -127,11 +133,12 @@ and closed through narrow parallel ones, so that two windows of one bridge
 overlap where d_e and d_l change together. The lines took a new reference from
 the bias block, the gate-source voltage of a 10u/1u NMOS over 12.5 kohm of rppd,
 in place of the bandgap unit. Late legs of 30, 25, 21 and 18 units were run
-first (run ``build/runs/txdc_fast_l18``), then 27, 22, 18 and 16 units (run
-``build/runs/txdc_fast``, whose folder attempt 6 reused), both at early 0 and late 3,
-as
+first, then 27, 22, 18 and 16 units, both at early 0 and late 3, as
 
-``signoff sim -j 2 --samples 0 signoff/aalspur.toml txdc --corner fast --out build/runs/RUN``
+``signoff sim -j 2 --samples 0 signoff/aalspur.toml txdc --corner fast``
+
+The cells of this attempt were not committed, and the runs are recorded at commit
+5012b83.
 
 =====================  ==========  ==========  ==================
 Point                  Late legs   boost3      Tail Vds
@@ -144,14 +151,12 @@ ss, -40 C              27 to 16    3.80 dB     0.060 V
 ss, 125 C              27 to 16    3.51 dB     0.056 V
 =====================  ==========  ==========  ==================
 
-The ``txdc`` bench could not be run at the slow corner (the folder of that run,
-``build/runs/txdc_slow``, was reused by attempt 6). The four stages put the pad about 1.2 ns behind the serial data at ss, -40 C,
-so the last boosted window of the pe_cur 0 to 2 patterns, which end four bits
-after their last transition, reached past the end of the run. The slow rows
-above are scratch runs of the bench's own pe_cur 3 run (``txdc.emphasis``, 130
-bits) at the slow process with the kit's corner libraries, in
-``build/runs/scratch/fin_ss_*``. Widening the release edges of the steering
-inverters gave 3.83 dB and 0.060 V at ss, -40 C.
+The ``txdc`` bench could not be run at the slow corner. The four stages put the pad about 1.2
+ns behind the serial data at ss, -40 C, so the last boosted window of the pe_cur 0 to 2
+patterns, which end four bits after their last transition, reached past the end of the run. The
+slow rows above are scratch runs of the bench's own pe_cur 3 run (``txdc.emphasis``, 130 bits)
+at the slow process with the kit's corner libraries, not committed. Widening the release edges
+of the steering inverters gave 3.83 dB and 0.060 V at ss, -40 C.
 
 The fast corner gained 1.1 to 1.3 dB, and boost0 stayed at -0.76 and -0.79 dB
 there. The slow corner lost 1.9 to 2.0 dB against attempt 3, and the N emphasis
@@ -164,8 +169,8 @@ boost at the slow corner. The matched lines did track the process: with a fixed
 20 uA bias the line window at late 3 was 0.844 UI at ff, -40 C and 0.892 UI at
 ss, 125 C. They did not track the temperature (1.381 UI at ss, -40 C and 0.659 UI
 at ff, 125 C), and the new reference brought ss, -40 C only to 0.955 UI against
-0.646 UI at ff, -40 C. None of this attempt was kept. The circuits are as in
-attempt 3, and the cells of this attempt are kept in ``build/runs/tried``.
+0.646 UI at ff, -40 C. None of this attempt was kept, and the circuits are as in
+attempt 3.
 
 6. Replica rising edge held back
 ================================
@@ -175,8 +180,10 @@ bench (with the lines fed from the bias block) showed that a rising data edge op
 the window later against the main path than a falling one, by 11.8 ps at the fast
 corner and 32.2 ps at the slow corner (``align_rf_ps_e0``). A 1.5u pull-up in place of
 4u in the replica's first gate-delay inverter turned this into -15.4 and -19.1 ps
-(scratch ``dly`` runs), and 2.5u, between the two, was run in the ``txdc`` bench
-(runs ``build/runs/txdc_fast`` and ``build/runs/txdc_slow``, early 0, late 3).
+(scratch ``dly`` runs), and 2.5u, between the two, was run in the ``txdc`` bench at the
+fast and slow corners (early 0, late 3). The ``dly`` figures come from the bench of commit
+5012b83. The ``txdc`` runs took the circuits of commit 9ab810a with the 2.5u pull-up, which
+was not committed, and they are recorded at commit 5012b83.
 
 =============  ==========  ==================  ==========
 Point          boost3      Tail Vds            boost0
@@ -205,10 +212,10 @@ late codes 3, 2, 1 and 0 after 450 ns of lock. A second copy of the lines in the
 deck takes the bias block's 20 uA, as in the lane. Every figure is schematic, one
 transient of 530 ns a point, run as
 
-``signoff sim -j 1 --samples 0 signoff/aalspur.toml window_lock --corner CORNER --at temp=T --out build/runs/RUN``
+``signoff sim -j 1 --samples 0 signoff/aalspur.toml window_lock --corner CORNER --at temp=T``
 
-with ``--at vdd=1.14`` added for the last row (runs ``build/runs/final_typ``,
-``final_ffc``, ``final_ffh``, ``final_ssc``, ``final_ssh`` and ``final_ffl``).
+with ``--at vdd=1.14`` added for the last row, on the block and bench of commit e8041be,
+which records them.
 The table gives the line window at late 3 (mean of an isolated rising and falling
 edge) on the bias block and on the lock, the lock's detector reading, its bias and
 its settling from the end of power-down to within 1 % of the final bias.
@@ -224,15 +231,15 @@ ss, 125 C          0.981 UI            0.949 UI      0.923 UI  20.0 uA  225 ns
 ff, 1.14 V, 125 C  0.653 UI            0.912 UI      0.837 UI  7.3 uA   191 ns
 =================  ==================  ============  ========  =======  ========
 
-The window at late 3 stays within 0.88 to 0.95 UI at every point, against
-0.59 to 1.07 UI on the bias block, and below 1 UI at the slow corner at both
-temperatures. The divider that sets the target was chosen from the typical run of an
-earlier cut, and the lock settles in 178 to 307 ns. The block draws 0.51 to 0.58 mA
-of its own, and each run took 550 to 590 CPU seconds. The earlier cuts of the block, with their failures, are in the design notes
-(Line bias locked to the clock period). The ``txdc`` bench was not run. The gate
-windows of the ``dly`` bench run 0.11 to 0.22 UI longer than the line window (design
-notes, Window above one UI at the slow corner), so the one-bit pulse at the slow
-corner may still need a lower target once the block is in the transmitter.
+The window at late 3 stays within 0.88 to 0.95 UI at every point, against 0.59 to 1.07 UI on
+the bias block, and below 1 UI at the slow corner at both temperatures. The divider that sets
+the target was chosen from the typical run of an earlier cut, and the lock settles in 178 to
+307 ns. The block draws 0.51 to 0.58 mA of its own, and each run took 550 to 590 CPU seconds.
+The earlier cuts of the block, with their failures, are in the design notes (Line bias locked
+to the clock period). The ``txdc`` bench was not run. The gate windows of the ``dly`` bench run
+0.11 to 0.22 UI longer than the line window (design notes, Window above one UI at the slow
+corner), so the one-bit pulse at the slow corner may still need a lower target once the block
+is in the transmitter.
 
 Next
 ====

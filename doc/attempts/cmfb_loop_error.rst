@@ -7,13 +7,14 @@ The row holds the sensed common mode less the reference, in steady state, within
 level and the voltage that the trim gate needs, over the amplifier's gain. Every figure
 below is schematic, small-signal and steady data, from runs made as
 
-``signoff sim -j 1 --samples 0 signoff/aalspur.toml cmfb_loop --corner CORNER --out build/runs/RUN``
+``signoff sim -j 1 --samples 0 signoff/aalspur.toml cmfb_loop --corner CORNER``
 
 and, for the crossings, as
 
-``signoff sim -j 1 --samples 0 benches/crossed.toml cmfb_loop CROSSING --out build/runs/RUN``
+``signoff sim -j 1 --samples 0 benches/crossed.toml cmfb_loop CROSSING``
 
-with the crossing options of ``make crossed``. A run of both temperatures takes about 27 s of
+with the crossing options of ``make crossed``. Every attempt is recorded at commit 6f40f6b,
+and each names the circuits that its runs took. A run of both temperatures takes about 27 s of
 CPU. Sizes were first screened in a scratch deck that holds the bias block and the amplifier
 alone, sweeps vcm_sense about vref at each point's corner and reads the input at which the
 output reaches the trim gate voltage of the closed-loop run. At the starting point the screen
@@ -22,9 +23,8 @@ gave every bench figure to within 0.01 mV.
 1. Starting point
 =================
 The amplifier is an NMOS pair (8u/8u) with a PMOS mirror load (10u/4u) and an NMOS tail
-(16u/1u) mirrored from a diode on the bias block's 20 uA. Runs ``base_slow``,
-``base_typical`` and ``base_fast``, and for the crossings ``base_ss_bcs``,
-``base_fast_hot_low`` and ``base_ff_wcs``:
+(16u/1u) mirrored from a diode on the bias block's 20 uA. The runs at the three corners
+and at three crossings took the circuits of commit ea92b0f and gave the figures below.
 
 ==================  ==========  ============  ==========  ============
 Point               Error (mV)  Margin (deg)  vcmfb (V)   Balanced (V)
@@ -56,8 +56,8 @@ tail current raised the balanced level by 0.1 to 0.2 V and pushed ff, 125 C to -
 at ss, -40 C, against 248 and 319 for a PMOS of the same size, so the gain of an NMOS pair
 stays near 30 to 50 whatever its size.
 
-The best of the sweep was a 4u/14u pair with a 10u/6u load. Runs ``c3_slow``, ``c3_typical``
-and ``c3_fast``:
+The best of the sweep was a 4u/14u pair with a 10u/6u load, which was not committed. The
+runs at the three corners gave the figures below.
 
 ==========  ==========  ============
 Point       Error (mV)  Margin (deg)
@@ -87,7 +87,8 @@ leaves little room at 1.14 V: an 8u/1u device needs 0.51 V of Vsg at 4 uA at ss,
 diode side, so vcmfb still rises with vcm_sense.
 
 The first cut (64u/1u pair, eight fingers, n-well on the common source, 2u/4u NMOS load,
-compensation unchanged) gave, in runs ``p1_slow`` and ``p1_fast``:
+compensation unchanged, not committed) gave the figures below at the slow and fast
+corners.
 
 ==========  ==========  ============  =========
 Point       Error (mV)  Margin (deg)  Unity MHz
@@ -103,15 +104,15 @@ the reference-side device had 0.09 V of Vsd at the 0.84 V output and was in trio
 the n-well to VDD raises the pair's Vsg through the body effect, most where the common
 source is lowest, and a 2u length raises it further. The screen then gave 4.1 mV, and a
 2u/6u load 2.7 mV. With this amplifier the loop crossed unity at 7.8 MHz at ss, -40 C with
-47.8 degrees of margin (run ``f1_slow``), because the pair's gm is two to three times the
+47.8 degrees of margin, because the pair's gm is two to three times the
 old one. The zero resistor was shortened from 96u to 64u (about 16.5 kohm) and the capacitor
 widened from 70u x 70u to 85u x 85u (about 10.8 pF), which keeps the zero near 0.9 MHz and
 brings the crossing down to 5.9 MHz. At ss, -40 C an 80u resistor with the old capacitor
-gave 52.2 degrees, the 64u resistor 55.5 degrees, and with the wider capacitor 58.4 degrees
-(runs ``rc_80u_70u``, ``rc_64u_70u`` and ``rc_64u_85u``).
+gave 52.2 degrees, the 64u resistor 55.5 degrees, and with the wider capacitor 58.4 degrees.
+These intermediate sizes were not committed.
 
-The final sizes give the following (runs ``loop_slow``, ``loop_typical`` and
-``loop_fast``, then ``ss_bcs``, ``slow_cold``, ``fast_hot_low`` and ``ff_wcs``):
+The final sizes, those of commit 6f40f6b, give the following at the three corners and at
+four crossings.
 
 ==================  ==========  ============  =========  ============  ==========
 Point               Error (mV)  Margin (deg)  Unity MHz  DC gain (dB)  vcmfb (V)
@@ -130,12 +131,14 @@ ff, wcs, 125 C      -1.20       74.2          2.47       42.8          0.511
 The row is met at every point, and so is cmfb_phase_margin. Every run crossed unity once,
 and above 20 MHz the loop gain stays at -15.4 dB or below (-21.5 dB before).
 
-In a clean-clone CI run with this amplifier the ``lane`` bench at the fast corner stopped in
-its block runs, because responses of the link model had not settled: the second aggressor
-step moved 1.35 % over its last 8 UI of 48, and with 96 UI the falling-edge term of the
-committed preset moved 1.05 % over its last 8 UI of 96 UI, both against 1 %. The same
+In a clean-clone CI run with this amplifier, on a tree before commit 3259f7b lengthened the
+aggressor steps, the ``lane`` bench at the fast corner stopped in its block runs, because
+responses of the link model had not settled: the second aggressor step moved 1.35 % over its
+last 8 UI of 48, and with 96 UI (commit 3259f7b) the falling-edge term of the committed
+preset moved 1.05 % over its last 8 UI of 96 UI, both against 1 %. The same
 aggressor deck with the NMOS-pair amplifier read 0.91 %. The common-mode loop sets the
 differential level through the main N tail, so the faster loop leaves a larger tail in every
-response. The amplifier was taken out, and the cell is the NMOS pair of item 1 again. A
+response. The amplifier was taken out at commit 23d7254, and the cell is the NMOS pair of
+item 1 again. A
 PMOS pair with a larger compensation capacitor, which would keep the former crossing near
 1.4 to 4.4 MHz, is the next step. The row stays open in ``signoff/pending``.

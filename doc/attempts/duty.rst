@@ -9,7 +9,8 @@ words of 31 bits, widths over 18 whole bits) splits the difference into a clock 
 which changes sign with the word, and an edge part, which does not. Before the attempts
 below the bench read 40.8 ps at typical, 54.1 ps at the slow corner and 14.1 ps at the fast
 corner, with edge parts of 38 and 49 ps at typical and slow, and 4 to 75 ps over the samples.
-Each attempt is kept with what was changed, the figure reached and the run that gave it.
+Each attempt is kept with what was changed, the figure reached and the command and commit
+of the run that gave it.
 Row duty is met since attempt 3, and row duty_mismatch stays open in ``signoff/pending``.
 
 1. Last serialiser stage rebalanced
@@ -20,16 +21,16 @@ every corner (see Rise and fall delays of the last stage, in the design notes). 
 serial net's share of the edge part went from +17.4, +22.9 and +7.1 ps to +1.2, -0.2 and
 -1.4 ps at typical, slow and fast (scratch decks cut from the bench's pattern deck). The
 ``duty`` bench at typical then read an edge part of 13.7 ps and width_diff_ps 17.6 ps
-(run ``duty_typ_after``, ``signoff sim signoff/aalspur.toml duty --corner typical -j 1
---samples 0``). The slow and fast corners and the samples were not run before the CI run.
-The change is kept.
+(``signoff sim signoff/aalspur.toml duty --corner typical -j 1 --samples 0`` on the circuits
+of commit 169e8c1, recorded at commit 313170c). The slow and fast corners and the samples
+were not run before the CI run. The change is kept.
 
 2. Matched four-stage delay lines
 =================================
 Four matched starved stages in the replica, early and late lines, tried for the emphasis
 window (attempt 5 on row boost_max), brought the lines' own rise and fall difference to 3 to
 11 ps, but cost 2 dB of boost at the slow corner and were not kept. The duty bench was not
-run on them.
+run on them. The lines were not committed, and the attempt is recorded at commit 313170c.
 
 3. Complementary main-path lines
 ================================
@@ -40,19 +41,18 @@ pre stage and an output inverter. On every data edge one line's ramp rises while
 other's falls, so the starved stage's rise and fall difference no longer reaches
 dp - dn (see Complementary lines in the main-path delay, in the design notes).
 
-With the input inverter at 2u/2u, balanced in scratch decks that drive the last stage's
-driver from ideal 40 ps edges, and the leg at 26 units, the ``duty`` bench read 3.85 ps at
-typical, 18.67 ps at the slow corner and 4.90 ps at the fast corner (runs
-``build/runs/duty_typ``, ``build/runs/duty_slow`` and ``build/runs/duty_fast``). Pattern decks
+Every run of this attempt is recorded at commit ecfb2a8. With the input inverter at 2u/2u,
+balanced in scratch decks that drive the last stage's driver from ideal 40 ps edges, and the
+leg at 26 units (not committed), the ``duty`` bench read 3.85 ps at typical, 18.67 ps at the
+slow corner and 4.90 ps at the fast corner. Pattern decks
 of those runs with every node of the path saved showed that the replica still added 7 to
 10 ps of edge part in the lane, where the serial edges are slower than in the scratch
 decks. The inverter's NMOS was cut to 1.6u, tuned in scratch decks that drive the driver
-with the lane's own y_n waveform at each corner, which gave 7.80, 7.28 and 9.37 ps (runs
-``duty_typ2``, ``duty_slow2`` and ``duty_fast2``). The leg then went to 28 units to keep
-boost3 of the ``txdc`` bench at its former value, and the bench read the figures below
-(runs ``build/runs/duty_typ3``, ``build/runs/duty_slow3`` and ``build/runs/duty_fast3``, each
+with the lane's own y_n waveform at each corner, which gave 7.80, 7.28 and 9.37 ps (not
+committed). The leg then went to 28 units to keep boost3 of the ``txdc`` bench at its former
+value, and the bench read the figures below (each
 ``signoff sim -j 1 --samples 0 signoff/aalspur.toml duty --corner CORNER``, schematic,
-62 bits of the lane).
+62 bits of the lane, on the circuits of commit ecfb2a8).
 
 The next table gives width_diff_ps with its clock and edge parts at the kept code, before
 the change and after it. The slow and fast figures before the change are those of the
@@ -66,11 +66,12 @@ Slow       13    30.3        8.30       -3.39      not run       +4.91
 Fast       18    3.7         8.43       -0.33      not run       -8.10
 =========  ====  ==========  =========  =========  ============  ============
 
-Row duty is met at the three corners. Row duty_mismatch is not. Its eight samples
-(``--samples 8 --corner typical -j 2``, run ``build/runs/duty_mc``) read 5.7 to 14.9 ps
-against 8.5 to 43.9 ps before, with three samples above 12 ps. The change is kept. The
-clean-clone CI run that followed, with the window gates held closed at pe_cur 0 as well,
-read 6.8, 7.9 and 8.8 ps at typical, slow and fast and 4.2 to 15.4 ps over the samples.
+Row duty is met at the three corners. Row duty_mismatch is not. Its eight samples (``--samples
+8 --corner typical -j 2``, on the same circuits) read 5.7 to 14.9 ps against 8.5 to 43.9 ps
+before, with three samples above 12 ps. The change is kept. The clean-clone CI run that
+followed, at commit 23d7254 (recorded at commit fcb8cf6), with the window gates held closed at
+pe_cur 0 as well, read 6.8, 7.9 and 8.8 ps at typical, slow and fast and 4.2 to 15.4 ps over
+the samples.
 
 Next
 ====

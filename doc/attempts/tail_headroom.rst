@@ -7,13 +7,14 @@ boosted bit at pe_cur 3, crossing included, at -40 and 125 C. The window of each
 0.5 UI before its pad crossing and closes 0.25 UI after the bit. Every figure below is from
 schematic runs into the 24-inch channel, run as
 
-``signoff sim signoff/aalspur.toml txdc --corner CORNER --at temp=-40,125 -j 2 --samples 0 --out build/runs/RUN``
+``signoff sim signoff/aalspur.toml txdc --corner CORNER --at temp=-40,125 -j 2 --samples 0``
 
 or from a scratch copy of the ``txdc`` pe_cur 3 deck with a shorter pattern (12 zeros, 8 ones,
-the bench's 14 mixed bits and 6 zeros, 40 bits at ss, 1.14 V, -40 C), which probes the
-window gates and the steering drives as well. The bench takes early 0 and late 3 from the
-preset package. Earlier work on the same dips is in the design notes (Emphasis handover
-gap, Make-before-break steering, Emphasis tails collapse at a one-bit pulse).
+the bench's 14 mixed bits and 6 zeros, 40 bits at ss, 1.14 V, -40 C), which probes the window
+gates and the steering drives as well, which was not committed. The bench takes early 0 and
+late 3 from the preset package. Every attempt is recorded at commit 08c5c4a, and each names the
+circuits that its runs took. Earlier work on the same dips is in the design notes (Emphasis
+handover gap, Make-before-break steering, Emphasis tails collapse at a one-bit pulse).
 
 1. Starting point
 =================
@@ -23,9 +24,9 @@ of the first transition opens the second one, so all four window gates of a brid
 or high together for about 90 ps at ss, -40 C. The steering drives turn the dummies on only
 after the closing gate has crossed the threshold of their idle-switch input, so the tails have
 no path. The N emphasis tails fall from 0.25 V to 0.043 V, and the P tails reach 0.12 V of
-Vsd at an earlier single bit. Run ``txdc_slow0`` (with an amplifier that later latched at
-ss, -40 C, so only the 125 C point counts): 0.105 V at ss, 125 C. The scratch deck gives
-0.043 V at -40 C.
+Vsd at an earlier single bit. The ``txdc`` bench at the slow corner, on the circuits of
+commit 9ab810a with an amplifier that later latched at ss, -40 C (so only the 125 C point
+counts), gives 0.105 V at ss, 125 C. The scratch deck gives 0.043 V at -40 C.
 
 2. Capacitor between the tail nodes, unswitched
 ===============================================
@@ -49,8 +50,9 @@ loss that already sets boost_off, so it was not run in the bench.
 ==========================================
 An NMOS switch (20u and 40u, gated by pe0 and pe1) puts each capacitor between the N tail
 and the capacitor's low plate, so the capacitor floats at the settings that leave its
-bridge off. With 1.0 pF and 2.1 pF the scratch deck gave 0.154 V. Run ``txdc_hold1``
-(slow corner, then run ``txdc_ns1`` with the same circuits and the guided operating point):
+bridge off. With 1.0 pF and 2.1 pF the scratch deck gave 0.154 V. The ``txdc`` bench at the
+slow corner, run twice on the same circuits (the second time with the guided operating
+point), gave the figures below. These capacitors were not committed.
 
 =============  ==========  ==========  ==========  ==========  =========
 Point          Tail Vds    boost0      boost1      boost3      swing
@@ -66,8 +68,9 @@ Against the circuit without capacitors, boost0 moved by less than 0.02 dB, boost
 =============================
 1.4 pF and 2.9 pF (31u and 44u squares) gave 0.160 V in the scratch deck. The in-window
 level of the N tails is itself only 0.19 to 0.22 V at ss, -40 C after a boosted low pad,
-so a larger capacitor buys little more. Runs ``txdc_slow_h44``, ``txdc_typ_h44`` and
-``txdc_fast_h44`` (swing in mVppd):
+so a larger capacitor buys little more. The ``txdc`` bench at the three corners gave the
+figures below (swing in mVppd). Its circuits were those of commit 08c5c4a without that
+commit's pre-driver loads, which came afterwards.
 
 =============  ==========  ==========  ==========  ==========
 Point          Tail Vds    boost0      boost3      swing
@@ -93,7 +96,7 @@ comparable with the capacitor's 35 ohm over a 100 ps gap. Not kept.
 Attempt 4 is the state left in the output stage. The pre-driver's load resistors were raised
 afterwards for its current budget, which lowers its N crossing. With both changes the row reads
 0.161 and 0.172 V at the slow corner, 0.207 and 0.229 V at typical and 0.242 and 0.256 V at the
-fast corner (runs ``txdc_pd2_slow``, ``txdc_pd_typical`` and ``txdc_pd_fast``), where the
+fast corner (``txdc`` at the three corners on the circuits of commit 08c5c4a), where the
 typical and fast minimum is now the main N tail at the crossing. The row is met at every point
 run, with 11 mV of margin at ss, -40 C. The gap itself is set by the window timing, so more
 margin returns once the slow corner's windows stay below one UI.
