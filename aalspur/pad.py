@@ -370,6 +370,23 @@ def return_loss(impedance, reference=100.0):
         return -20 * np.log10(gamma)
 
 
+def port_impedance(voltage, source=1.0, reference=100.0):
+    """Impedance behind a port from its voltage, driven by a source through the reference.
+
+    The port voltage is source * Z / (Z + reference). A voltage equal to the source (an
+    open port) or one that is not finite fails.
+    """
+    voltage = np.asarray(voltage, dtype=complex)
+    if not np.all(np.isfinite(voltage)):
+        raise PadError("a port voltage is not finite")
+    if source == 0 or reference <= 0:
+        raise PadError("a port needs a non-zero source and a positive reference")
+    remainder = source - voltage
+    if np.any(np.abs(remainder) <= 1e-12 * abs(source)):
+        raise PadError("a port voltage equals its source, an open port")
+    return reference * voltage / remainder
+
+
 def worst_return_loss(frequency, impedance, band, reference=100.0):
     """Lowest return loss over a band that the sweep must cover, its frequency and |Z| at the bottom."""
     frequency = np.asarray(frequency, dtype=float)

@@ -224,8 +224,10 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - The drawn stage's own bench has no CMFB loop, so a 2 % tail mismatch drives the pads to a
        rail.
      - Serious
-     - The bench holds txdrv alone, each pad loaded by 50 ohm to a VDD/2 source.
-     - Bench ``txdrv_rl`` of the output stage's configuration (*later*, with the layout).
+     - The bench holds txdrv alone, each pad loaded by 50 ohm to a VDD/2 source, and those
+       loads are the measurement port's reference.
+     - Row ``drawn_return_loss`` by bench ``txdrv_rl`` of ``signoff/txdrv.toml``, on the schematic
+       until the stage is drawn (*open*).
    * - C3
      - A truncated mean of two flip codes that differ by an odd count leaves the kept code 1.5
        steps from the balance.

@@ -354,6 +354,29 @@ def test_return_loss_garbled_arrays_fail():
         pad.worst_return_loss(frequency, impedance[:-1], (10e6, 1.25e9))
 
 
+@pytest.mark.parametrize("voltage, expected", [(0.5, 100.0), (1 / 3, 50.0), (2 / 3, 200.0),
+                                               (0.25, 100.0 / 3)])
+def test_port_impedance_of_known_voltages(voltage, expected):
+    assert pad.port_impedance(voltage) == pytest.approx(expected, rel=1e-12)
+
+
+def test_port_impedance_of_a_complex_load_and_source():
+    impedance = np.array([100.0 / (1 + 1j), 40.0 - 25.0j, 250.0 + 80.0j])
+    voltage = 2.0 * impedance / (impedance + 100.0)
+    assert pad.port_impedance(voltage, source=2.0) == pytest.approx(impedance, rel=1e-12)
+    assert pad.port_impedance(voltage / 2) == pytest.approx(impedance, rel=1e-12)
+    assert pad.port_impedance(voltage) != pytest.approx(impedance, rel=0.1)
+
+
+def test_port_impedance_of_an_open_or_bad_port_fails():
+    with pytest.raises(pad.PadError, match="open port"):
+        pad.port_impedance(np.array([0.5, 1.0]))
+    with pytest.raises(pad.PadError, match="not finite"):
+        pad.port_impedance(np.array([0.5, np.nan]))
+    with pytest.raises(pad.PadError):
+        pad.port_impedance(0.5, source=0.0)
+
+
 def test_impedance_file_reads_its_known_value():
     frequency, impedance = pad.read_impedance(CASES / "zdiff_rc.txt")
     loss, where, _ = pad.worst_return_loss(frequency, impedance, (10e6, 1.25e9))
