@@ -71,6 +71,15 @@ from the channel generator (`make channel-plot`).
 
 ![Channel loss and crosstalk](doc/img/channel_loss.png)
 
+The output stage has a configuration of its own, `signoff/txdrv.toml`, whose single row is the
+differential return loss of txdrv alone (at least 12 dB up to 1.25 GHz, 200 fF pads). Its bench
+`txdrv_rl` drives the stage from bench sources and uses each pad's 50 Ω load to VDD/2 as the
+measurement port's reference. Until the stage is drawn the row runs on the schematic, and
+`signoff run -j 1 signoff/txdrv.toml` at commit af08544 reads 16.66 to 17.92 dB at typical,
+17.79 to 18.75 dB at slow and 15.04 to 15.79 dB at fast over −40 °C and 125 °C (small-signal,
+no bits). Signoff fails the row itself until the stage is drawn, because a row is met only on
+the extracted netlist.
+
 ## Use
 
 The lane needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`,
@@ -107,5 +116,5 @@ The repository is organised as follows.
 | `benches/` | ngspice block benches and the command benches of the sign-off rows |
 | `aalspur/` | channel generator, PRBS, measurements, link model, detector model and logic runner |
 | `tests/` | pytest cases, with self-made inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `signoff/` | the locked limits, the lane's and the output stage's configurations and the pending list |
 | `doc/` | datasheet, design review table, design notes, attempt records and plots |
