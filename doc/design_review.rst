@@ -236,9 +236,9 @@ run of the change that covers it.
      - Serious
      - The bench holds txdrv alone, each pad loaded by 50 ohm to a VDD/2 source, and those loads
        are the measurement port's reference (V5).
-     - Bench ``txdrv_rl`` of ``signoff/txdrv.toml`` on the schematic and
-       ``tests/test_txdrv_rl.py`` (see T6). The drawn stage's run comes with the layout
-       (*later*).
+     - Row ``drawn_return_loss`` by bench ``txdrv_rl`` of ``signoff/txdrv.toml`` on the schematic,
+       and ``tests/test_txdrv_rl.py`` (see T6). The drawn stage's run comes with the layout
+       (*open*).
    * - C3
      - A truncated mean of two flip codes that differ by an odd count leaves the kept code 1.5
        steps from the balance.
