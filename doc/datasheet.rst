@@ -175,35 +175,45 @@ lock, so a stuck or powered-down lane never reads error-free.
 5. Presets
 ==========
 
-The presets of both channels come from the link model (``make presets``), which takes block
-responses from schematic runs at the typical, slow and fast corners and keeps the preset that
-maximises the smallest margin over the three corners. They are the register defaults, written
-into ``rtl/presets_pkg.sv``. The model's figures for each corner are in ``doc/presets.rst``.
-The presets were chosen on step responses alone, and the ``make presets`` run was made before the
-last serialiser stage and the clock generator were resized, before the main path became two
-complementary lines and before the window gates were held closed at pe_cur 0. The 24-inch margins in the table come
-from the ``model`` bench of the CI run, which adds the falling-edge and lone-bit terms of the
-committed preset.
+The presets of both channels come from the link model, which takes block responses from
+schematic runs at the typical, slow and fast corners and keeps the preset that maximises the
+smallest margin over the three corners. They are the register defaults, written into
+``rtl/presets_pkg.sv``, and ``doc/presets.rst`` gives the model's window and eye at each corner.
+The present presets come from ``make presets`` on commit 9e7f29c, on the present circuits. The
+model chose them on step responses alone, without the falling-edge and lone-bit terms that the
+``model`` bench adds for the committed preset.
+
+The presets and their model margins (margin_mv, margin_ui) at each corner are given in the table
+below. They are model figures from schematic block runs, with no bits simulated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 32
+   :widths: 12 9 9 9 20 20 20
 
    * - Channel
      - pe_cur
      - Early
      - Late
-     - Model margins at the slow corner
+     - Typical
+     - Slow
+     - Fast
    * - 24-inch
      - 3
      - 0
      - 3
-     - -34.4 mV, -0.150 UI (model, ``model`` bench with the edge terms)
+     - **-38.5 mV, -0.150 UI**
+     - **-28.3 mV, -0.150 UI**
+     - **-54.5 mV, -0.150 UI**
    * - 8-inch
      - 3
-     - 1
+     - 0
      - 3
-     - +145.3 mV, +0.586 UI (model, step responses of ``make presets``)
+     - +166.2 mV, +0.588 UI
+     - +115.8 mV, +0.568 UI
+     - +179.7 mV, +0.558 UI
+
+The 24-inch eye at 1e-12 is closed in the model at every corner with the best of the 64 presets,
+so both of its margins (in bold) miss the specification's 5 mV and 0.1 UI.
 
 6. Results
 ==========

@@ -13,7 +13,7 @@ package presets_pkg;
 
   // 8-inch channel
   localparam logic [1:0] PE_CUR_8  = 2'd3;
-  localparam logic [1:0] EARLY_8   = 2'd1;
+  localparam logic [1:0] EARLY_8   = 2'd0;
   localparam logic [1:0] LATE_8    = 2'd3;
 
 endpackage
