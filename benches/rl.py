@@ -8,17 +8,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
 
-from aalspur import pad
+from aalspur import pad, presets
 
-PRESET = {"early": 1, "late": 2, "pe_cur": 3}
+PACKAGE   = Path("rtl") / "presets_pkg.sv"
+LENGTH    = 24
 REFERENCE = 100.0
-BAND = (10e6, 1.25e9)
+BAND      = (10e6, 1.25e9)
 
 
-def deck(env):
-    controls = {"e1": PRESET["early"] >> 1, "e0": PRESET["early"] & 1,
-                "l1": PRESET["late"] >> 1, "l0": PRESET["late"] & 1,
-                "pe1": PRESET["pe_cur"] >> 1, "pe0": PRESET["pe_cur"] & 1, "pd": 0}
+def deck(env, preset):
+    # The cells from dly_replica to bias hold no clock path, so no DCC code applies.
+    controls = {"e1": preset["early"] >> 1, "e0": preset["early"] & 1,
+                "l1": preset["late"] >> 1, "l0": preset["late"] & 1,
+                "pe1": preset["pe_cur"] >> 1, "pe0": preset["pe_cur"] & 1, "pd": 0}
     levels = benchlib.static_levels(controls.items())
     return f"""{benchlib.deck_head(env, 'rl')}
 
@@ -46,11 +48,15 @@ wrdata zdiff.txt real(v(txp)-v(txn)) imag(v(txp)-v(txn))
 def main():
     env = benchlib.environment()
     folder = env["dir"]
+    preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
     deck_file = folder / "rl_run.sp"
-    deck_file.write_text(deck(env))
+    deck_file.write_text(deck(env, preset))
     benchlib.run_ngspice(deck_file, folder)
     frequency, impedance = pad.read_impedance(folder / "zdiff.txt")
     loss, frequency, low = pad.worst_return_loss(frequency, impedance, BAND, REFERENCE)
+    print(f"pe_cur = {preset['pe_cur']}")
+    print(f"early = {preset['early']}")
+    print(f"late = {preset['late']}")
     print(f"return_loss_db = {loss:.2f}")
     print(f"return_loss_worst_ghz = {frequency / 1e9:.3f}")
     print(f"zdiff_low_ohm = {low:.1f}")
