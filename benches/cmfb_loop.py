@@ -12,15 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
 from benchlib import BenchError
 
-from aalspur import channel, loopgain
+from aalspur import channel, loopgain, presets
 
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------
 
-PRESET = {"early": 1, "late": 2, "pe_cur": 3}
-SWEEP  = ("dec", 20, 1e3, 1e9)
-PROBES = ["xtx.vcm_sense", "xtx.vref", "vcmfb", "txp", "txn"]
+PACKAGE = Path("rtl") / "presets_pkg.sv"
+LENGTH  = 24
+SWEEP   = ("dec", 20, 1e3, 1e9)
+PROBES  = ["xtx.vcm_sense", "xtx.vref", "vcmfb", "txp", "txn"]
 
 RELEASE     = 20e-9
 WAITS       = 2e-6 + 4e-6
@@ -59,6 +60,12 @@ def loop_subckt(lane_text):
     return "\n".join(lines)
 
 
+def committed_controls(env):
+    """Control levels of the committed 24-inch preset."""
+    preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
+    return controls_of(preset)
+
+
 def controls_of(preset):
     return {"e1": preset["early"] >> 1, "e0": preset["early"] & 1,
             "l1": preset["late"] >> 1, "l0": preset["late"] & 1,
@@ -66,7 +73,7 @@ def controls_of(preset):
 
 
 def deck(env, channel_file):
-    controls = dict(controls_of(PRESET), pd=0)
+    controls = dict(committed_controls(env), pd=0)
     lane_text = (env["root"] / "circuits" / "lane.spice").read_text()
     probes = " ".join(f"v({node})" for node in PROBES)
     kind, points, start, stop = SWEEP
@@ -114,7 +121,7 @@ def startup_deck(env, channel_file):
 vser      sersrc 0 {{vdd}}
 rser      sersrc serin 50
 xbuf      serial serin vdd 0 sg13g2_buf_4
-{benchlib.static_levels(controls_of(PRESET).items())}
+{benchlib.static_levels(committed_controls(env).items())}
 vc_pd     pdsrc 0 pwl(0 {vdd} {RELEASE:g} {vdd} {RELEASE + 1e-9:g} 0)
 rc_pd     pdsrc pd 1k
 .ic v(txp)=0 v(txn)=0 v(rxp)=0 v(rxn)=0
