@@ -50,6 +50,18 @@ class Transition(NamedTuple):
     edge: float
 
 
+class Boost(NamedTuple):
+    rise_db: float
+    fall_db: float
+    weaker_db: float
+
+
+class BoostSteps(NamedTuple):
+    rise_db: float
+    fall_db: float
+    min_db: float
+
+
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
@@ -307,6 +319,45 @@ def transitions(t, diff, bits, base, settled, held_first=False, ui=UI, run_bits=
     if not found:
         raise PadError(f"the pattern has no transition out of a run of {run_bits} bits")
     return found
+
+
+def transition_boost(found, setting):
+    """Boost of the rising and of the falling transition, and the weaker of the two.
+
+    At setting 0 the weaker is the one farther from 0 dB, since no boost is wanted
+    there. Exactly one transition each way is expected, so a pattern with more or
+    fewer fails rather than being picked from.
+    """
+    if isinstance(setting, bool) or not isinstance(setting, (int, np.integer)) or setting < 0:
+        raise PadError(f"pe_cur setting {setting!r} is not a whole number of 0 or more")
+    found = list(found)
+    if not all(isinstance(item, Transition) for item in found):
+        raise PadError("boost is read from transitions only")
+    rising = [item.boost_db for item in found if item.rising]
+    falling = [item.boost_db for item in found if not item.rising]
+    if len(rising) != 1 or len(falling) != 1:
+        raise PadError(f"boost needs one rising and one falling transition, "
+                       f"{len(rising)} and {len(falling)} found")
+    rise, fall = float(rising[0]), float(falling[0])
+    if not (np.isfinite(rise) and np.isfinite(fall)):
+        raise PadError("a transition's boost is not finite")
+    if setting == 0:
+        weaker = rise if abs(rise) >= abs(fall) else fall
+    else:
+        weaker = min(rise, fall)
+    return Boost(rise, fall, weaker)
+
+
+def boost_steps(boosts):
+    """Smallest step between neighbouring settings, rising and falling each and of both."""
+    boosts = list(boosts)
+    if len(boosts) < 2 or not all(isinstance(item, Boost) for item in boosts):
+        raise PadError("boost steps need the boosts of two settings or more")
+    rise = np.diff([item.rise_db for item in boosts])
+    fall = np.diff([item.fall_db for item in boosts])
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise PadError("a boost step is not finite")
+    return BoostSteps(float(rise.min()), float(fall.min()), float(min(rise.min(), fall.min())))
 
 
 def boosted_windows(bits, base, ui=UI, lead=GATE_LEAD, lag=WINDOW_LAG):

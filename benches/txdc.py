@@ -209,18 +209,26 @@ def main():
         levels += swings(found)
         spreads += [item.spread for item in found]
         commons += [item.common for item in found]
-        boosts.append(float(np.mean([item.boost_db for item in transitions])))
+        boosts.append(pad.transition_boost(transitions, setting))
         overshoots.append(max(item.overshoot for item in transitions))
         edges.append(max(item.edge for item in transitions))
         headrooms.append(headroom)
+
+    steps = pad.boost_steps(boosts)
 
     figures = {
         "swing_mvppd": 1e3 * pad.worst(levels, SWING_CENTRE),
         "swing_settle_pct": 100 * max(spreads),
         "vcm_v": pad.worst(commons, VCM_CENTRE),
-        "boost0_db": boosts[0], "boost1_db": boosts[1],
-        "boost2_db": boosts[2], "boost3_db": boosts[3],
-        "boost_step_min_db": float(min(np.diff(boosts))),
+    }
+    for setting, boost in enumerate(boosts):
+        figures[f"boost{setting}_db"] = boost.weaker_db
+        figures[f"boost{setting}_rise_db"] = boost.rise_db
+        figures[f"boost{setting}_fall_db"] = boost.fall_db
+    figures |= {
+        "boost_step_min_db": steps.min_db,
+        "boost_step_rise_min_db": steps.rise_db,
+        "boost_step_fall_min_db": steps.fall_db,
         "overshoot0_pct": 100 * overshoots[0], "overshoot3_pct": 100 * overshoots[3],
         "tail_vds_min_v": headrooms[3][0],
         "edge_ps": 1e12 * edges[0],

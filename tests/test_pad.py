@@ -24,10 +24,12 @@ LAUNCH = 1e-9
 # Waveform builders
 # ------------------------------------------------------------------------------
 
-def nrz(bits, first=None, edge=EDGE, delay=0.0, spike=0.0, spike_width=50e-12, settle=None):
+def nrz(bits, first=None, edge=EDGE, delay=0.0, spike=0.0, spike_width=50e-12, settle=None,
+        first_fall=None):
     """Differential pad wave of a bit pattern on a 1 ps grid.
 
-    Each bit sits at +-LEVEL, and the first bit after a transition at +-first. Each
+    Each bit sits at +-LEVEL, and the first bit after a transition at +-first, or at
+    -first_fall after a falling one where that is given. Each
     transition is a linear ramp of width edge centred on its boundary plus delay. A
     triangular spike of the given height and base width follows each crossing, and
     settle = (height, tau) adds height * exp(-t / tau) to each run, as a line that
@@ -35,12 +37,13 @@ def nrz(bits, first=None, edge=EDGE, delay=0.0, spike=0.0, spike_width=50e-12, s
     """
     bits = np.asarray(bits)
     first = LEVEL if first is None else first
+    first_fall = first if first_fall is None else first_fall
     t = np.arange(0.0, LAUNCH + (len(bits) + 2) * UI, STEP)
     sign = 2.0 * bits - 1.0
     targets = sign * LEVEL
     boundaries = [0] + [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
     for k in boundaries[1:]:
-        targets[k] = sign[k] * first
+        targets[k] = first if bits[k] else -first_fall
     v = np.full(t.size, targets[0])
     for k in range(1, len(bits)):
         centre = LAUNCH + k * UI + delay
@@ -216,6 +219,116 @@ def test_overshoot_of_a_flat_bit_is_zero():
     t = np.arange(0, 4 * UI, STEP)
     v = np.where(t < UI, -0.1, 0.2)
     assert pad.overshoot(t, v, UI) == pytest.approx(0.0, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Boost per transition
+# ------------------------------------------------------------------------------
+
+def edges(rise, fall, rising_first=True):
+    found = [pad.Transition(True, rise, 0.0, 30e-12), pad.Transition(False, fall, 0.0, 30e-12)]
+    return found if rising_first else found[::-1]
+
+
+@pytest.mark.parametrize("rise, fall", [(3.57, 3.33), (3.33, 3.57)])
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_weaker_transition_is_picked_in_both_orders(rise, fall, rising_first):
+    boost = pad.transition_boost(edges(rise, fall, rising_first), 3)
+    assert (boost.rise_db, boost.fall_db) == (pytest.approx(rise), pytest.approx(fall))
+    assert boost.weaker_db == pytest.approx(3.33)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [
+    (0.3, -0.5, -0.5), (-0.5, 0.3, -0.5),
+    (-0.2, 0.4, 0.4), (0.4, -0.2, 0.4),
+    (0.6, 0.9, 0.9), (-0.9, -0.6, -0.9),
+])
+def test_setting_zero_picks_the_one_farther_from_zero(rise, fall, expected):
+    assert pad.transition_boost(edges(rise, fall), 0).weaker_db == pytest.approx(expected)
+
+
+def test_setting_zero_rule_differs_from_the_boosted_rule():
+    assert pad.transition_boost(edges(0.6, 0.9), 1).weaker_db == pytest.approx(0.6)
+    assert pad.transition_boost(edges(0.6, 0.9), 0).weaker_db == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("rise_first, fall_first", [(2 * LEVEL, 4 * LEVEL), (4 * LEVEL, 2 * LEVEL)])
+def test_unequal_transitions_of_a_wave_read_their_known_levels(rise_first, fall_first):
+    t, v = nrz(PATTERN, first=rise_first, first_fall=fall_first)
+    _, _, found = pattern_figures(t, v, PATTERN)
+    boost = pad.transition_boost(found, 3)
+    expected = {2 * LEVEL: 6.0206, 4 * LEVEL: 12.0412}
+    assert boost.rise_db == pytest.approx(expected[rise_first], abs=1e-4)
+    assert boost.fall_db == pytest.approx(expected[fall_first], abs=1e-4)
+    assert boost.weaker_db == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_a_mean_of_the_transitions_is_not_the_figure():
+    t, v = nrz(PATTERN, first=1.5 * LEVEL, first_fall=2 * LEVEL)
+    _, _, found = pattern_figures(t, v, PATTERN)
+    boost = pad.transition_boost(found, 2)
+    assert boost.weaker_db == pytest.approx(3.5218, abs=1e-4)
+    assert boost.weaker_db < np.mean([item.boost_db for item in found]) - 1.0
+
+
+@pytest.mark.parametrize("found, message", [
+    ([pad.Transition(False, 3.3, 0.0, 30e-12)], "one rising and one falling"),
+    ([pad.Transition(True, 3.3, 0.0, 30e-12)], "one rising and one falling"),
+    ([], "one rising and one falling"),
+    (edges(3.5, 3.3) + edges(3.6, 3.2), "one rising and one falling"),
+    (edges(float("nan"), 3.3), "not finite"),
+    (edges(3.5, float("inf")), "not finite"),
+    ([(True, 3.5, 0.0, 30e-12), (False, 3.3, 0.0, 30e-12)], "transitions only"),
+])
+def test_missing_or_garbled_transitions_fail(found, message):
+    with pytest.raises(pad.PadError, match=message):
+        pad.transition_boost(found, 3)
+
+
+@pytest.mark.parametrize("setting", [-1, 1.0, "3", None, True])
+def test_garbled_setting_fails(setting):
+    with pytest.raises(pad.PadError, match="setting"):
+        pad.transition_boost(edges(3.5, 3.3), setting)
+
+
+def test_steps_are_taken_per_transition():
+    # A mean of rising and falling would step 1.0 dB at every setting.
+    rises = [0.0, 2.0, 2.5, 4.0]
+    falls = [0.0, 0.0, 2.5, 3.0]
+    boosts = [pad.transition_boost(edges(rise, fall), setting)
+              for setting, (rise, fall) in enumerate(zip(rises, falls))]
+    steps = pad.boost_steps(boosts)
+    assert steps.rise_db == pytest.approx(0.5)
+    assert steps.fall_db == pytest.approx(0.0)
+    assert steps.min_db == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("rises, falls, expected", [
+    ([0.0, 1.0, 2.0, 3.0], [0.0, 1.5, 3.0, 4.0], (1.0, 1.0, 1.0)),
+    ([0.0, 1.5, 3.0, 4.0], [0.0, 1.0, 2.0, 3.0], (1.0, 1.0, 1.0)),
+    ([0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 2.0, 3.0], (-1.0, 1.0, -1.0)),
+    ([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 1.0, 3.0], (1.0, -1.0, -1.0)),
+])
+def test_smallest_step_in_both_orders(rises, falls, expected):
+    boosts = [pad.Boost(rise, fall, min(rise, fall)) for rise, fall in zip(rises, falls)]
+    steps = pad.boost_steps(boosts)
+    assert (steps.rise_db, steps.fall_db, steps.min_db) == pytest.approx(expected)
+
+
+def test_steps_ignore_the_picked_boost():
+    boosts = [pad.Boost(0.0, 0.0, -5.0), pad.Boost(3.0, 2.0, 9.0)]
+    assert tuple(pad.boost_steps(boosts)) == pytest.approx((3.0, 2.0, 2.0))
+
+
+@pytest.mark.parametrize("boosts", [
+    [],
+    [pad.Boost(0.0, 0.0, 0.0)],
+    [pad.Boost(0.0, 0.0, 0.0), (1.0, 1.0, 1.0)],
+    [pad.Boost(0.0, 0.0, 0.0), pad.Boost(float("nan"), 1.0, 1.0)],
+])
+def test_steps_of_missing_or_garbled_boosts_fail(boosts):
+    with pytest.raises(pad.PadError):
+        pad.boost_steps(boosts)
 
 
 # ------------------------------------------------------------------------------
