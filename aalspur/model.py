@@ -55,11 +55,12 @@ class Responses:
     dt: float                      # sample step of every array, s
     ui: float                      # unit interval, s (400 ps)
     main_step: np.ndarray          # response to one rising serial-data edge at t = 0 (mid-crossing at the
-                                   # transmitter input), settled low level removed, pe_cur 0; settles at the
-                                   # full settled swing (about +0.3 V)
-    emphasis_step: dict            # pe_cur (1, 2, 3) -> array E: far-end response to the emphasis bridge's
-                                   # polarity switching from low to high, referred to its gate edge at t = 0,
-                                   # extracted from runs with the main bridge switching (R10)
+                                   # transmitter input), settled low level removed, pe_cur 0: the main current
+                                   # going from -I to +I, so it settles at the full settled swing (about +0.3 V)
+    emphasis_step: dict            # pe_cur (1, 2, 3) -> array E: far-end response to the window current going
+                                   # from zero (tails in the dummies) to +aI, referred to its gate edge at t = 0,
+                                   # extracted from runs with the main bridge switching (R10); E(inf) is
+                                   # a / 2 of M(inf)
     early_delay: list              # 4 floats, s: serial input crossing to the window-opening gate edge, per early code
     late_delay: list               # 4 floats, s: serial input crossing to the window-closing gate edge, per late code
     duty_distortion: float         # s: high-time error e of the serialiser clock; even UIs last T + e, odd UIs
@@ -598,6 +599,81 @@ def analyse(responses, preset, noise_rms=NOISE_RMS_V, jitter_rms=JITTER_RMS_S, s
                aggressor_offsets=[float(offset) for offset, _ in worst],
                window_ui=window(responses, preset["early"], preset["late"]),
                noise_rms=noise_rms, jitter_rms=jitter_rms)
+
+
+# ==============================================================================
+# Ideal-driver bound
+# ==============================================================================
+
+IDEAL_PRESET = {"pe_cur": 3, "early": 0, "late": 0}
+
+
+def emphasis_ratio(main_step, emphasis_step):
+    """Emphasis-to-main current ratio a = 2 E(inf) / M(inf).
+
+    M steps the main current from -I to +I and E the window current from 0
+    to +aI, so M(inf) carries two units and E(inf) carries a.
+    """
+    main = _array(main_step, "main step")
+    emphasis = _array(emphasis_step, "emphasis step")
+    if main.size < 2 or main.size != emphasis.size:
+        raise ModelError(f"main and emphasis steps hold {main.size} and {emphasis.size} samples, "
+                         "equal and at least 2 needed")
+    if not main[-1] > 0:
+        raise ModelError(f"main step settles at {main[-1]:g} V, a rising edge must settle above zero")
+    if emphasis[-1] < 0:
+        raise ModelError(f"emphasis step settles at {emphasis[-1]:g} V, against the main step")
+    return float(2 * emphasis[-1] / main[-1])
+
+
+def ideal_responses(shape, level, ratio, aggressor_step, dt, ui, corner="", channel=24):
+    """Responses of an ideal current-mode driver whose window is exactly one UI.
+
+    shape is the far-end step of an ideal current ramp, scaled here to
+    settle at level, so M = level * U with U(inf) = 1 and E = ratio / 2 * M.
+    The window opens at the main edge and closes one UI later, so the
+    driver's current is the two-tap FIR of levels (1 + a) and 1. Use it
+    with IDEAL_PRESET.
+    """
+    shape = _array(shape, "ideal shape")
+    level = _scalar(level, "main level")
+    ratio = _scalar(ratio, "emphasis ratio")
+    if shape.size < 2 or not shape[-1] > 0:
+        raise ModelError("ideal shape must settle above zero")
+    if not level > 0:
+        raise ModelError(f"main level is {level:g} V, it must be above zero")
+    if ratio < 0:
+        raise ModelError(f"emphasis ratio {ratio:g} is negative")
+    main = level * shape / shape[-1]
+    emphasis = {IDEAL_PRESET["pe_cur"]: ratio / 2 * main}
+    return validate(Responses(dt=dt, ui=ui, main_step=main, emphasis_step=emphasis,
+                              early_delay=[0.0] * len(CODES), late_delay=[ui] * len(CODES),
+                              duty_distortion=0.0, aggressor_step=list(aggressor_step),
+                              corner=corner, channel=channel))
+
+
+def ideal_eye(shape, level, ratio, aggressor_step, dt, ui, noise_rms=NOISE_RMS_V, jitter_rms=JITTER_RMS_S):
+    """Eye and margins of the ideal driver at a main level and ratio."""
+    responses = ideal_responses(shape, level, ratio, aggressor_step, dt, ui)
+    return analyse(responses, IDEAL_PRESET, noise_rms, jitter_rms)
+
+
+# ==============================================================================
+# Code steps of a delay line
+# ==============================================================================
+
+def code_steps(delays):
+    """Largest and smallest step between neighbouring codes, s.
+
+    Steps are taken in code order, delay[k + 1] - delay[k], because each
+    code is meant to delay more than the one before. A code that delays
+    less reads a negative step.
+    """
+    values = _array(delays, "code delays")
+    if values.size != len(CODES):
+        raise ModelError(f"code delays hold {values.size} values, one for each of {len(CODES)} codes")
+    steps = np.diff(values)
+    return float(steps.max()), float(steps.min())
 
 
 # ==============================================================================

@@ -35,6 +35,9 @@ DELAY_RUN         = 4
 DELAY_PE_CUR      = 3      # window gates are held closed at pe_cur 0
 DELAY_EDGES       = 2
 CHANNELS          = (24, 8)
+IDEAL_CURRENT     = 3e-3
+IDEAL_RAMP        = 85e-12 # 0 to 100 %
+IDEAL_STEP        = "2p"   # 25p puts the far-end step 4 mV off and the bound 2 mV high
 
 # The lane's words give every entry of the serial timing table two edges
 # between SERIAL_FROM and SERIAL_STOP.
@@ -299,6 +302,71 @@ def aggressor_steps(env, folder, channel_file, subckt):
 
 
 # ------------------------------------------------------------------------------
+# Ideal current-mode driver
+# ------------------------------------------------------------------------------
+
+def ideal_deck(channel_file, subckt, vdd, aggressor_ui=0, step=IDEAL_STEP):
+    """Ideal current ramp of IDEAL_CURRENT into the back-termination, pads and channel.
+
+    With aggressor_ui each aggressor's bench driver then rises once, the
+    first after the victim's response and the second aggressor_ui later.
+    """
+    victim_ui = LEAD_UI + RESPONSE_UI + SPARE_UI
+    bits = [0] * LEAD_UI + [1] * (RESPONSE_UI + SPARE_UI)
+    current = benchlib.pwl(bits, UI, 0.0, -IDEAL_CURRENT, IDEAL_CURRENT, IDEAL_RAMP)
+    aggressors = benchlib.quiet_aggressors(vdd)
+    stop = victim_ui * UI
+    if aggressor_ui:
+        aggressors = aggressor_step_sources(ideal_aggressor_edges(aggressor_ui), vdd)
+        stop = (victim_ui + 2 * aggressor_ui + 1) * UI
+    return f"""* ideal current-mode driver through the {subckt} channel
+
+* Differential current into the back-termination
+iout      txn  txp  {benchlib.pwl_text(current)}
+rbt_p     txp  vmid 50
+rbt_n     txn  vmid 50
+vmid      vmid 0 {vdd / 2:.4f}
+
+* Pads, channel and receiver
+{benchlib.channel_block(channel_file, subckt)}
+{aggressors}
+
+{analysis('ideal', ['v(rxp)-v(rxn)'], stop, step)}"""
+
+
+def ideal_aggressor_edges(aggressor_ui):
+    first = LEAD_UI + RESPONSE_UI + SPARE_UI
+    return [first, first + aggressor_ui]
+
+
+def ideal_run(folder, channel_file, subckt, vdd, aggressor_ui=0, step=IDEAL_STEP):
+    """Far-end step of the ideal driver from its ramp's centre, the aggressor steps and the CPU time.
+
+    Each aggressor's step is read over aggressor_ui and then held at its
+    last value to the main step's length, as in aggressor_steps.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_file = folder / "ideal.sp"
+    deck_file.write_text(ideal_deck(channel_file, subckt, vdd, aggressor_ui, step))
+    _, cpu = benchlib.run_ngspice(deck_file, folder)
+    t, (far,) = response.read_wrdata(folder / "ideal.txt", 1)
+
+    origin = LEAD_UI * UI
+    victim = response.step(t, far, origin, DT, count(RESPONSE_UI), quiet=(0.0, origin - IDEAL_RAMP))
+    response.check_settled(victim, DT, UI, "ideal driver step")
+
+    aggressors = []
+    edges = ideal_aggressor_edges(aggressor_ui) if aggressor_ui else []
+    for index, edge in enumerate(edges, start=1):
+        origin = edge * UI
+        values = response.step(t, far, origin, DT, count(aggressor_ui), quiet=(origin - 1.5 * UI, origin))
+        response.check_settled(values, DT, UI, f"aggressor {index} step", scale=np.abs(values).max())
+        aggressors.append(np.concatenate([values, np.full(count(RESPONSE_UI - aggressor_ui), values[-1])]))
+    return victim, aggressors, cpu
+
+
+# ------------------------------------------------------------------------------
 # Window gate delays per code
 # ------------------------------------------------------------------------------
 
@@ -495,7 +563,7 @@ def channel_responses(env, length, timing, done, preset=None):
     return responses, offset, cpu
 
 
-def corner_runs(env, folder, lengths, training, preset=None):
+def corner_runs(env, folder, lengths, training, preset=None, extra=None):
     """Trained DCC code, timing and each channel length's responses at the bench's corner.
 
     Every deck is a job of its own, and jobs.bench_workers() of them run at a time. The
@@ -503,13 +571,16 @@ def corner_runs(env, folder, lengths, training, preset=None):
     job, which goes first because that chain is the longest. With a preset,
     only its emphasis code is measured (with pe_cur 3) and the preset's edge
     terms are added. Each length gives its responses, window offset and CPU
-    time.
+    time. Jobs of the bench's own in extra run last, and their results come
+    back under "extra" by key.
     """
     folder = Path(folder)
     work = {"serialiser": partial(trained_timing, env, training, folder),
             "delays": partial(window_delays, env, folder)}
     for length in lengths:
         work.update(channel_jobs(env, folder, length, preset))
+    extra = dict(extra or {})
+    work.update({("extra", key): job for key, job in extra.items()})
     done = jobs.run(work, jobs.bench_workers())
 
     code, training_cpu, serial, serial_cpu = done["serialiser"]
@@ -517,7 +588,8 @@ def corner_runs(env, folder, lengths, training, preset=None):
     timing = {"early": early, "late": late, **serial, "serialiser_cpu": serial_cpu}
     channels = {length: channel_responses(env, length, timing, done, preset) for length in lengths}
     return {"dcc": code, "timing": timing, "channels": channels,
-            "training_cpu": training_cpu, "timing_cpu": delay_cpu + serial_cpu}
+            "training_cpu": training_cpu, "timing_cpu": delay_cpu + serial_cpu,
+            "extra": {key: done[("extra", key)] for key in extra}}
 
 
 def report_timing(table):

@@ -4,11 +4,15 @@
 
 import dataclasses
 import itertools
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from aalspur import measure, model, prbs
+from aalspur import channel, measure, model, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
 
 UI    = 400e-12
 DT    = 1e-12
@@ -706,3 +710,192 @@ def test_command_line_prints_margins(tmp_path, capsys):
 def test_command_line_fails_on_missing_file(tmp_path, capsys):
     assert model.main([str(tmp_path / "absent.npz"), "--preset", "3", "0", "3"]) != 0
     assert "no such responses file" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Emphasis ratio
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("main_level, emphasis_level, ratio", [
+    (0.3, 0.15, 1.0),          # main -V to +V, emphasis 0 to V
+    (0.3, 0.1635, 1.09),
+    (0.26, 0.0433333, 1 / 3),
+])
+def test_emphasis_ratio_of_known_steps(main_level, emphasis_level, ratio):
+    main = ideal_step(main_level, 1e-9)
+    emphasis = ideal_step(emphasis_level, 1.1e-9)
+    assert model.emphasis_ratio(main, emphasis) == pytest.approx(ratio, rel=1e-4)
+
+
+def test_emphasis_ratio_in_both_orders():
+    small, large = ideal_step(0.1, 1e-9), ideal_step(0.3, 1e-9)
+    assert model.emphasis_ratio(large, small) == pytest.approx(2 / 3)
+    assert model.emphasis_ratio(small, large) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("main, emphasis, message", [
+    (ideal_step(0.3, 1e-9), ideal_step(0.15, 1e-9)[:-5], "samples"),
+    (np.zeros(100), np.full(100, 0.15), "settles at"),
+    (-ideal_step(0.3, 1e-9), ideal_step(0.15, 1e-9), "settles at"),
+    (ideal_step(0.3, 1e-9), -ideal_step(0.15, 1e-9), "against the main step"),
+    (ideal_step(0.3, 1e-9), np.full(int(round(SPAN / DT)), np.nan), "non-finite"),
+    (np.ones((2, 50)), np.ones((2, 50)), "one-dimensional"),
+    (["high"] * 10, ideal_step(0.15, 1e-9), "numeric"),
+])
+def test_garbled_emphasis_ratio_input_fails(main, emphasis, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.emphasis_ratio(main, emphasis)
+
+
+# ------------------------------------------------------------------------------
+# Ideal-driver bound
+# ------------------------------------------------------------------------------
+
+def test_ideal_responses_scale_the_shape():
+    shape = first_order_step(2.0, 300e-12)
+    quiet = [np.zeros(shape.size), np.zeros(shape.size)]
+    r = model.ideal_responses(shape, 0.26, 1.09, quiet, DT, UI)
+    emphasis = r.emphasis_step[model.IDEAL_PRESET["pe_cur"]]
+    assert r.main_step[-1] == pytest.approx(0.26)
+    assert emphasis[-1] == pytest.approx(0.26 * 1.09 / 2)
+    assert model.emphasis_ratio(r.main_step, emphasis) == pytest.approx(1.09)
+    assert model.window(r, model.IDEAL_PRESET["early"], model.IDEAL_PRESET["late"]) == pytest.approx(1.0)
+
+    # With a one-UI window the pulse is the two-tap FIR of (1 + a) and -a halves
+    t, h = model.pulse_response(r, model.IDEAL_PRESET)
+    step = np.interp(t, grid(), r.main_step, right=r.main_step[-1])
+    shifted = np.interp(t - UI, grid(), r.main_step, left=0.0, right=r.main_step[-1])
+    twice = np.interp(t - 2 * UI, grid(), r.main_step, left=0.0, right=r.main_step[-1])
+    fir = 0.5 * ((1 + 1.09 / 2) * step - (1 + 1.09) * shifted + 1.09 / 2 * twice)
+    assert np.allclose(h, fir, atol=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"level": 0.0}, "main level"),
+    ({"level": -0.26}, "main level"),
+    ({"shape": np.zeros(int(round(SPAN / DT)))}, "settle above zero"),
+    ({"ratio": -1.0}, "negative"),
+    ({"aggressors": [np.zeros(100), np.zeros(100)]}, "samples"),
+    ({"aggressors": [np.zeros(int(round(SPAN / DT)))]}, "2 arrays"),
+    ({"shape": np.full(int(round(SPAN / DT)), np.nan)}, "non-finite"),
+])
+def test_garbled_ideal_input_fails(change, message):
+    shape = first_order_step(1.0, 300e-12)
+    arguments = {"shape": shape, "level": 0.26, "ratio": 1.0,
+                 "aggressors": [np.zeros(shape.size), np.zeros(shape.size)]}
+    arguments.update(change)
+    with pytest.raises(model.ModelError, match=message):
+        model.ideal_responses(arguments["shape"], arguments["level"], arguments["ratio"],
+                              arguments["aggressors"], DT, UI)
+
+
+# ------------------------------------------------------------------------------
+# Ideal driver through the channel
+# ------------------------------------------------------------------------------
+
+# The ideal victim's crosstalk settles within 0.3 % of its peak by 48 UI.
+IDEAL_AGGRESSOR_UI = 48
+
+
+@pytest.fixture(scope="module")
+def ideal_driver(tmp_path_factory):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import linkruns
+    folder = tmp_path_factory.mktemp("ideal")
+    channel_file = channel.write_netlist(24, folder / "ch24.spice")
+    shape, aggressors, _ = linkruns.ideal_run(folder, channel_file, channel.subcircuit_name(24), 1.2,
+                                             aggressor_ui=IDEAL_AGGRESSOR_UI)
+    return shape, aggressors, linkruns.DT, linkruns.UI
+
+
+def test_ideal_driver_settles_at_its_dc_level(ideal_driver):
+    shape, _, _, _ = ideal_driver
+    # 3 mA from -I to +I into 100 ohm beside the line and receiver, divided down to the far end
+    line = 2 * channel.R_DC_PER_INCH * 24
+    swing = 2 * 3e-3 * 100 * 100 / (200 + line)
+    assert shape[-1] == pytest.approx(swing, rel=0.01)
+
+
+@pytest.mark.parametrize("ratio, margin_mv, margin_ui", [
+    (1.0, -2.87, -0.064),      # the first attempt on the model rows
+    (1.09, 6.3, 0.085),        # the review's recomputed bound
+    (1.2, 17.9, 0.18),
+])
+def test_ideal_bound_at_the_3_ma_level_matches_the_records(ideal_driver, ratio, margin_mv, margin_ui):
+    shape, aggressors, dt, ui = ideal_driver
+    eye = model.ideal_eye(shape, shape[-1], ratio, aggressors, dt, ui)
+    print(f"ideal a = {ratio}: margin_mv = {eye.margin_mv:.3f}, margin_ui = {eye.margin_ui:.4f}, "
+          f"eye_mv = {eye.eye_mv:.3f}, aggressors {eye.aggressor_mv[0]:.2f} and {eye.aggressor_mv[1]:.2f} mV")
+    assert eye.margin_mv == pytest.approx(margin_mv, abs=0.5)
+    assert eye.margin_ui == pytest.approx(margin_ui, abs=0.01)
+
+
+def test_ideal_bound_rises_with_a(ideal_driver):
+    shape, aggressors, dt, ui = ideal_driver
+    eyes = [model.ideal_eye(shape, shape[-1], ratio, aggressors, dt, ui) for ratio in (0.9, 1.0, 1.04, 1.09)]
+    assert all(later.margin_mv > earlier.margin_mv + 1.0 for earlier, later in zip(eyes, eyes[1:]))
+    assert all(later.margin_ui > earlier.margin_ui for earlier, later in zip(eyes, eyes[1:]))
+
+
+def test_ideal_bound_falls_with_the_main_level(ideal_driver):
+    shape, aggressors, dt, ui = ideal_driver
+    full = model.ideal_eye(shape, shape[-1], 1.0, aggressors, dt, ui, jitter_rms=0.0)
+    lower = model.ideal_eye(shape, 0.9 * shape[-1], 1.0, aggressors, dt, ui, jitter_rms=0.0)
+
+    # Without jitter the contour is 2 (b - X - Q sn), and b scales with the level.
+    crosstalk = sum(full.aggressor_mv) / 2
+    half = full.margin_mv / 2 + 5 + crosstalk + Q * 0.5
+    assert lower.margin_mv == pytest.approx(2 * (0.9 * half - crosstalk - Q * 0.5) - 10, abs=0.05)
+
+
+def test_ideal_bound_falls_by_its_noise_share(ideal_driver):
+    shape, aggressors, dt, ui = ideal_driver
+    single = model.ideal_eye(shape, shape[-1], 1.0, aggressors, dt, ui, noise_rms=0.5e-3, jitter_rms=0.0)
+    double = model.ideal_eye(shape, shape[-1], 1.0, aggressors, dt, ui, noise_rms=1.0e-3, jitter_rms=0.0)
+
+    # Each rail gives up Q sn more, 7.03 mV of eye height in all
+    assert single.margin_mv - double.margin_mv == pytest.approx(2 * Q * 0.5, abs=1e-6)
+    assert np.allclose(single.contour - double.contour, 2 * Q * 0.5e-3, atol=1e-12)
+
+    # With jitter the noise's share is smaller wherever the slope adds to sigma
+    jittered = [model.ideal_eye(shape, shape[-1], 1.0, aggressors, dt, ui, noise_rms=noise)
+                for noise in (0.5e-3, 1.0e-3)]
+    assert 0 < jittered[0].margin_mv - jittered[1].margin_mv <= 2 * Q * 0.5 + 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Code steps of a delay line
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("steps", [(18e-12, 22e-12, 19e-12), (22e-12, 19e-12, 18e-12), (19e-12, 18e-12, 22e-12)])
+def test_code_steps_in_any_order(steps):
+    delays = 250e-12 + np.concatenate([[0.0], np.cumsum(steps)])
+    largest, smallest = model.code_steps(delays)
+    assert largest == pytest.approx(22e-12, abs=1e-18)
+    assert smallest == pytest.approx(18e-12, abs=1e-18)
+
+
+def test_code_steps_of_a_reversed_line_are_negative():
+    delays = [250e-12, 268e-12, 290e-12, 309e-12]
+    largest, smallest = model.code_steps(delays[::-1])
+    assert largest == pytest.approx(-18e-12, abs=1e-18)
+    assert smallest == pytest.approx(-22e-12, abs=1e-18)
+
+
+def test_code_step_that_goes_back_reads_below_zero():
+    largest, smallest = model.code_steps([250e-12, 290e-12, 280e-12, 300e-12])
+    assert largest == pytest.approx(40e-12, abs=1e-18)
+    assert smallest == pytest.approx(-10e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("delays, message", [
+    ([250e-12, 270e-12, 290e-12], "3 values"),
+    ([250e-12, 270e-12, 290e-12, 310e-12, 330e-12], "5 values"),
+    ([250e-12, np.nan, 290e-12, 310e-12], "non-finite"),
+    (["250p", "270p", "290p", "310p"], "numeric"),
+    ([[250e-12, 270e-12], [290e-12, 310e-12]], "one-dimensional"),
+    ([], "0 values"),
+])
+def test_garbled_code_delays_fail(delays, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.code_steps(delays)
