@@ -219,7 +219,8 @@ Figures quoted in the table come from schematic ngspice runs of the bench named 
      - Serious
      - The fault that moves a model row is planted in the bias block, which stays schematic.
      - ``[[fault]] bias_early_leg`` (the early line's bias leg cut from 5 to 2 units), caught by
-       ``model_margin_voltage``.
+       ``early_step_max``, the largest step between neighbouring early codes that the ``model``
+       bench prints at every corner.
    * - C2
      - The drawn stage's own bench has no CMFB loop, so a 2 % tail mismatch drives the pads to a
        rail.

@@ -1585,6 +1585,31 @@ run as from every other. The window gates no longer switch at pe_cur 0, so neith
 its gate crossings. The delay deck now runs at pe_cur 3, and the pe_cur 0 step run reads no
 window and fails if either gate crosses the mid-level.
 
+Early code steps at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The early codes are meant to lie 20 +- 5 ps apart at every corner. The ``model`` bench
+prints the largest and the smallest step between neighbouring codes (``early_step_max_ps``
+and ``early_step_min_ps``) from its own gate-delay run, in which each code's delay is the
+mean over a rising and a falling data edge. A code that delays less than the one before
+reads a negative step. Rows ``early_step_max`` and ``early_step_min`` of the project's
+configuration hold the two figures at every corner. The table gives the figures of
+``signoff sim signoff/aalspur.toml model --corner CORNER`` at commit 5a280f2 (schematic
+block runs, serial input crossing to the window-opening gate edge).
+
+=========  ==================================  ============  =============
+Corner     Early codes 0 to 3 (ps)             Largest step  Smallest step
+=========  ==================================  ============  =============
+Typical    413.95, 434.27, 455.50, 475.61      21.23 ps      20.11 ps
+Slow       565.89, 586.57, 609.26, 631.56      22.68 ps      20.69 ps
+Fast       308.91, 326.63, 344.44, 361.02      17.81 ps      16.58 ps
+=========  ==================================  ============  =============
+
+The planted early-leg fault (``tests/faults/bias_early_leg.patch``) cuts the early line's
+bias leg from five units to two. The same bench at typical on a patched copy of that
+commit moves the early codes to 478.00, 517.70, 554.49 and 587.74 ps, every step grows to
+33.3 to 39.7 ps, and row ``early_step_max`` fails at 39.7 ps against 25 ps.
+
 8. Lane integration
 ===================
 
@@ -1910,6 +1935,45 @@ estimates from step responses of a linear channel, with no bits simulated. A PRB
 of 260 bits through the same ideal driver, channel and aggressors in ngspice matched the
 model's waveform of that sequence within 0.08 mV and its eye height within 0.01 mV.
 Not fixed.
+
+Ideal-driver bound at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` bench prints the bound that an ideal current-mode driver sets at its own
+corner beside the design's margins. It runs an ideal 3 mA current ramp of 85 ps (0 to
+100 %) into the back-termination, the pads and the 24-inch channel with the aggressors
+quiet, scales that far-end step to the corner's own main step M and takes the corner's own
+aggressor steps. The emphasis step is a/2 times that main step, with the window opening at
+the main edge and closing one UI later, so the driver is a two-tap FIR.
+The ratio is read from the corner's own steps at the preset's pe_cur as a = 2 E(inf) /
+M(inf), because M carries the main current from -I to +I and E the window current from 0
+to +aI (``a_ratio``). The bound is printed at that a (``margin_ideal_mv``,
+``margin_ideal_ui``) and at a = 1 (``margin_ideal_a1_mv``, ``margin_ideal_a1_ui``), and
+``ideal_gap_mv`` is the bound at the design's own a less ``margin_mv``, the design's loss.
+
+The table gives the figures of ``signoff sim signoff/aalspur.toml model --corner CORNER``
+at commit 5a280f2 (schematic block runs, model estimates, no bits simulated). A margin_ui
+of -0.15 UI means that the eye never reaches 10 mV.
+
+=========  ======  =========  =============  ==================  ==================  ========
+Corner     a       M(inf)     margin_mv      Bound, own a (UI)   Bound, a = 1 (UI)   Loss
+=========  ======  =========  =============  ==================  ==================  ========
+Typical    1.120   282.2 mV   -37.3 mV       +10.4 mV, +0.125    -1.9 mV, -0.040     47.7 mV
+Slow       1.093   261.7 mV   -34.4 mV       +3.4 mV, +0.054     -5.3 mV, -0.150     37.7 mV
+Fast       1.075   305.7 mV   -55.9 mV       +10.1 mV, +0.117    +2.0 mV, +0.028     65.9 mV
+=========  ======  =========  =============  ==================  ==================  ========
+
+At the slow corner the ideal driver at the corner's own main step misses both model rows,
+at a = 1 and at the design's own a of 1.09 (+3.4 mV and +0.054 UI against 5 mV and
+0.1 UI). The design's own a lies above the specified 3 mA over 3 mA at every corner.
+
+The ideal run takes a 2 ps time step, which costs 85 to 105 CPU seconds a corner. At the
+25 ps step of the block runs the ideal far-end step lies up to 4.2 mV from a 1 ps run, and
+the bound at a = 1 reads about 2 mV high. Whether that step costs the transistor block
+runs as much has not been checked. At the 3 mA driver's own level and with aggressor steps
+taken behind the ideal driver, the same deck gives margin_mv -2.71 mV and margin_ui
+-0.060 UI at a = 1, against -2.9 mV and -0.064 UI above, and +18.0 mV and 0.184 UI at
+a = 1.2 (tests/test_model.py).
 
 Edges that do not add
 ~~~~~~~~~~~~~~~~~~~~~
