@@ -229,7 +229,8 @@ run of the change that covers it.
      - Serious
      - The fault that moves a model row is planted in the bias block, which stays schematic.
      - ``[[fault]] bias_early_leg`` (the early line's bias leg cut from 5 to 2 units), caught by
-       row ``early_step_max`` on ``model`` (see T7).
+       row ``early_step_max``, the largest step between neighbouring early codes that the
+       ``model`` bench prints at every corner (see T7).
    * - C2
      - The drawn stage's own bench has no CMFB loop, so a 2 % tail mismatch drives the pads to a
        rail.
