@@ -66,6 +66,26 @@ corner's own main step at a = 1 and at the measured a (``margin_ideal_a1_mv``,
 ``margin_ideal_a1_ui``, ``margin_ideal_mv`` and ``margin_ideal_ui``) and the gap
 (``ideal_gap_mv``) beside its own margins, so the loss is tracked at every run, as
 
-``signoff sim signoff/aalspur.toml model --corner slow``
+``AALSPUR_WORKERS=2 signoff sim signoff/aalspur.toml model --corner slow``
 
-and its figures at the slow corner come with the clean-clone CI run of that change.
+1.4 Bound at each corner's own main step
+========================================
+
+The ``model`` bench now builds the ideal driver from an ngspice run of an ideal 3 mA current
+ramp (85 ps) into the pads and channel at a 2 ps step, scales it to the corner's own main
+step and takes the corner's own aggressor steps. The known-answer test of the package puts
+the 3 mA case at a = 1 at -2.71 mV and -0.060 UI, within 0.2 mV of the scratch run above.
+The next table gives the bench's figures (model from schematic block runs, no bits
+simulated), run as above at each corner on the tree of commit 5a280f2.
+
+=========  =======  =========  ====================  ====================  ======================  ========
+Corner     a        M(inf)     Ideal, a = 1          Ideal, own a          Design (margin_mv/ui)   Gap
+=========  =======  =========  ====================  ====================  ======================  ========
+slow       1.093    261.7 mV   -5.32 mV, -0.150 UI   +3.37 mV, +0.054 UI   -34.38 mV, -0.150 UI    37.7 mV
+typical    1.120    282.2 mV   -1.93 mV, -0.040 UI   +10.38 mV, +0.125 UI  -37.35 mV, -0.150 UI    47.7 mV
+fast       1.075    305.7 mV   +1.95 mV, +0.028 UI   +10.06 mV, +0.117 UI  -55.86 mV, -0.150 UI    65.9 mV
+=========  =======  =========  ====================  ====================  ======================  ========
+
+At the slow corner's own main step an ideal driver misses both rows even at the design's
+own a of 1.09, and at a = 1 it misses them by 10.3 mV and 0.25 UI. This confirms the
+conclusion of 1.3 at the corner's own level.
