@@ -2897,3 +2897,89 @@ a bit pair earlier. The link model's main step at the slow corner still rises by
 from 64 to 96 UI, so the step runs cannot end earlier. Some entries of the serialiser
 timing table hold only two edges between 11 and 44 ns, and the same waveform cut at
 40 ns moved entries by up to 0.9 ps. Not fixed.
+
+Lane transient cost
+~~~~~~~~~~~~~~~~~~~
+The lane transient (schematic, 225 bits) is the longest deck of every bench. In
+``AALSPUR_WORKERS=2 signoff sim signoff/aalspur.toml lane --corner typical`` at commit
+9e7f29c it took 805.2 CPU seconds, 3.579 a bit, on a machine shared with runs of other
+checkouts. ngspice's run statistics of that deck put 87 % of the time in loading the
+matrix (1696 transistors, 544 of them in the bench's 16 flip-flops) and 7 % in factoring
+and solving it with KLU. The operating point, which gmin stepping reaches in 1995
+iterations, took 9 %. The transient took 30335 Newton iterations for 6815 accepted and 755
+rejected time points, 4.5 iterations a point. Another sparse solver can therefore save
+little, and the deck already saves only the seven vectors that the bench reads.
+
+Each trial reran the deck of that run alone with ``ngspice -b``, with one change, and the
+figures were recomputed with the bench's own measurement and model functions from the
+block responses and serialiser timing that the run saved. The load of the machine fell
+from about 22 to about 3 while the trials ran, which moves the CPU time of equal work by
+10 to 20 %, so the iteration count is given as well. A change was kept only if the error
+count stayed at 0 and the eye height, the eye width and the model agreement moved by no
+more than 1 % (the model agreement in points of its own percentage).
+
+The next table gives each trial against the rerun of the unchanged deck, with the figures
+it moved at typical.
+
+=========================  ========  ==========  ==================================================
+Trial                      CPU (s)   Iterations  Figures and outcome
+=========================  ========  ==========  ==================================================
+Unchanged deck             808.0     30335       Eye 65.99 mV, 0.594 UI, model agreement 1.05 %
+method=gear                > 870     n/a         Stopped at 66 ns of 90 ns after 870 s, not kept
+tran 50p (50 ps ceiling)   882.7     31557       1145 rejected points, width 0.582 UI (-2.0 %),
+                                                 model agreement 2.13 %, not kept
+gminsteps=0                788.1     30485       Operating point in 295 iterations, but a
+                                                 different start state, eye 69.16 mV (+4.8 %),
+                                                 not kept
+abstol=1e-10 vntol=1e-5    768.1     29945       Eye 66.01 mV (+0.04 %), 1.3 % fewer iterations,
+                                                 not kept
+reltol=2e-3                730.7     25632       Eye 65.79 mV (-0.30 %), 0.595 UI (+0.22 %),
+                                                 model agreement 1.14 %, kept
+reltol=2e-3 with abstol    663.6     25240       Same figures as reltol alone, 1.5 % fewer
+                                                 iterations, not kept
+=========================  ========  ==========  ==================================================
+
+The time-step ceiling of 25 ps stays. With a 50 ps ceiling the run rejected more points
+and took more iterations, and the eye narrowed by 2 %. Source stepping reaches an
+operating point in a sixth of the iterations, but in it the serialiser tree starts in
+another state, so the 24 bits ahead of the first word leave the serial net low in place of
+high. Through the channel's long tail this start still lowers the far end by about 9 mV
+at 30 ns, and it moves the judged eye by 4.8 % (the model's eye, which takes the same bits,
+by 2.7 %). The absolute tolerances save too little to carry.
+
+reltol 2e-3 loosens both the Newton test and the truncation error, and the run takes 15 %
+fewer iterations and a fifth of the rejected points. It is now set in the lane deck,
+which the ``power`` bench shares. Over the ``power`` bench's window the supply energy of
+the reltol trial moved from 7.8777 to 7.8782 pJ a bit. The serial crossings of the lane
+moved from 6.15 to 6.89 ps rms against the serialiser run's table, which the deck still
+solves at reltol 1e-3. The 16 flip-flops that launch the data are a third of the
+transistors, but a cheaper launch changes the first stage's data timing, and it was not
+tried.
+
+The next table gives the lane bench before and after the change (schematic, 225 bits
+simulated, 162 judged). The runs after it were ``AALSPUR_WORKERS=1 signoff sim
+signoff/aalspur.toml lane --corner typical`` and ``--corner slow`` at commit c35329c, side
+by side. Their lane decks were then rerun with ``ngspice -b`` at reltol 1e-3, again the two
+corners side by side, so that each corner has a run before the change at the same load
+(columns "1e-3").
+
+==========================  ==========  ==========  ==========  ==========  ==========
+Figure                      Typical     Typical     Typical     Slow        Slow
+                            9e7f29c     c35329c     1e-3        c35329c     1e-3
+==========================  ==========  ==========  ==========  ==========  ==========
+Errors                      0           0           0           0           0
+Eye height (mV)             65.99       65.79       65.99       55.99       55.61
+Eye width (UI)              0.594       0.595       0.594       0.594       0.591
+Model agreement (%)         1.05        1.14        1.05        11.59       12.37
+lane_cpu_s                  805.2       803.6       819.9       732.2       766.1
+cpu_s_per_bit               3.579       3.572       3.644       3.254       3.405
+==========================  ==========  ==========  ==========  ==========  ==========
+
+At typical the rerun at reltol 1e-3 gave exactly the figures of the run at 9e7f29c. The
+bench's own CPU a bit fell by only 2 % at typical and 4 % at slow, because the machine's
+load moved between the runs. The two decks of the typical trial were therefore run once
+more from the same start, side by side. The deck at reltol 1e-3 took 742.6 s (3.300 a bit)
+and the deck at reltol 2e-3 took 635.0 s (2.822 a bit), 14.5 % less, in line with the
+iteration count. At slow the change moved the eye height by 0.7 %, the eye width by 0.5 %
+and the model agreement from 12.37 to 11.59 %. The lane transient still costs about 2.8
+to 3.6 CPU seconds a bit, well above one.
