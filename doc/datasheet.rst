@@ -246,33 +246,33 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - ``lane``, schematic, 225 bits simulated, 162 compared
    * - Far-end eye height
      - >= 35 mV at slow
-     - 65.99 mV
-     - 55.61 mV
-     - 62.00 mV
+     - 65.79 mV
+     - 55.99 mV
+     - 60.80 mV
      - ``lane``, schematic, 162 bits
    * - Far-end eye width at 0 V
      - >= 0.45 UI at slow
+     - 0.595 UI
      - 0.594 UI
-     - 0.591 UI
-     - 0.588 UI
+     - 0.581 UI
      - ``lane``, schematic, 162 bits
    * - Model eye height on the lane's own sequences
      -
-     - 66.68 mV
-     - 62.49 mV
-     - 59.12 mV
+     - 66.54 mV
+     - 62.48 mV
+     - 59.36 mV
      - ``lane``, model
    * - Model against transistor eye height
      - <= 20 %
-     - 1.05 %
-     - 12.37 %
-     - 4.65 %
+     - 1.14 %
+     - 11.59 %
+     - 2.38 %
      - ``lane``, model and schematic
    * - The same with every serial edge on an even and odd grid
      -
-     - 6.31 %
-     - 23.95 %
-     - 0.12 %
+     - 7.07 %
+     - 22.95 %
+     - 2.34 %
      - ``lane``, model and schematic, printed only
    * - Steady pad swing, settled, two temperatures
      - 260 to 340 mVppd
@@ -292,23 +292,35 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      -
      -
      - ``txdc``, schematic, seeds 1 to 10
-   * - Boost at pe_cur 0, two temperatures
+   * - Boost at pe_cur 0, weaker transition, two temperatures
      - -1 to 1 dB
-     - -0.43 to -0.42
-     - -0.45
-     - -0.42 to -0.41
+     - -0.43
+     - -0.46 to -0.45
+     - -0.42
      - ``txdc``, schematic, 114 bits a setting
-   * - Boost at pe_cur 3, two temperatures
-     - >= 5 dB
-     - **4.86** to 5.27
-     - 5.58 to 5.62
-     - **3.41 to 3.45**
+   * - Boost at pe_cur 3, rising transition, two temperatures
+     -
+     - 4.97 to 5.31
+     - 5.50 to 5.67
+     - 3.51 to 3.57
      - ``txdc``, schematic, 130 bits
-   * - Smallest boost step
+   * - Boost at pe_cur 3, falling transition, two temperatures
+     -
+     - 4.76 to 5.22
+     - 5.57 to 5.66
+     - 3.31 to 3.33
+     - ``txdc``, schematic, 130 bits
+   * - Boost at pe_cur 3, weaker transition, two temperatures
+     - >= 5 dB
+     - **4.76** to 5.22
+     - 5.50 to 5.57
+     - **3.31 to 3.33**
+     - ``txdc``, schematic, 130 bits
+   * - Smallest boost step, rising and falling steps each
      - >= 0.5 dB
-     - 1.70
-     - 1.64
-     - 1.10
+     - 1.68
+     - 1.55
+     - 1.08
      - ``txdc``, schematic, 114 to 130 bits a setting
    * - Smallest tail Vds over boosted bits, whole bit
      - >= 0.15 V
@@ -334,9 +346,15 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - 16.57
      - 14.23
      - ``rl``, schematic, small-signal, no bits
+   * - The same, output stage alone with a 50 ohm port to VDD/2 per pad, two temperatures
+     - >= 12 dB
+     - 16.66 to 17.92
+     - 17.79 to 18.75
+     - 15.04 to 15.79
+     - ``txdrv_rl`` of ``signoff/txdrv.toml``, schematic, small-signal
    * - Energy per bit at pe_cur 3
      - <= 18 pJ/bit
-     - 7.83 (19.6 mW)
+     - 7.88 (19.7 mW)
      -
      -
      - ``power``, schematic, 127 of 175 bits
@@ -364,6 +382,36 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - **-0.150 UI**
      -
      - ``model``, model from schematic block runs
+   * - Emphasis-to-main ratio a from the step responses
+     -
+     - 1.120
+     - 1.093
+     - 1.075
+     - ``model``, schematic block runs
+   * - Ideal driver at the corner's own main step, a = 1
+     -
+     - -1.93 mV, -0.040 UI
+     - -5.32 mV, -0.150 UI
+     - +1.95 mV, +0.028 UI
+     - ``model``, model
+   * - Ideal driver at the corner's own main step and a
+     -
+     - +10.38 mV, +0.125 UI
+     - +3.37 mV, +0.054 UI
+     - +10.06 mV, +0.117 UI
+     - ``model``, model
+   * - Design's loss against that ideal driver
+     -
+     - 47.7 mV
+     - 37.7 mV
+     - 65.9 mV
+     - ``model``, model
+   * - Early-code delay steps, smallest to largest
+     - 15 to 25 ps
+     - 20.1 to 21.2 ps
+     - 20.7 to 22.7 ps
+     - 16.6 to 17.8 ps
+     - ``model``, schematic block runs
    * - CMFB phase margin with the 24-inch line
      - >= 45 deg
      - 56.3 to 71.6
@@ -423,15 +471,17 @@ edges on an even and odd grid, for reference.
 7. Energy
 =========
 
-The lane draws 19.6 mW at typical with PRBS7 at pe_cur 3, which is 7.83 pJ/bit, dividers and
-clock buffers included (``power``, schematic, 127 of 175 bits). The emphasis tails are steered
-at every bit, so this figure holds at every pattern. The breakdown by block is not measured yet.
+The lane draws 19.7 mW at typical with PRBS7 at pe_cur 3, which is 7.88 pJ/bit, dividers and
+clock buffers included (``power``, schematic, 127 of 175 bits, with the committed 24-inch preset
+and the DCC code that the logic finds on the model at that corner). The emphasis tails are
+steered at every bit, so this figure holds at every pattern. The breakdown by block is not
+measured yet.
 
 8. Plots
 ========
 
 The far-end eyes at the typical, slow and fast corners come from the ``lane`` bench of the same
-run (schematic, 162 bits each). Each plot of that run is copied from its run folder and reduced to
+run (schematic, 162 bits each). Each plot is the bench's own ``eye.png`` of that run, reduced to
 64 colours.
 
 .. image:: img/eye_typical.png
@@ -441,7 +491,7 @@ run (schematic, 162 bits each). Each plot of that run is copied from its run fol
 .. image:: img/eye_fast.png
 
 The margin scan at the slow corner is a model figure, drawn by the ``model`` bench of the same run
-(``margins.png`` in its run folder) from schematic block runs, with the committed preset's edge
+(its own ``margins.png``) from schematic block runs, with the committed preset's edge
 terms and the serialiser's edge timing.
 
 .. image:: img/margin_slow.png

@@ -382,8 +382,10 @@ run of the change that covers it.
        a = 1 (``margin_ideal_a1_mv``, ``margin_ideal_a1_ui``) and at the measured a
        (``margin_ideal_mv``, ``margin_ideal_ui``), with ``ideal_gap_mv`` beside ``margin_mv`` and
        ``margin_ui``. The attempts on the model rows are recorded one to a file.
-     - ``model`` at the slow corner (*CI run*). Known-answer tests in ``tests/test_model.py`` (a
-       -V to +V main step and a 0 to V emphasis step read a = 1.00).
+     - ``model`` at every corner (*CI run*: at the slow corner a = 1.09, the ideal driver -5.32 mV
+       at a = 1 and +3.37 mV at a = 1.09, the design -34.4 mV, a loss of 37.7 mV). Known-answer
+       tests in ``tests/test_model.py`` (a -V to +V main step and a 0 to V emphasis step read
+       a = 1.00).
    * - T2
      - At the committed preset (slow, pe_cur 3, early 0, late 3) the model sits 40.7 mV below the
        ideal driver. The pad window is 0.815 UI against a gate window near one UI, because the
@@ -414,7 +416,9 @@ run of the change that covers it.
      - Serious
      - ``txdc`` prints the boost of each transition, and the rows and the steps take the weaker
        one.
-     - Rows ``boost_off``, ``boost_max`` and ``boost_monotonic`` on ``txdc`` (*CI run*).
+     - Rows ``boost_off``, ``boost_max`` and ``boost_monotonic`` on ``txdc`` (*CI run*: boost3
+       3.31 to 3.33 dB at fast and 4.76 dB at typical 125 C on the falling transition, so
+       ``boost_max`` stays *open*; ``boost_off`` and ``boost_monotonic`` met).
        Known-answer tests in ``tests/test_pad.py`` with unequal rise and fall, in both orders.
    * - T5
      - The register defaults and the 8-inch figures came from a preset run made before the last
@@ -432,7 +436,7 @@ run of the change that covers it.
      - ``signoff/txdrv.toml`` includes it, with bench ``txdrv_rl`` on the schematic and the
        output stage's layout empty until drawn. The 50 ohm pad loads are the measurement port's
        reference (C2, V5).
-     - Bench ``txdrv_rl`` on the schematic (*CI run*) and the known-answer test
+     - Bench ``txdrv_rl`` on the schematic (*CI run*: 15.04 to 18.75 dB) and the known-answer test
        ``tests/test_txdrv_rl.py``. The layout items are listed under keys starting ``txdrv:``
        (*later*).
    * - T7
@@ -496,7 +500,8 @@ run of the change that covers it.
      - Records name the command and the commit of each run, the table follows the pending list,
        and ``power`` and ``rl`` read the preset package.
      - The attempt records and this table (S2, L11, B3, B7). Benches ``power`` and ``rl``
-       (*CI run*).
+       (*CI run*: 7.88 pJ/bit with DCC code 6 and the 3/0/3 preset, return loss 14.23 dB or
+       more).
    * - T13
      - The stock front end stops at the RTL's package, and the stock constraints (one clock, 20 %
        I/O delays) do not fit the logic's clocks and paths. The RTL itself synthesises cleanly
@@ -555,7 +560,7 @@ run of the change that covers it.
      - Serious for the layout
      - The wire currents and the common-centroid arrays of T11. Bench ``txdrv_rl`` takes its
        50 ohm pad loads as the measurement port's reference (T6).
-     - The output stage's layout (*later*), and bench ``txdrv_rl`` (*CI run*).
+     - The output stage's layout (*later*), and bench ``txdrv_rl`` (*CI run*: 15.04 to 18.75 dB).
 
 2. Changes to the plan
 ======================

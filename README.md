@@ -30,21 +30,24 @@ The datasheet (`doc/datasheet.rst`) has the full table.
 | Row | Limit | Typical | Slow | Fast | Run and bits |
 |---|---|---|---|---|---|
 | PRBS7 errors, 24-inch channel, aggressors at worst phase | 0 | 0 | 0 | 0 | `lane`, 225 bits simulated, 162 compared |
-| Far-end eye height | ≥ 35 mV at slow | 65.99 mV | 55.61 mV | 62.00 mV | `lane`, 162 bits |
-| Far-end eye width at 0 V | ≥ 0.45 UI at slow | 0.594 UI | 0.591 UI | 0.588 UI | `lane`, 162 bits |
-| Model eye against transistor eye | ≤ 20 % | 1.05 % | 12.37 % | 4.65 % | `lane`, model on the lane's own sequences |
+| Far-end eye height | ≥ 35 mV at slow | 65.79 mV | 55.99 mV | 60.80 mV | `lane`, 162 bits |
+| Far-end eye width at 0 V | ≥ 0.45 UI at slow | 0.595 UI | 0.594 UI | 0.581 UI | `lane`, 162 bits |
+| Model eye against transistor eye | ≤ 20 % | 1.14 % | 11.59 % | 2.38 % | `lane`, model on the lane's own sequences |
 | Steady pad swing, settled, two temperatures | 260 to 340 mVppd | 311.5 to 314.1 | 288.3 to 290.1 | 334.9 to 338.0 | `txdc`, 228 bits after 6 µs of waits |
 | Pad common mode, two temperatures | 0.55 to 0.65 V | 0.600 to 0.601 | 0.573 to 0.575 | 0.627 | `txdc`, same bits |
 | Common mode over 10 mismatch samples | 0.55 to 0.65 V | 0.598 to 0.601 | | | `txdc`, seeds 1 to 10 |
-| Boost at pe_cur 0, two temperatures | −1 to 1 dB | −0.43 to −0.42 | −0.45 | −0.42 to −0.41 | `txdc`, 114 bits a setting |
-| Boost at pe_cur 3, two temperatures | ≥ 5 dB | **4.86** to 5.27 | 5.58 to 5.62 | **3.41 to 3.45** | `txdc`, 130 bits |
-| Smallest boost step | ≥ 0.5 dB | 1.70 | 1.64 | 1.10 | `txdc` |
+| Boost at pe_cur 0, weaker transition, two temperatures | −1 to 1 dB | −0.43 | −0.46 to −0.45 | −0.42 | `txdc`, 114 bits a setting |
+| Boost at pe_cur 3, weaker transition, two temperatures | ≥ 5 dB | **4.76** to 5.22 | 5.50 to 5.57 | **3.31 to 3.33** | `txdc`, 130 bits |
+| Smallest boost step, each transition | ≥ 0.5 dB | 1.68 | 1.55 | 1.08 | `txdc` |
 | Smallest tail Vds over boosted bits, whole bit | ≥ 0.15 V | 0.221 | 0.160 | 0.252 | `txdc`, 130 bits at pe_cur 3 |
 | Differential return loss to 1.25 GHz | ≥ 12 dB | 15.46 | 16.57 | 14.23 | `rl`, small-signal, no bits |
-| Energy per bit at pe_cur 3 | ≤ 18 pJ/bit | 7.83 | | | `power`, 127 of 175 bits |
+| The same, output stage alone, 50 Ω port | ≥ 12 dB | 16.66 | 17.79 | 15.04 | `txdrv_rl`, small-signal, no bits |
+| Energy per bit at pe_cur 3 | ≤ 18 pJ/bit | 7.88 | | | `power`, 127 of 175 bits |
 | Alternate bit widths after correction, 46 % clock | ≤ 12 ps | 6.8 | 7.9 | 8.8 | `duty`, 62 bits |
 | The same over 8 mismatch samples | ≤ 12 ps | **4.2 to 15.4** | | | `duty`, 62 bits a sample |
 | Model margin at 1e-12, voltage and time | ≥ 5 mV, ≥ 0.1 UI at slow | | **−34.4 mV, −0.150 UI** | | `model`, from schematic block runs |
+| Ideal driver at the corner's own main step, a = 1 and measured a | | −1.9 and +10.4 mV | −5.3 and +3.4 mV | +2.0 and +10.1 mV | `model`, a = 1.12, 1.09 and 1.07 |
+| Early-code delay steps, smallest and largest | 15 to 25 ps | 20.1 to 21.2 | 20.7 to 22.7 | 16.6 to 17.8 | `model`, block runs |
 | CMFB phase margin with the 24-inch line | ≥ 45° | 56.3 to 71.6 | 55.1 to 74.4 | 59.6 to 71.2 | `cmfb_loop`, small-signal |
 | CMFB loop error, two temperatures | −5 to 5 mV | 0.09 to 0.84 | 3.52 to **5.96** | −3.86 to −3.53 | `cmfb_loop`, operating point |
 | DCC residual after the best code, 40 to 60 %, worse of two temperatures | ≤ 10 ps | 6.03 | 6.70 | 6.58 | `dcc`, 5 periods a code |
