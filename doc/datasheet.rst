@@ -218,8 +218,8 @@ so both of its margins (in bold) miss the specification's 5 mV and 0.1 UI.
 6. Results
 ==========
 
-The figures below come from one ``signoff run signoff/aalspur.toml`` on a clean clone, as CI runs
-it. Every transistor figure is from the schematic (transistor netlists on the kit with estimated
+The figures below come from one ``signoff run signoff/aalspur.toml`` on a clean clone of commit
+adda0a8, as CI runs it. Every transistor figure is from the schematic (transistor netlists on the kit with estimated
 wire loads, no extraction), and the model figures are estimates with no bits of their own. Rows
 with two temperatures give the range over -40 C and 125 C at the corner's process and supply.
 Figures in bold miss their limit and stand in ``signoff/pending``.

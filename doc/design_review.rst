@@ -448,7 +448,8 @@ run of the change that covers it.
        ``early_step_max`` and ``early_step_min`` (20 +- 5 ps) at every corner, and the fault aims
        at ``early_step_max`` (17.5 to 22.3 ps at the largest step today, 39.0 ps with the fault).
      - Rows ``early_step_max`` and ``early_step_min`` on ``model`` at every corner and
-       ``[[fault]] bias_early_leg`` (*CI run*).
+       ``[[fault]] bias_early_leg`` (*CI run*: 17.8 to 22.7 ps at the largest step and 16.6 to
+       20.7 ps at the smallest, and the fault caught at 31.8 to 45.1 ps).
    * - T8
      - Each lane and model bench ran four block decks at once while signoff ran benches side by
        side, so the load reached 20 to 23 on 8 cores and the clean-clone runs took 39 to 46
@@ -458,7 +459,8 @@ run of the change that covers it.
      - Benches run their block decks ``AALSPUR_WORKERS`` at a time, and ``make`` runs signoff
        with ``-j`` set so that the product stays within the core count. The model fault aims at
        a short row (T7).
-     - The clean-clone CI run (*CI run*), whose time is recorded in the README.
+     - The clean-clone CI run (*CI run*: 75 minutes on 8 cores with 8 benches of one deck each,
+       the faults 23 minutes of it). The 30-minute aim is missed (listed as ``ci_time``).
    * - T9
      - Over the 8 samples the edge part of the duty spans -10.8 to +9.2 ps. By the kit's Pelgrom
        figures the main-path lines give about 5.4 ps sigma of width (2.8 ps from the N starving
@@ -551,7 +553,8 @@ run of the change that covers it.
      - The cap of T8 removes contention. The lane transient's CPU a bit is the lever (solver
        options, time step, device count), with its figures shown unchanged at one corner, and the
        result is recorded in the README and in the design notes (Benches).
-     - The clean-clone CI run (*CI run*).
+     - The clean-clone CI run (*CI run*: the lane transient at 2.8 to 3.6 CPU s a bit after the
+       solver tolerance was relaxed, see the design notes, Benches). Listed as ``ci_time``.
    * - V5
      - The supply entry carries 8.1 to 8.3 mA (6.97 mA of tails at bcs and 125 C with +2 %
        mirrors, and 1.15 mA in the steering replica divider), ground the same, and the

@@ -20,12 +20,14 @@ yet, so every figure below is from the schematic (see `signoff/pending`).
 
 ## Results
 
-The table gives the figures of `signoff run signoff/aalspur.toml` as `.ci/run` runs it on a clean
-clone, at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C)
-corners. Every transistor figure is from the schematic (transistor netlists with estimated wire
-loads, no extraction), and model figures are estimates with no bits of their own. Rows marked
-with two temperatures give the range over −40 °C and 125 °C at that corner's process and supply.
-The datasheet (`doc/datasheet.rst`) has the full table.
+The table gives the figures of `signoff run signoff/aalspur.toml` (and, for the output stage
+alone, `signoff run signoff/txdrv.toml`) as `.ci/run` ran them on a clean clone of commit
+adda0a8, at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
+−40 °C) corners. Every transistor figure is from the schematic (transistor netlists with
+estimated wire loads, no extraction), and model figures are estimates with no bits of their own.
+Rows marked with two temperatures give the range over −40 °C and 125 °C at that corner's process
+and supply. Boost is read on the rising and the falling transition apart, and each boost row
+takes the weaker one. The datasheet (`doc/datasheet.rst`) has the full table.
 
 | Row | Limit | Typical | Slow | Fast | Run and bits |
 |---|---|---|---|---|---|
@@ -77,11 +79,9 @@ from the channel generator (`make channel-plot`).
 The output stage has a configuration of its own, `signoff/txdrv.toml`, whose single row is the
 differential return loss of txdrv alone (at least 12 dB up to 1.25 GHz, 200 fF pads). Its bench
 `txdrv_rl` drives the stage from bench sources and uses each pad's 50 Ω load to VDD/2 as the
-measurement port's reference. Until the stage is drawn the row runs on the schematic, and
-`signoff run -j 1 signoff/txdrv.toml` at commit af08544 reads 16.66 to 17.92 dB at typical,
-17.79 to 18.75 dB at slow and 15.04 to 15.79 dB at fast over −40 °C and 125 °C (small-signal,
-no bits). Signoff fails the row itself until the stage is drawn, because a row is met only on
-the extracted netlist.
+measurement port's reference. Until the stage is drawn the row runs on the schematic (15.04 to
+18.75 dB over the corners and both temperature ends), and signoff holds it open, because the row
+is met only on the extracted netlist.
 
 ## Use
 
@@ -100,8 +100,15 @@ make check    # tests, then signoff run on every configuration, as CI runs them
 ```
 
 `make lane` prints the lane's figures and writes its eye even when a row of the lane bench is
-missed, and says so. On a fresh clone it took 25 minutes on one core, set-up included. A clean-clone `.ci/run` took 41 minutes on 8 cores in the run of the table
-above. Longer runs are make targets whose results are recorded in `doc/`: `make presets` (block runs at
+missed, and says so. It runs the lane bench's block decks on every core and the lane transient on
+one. The whole of `.ci/run` on a clean clone of commit adda0a8 took 75 minutes on 8 cores (set-up
+and tests 6 minutes, the rows 46.5 minutes, the planted faults 23 minutes), with signoff running
+8 benches side by side and each bench one deck at a time, so no run shared a core. The lane
+transient took 3.00, 2.79 and 3.62 CPU seconds a bit at typical, slow and fast in that run
+(225 bits a corner), against about 1 in the plan, so CI misses its 30-minute aim (listed as
+`ci_time`). `make check` sets `SIGNOFF_JOBS` (benches side by side, `nproc` by default) and
+`AALSPUR_WORKERS` (decks a bench runs side by side) so that their product stays within `nproc`.
+Longer runs are make targets whose results are recorded in `doc/`: `make presets` (block runs at
 three corners and the preset package), `make tree` (serialiser timing and divider start states),
 `make crossed` (each block's bench at the crossed corners of process, supply, temperature and
 passives), `make logic-plot` and `make channel-plot`.
