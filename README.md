@@ -101,7 +101,8 @@ make check    # tests, then signoff run on every configuration, as CI runs them
 
 `make lane` prints the lane's figures and writes its eye even when a row of the lane bench is
 missed, and says so. It runs the lane bench's block decks on every core and the lane transient on
-one. The whole of `.ci/run` on a clean clone of commit adda0a8 took 75 minutes on 8 cores (set-up
+one. On a fresh clone of commit adda0a8 it took 16 minutes, set-up included, while a CI run
+shared the machine (0 errors, 65.79 mV at typical, eye written). The whole of `.ci/run` on a clean clone of commit adda0a8 took 75 minutes on 8 cores (set-up
 and tests 6 minutes, the rows 46.5 minutes, the planted faults 23 minutes), with signoff running
 8 benches side by side and each bench one deck at a time, so no run shared a core. The lane
 transient took 3.00, 2.79 and 3.62 CPU seconds a bit at typical, slow and fast in that run
