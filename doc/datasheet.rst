@@ -219,7 +219,7 @@ so both of its margins (in bold) miss the specification's 5 mV and 0.1 UI.
 ==========
 
 The figures below come from one ``signoff run signoff/aalspur.toml`` on a clean clone of commit
-adda0a8, as CI runs it. Every transistor figure is from the schematic (transistor netlists on the kit with estimated
+9c5c45b, as CI runs it (every row figure identical to a run on adda0a8). Every transistor figure is from the schematic (transistor netlists on the kit with estimated
 wire loads, no extraction), and the model figures are estimates with no bits of their own. Rows
 with two temperatures give the range over -40 C and 125 C at the corner's process and supply.
 Figures in bold miss their limit and stand in ``signoff/pending``.

@@ -459,8 +459,8 @@ run of the change that covers it.
      - Benches run their block decks ``AALSPUR_WORKERS`` at a time, and ``make`` runs signoff
        with ``-j`` set so that the product stays within the core count. The model fault aims at
        a short row (T7).
-     - The clean-clone CI run (*CI run*: 75 minutes on 8 cores with 8 benches of one deck each,
-       the faults 23 minutes of it). The 30-minute aim is missed (listed as ``ci_time``).
+     - The clean-clone CI run (*CI run*: 62 minutes on 8 cores with 8 benches of one deck each,
+       the faults 20 minutes of it). The 30-minute aim is missed (listed as ``ci_time``).
    * - T9
      - Over the 8 samples the edge part of the duty spans -10.8 to +9.2 ps. By the kit's Pelgrom
        figures the main-path lines give about 5.4 ps sigma of width (2.8 ps from the N starving
@@ -553,7 +553,7 @@ run of the change that covers it.
      - The cap of T8 removes contention. The lane transient's CPU a bit is the lever (solver
        options, time step, device count), with its figures shown unchanged at one corner, and the
        result is recorded in the README and in the design notes (Benches).
-     - The clean-clone CI run (*CI run*: the lane transient at 2.8 to 3.6 CPU s a bit after the
+     - The clean-clone CI run (*CI run*: the lane transient at 2.8 to 3.3 CPU s a bit after the
        solver tolerance was relaxed, see the design notes, Benches). Listed as ``ci_time``.
    * - V5
      - The supply entry carries 8.1 to 8.3 mA (6.97 mA of tails at bcs and 125 C with +2 %

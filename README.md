@@ -22,7 +22,7 @@ yet, so every figure below is from the schematic (see `signoff/pending`).
 
 The table gives the figures of `signoff run signoff/aalspur.toml` (and, for the output stage
 alone, `signoff run signoff/txdrv.toml`) as `.ci/run` ran them on a clean clone of commit
-adda0a8, at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
+9c5c45b (every row figure identical to a run on adda0a8), at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
 −40 °C) corners. Every transistor figure is from the schematic (transistor netlists with
 estimated wire loads, no extraction), and model figures are estimates with no bits of their own.
 Rows marked with two temperatures give the range over −40 °C and 125 °C at that corner's process
@@ -102,10 +102,10 @@ make check    # tests, then signoff run on every configuration, as CI runs them
 `make lane` prints the lane's figures and writes its eye even when a row of the lane bench is
 missed, and says so. It runs the lane bench's block decks on every core and the lane transient on
 one. On a fresh clone of commit adda0a8 it took 16 minutes, set-up included, while a CI run
-shared the machine (0 errors, 65.79 mV at typical, eye written). The whole of `.ci/run` on a clean clone of commit adda0a8 took 75 minutes on 8 cores (set-up
-and tests 6 minutes, the rows 46.5 minutes, the planted faults 23 minutes), with signoff running
+shared the machine (0 errors, 65.79 mV at typical, eye written). The whole of `.ci/run` on a clean clone of commit 9c5c45b took 62 minutes on 8 cores (set-up
+and tests 5 minutes, the rows 37 minutes, the planted faults 20 minutes), with signoff running
 8 benches side by side and each bench one deck at a time, so no run shared a core. The lane
-transient took 3.00, 2.79 and 3.62 CPU seconds a bit at typical, slow and fast in that run
+transient took 3.08, 2.80 and 3.26 CPU seconds a bit at typical, slow and fast in that run
 (225 bits a corner), against about 1 in the plan, so CI misses its 30-minute aim (listed as
 `ci_time`). `make check` sets `SIGNOFF_JOBS` (benches side by side, `nproc` by default) and
 `AALSPUR_WORKERS` (decks a bench runs side by side) so that their product stays within `nproc`.
