@@ -15,7 +15,7 @@ SIGNOFF_JOBS    ?= $(CORES)
 AALSPUR_WORKERS ?= $(shell echo $$(( $(CORES) / $(SIGNOFF_JOBS) > 0 ? $(CORES) / $(SIGNOFF_JOBS) : 1 )))
 export AALSPUR_WORKERS
 
-.PHONY: setup lane tree crossed presets test signoff check channel-plot logic-plot clean
+.PHONY: setup layout lane tree crossed presets test signoff check channel-plot logic-plot layout-plot clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -30,10 +30,38 @@ $(VENV)/.done: requirements.txt pyproject.toml
 setup: $(VENV)/.done
 
 # ------------------------------------------------------------------------------
+# Output stage layout and the netlist that the benches simulate
+# ------------------------------------------------------------------------------
+
+# The GDS is built from layout/txdrv.py and never committed. Magic's extraction
+# (signoff extract) writes every finger as a device of its own; the benches
+# simulate it with the parallel fingers merged (aalspur.netlist), which both
+# configurations name as the output stage's extracted netlist.
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+TXDRV_GDS    := build/gds/txdrv.gds
+TXDRV_NET    := build/netlists/txdrv.spice
+
+$(TXDRV_GDS): layout/txdrv.py
+	@mkdir -p $(@D); rm -f $@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/txdrv.py -rd out=$@
+	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+
+$(TXDRV_NET): $(TXDRV_GDS) aalspur/netlist.py circuits/txdrv.spice $(VENV)/.done
+	signoff extract -D extracted= signoff/txdrv.toml txdrv
+	@mkdir -p $(@D)
+	$(PY) -m aalspur.netlist build/extracted/txdrv.spice $@
+
+layout: $(TXDRV_NET)
+
+layout-plot: $(TXDRV_GDS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=$(TXDRV_GDS) -rd out=doc/img/layout_txdrv.png
+
+# ------------------------------------------------------------------------------
 # Lane at the typical corner, far-end eye to build/lane/eye_typical.png
 # ------------------------------------------------------------------------------
 
-lane: setup
+lane: setup layout
 	@rm -rf build/lane; mkdir -p build/lane; \
 	AALSPUR_WORKERS=$(CORES) signoff sim signoff/aalspur.toml lane --corner typical --out build/lane/sim \
 	  > build/lane/sim.log 2>&1; status=$$?; cat build/lane/sim.log; \
@@ -124,7 +152,7 @@ presets: setup
 test: setup
 	$(VENV)/bin/pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@if [ $$(( $(SIGNOFF_JOBS) * $(AALSPUR_WORKERS) )) -gt $(CORES) ]; then \
 	  echo "signoff: SIGNOFF_JOBS=$(SIGNOFF_JOBS) times AALSPUR_WORKERS=$(AALSPUR_WORKERS) exceeds $(CORES) cores" >&2; exit 1; fi; \
 	status=0; for config in $(RUNS); do \

@@ -35,21 +35,23 @@ cw_dn       dn       vss  8f
 cw_de       d_e      vss  8f
 cw_dl       d_l      vss  8f
 
-* Main and emphasis gate drives
-cw_main_pp  gpp      vss  12f
-cw_main_pn  gpn      vss  12f
-cw_main_np  gnp      vss  8f
-cw_main_nn  gnn      vss  8f
-cw_gpp      g_pp     vss  10f
-cw_gpn      g_pn     vss  10f
-cw_gnp      g_np     vss  10f
-cw_gnn      g_nn     vss  10f
-cw_steer_p  steer_p  vss  10f
-cw_steer_n  steer_n  vss  10f
+* Main and emphasis gate drives, from the pre-driver and the window gates to
+* the output stage's gate ports. The drawn stage carries its own wiring from
+* its ports to the switches (its extraction), so these keep only the stretch
+* outside it: about 40 um of Metal2 beside the stage's channels, 4 fF.
+cw_main_pp  gpp      vss  4f
+cw_main_pn  gpn      vss  4f
+cw_main_np  gnp      vss  4f
+cw_main_nn  gnn      vss  4f
+cw_gpp      g_pp     vss  4f
+cw_gpn      g_pn     vss  4f
+cw_gnp      g_np     vss  4f
+cw_gnn      g_nn     vss  4f
+cw_steer_p  steer_p  vss  4f
+cw_steer_n  steer_n  vss  4f
 
-* Output nets from the bridges to the pads
-cw_txp      txp      vss  30f
-cw_txn      txn      vss  30f
+* The bridges' outputs to the pads lie inside the drawn stage, whose
+* extraction carries them.
 
 .ends tx
 

@@ -5,8 +5,9 @@ Aalspur design notes
 Each design failure met while building the lane is kept here with its cause and fix,
 block by block. A section that ends with *not fixed* is still open and is listed in
 ``signoff/pending`` where it moves a row.
-Every figure in these notes comes from a schematic ngspice run (no extraction) of the block
-bench named beside it, or of the ``txdc`` and ``lane`` benches, at the corner given.
+Every figure in chapters 1 to 14 comes from a schematic ngspice run (no extraction) of the
+block bench named beside it, or of the ``txdc`` and ``lane`` benches, at the corner given.
+Chapter 15 names where its figures come from the extracted output stage.
 
 1. Channel generator
 ====================
@@ -3058,3 +3059,60 @@ and the deck at reltol 2e-3 took 635.0 s (2.822 a bit), 14.5 % less, in line wit
 iteration count. At slow the change moved the eye height by 0.7 %, the eye width by 0.5 %
 and the model agreement from 12.37 to 11.59 %. The lane transient still costs about 2.8
 to 3.6 CPU seconds a bit, well above one.
+
+
+15. Output stage layout
+=======================
+
+The output stage is drawn by ``layout/txdrv.py`` (``make layout``): the kit's PCells placed and
+wired by the script, P tail array above the P switches, the pads' bus on TopMetal1 across the
+middle, N switches and the N tail array below, capacitors over the arrays. Figures in this
+chapter are from ``signoff run signoff/txdrv.toml`` and ``signoff sim`` runs on this machine
+with the extracted stage, as named.
+
+Tail buses short of their columns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first drawing the Metal4 tail buses of both channels ran only between the main tail's
+columns, which lie nearest the array, so the 1 mA and 2 mA tail columns, further out, never
+reached their buses. LVS found tail_ep0, tail_ep1, tail_en0 and tail_en1 each split in two
+(the array's units on one side, the switches and hold capacitor on the other). Each bus now
+runs out to the outermost tail column on both sides.
+
+Extracted fingers
+~~~~~~~~~~~~~~~~~
+
+Magic's extraction writes every finger as a transistor of its own: 1,590 transistors where the
+schematic has 63 instances. A 20 ns transient of the stage alone at typical, driven from pulse
+sources into 50 ohm per pad, took 9.3 s of CPU on the schematic and 464 s on Magic's netlist.
+Parallel fingers that share all four nets and every size are one device with a multiplier, so
+``make layout`` merges them (``aalspur.netlist``, known-answer tests in
+``tests/test_netlist.py``) and keeps every extracted capacitor. The merged netlist has 87
+transistors and took 18.9 s, and both configurations name it as the stage's extracted netlist.
+The lane bench at the slow corner then cost 2.68 CPU s a bit (225 bits), as it did on the
+schematic.
+
+Tail-node wiring against the return loss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pad sees its bridge's tail node through the switch that is on. In the first drawing the
+Metal2 straps of each unit row were 0.4 um apart and every strap ran out to the outermost
+column, so tail_mp carried 722 fF of wiring capacitance (241 fF of it to ibp_tx, 178 fF to
+tail_ep0), and the ``rl`` bench at the fast corner read 12.28 dB at 125 C against 14.23 dB on
+the schematic (limit 12 dB). The tail straps are now 0.3 to 0.4 um wide, 0.8 um or more from
+their neighbours, and each strap stops at its own column: tail_mp carries 468 fF, the stage
+alone reads 13.49 dB (``txdrv_rl``, fast, 125 C) and the ``rl`` bench 12.81 dB at the same
+point (``signoff sim signoff/aalspur.toml rl --corner fast``). Each pad still carries about
+78 fF of its own wiring, most of it the lateral coupling of the switches' source and drain
+strips (20 fF to tail_mp, 13 fF to tail_ep1), against the 30 fF that lane.spice estimated
+before the stage was drawn.
+
+Small rule slips
+~~~~~~~~~~~~~~~~
+
+The kit's deck found three kinds of slip in the first runs, each mended in the script: the
+poly and Metal1 gate bars ended at the outer fingers' edges, so the end contacts stuck out of
+them (Cnt.g, M1.c); the Metal3 lines that join the logic's local nets stood 0.2 um apart
+(M3.b, 0.21 um); and the supply bus's TopMetal1 stopped short of its own via stacks, leaving a
+notch (TM1.b).
+
