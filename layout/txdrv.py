@@ -472,16 +472,14 @@ DEV = {}
 
 
 def source_stubs(m, y1, y2, bus):
-    """Metal3 stubs, 1 um wide at 1.6 um pitch, from a source strap (y1..y2)
-    to its Metal4 tail bus: 0.6 mA a stub against 1 mA/um and six cuts."""
-    n = max(1, int((m.width - 1.0) // 1.6) + 1)
-    x0 = m.x + m.width / 2 - (n - 1) * 0.8
+    """One Metal3 stub over the whole device, from its source strap (y1..y2)
+    to its Metal4 tail bus: at least 1.1 um of Metal3 for the 1.05 mA of the
+    smallest tail, and the widest 12.3 um for the main tail's 3.5 mA."""
     b1, b2 = bus
-    for i in range(n):
-        xc = x0 + i * 1.6
-        cuts(1, xc - 0.45, y1 + 0.05, xc + 0.45, y2 - 0.05)
-        rect("M3", xc - 0.5, min(y1, b1), xc + 0.5, max(y2, b2))
-        cuts(2, xc - 0.45, b1 + 0.05, xc + 0.45, b2 - 0.05)
+    x1, x2 = m.x + 0.1, m.x + m.width - 0.1
+    cuts(1, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+    rect("M3", x1, min(y1, b1), x2, max(y2, b2))
+    cuts(2, x1 + 0.05, b1 + 0.05, x2 - 0.05, b2 - 0.05)
 
 
 for name, w, ng, x, gate, outer, inner in P_ROW:
@@ -496,9 +494,8 @@ for name, w, ng, x, gate, outer, inner in P_ROW:
     rect("M1", xc - 0.15, m.gate_m1[1], xc + 0.15, gy + 0.3)
     cuts(0, xc - 0.095, gy + 0.055, xc + 0.095, gy + 0.245)
     if inner in ("txp", "txn"):
-        # drain strap down into the pads' bus and up to TopMetal1
+        # drain strap down into the pads' bus
         rect("M2", x, 5.8, x + m.width, P_ROW_Y + 2.2)
-        stack("M2", "TM1", x + 0.42, 6.22, x + m.width - 0.42, 7.58)
 for name, w, ng, x, gate, outer, inner in N_ROW:
     wf = w / ng
     y = N_ROW_TOP - wf
@@ -513,7 +510,17 @@ for name, w, ng, x, gate, outer, inner in N_ROW:
     cuts(0, xc - 0.095, gy + 0.055, xc + 0.095, gy + 0.245)
     if inner in ("txp", "txn"):
         rect("M2", x, y + wf - 2.2, x + m.width, -5.8)
-        stack("M2", "TM1", x + 0.42, -7.58, x + m.width - 0.42, -6.22)
+
+# Each pad's switches share one Metal2 drain region on each side of the bus,
+# taken up to TopMetal1 over its whole length: 7.5 mA through 28 to 60 cuts of
+# each via against 0.2 mA a cut (TopVia1 0.7 mA).
+for row, y1, y2 in ((P_ROW, 6.22, 7.58), (N_ROW, -7.58, -6.22)):
+    for pad in ("txp", "txn"):
+        devs = [DEV[r[0]] for r in row if r[6] == pad]
+        a = min(m.x for m in devs)
+        b = max(m.x + m.width for m in devs)
+        rect("M2", a, min(y1, y2) - 0.42, b, max(y1, y2) + 0.42)
+        stack("M2", "TM1", a + 0.42, y1, b - 0.42, y2)
 
 # NWell of the P row and its tap line below it; tap line of the N row above it
 rect("NWell", -32.4, 7.3, 56.4, 15.0)
@@ -531,8 +538,9 @@ rect("TM1", 1.5, -8.0, 30.0, 8.0)
 label("TM1", "txp", -30.0, -8.0, -28.0, 8.0)
 label("TM1", "txn", 28.0, -8.0, 30.0, 8.0)
 
-# 100 ohm between the pads, across the axis; 6 um wide so that its heads
-# carry 4 mA within 1.2 mA/um of rppd
+# 100 ohm between the pads, across the axis. 6 um wide: a boosted bit puts
+# 3.6 mA through it, 0.6 mA/um against rppd's 1.2 mA/um at 105 C, and the
+# current reverses at every transition. Its heads take 4 mA through 60 cuts.
 pcell("rppd", 1.02, -3.0, 1, w="6u", l="2.04u")
 rect("M1", -4.3, -2.98, -1.15, 2.98)
 stack("M1", "TM1", -4.2, -2.9, -2.0, 2.9)
@@ -589,14 +597,14 @@ stack("M1", "M5", 57.1, -7.6, 58.9, -7.05)
 # Supply feeds of the band: switch rows' taps, logic and divider
 # ------------------------------------------------------------------------------
 
-rect("M4", pa.col["vdd"][0][0], 6.6, -30.2, 7.6)
-rect("M4", 55.0, 6.6, pa.col["vdd"][1][1], 7.6)
+rect("M4", pa.col["vdd"][0][0], 5.8, -30.2, 7.6)
+rect("M4", 55.0, 5.8, pa.col["vdd"][1][1], 7.6)
 for (c1, c2) in pa.col["vdd"]:
-    cuts(2, c1 + 0.05, 6.65, c2 - 0.05, 7.55)
-rect("M4", na.col["vss"][0][0], -7.6, -30.2, -6.6)
-rect("M4", 55.0, -7.6, na.col["vss"][1][1], -6.6)
+    cuts(2, c1 + 0.05, 5.85, c2 - 0.05, 7.55)
+rect("M4", na.col["vss"][0][0], -7.6, -30.2, -5.8)
+rect("M4", 55.0, -7.6, na.col["vss"][1][1], -5.8)
 for (c1, c2) in na.col["vss"]:
-    cuts(2, c1 + 0.05, -7.55, c2 - 0.05, -6.65)
+    cuts(2, c1 + 0.05, -7.55, c2 - 0.05, -5.85)
 pa.column("vdd", 1.2, 141.6, (1,))
 na.column("vss", -138.0, 7.6, (1,))
 # the rows' tap lines, at both ends
@@ -607,7 +615,7 @@ stack("M1", "M4", 55.1, 7.0, 56.5, 7.5)
 rect("M1", -31.8, -8.3, -30.2, -6.9)
 stack("M1", "M4", -31.7, -7.5, -30.3, -7.0)
 rect("M1", 45.8, -8.3, 47.4, -6.9)
-rect("M4", 45.8, -7.6, 55.0, -6.6)
+rect("M4", 45.8, -7.6, 55.0, -5.8)
 stack("M1", "M4", 45.9, -7.5, 47.3, -7.0)
 
 # ------------------------------------------------------------------------------
