@@ -338,16 +338,29 @@ class TailArray:
             # supply mesh onto the S strap
             for xc in self.mesh:
                 cuts(1, xc - 0.4, yb + straps[0][1] + 0.05, xc + 0.4, yb + straps[0][2] - 0.05)
-            # tap line above the row, tied to the mesh
+            # tap line above the row, tied to the mesh and to the guard ring
             ty = yb + self.tap_y
-            tap("p" if side == "N" else "n", x0 - 0.6, ty, self.x1 + 0.6, ty + 0.4)
+            tap("p" if side == "N" else "n", x0 - 1.0, ty, self.x1 + 1.0, ty + 0.4)
             for xc in self.mesh:
                 cuts(0, xc - 0.4, ty + 0.105, xc + 0.4, ty + 0.295)
                 cuts(1, xc - 0.4, ty + 0.105, xc + 0.4, ty + 0.295)
         for xc in self.mesh:
             rect("M3", xc - 0.5, y0, xc + 0.5, self.y1)
+        # guard ring round the array, tied to the supply where each row's S
+        # strap crosses its sides
+        kind = "p" if side == "N" else "n"
+        r1, r2 = y0 - 1.6, self.y1 + 1.2
+        tap(kind, x0 - 1.6, r1, self.x1 + 1.6, r1 + 0.6)
+        tap(kind, x0 - 1.6, r2 - 0.6, self.x1 + 1.6, r2)
+        tap(kind, x0 - 1.6, r1 + 0.6, x0 - 1.0, r2 - 0.6)
+        tap(kind, self.x1 + 1.0, r1 + 0.6, self.x1 + 1.6, r2 - 0.6)
+        for r in range(self.rows):
+            yb = y0 + r * self.pitch_y
+            a, b = straps[0][1:]
+            for xa in (x0 - 1.6, self.x1 + 1.0):
+                cuts(0, xa + 0.05, yb + a + 0.05, xa + 0.55, yb + b - 0.05)
         if side == "P":
-            rect("NWell", x0 - 1.0, y0 - 1.0, self.x1 + 1.0, self.y1 + 0.5)
+            rect("NWell", x0 - 2.0, y0 - 2.0, self.x1 + 2.0, self.y1 + 1.6)
 
     def column(self, net, ylo, yhi, sides=(0, 1)):
         """Draw a net's Metal3 column from ylo to yhi on the given sides."""
