@@ -179,9 +179,11 @@ The presets of both channels come from the link model, which takes block respons
 schematic runs at the typical, slow and fast corners and keeps the preset that maximises the
 smallest margin over the three corners. They are the register defaults, written into
 ``rtl/presets_pkg.sv``, and ``doc/presets.rst`` gives the model's window and eye at each corner.
-The present presets come from ``make presets`` on commit 9e7f29c, on the present circuits. The
-model chose them on step responses alone, without the falling-edge and lone-bit terms that the
-``model`` bench adds for the committed preset.
+The present presets come from ``make presets`` on commit 9e7f29c, before the output stage was
+drawn, so its block runs held the output stage's schematic; ``make presets`` has not been run
+with the extracted stage (listed as ``presets_extracted``). The model chose them on step
+responses alone, without the falling-edge and lone-bit terms that the ``model`` bench adds for
+the committed preset.
 
 The presets and their model margins (margin_mv, margin_ui) at each corner are given in the table
 below. They are model figures from schematic block runs, with no bits simulated.
@@ -219,14 +221,18 @@ so both of its margins (in bold) miss the specification's 5 mV and 0.1 UI.
 ==========
 
 The figures below come from one ``signoff run signoff/aalspur.toml`` on a clean clone of commit
-9c5c45b, as CI runs it (every row figure identical to a run on adda0a8). Every transistor figure is from the schematic (transistor netlists on the kit with estimated
-wire loads, no extraction), and the model figures are estimates with no bits of their own. Rows
-with two temperatures give the range over -40 C and 125 C at the corner's process and supply.
-Figures in bold miss their limit and stand in ``signoff/pending``.
+7481617, as CI runs it. Transistor figures tagged *output stage extracted* simulate every block's
+schematic (transistor netlists on the kit with estimated wire loads) with the output stage's
+extracted netlist (its layout, parallel fingers merged, every extracted capacitor kept); those
+tagged *schematic* hold no output stage, and *extracted* is the output stage alone. Model
+figures are estimates with no bits of their own. Rows with two temperatures give the range over
+-40 C and 125 C at the corner's process and supply. Figures in bold miss their limit and stand
+in ``signoff/pending``.
 
 The results at the three corners are given in the table below. The run is ``signoff run
 signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv``, ``cmfb_loop``,
-``dcc``, ``duty``, ``model`` and ``logic``).
+``dcc``, ``duty``, ``model`` and ``logic``), and for the output stage alone ``signoff run
+signoff/txdrv.toml`` of the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -243,187 +249,187 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
      - 0
      - 0
      - 0
-     - ``lane``, schematic, 225 bits simulated, 162 compared
+     - ``lane``, output stage extracted, 225 bits simulated, 162 compared
    * - Far-end eye height
      - >= 35 mV at slow
-     - 65.79 mV
-     - 55.99 mV
-     - 60.80 mV
-     - ``lane``, schematic, 162 bits
+     - 63.30 mV
+     - 49.91 mV
+     - 55.40 mV
+     - ``lane``, output stage extracted, 162 bits
    * - Far-end eye width at 0 V
      - >= 0.45 UI at slow
-     - 0.595 UI
-     - 0.594 UI
-     - 0.581 UI
-     - ``lane``, schematic, 162 bits
+     - 0.585 UI
+     - 0.566 UI
+     - 0.551 UI
+     - ``lane``, output stage extracted, 162 bits
    * - Model eye height on the lane's own sequences
      -
-     - 66.54 mV
-     - 62.48 mV
-     - 59.36 mV
+     - 64.81 mV
+     - 58.01 mV
+     - 51.59 mV
      - ``lane``, model
    * - Model against transistor eye height
      - <= 20 %
-     - 1.14 %
-     - 11.59 %
-     - 2.38 %
-     - ``lane``, model and schematic
+     - 2.39 %
+     - 16.23 %
+     - 6.87 %
+     - ``lane``, model and output stage extracted
    * - The same with every serial edge on an even and odd grid
      -
-     - 7.07 %
-     - 22.95 %
-     - 2.34 %
-     - ``lane``, model and schematic, printed only
+     - 7.18 %
+     - 29.49 %
+     - 1.58 %
+     - ``lane``, model and output stage extracted, printed only
    * - Steady pad swing, settled, two temperatures
      - 260 to 340 mVppd
-     - 311.5 to 314.1
-     - 288.3 to 290.1
-     - 334.9 to 338.0
-     - ``txdc``, schematic, 228 bits after 6 us of waits
+     - 311.6 to 314.3
+     - 288.4 to 290.2
+     - 335.0 to 338.0
+     - ``txdc``, output stage extracted, 228 bits after 6 us of waits
    * - Pad common mode, two temperatures
      - 0.55 to 0.65 V
-     - 0.600 to 0.601
+     - 0.600 to 0.602
      - 0.573 to 0.575
      - 0.627
-     - ``txdc``, schematic, same bits
+     - ``txdc``, output stage extracted, same bits
    * - Common mode over 10 mismatch samples
      - 0.55 to 0.65 V
-     - 0.598 to 0.601
+     - 0.597 to 0.603
      -
      -
-     - ``txdc``, schematic, seeds 1 to 10
+     - ``txdc``, output stage extracted, seeds 1 to 10
    * - Boost at pe_cur 0, weaker transition, two temperatures
      - -1 to 1 dB
-     - -0.43
-     - -0.46 to -0.45
-     - -0.42
-     - ``txdc``, schematic, 114 bits a setting
+     - -0.17 to -0.14
+     - -0.22 to -0.17
+     - -0.19 to -0.18
+     - ``txdc``, output stage extracted, 114 bits a setting
    * - Boost at pe_cur 3, rising transition, two temperatures
      -
-     - 4.97 to 5.31
-     - 5.50 to 5.67
-     - 3.51 to 3.57
-     - ``txdc``, schematic, 130 bits
+     - 4.84 to 5.31
+     - 5.43 to 5.68
+     - 3.48 to 3.64
+     - ``txdc``, output stage extracted, 130 bits
    * - Boost at pe_cur 3, falling transition, two temperatures
      -
-     - 4.76 to 5.22
-     - 5.57 to 5.66
-     - 3.31 to 3.33
-     - ``txdc``, schematic, 130 bits
+     - 4.74 to 5.27
+     - 5.50 to 5.57
+     - 3.37 to 3.44
+     - ``txdc``, output stage extracted, 130 bits
    * - Boost at pe_cur 3, weaker transition, two temperatures
      - >= 5 dB
-     - **4.76** to 5.22
-     - 5.50 to 5.57
-     - **3.31 to 3.33**
-     - ``txdc``, schematic, 130 bits
+     - **4.74** to 5.27
+     - 5.43 to 5.50
+     - **3.37 to 3.44**
+     - ``txdc``, output stage extracted, 130 bits
    * - Smallest boost step, rising and falling steps each
      - >= 0.5 dB
-     - 1.68
-     - 1.55
-     - 1.08
-     - ``txdc``, schematic, 114 to 130 bits a setting
+     - 1.44
+     - 1.34
+     - 0.87
+     - ``txdc``, output stage extracted, 114 to 130 bits a setting
    * - Smallest tail Vds over boosted bits, whole bit
      - >= 0.15 V
-     - 0.221
-     - 0.160
-     - 0.252
-     - ``txdc``, schematic, 130 bits at pe_cur 3
+     - 0.196
+     - 0.155
+     - 0.235
+     - ``txdc``, output stage extracted, 130 bits at pe_cur 3
    * - 20 to 80 % pad edge, no emphasis, two temperatures
      - <= 50 ps at slow
      -
-     - 29.9 to 35.4 ps
+     - 37.4 to 39.2 ps
      -
-     - ``txdc``, schematic, 114 bits
+     - ``txdc``, output stage extracted, 114 bits
    * - Pre-driver low level
      - <= 0.15 V
      - 0.084
      - 0.083
      - 0.092
      - ``predrv``, schematic, 56 bits
-   * - Differential return loss to 1.25 GHz
+   * - Differential return loss to 1.25 GHz, two temperatures
      - >= 12 dB
-     - 15.46
-     - 16.57
-     - 14.23
-     - ``rl``, schematic, small-signal, no bits
+     - 13.98 to 14.87
+     - 15.36 to 16.30
+     - 12.79 to 13.25
+     - ``rl``, output stage extracted, small-signal, no bits
    * - The same, output stage alone with a 50 ohm port to VDD/2 per pad, two temperatures
      - >= 12 dB
-     - 16.66 to 17.92
-     - 17.79 to 18.75
-     - 15.04 to 15.79
-     - ``txdrv_rl`` of ``signoff/txdrv.toml``, schematic, small-signal
+     - 15.00 to 16.30
+     - 16.35 to 17.26
+     - 13.46 to 14.35
+     - ``txdrv_rl`` of ``signoff/txdrv.toml``, extracted, small-signal
    * - Energy per bit at pe_cur 3
      - <= 18 pJ/bit
-     - 7.88 (19.7 mW)
+     - 7.93 (19.8 mW)
      -
      -
-     - ``power``, schematic, 127 of 175 bits
+     - ``power``, output stage extracted, 127 of 175 bits
    * - Alternate bit widths after correction, 46 % clock
      - <= 12 ps
-     - 6.8 ps
-     - 7.9 ps
-     - 8.8 ps
-     - ``duty``, schematic, 62 bits a corner
+     - 4.1 ps
+     - 6.0 ps
+     - 8.1 ps
+     - ``duty``, output stage extracted, 62 bits a corner
    * - The same over 8 mismatch samples
      - <= 12 ps
-     - **4.2 to 15.4 ps**
+     - **3.3 to 14.8 ps**
      -
      -
-     - ``duty``, schematic, 62 bits a sample
+     - ``duty``, output stage extracted, 62 bits a sample
    * - Model margin at 1e-12, voltage
      - >= 5 mV at slow
      -
-     - **-34.4 mV**
+     - **-38.7 mV**
      -
-     - ``model``, model from schematic block runs
+     - ``model``, model from block runs, output stage extracted
    * - Model margin at 1e-12, time
      - >= 0.1 UI at slow
      -
      - **-0.150 UI**
      -
-     - ``model``, model from schematic block runs
+     - ``model``, model from block runs, output stage extracted
    * - Emphasis-to-main ratio a from the step responses
      -
-     - 1.120
-     - 1.093
-     - 1.075
-     - ``model``, schematic block runs
+     - 1.046
+     - 1.021
+     - 0.968
+     - ``model``, block runs, output stage extracted
    * - Ideal driver at the corner's own main step, a = 1
      -
-     - -1.93 mV, -0.040 UI
-     - -5.32 mV, -0.150 UI
-     - +1.95 mV, +0.028 UI
+     - -1.90 mV, -0.040 UI
+     - -5.29 mV, -0.150 UI
+     - +1.96 mV, +0.028 UI
      - ``model``, model
    * - Ideal driver at the corner's own main step and a
      -
-     - +10.38 mV, +0.125 UI
-     - +3.37 mV, +0.054 UI
-     - +10.06 mV, +0.117 UI
+     - +2.74 mV, +0.043 UI
+     - -3.37 mV, -0.090 UI
+     - -1.62 mV, -0.030 UI
      - ``model``, model
    * - Design's loss against that ideal driver
      -
-     - 47.7 mV
-     - 37.7 mV
-     - 65.9 mV
+     - 42.0 mV
+     - 35.3 mV
+     - 55.6 mV
      - ``model``, model
    * - Early-code delay steps, smallest to largest
      - 15 to 25 ps
-     - 20.1 to 21.2 ps
-     - 20.7 to 22.7 ps
-     - 16.6 to 17.8 ps
-     - ``model``, schematic block runs
+     - 20.3 to 21.5 ps
+     - 20.7 to 23.0 ps
+     - 17.4 to 18.0 ps
+     - ``model``, block runs, output stage extracted
    * - CMFB phase margin with the 24-inch line
      - >= 45 deg
-     - 56.3 to 71.6
-     - 55.1 to 74.4
-     - 59.6 to 71.2
-     - ``cmfb_loop``, schematic, small-signal
+     - 49.3 to 69.4
+     - 47.9 to 72.6
+     - 53.7 to 69.2
+     - ``cmfb_loop``, output stage extracted, small-signal
    * - CMFB loop error
      - -5 to 5 mV
      - 0.09 to 0.84
      - 3.52 to **5.96**
-     - -3.86 to -3.53
-     - ``cmfb_loop``, schematic, operating point
+     - -3.85 to -3.53
+     - ``cmfb_loop``, output stage extracted, operating point
    * - DCC residual after the best code, 40 to 60 % input
      - <= 10 ps
      - 4.74 to 6.03
@@ -463,25 +469,58 @@ signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv`
 
 The DCC code that the logic found on the detector model with a 50 % bench clock was 6 at every
 corner. The lane ran with it, the 24-inch preset and each aggressor at the phase that the model
-found worst at that corner (0.570, 0.008 and 0.254 UI after a victim edge at typical, slow and
+found worst at that corner (0.602, 0.043 and 0.277 UI after a victim edge at typical, slow and
 fast). The model's eye places every serial edge at the time that a block run of the serialiser
 with the lane's words gives, and the row below it in the table gives the same comparison with the
 edges on an even and odd grid, for reference.
 
-7. Energy
+7. Output stage layout
+======================
+
+The output stage (txdrv: both H-bridges with their tails, the back-termination, the sense
+resistors, the emphasis enables and the capacitors) is the lane's one drawn block. The script
+``layout/txdrv.py`` places the kit's PCells and draws the wires, and ``make layout`` builds
+``build/gds/txdrv.gds`` (never committed). ``signoff run signoff/txdrv.toml`` checks it with the
+kit's DRC deck, Magic and Netgen (LVS) and extracts it; its area is 51,013 um2 (signoff's
+figure, 177 um by 289 um).
+
+- Each polarity's bias diode, main tail, 1 mA tail and 2 mA tail are 50 uA units of one array,
+  placed in point-symmetric pairs about the array's centre with the diode nearest it, inside a
+  ring of dummy units and a guard ring; the N array holds the CMFB trim at its centre.
+- The sources of every unit are tied by a Metal3 mesh over each column as well as by the
+  columns at the array's sides, so the tails see the diode's source voltage (Kelvin
+  connection).
+- The switches of txp lie left of the axis and those of txn right of it, each bridge in the
+  same order outward; the pads' bus is TopMetal1 across the middle, with the back-termination
+  across the axis and the sense resistors as mirror images below it.
+- Supply and ground wires are sized for 8.5 mA, pad and drain wires for 7.5 mA and the
+  termination's heads for 4 mA at 125 C, taking the kit's current densities (given for 105 C)
+  at half their value.
+- The decoupling and hold capacitors lie over the tail arrays, and the four feedthrough
+  cancellation capacitors at both ends of the pads' bus.
+
+Magic writes every finger as a transistor of its own (1,590 of them), so the netlist that the
+benches simulate merges parallel fingers that share all four nets and every size into one device
+with a multiplier (67 transistors) and keeps every extracted capacitor. Every bench that holds
+txdrv simulates that netlist, and ``circuits/lane.spice`` keeps only the wire loads outside the
+drawn area.
+
+.. image:: img/layout_txdrv.png
+
+8. Energy
 =========
 
-The lane draws 19.7 mW at typical with PRBS7 at pe_cur 3, which is 7.88 pJ/bit, dividers and
-clock buffers included (``power``, schematic, 127 of 175 bits, with the committed 24-inch preset
+The lane draws 19.8 mW at typical with PRBS7 at pe_cur 3, which is 7.93 pJ/bit, dividers and
+clock buffers included (``power``, output stage extracted, 127 of 175 bits, with the committed 24-inch preset
 and the DCC code that the logic finds on the model at that corner). The emphasis tails are
 steered at every bit, so this figure holds at every pattern. The breakdown by block is not
 measured yet.
 
-8. Plots
+9. Plots
 ========
 
 The far-end eyes at the typical, slow and fast corners come from the ``lane`` bench of the same
-run (schematic, 162 bits each). Each plot is the bench's own ``eye.png`` of that run, reduced to
+run (output stage extracted, 162 bits each). Each plot is the bench's own ``eye.png`` of that run, reduced to
 64 colours.
 
 .. image:: img/eye_typical.png
@@ -491,8 +530,8 @@ run (schematic, 162 bits each). Each plot is the bench's own ``eye.png`` of that
 .. image:: img/eye_fast.png
 
 The margin scan at the slow corner is a model figure, drawn by the ``model`` bench of the same run
-(its own ``margins.png``) from schematic block runs, with the committed preset's edge
-terms and the serialiser's edge timing.
+(its own ``margins.png``) from block runs with the output stage extracted, with the committed
+preset's edge terms and the serialiser's edge timing.
 
 .. image:: img/margin_slow.png
 

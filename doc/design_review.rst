@@ -237,9 +237,8 @@ run of the change that covers it.
      - Serious
      - The bench holds txdrv alone, each pad loaded by 50 ohm to a VDD/2 source, and those loads
        are the measurement port's reference (V5).
-     - Row ``drawn_return_loss`` by bench ``txdrv_rl`` of ``signoff/txdrv.toml`` on the schematic,
-       and ``tests/test_txdrv_rl.py`` (see T6). The drawn stage's run comes with the layout
-       (*open*).
+     - Row ``drawn_return_loss`` by bench ``txdrv_rl`` of ``signoff/txdrv.toml`` on the extracted
+       stage (*CI run*: 13.46 to 17.26 dB), and ``tests/test_txdrv_rl.py`` (see T6).
    * - C3
      - A truncated mean of two flip codes that differ by an odd count leaves the kept code 1.5
        steps from the balance.
@@ -257,7 +256,8 @@ run of the change that covers it.
      - The output wires were to be sized for too little current.
      - Serious
      - Pad and drain wires carry 7.5 mA at 125 C, and supply and ground wires 8.5 mA (V5).
-     - The layout of the output stage (*later*, see T11).
+     - The drawn output stage, ``layout/txdrv.py``, with its wires sized by the kit's current
+       densities taken at half their 105 C values (see T11).
    * - B1
      - An ideal current-mode driver at a = 1 with a one-UI window misses both model margins on
        the 24-inch channel (eye 11.5 mV at 1e-12, -2.9 mV and -0.064 UI).
@@ -436,9 +436,9 @@ run of the change that covers it.
      - ``signoff/txdrv.toml`` includes it, with bench ``txdrv_rl`` on the schematic and the
        output stage's layout empty until drawn. The 50 ohm pad loads are the measurement port's
        reference (C2, V5).
-     - Bench ``txdrv_rl`` on the schematic (*CI run*: 15.04 to 18.75 dB) and the known-answer test
-       ``tests/test_txdrv_rl.py``. The layout items are listed under keys starting ``txdrv:``
-       (*later*).
+     - Bench ``txdrv_rl`` on the extracted stage (*CI run*: 13.46 to 17.26 dB; 15.04 to 18.75 dB
+       on the schematic before it was drawn) and the known-answer test ``tests/test_txdrv_rl.py``.
+       ``signoff run signoff/txdrv.toml`` passes drc, lvs, pex, the row and the layout fault.
    * - T7
      - Fault ``bias_early_leg`` aimed at ``model_margin_voltage``, which fails without it, so it
        caught nothing. The patch works (at typical the early code 0 delay moves from 253.7 to
@@ -492,7 +492,12 @@ run of the change that covers it.
        sources. lane.spice then drops ``cw_txp`` and ``cw_txn`` and keeps only the wire loads
        outside the drawn area, and the neutralising capacitors are tuned again on the extracted
        stage.
-     - The output stage's layout (*later*, listed as ``layout_output_stage``).
+     - The output stage's layout, ``layout/txdrv.py`` (*CI run*: drc, lvs and pex pass; prbs_corners,
+       eye_height, eye_width and return_loss met on the extracted stage). On it the boost at
+       pe_cur 0 reads -0.22 to -0.14 dB over the corners (-0.46 to -0.42 dB on the schematic)
+       with the capacitors unchanged, so they were not retuned. The tails of each polarity sit
+       in one point-symmetric array with the diode nearest its centre, and a Metal3 mesh ties
+       every unit's source (design notes, Output stage layout).
    * - T12
      - Attempt records cited about 40 run folders under ``build/``, this table named pending
        items that no longer existed (``dcc_steps``, ``predrv_current``), B7 counted six attempts
@@ -563,7 +568,8 @@ run of the change that covers it.
      - Serious for the layout
      - The wire currents and the common-centroid arrays of T11. Bench ``txdrv_rl`` takes its
        50 ohm pad loads as the measurement port's reference (T6).
-     - The output stage's layout (*later*), and bench ``txdrv_rl`` (*CI run*: 15.04 to 18.75 dB).
+     - The output stage's layout, ``layout/txdrv.py``, and bench ``txdrv_rl`` on it (*CI run*:
+       13.46 to 17.26 dB).
 
 2. Changes to the plan
 ======================

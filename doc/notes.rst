@@ -3087,10 +3087,12 @@ schematic has 63 instances. A 20 ns transient of the stage alone at typical, dri
 sources into 50 ohm per pad, took 9.3 s of CPU on the schematic and 464 s on Magic's netlist.
 Parallel fingers that share all four nets and every size are one device with a multiplier, so
 ``make layout`` merges them (``aalspur.netlist``, known-answer tests in
-``tests/test_netlist.py``) and keeps every extracted capacitor. The merged netlist has 87
-transistors and took 18.9 s, and both configurations name it as the stage's extracted netlist.
-The lane bench at the slow corner then cost 2.68 CPU s a bit (225 bits), as it did on the
-schematic.
+``tests/test_netlist.py``) and keeps every extracted capacitor. The merged netlist of that
+drawing had 87 transistors and took 18.9 s, and both configurations name it as the stage's
+extracted netlist; the netlist of the drawing at commit 7481617 has 67. The lane bench at the
+slow corner cost 2.68 CPU s a bit on the first drawing (225 bits, run alone) and 3.14 in the CI
+run on 7481617 (eight benches side by side), against 2.80 on the schematic in the CI run on
+9c5c45b.
 
 Tail-node wiring against the return loss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -3100,12 +3102,15 @@ Metal2 straps of each unit row were 0.4 um apart and every strap ran out to the 
 column, so tail_mp carried 722 fF of wiring capacitance (241 fF of it to ibp_tx, 178 fF to
 tail_ep0), and the ``rl`` bench at the fast corner read 12.28 dB at 125 C against 14.23 dB on
 the schematic (limit 12 dB). The tail straps are now 0.3 to 0.4 um wide, 0.8 um or more from
-their neighbours, and each strap stops at its own column: tail_mp carries 468 fF, the stage
-alone reads 13.49 dB (``txdrv_rl``, fast, 125 C) and the ``rl`` bench 12.81 dB at the same
-point (``signoff sim signoff/aalspur.toml rl --corner fast``). Each pad still carries about
-78 fF of its own wiring, most of it the lateral coupling of the switches' source and drain
-strips (20 fF to tail_mp, 13 fF to tail_ep1), against the 30 fF that lane.spice estimated
-before the stage was drawn.
+their neighbours, and each strap stops at its own column: tail_mp carried 468 fF, the stage
+alone read 13.49 dB (``txdrv_rl``, fast, 125 C) and the ``rl`` bench 12.81 dB at the same
+point (``signoff sim signoff/aalspur.toml rl --corner fast``). In the CI run on commit 7481617
+(guard rings added, one drain region a pad side) tail_mp carries 473 fF and the two benches read
+13.46 and 12.79 dB there. Each pad still carries about 80 fF of its own wiring, most of it the
+lateral coupling of the switches' source and drain strips (20 fF to tail_mp, 13 fF to
+tail_ep1), against the 30 fF that lane.spice estimated before the stage was drawn. The far-end
+eye at the slow corner fell from 55.99 mV (schematic, CI run on 9c5c45b) to 49.91 mV and the
+boost at pe_cur 0 moved from -0.46 to -0.22 dB (CI run on 7481617), both within their rows.
 
 Small rule slips
 ~~~~~~~~~~~~~~~~
