@@ -125,8 +125,9 @@ def document(choices):
             "Each channel's preset maximises the smallest of the two model margins over the",
             "corners, each margin scaled by its limit (5 mV and 0.1 UI). The figures are model",
             "estimates at 1e-12 from the block responses of each corner, with no bits simulated.",
-            "The responses come from schematic runs of the ``linkruns`` bench (``make presets``),",
-            "and the window is that of the preset's codes at the corner.", "",
+            "The responses come from transistor runs of the ``linkruns`` bench (``make presets``),",
+            "with the output stage's extracted netlist and every other block's schematic, and the",
+            "window is that of the preset's codes at the corner.", "",
             "The chosen presets and their margins are given in the table below.", ""]
     return "\n".join(text) + "\n" + table(choices)
 

@@ -149,15 +149,23 @@ RX_CAP = "300f"
 AGGRESSOR_SEEDS = (0x1D2B, 0x5A3C)
 
 
+def transmitter_controls(preset):
+    """Control bits of the transmitter (tx in lane.spice) from a preset
+    dictionary: pe_cur, early and late codes, two bits each."""
+    return {
+        "pe1": preset["pe_cur"] >> 1 & 1, "pe0": preset["pe_cur"] & 1,
+        "e1": preset["early"] >> 1 & 1, "e0": preset["early"] & 1,
+        "l1": preset["late"] >> 1 & 1, "l0": preset["late"] & 1,
+    }
+
+
 def control_levels(preset):
     """Static control levels of the lane from a preset dictionary."""
     bits = {
         "dcc4": preset["dcc"] >> 4 & 1, "dcc3": preset["dcc"] >> 3 & 1,
         "dcc2": preset["dcc"] >> 2 & 1, "dcc1": preset["dcc"] >> 1 & 1,
         "dcc0": preset["dcc"] & 1,
-        "pe1": preset["pe_cur"] >> 1 & 1, "pe0": preset["pe_cur"] & 1,
-        "e1": preset["early"] >> 1 & 1, "e0": preset["early"] & 1,
-        "l1": preset["late"] >> 1 & 1, "l0": preset["late"] & 1,
+        **transmitter_controls(preset),
         "pd": 0, "swap": 0, "cmp_clk": 0,
     }
     return static_levels(bits.items())

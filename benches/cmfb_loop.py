@@ -63,13 +63,7 @@ def loop_subckt(lane_text):
 def committed_controls(env):
     """Control levels of the committed 24-inch preset."""
     preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
-    return controls_of(preset)
-
-
-def controls_of(preset):
-    return {"e1": preset["early"] >> 1, "e0": preset["early"] & 1,
-            "l1": preset["late"] >> 1, "l0": preset["late"] & 1,
-            "pe1": preset["pe_cur"] >> 1, "pe0": preset["pe_cur"] & 1}
+    return benchlib.transmitter_controls(preset)
 
 
 def deck(env, channel_file):

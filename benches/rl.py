@@ -18,9 +18,7 @@ BAND      = (10e6, 1.25e9)
 
 def deck(env, preset):
     # The cells from dly_replica to bias hold no clock path, so no DCC code applies.
-    controls = {"e1": preset["early"] >> 1, "e0": preset["early"] & 1,
-                "l1": preset["late"] >> 1, "l0": preset["late"] & 1,
-                "pe1": preset["pe_cur"] >> 1, "pe0": preset["pe_cur"] & 1, "pd": 0}
+    controls = dict(benchlib.transmitter_controls(preset), pd=0)
     levels = benchlib.static_levels(controls.items())
     return f"""{benchlib.deck_head(env, 'rl')}
 

@@ -176,17 +176,19 @@ lock, so a stuck or powered-down lane never reads error-free.
 ==========
 
 The presets of both channels come from the link model, which takes block responses from
-schematic runs at the typical, slow and fast corners and keeps the preset that maximises the
+transistor runs (output stage extracted) at the typical, slow and fast corners and keeps the
+preset that maximises the
 smallest margin over the three corners. They are the register defaults, written into
 ``rtl/presets_pkg.sv``, and ``doc/presets.rst`` gives the model's window and eye at each corner.
-The present presets come from ``make presets`` on commit 9e7f29c, before the output stage was
-drawn, so its block runs held the output stage's schematic; ``make presets`` has not been run
-with the extracted stage (listed as ``presets_extracted``). The model chose them on step
-responses alone, without the falling-edge and lone-bit terms that the ``model`` bench adds for
-the committed preset.
+The present presets come from ``make presets`` run on commit 046a57a, whose circuits and
+layout are those of 7481617, with the extracted output stage; it chose the same presets as the
+run on commit 9e7f29c on the stage's schematic. The model chose them on step responses alone,
+without the falling-edge and lone-bit terms that the ``model`` bench adds for the committed
+preset.
 
 The presets and their model margins (margin_mv, margin_ui) at each corner are given in the table
-below. They are model figures from schematic block runs, with no bits simulated.
+below. They are model figures from block runs with the output stage extracted, with no bits
+simulated.
 
 .. list-table::
    :header-rows: 1
@@ -203,16 +205,16 @@ below. They are model figures from schematic block runs, with no bits simulated.
      - 3
      - 0
      - 3
-     - **-38.5 mV, -0.150 UI**
-     - **-28.3 mV, -0.150 UI**
-     - **-54.5 mV, -0.150 UI**
+     - **-43.3 mV, -0.150 UI**
+     - **-34.5 mV, -0.150 UI**
+     - **-58.5 mV, -0.150 UI**
    * - 8-inch
      - 3
      - 0
      - 3
-     - +166.2 mV, +0.588 UI
-     - +115.8 mV, +0.568 UI
-     - +179.7 mV, +0.558 UI
+     - +167.8 mV, +0.581 UI
+     - +133.8 mV, +0.557 UI
+     - +179.5 mV, +0.559 UI
 
 The 24-inch eye at 1e-12 is closed in the model at every corner with the best of the 64 presets,
 so both of its margins (in bold) miss the specification's 5 mV and 0.1 UI.

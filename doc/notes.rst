@@ -3121,3 +3121,14 @@ them (Cnt.g, M1.c); the Metal3 lines that join the logic's local nets stood 0.2 
 (M3.b, 0.21 um); and the supply bus's TopMetal1 stopped short of its own via stacks, leaving a
 notch (TM1.b).
 
+
+Presets on the extracted stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make presets`` was run again on commit 046a57a (circuits and layout of 7481617), so that the
+block runs behind the preset choice hold the extracted output stage. It took 10 min 15 s on
+8 cores (44 CPU minutes) and chose the presets that the run on 9e7f29c chose on the schematic:
+pe_cur 3, early 0, late 3 for both channels. The 24-inch model margins at typical, slow and fast
+moved from -38.5, -28.3 and -54.5 mV to -43.3, -34.5 and -58.5 mV (doc/presets.rst), in line with
+the lane's eye, which the extracted pad and tail-node capacitance closes by about 6 mV at the
+slow corner.
