@@ -223,7 +223,8 @@ so both of its margins (in bold) miss the specification's 5 mV and 0.1 UI.
 ==========
 
 The figures below come from one ``signoff run signoff/aalspur.toml`` on a clean clone of commit
-7481617, as CI runs it. Transistor figures tagged *output stage extracted* simulate every block's
+7481617, as CI runs it; a second clean-clone run on 47673c7, with the presets chosen again on the
+extracted stage (unchanged), printed every row figure the same. Transistor figures tagged *output stage extracted* simulate every block's
 schematic (transistor netlists on the kit with estimated wire loads) with the output stage's
 extracted netlist (its layout, parallel fingers merged, every extracted capacitor kept); those
 tagged *schematic* hold no output stage, and *extracted* is the output stage alone. Model

@@ -22,7 +22,8 @@ every bench that holds it simulates its extracted netlist (`layout/txdrv.py`, 51
 
 The table gives the figures of `signoff run signoff/aalspur.toml` (and, for the output stage
 alone, `signoff run signoff/txdrv.toml`) as `.ci/run` ran them on a clean clone of commit
-7481617, at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
+7481617 (a second clean-clone run on 47673c7, after the presets were chosen again on the
+extracted stage with the same result, printed every row figure the same), at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
 −40 °C) corners. Transistor figures are from the schematic of every block with the output stage
 extracted (its layout's netlist, parallel fingers merged, every extracted capacitor kept) and
 estimated wire loads elsewhere; model figures are estimates with no bits of their own. Rows
@@ -116,7 +117,8 @@ minutes, its planted faults 28 minutes, the output stage's configuration about 1
 8 benches side by side and each bench one deck at a time, so no run shared a core. The lane
 transient took 3.38, 3.14 and 3.62 CPU seconds a bit at typical, slow and fast in that run
 (225 bits a corner), against about 1 in the plan, so CI misses its 30-minute aim (listed as
-`ci_time`). `make check` sets `SIGNOFF_JOBS` (benches side by side, `nproc` by default) and
+`ci_time`). The second run, on 47673c7, took 79 minutes (lane transient 3.08, 2.88 and 3.66
+CPU seconds a bit). `make check` sets `SIGNOFF_JOBS` (benches side by side, `nproc` by default) and
 `AALSPUR_WORKERS` (decks a bench runs side by side) so that their product stays within `nproc`.
 Longer runs are make targets whose results are recorded in `doc/`: `make presets` (block runs at
 three corners and the preset package), `make tree` (serialiser timing and divider start states),
