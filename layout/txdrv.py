@@ -150,6 +150,16 @@ class Mos:
                 rect("Cont", xc - 0.08, cy, xc + 0.08, cy + 0.16)
         rect("M1", *self.gate_m1)
 
+    def gate_to(self, line_y):
+        """Metal1 jog at the device's centre from its gate bar to a 0.3 um
+        Metal2 gate line whose lower edge is line_y, with Via1 onto the line."""
+        xc = self.centre()
+        if line_y > self.gate_m1[1]:
+            rect("M1", xc - 0.15, self.gate_m1[1], xc + 0.15, line_y + 0.3)
+        else:
+            rect("M1", xc - 0.15, line_y, xc + 0.15, self.gate_m1[3])
+        cuts(0, xc - 0.095, line_y + 0.055, xc + 0.095, line_y + 0.245)
+
     def strap(self, strips, y1, y2):
         """Via1 from the listed strips (indices) to Metal2 over y1..y2 (device
         coordinates), and the Metal2 strap across the device."""
@@ -321,11 +331,7 @@ class TailArray:
                 m.strap(m.outer(), *s_y)
                 m.strap(m.inner(), *dict((k, (a, b)) for k, a, b in straps)[strap_of[t]])
                 # gate: Metal1 jog from the bar up to the unit's gate line
-                k = gate_of[t]
-                xc = m.centre()
-                gy = yb + self.line_y[k]
-                rect("M1", xc - 0.15, m.gate_m1[1], xc + 0.15, gy + 0.3)
-                cuts(0, xc - 0.095, gy + 0.055, xc + 0.095, gy + 0.245)
+                m.gate_to(yb + self.line_y[gate_of[t]])
             # straps and gate lines out to the columns, vias onto own column
             lines = [(self.nets[k], yb + a, yb + b) for k, a, b in straps]
             lines += [(g, yb + self.line_y[i], yb + self.line_y[i] + 0.3)
@@ -502,10 +508,7 @@ for name, w, ng, x, gate, outer, inner in P_ROW:
     m.strap(m.inner(), 0.3, 2.2)
     m.strap(m.outer(), wf - 2.2, wf - 0.3)
     source_stubs(m, P_ROW_Y + wf - 2.2, P_ROW_Y + wf - 0.3, P_BUS[outer])
-    xc = m.centre()
-    gy = P_LINE_Y[gate]
-    rect("M1", xc - 0.15, m.gate_m1[1], xc + 0.15, gy + 0.3)
-    cuts(0, xc - 0.095, gy + 0.055, xc + 0.095, gy + 0.245)
+    m.gate_to(P_LINE_Y[gate])
     if inner in ("txp", "txn"):
         # drain strap down into the pads' bus
         rect("M2", x, 5.8, x + m.width, P_ROW_Y + 2.2)
@@ -517,10 +520,7 @@ for name, w, ng, x, gate, outer, inner in N_ROW:
     m.strap(m.outer(), 0.3, 2.2)
     m.strap(m.inner(), wf - 2.2, wf - 0.3)
     source_stubs(m, y + 0.3, y + 2.2, N_BUS[outer])
-    xc = m.centre()
-    gy = N_LINE_Y[gate]
-    rect("M1", xc - 0.15, gy, xc + 0.15, m.gate_m1[3])
-    cuts(0, xc - 0.095, gy + 0.055, xc + 0.095, gy + 0.245)
+    m.gate_to(N_LINE_Y[gate])
     if inner in ("txp", "txn"):
         rect("M2", x, y + wf - 2.2, x + m.width, -5.8)
 
@@ -784,13 +784,7 @@ for k, (pdev, ndev) in enumerate(LOGIC):
                 ty = YB[net]
                 rect("M1", sx - 0.105, ty, sx + 0.105, m.y)
             cuts(0, sx - 0.095, ty + 0.055, sx + 0.095, ty + 0.245)
-        xc = m.centre()
-        gy = YG[gate]
-        if kind == "pmos":
-            rect("M1", xc - 0.15, gy, xc + 0.15, m.gate_m1[3])
-        else:
-            rect("M1", xc - 0.15, m.gate_m1[1], xc + 0.15, gy + 0.3)
-        cuts(0, xc - 0.095, gy + 0.055, xc + 0.095, gy + 0.245)
+        m.gate_to(YG[gate])
 # taps at both ends of each row
 XR = LX + 2.4 * len(LOGIC)
 for x in (LX - 1.0, XR - 0.9):
