@@ -15,7 +15,7 @@ SIGNOFF_JOBS    ?= $(CORES)
 AALSPUR_WORKERS ?= $(shell echo $$(( $(CORES) / $(SIGNOFF_JOBS) > 0 ? $(CORES) / $(SIGNOFF_JOBS) : 1 )))
 export AALSPUR_WORKERS
 
-.PHONY: setup layout lane tree crossed presets test signoff check channel-plot logic-plot layout-plot clean
+.PHONY: setup layout flow lane tree crossed presets test signoff check channel-plot logic-plot layout-plot clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -56,6 +56,13 @@ layout: $(TXDRV_NET)
 
 layout-plot: $(TXDRV_GDS)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=$(TXDRV_GDS) -rd out=doc/img/layout_txdrv.png
+
+# ------------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow, on every core
+# ------------------------------------------------------------------------------
+
+flow:
+	FLOW_CORES=$(CORES) flow/run.sh build/flow
 
 # ------------------------------------------------------------------------------
 # Lane at the typical corner, far-end eye to build/lane/eye_typical.png

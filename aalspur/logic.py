@@ -50,12 +50,13 @@ OFF, BIAS, CMFB, DUTY, PRESET, SEND = range(6)
 STATE_NAMES     = ("OFF", "BIAS", "CMFB", "DUTY", "PRESET", "SEND")
 
 # Register defaults and bench counts, in ck_word cycles or words
-RESET_CODE      = 16
-SETTLE_CYCLES   = 96
-HUNT_WORDS      = 64
-READ_WORDS      = 12
-PIPELINE_CYCLES = 4          # control register, sequencer, word register, gearbox
-SEQUENCE_CYCLES = 8000       # reset to SEND, the longest duty search included
+RESET_CODE        = 16
+SETTLE_CYCLES     = 96
+HUNT_WORDS        = 64
+READ_WORDS        = 12
+RESET_SYNC_CYCLES = 2          # word-clock edges from rst_n high to release
+PIPELINE_CYCLES   = 4          # control register, sequencer, word register, gearbox
+SEQUENCE_CYCLES   = 8000       # reset to SEND, the longest duty search included
 
 
 class LogicError(RuntimeError):
@@ -431,6 +432,10 @@ class Lane:
             self.tasks.append(cocotb.start_soon(self._follow_code()))
             self.tasks.append(cocotb.start_soon(self._answer()))
         self.dut.rst_n.value = 1
+
+        # Registers take writes once the reset synchroniser lets go
+        for _ in range(RESET_SYNC_CYCLES + 1):
+            await FallingEdge(self.dut.ck_word)
 
     def stop_tasks(self):
         for task in self.tasks:

@@ -54,6 +54,24 @@ module aalspur_logic (
   logic [15:0] lock_lost;
   logic [31:0] prbs_word;
   logic [31:0] tx_word;
+  logic        rst_word_n;
+  logic        rst_par_n;
+
+  // ----------------------------------------------------------------------------
+  // Reset release
+  // ----------------------------------------------------------------------------
+
+  reset_sync word_reset (
+    .clk        (ck_word),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_word_n)
+  );
+
+  reset_sync par_reset (
+    .clk        (ck_par),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_par_n)
+  );
 
   // ----------------------------------------------------------------------------
   // Registers and sequence
@@ -61,7 +79,7 @@ module aalspur_logic (
 
   registers register_block (
     .clk             (ck_word),
-    .rst_n           (rst_n),
+    .rst_n           (rst_word_n),
     .address         (reg_address),
     .write_data      (reg_write_data),
     .write           (reg_write),
@@ -95,7 +113,7 @@ module aalspur_logic (
 
   sequencer bring_up (
     .clk             (ck_word),
-    .rst_n           (rst_n),
+    .rst_n           (rst_word_n),
     .power_down      (power_down),
     .restart         (restart),
     .bias_wait       (bias_wait),
@@ -126,7 +144,7 @@ module aalspur_logic (
 
   prbs_gen prbs_source (
     .clk   (ck_word),
-    .rst_n (rst_n),
+    .rst_n (rst_word_n),
     .run   (sending),
     .long  (data_select[0]),
     .word  (prbs_word)
@@ -134,7 +152,7 @@ module aalspur_logic (
 
   prbs_check prbs_checker (
     .clk       (ck_word),
-    .rst_n     (rst_n),
+    .rst_n     (rst_word_n),
     .clear     (check_clear),
     .long      (data_select[0]),
     .rx_word   (rx_word),
@@ -144,8 +162,8 @@ module aalspur_logic (
   );
 
   // Data select 2 and 3 send the user word
-  always_ff @(posedge ck_word or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge ck_word or negedge rst_word_n) begin
+    if (!rst_word_n)
       tx_word <= '0;
     else if (!sending)
       tx_word <= '0;
@@ -156,7 +174,7 @@ module aalspur_logic (
   gearbox word_gearbox (
     .ck_par  (ck_par),
     .ck_word (ck_word),
-    .rst_n   (rst_n),
+    .rst_n   (rst_par_n),
     .word    (tx_word),
     .d       (d)
   );

@@ -1,0 +1,157 @@
+# ==============================================================================
+# test_flowreport.py  Known answers of the flow's report readers
+# ==============================================================================
+
+import json
+
+import pytest
+
+from aalspur.flowreport import (FlowReportError, antenna_violations, design_area,
+                                die_size, route_violations, total_power, worst_slack)
+
+SLACK = """\
+read_sdc flow/constraint.sdc
+worst slack max 1.2037
+worst slack min -0.0250
+Startpoint: ck_word (input port clocked by ck_par)
+[INFO ANT-0002] Found 3 net violations.
+[INFO ANT-0001] Found 5 pin violations.
+"""
+
+
+# ------------------------------------------------------------------------------
+# Slack
+# ------------------------------------------------------------------------------
+
+def test_setup_and_hold_are_told_apart():
+    assert worst_slack(SLACK, "max") == pytest.approx(1.2037)
+    assert worst_slack(SLACK, "min") == pytest.approx(-0.025)
+
+
+def test_slack_order_in_the_log_does_not_matter():
+    swapped = "worst slack min 0.5000\nworst slack max -2.0000\n"
+    assert worst_slack(swapped, "max") == pytest.approx(-2.0)
+    assert worst_slack(swapped, "min") == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "worst slack max\n",
+    "worst slack max INF ns\n",
+    "worst slack max INF\n",
+    "worst slack max nan\n",
+    "worst slack max abc\n",
+    "worst slack max 1.0\nworst slack max 2.0\n",
+])
+def test_missing_garbled_or_repeated_slack_fails(text):
+    with pytest.raises(FlowReportError):
+        worst_slack(text, "max")
+
+
+def test_unknown_slack_kind_fails():
+    with pytest.raises(FlowReportError):
+        worst_slack(SLACK, "setup")
+
+
+# ------------------------------------------------------------------------------
+# Antennas and routing
+# ------------------------------------------------------------------------------
+
+def test_antenna_nets_not_pins():
+    assert antenna_violations(SLACK) == 3
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[INFO ANT-0001] Found 5 pin violations.\n",
+    "[INFO ANT-0002] Found many net violations.\n",
+    "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0002] Found 0 net violations.\n",
+])
+def test_missing_or_garbled_antenna_count_fails(text):
+    with pytest.raises(FlowReportError):
+        antenna_violations(text)
+
+
+def test_route_count_is_the_final_one(tmp_path):
+    metrics = tmp_path / "5_2_route.json"
+    metrics.write_text(json.dumps({"detailedroute__route__drc_errors__iter:0": 944,
+                                   "detailedroute__route__drc_errors": 2}))
+    assert route_violations(metrics) == 2
+
+
+@pytest.mark.parametrize("content", [
+    None,
+    "not json",
+    json.dumps({"detailedroute__route__drc_errors__iter:0": 0}),
+    json.dumps({"detailedroute__route__drc_errors": "0"}),
+    json.dumps({"detailedroute__route__drc_errors": True}),
+    json.dumps({"detailedroute__route__drc_errors": -1}),
+])
+def test_missing_or_garbled_route_count_fails(tmp_path, content):
+    metrics = tmp_path / "5_2_route.json"
+    if content is not None:
+        metrics.write_text(content)
+    with pytest.raises(FlowReportError):
+        route_violations(metrics)
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+POWER = """\
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             3.17e-03   2.58e-04   1.54e-07   3.42e-03  25.5%
+Clock                  1.71e-03   7.05e-04   1.06e-07   2.42e-03  18.0%
+----------------------------------------------------------------
+Total                  8.10e-03   5.36e-03   5.95e-07   1.35e-02 100.0%
+                          60.2%      39.8%       0.0%
+"""
+
+
+def test_power_is_the_total_row():
+    assert total_power(POWER) == pytest.approx(1.35e-2)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    POWER + POWER,
+    POWER.replace("1.35e-02", "2.70e-02"),
+    POWER.replace("1.35e-02", "nan"),
+    POWER.replace("8.10e-03", "abc"),
+])
+def test_missing_repeated_or_inconsistent_power_fails(text):
+    with pytest.raises(FlowReportError):
+        total_power(text)
+
+
+# ------------------------------------------------------------------------------
+# Area
+# ------------------------------------------------------------------------------
+
+def test_area_is_the_last_report():
+    text = "Design area 38291 um^2 41% utilization.\nDesign area 43696 um^2 46% utilization.\n"
+    assert design_area(text) == (pytest.approx(43696.0), pytest.approx(46.0))
+
+
+def test_missing_area_fails():
+    with pytest.raises(FlowReportError):
+        design_area("Design area um^2 utilization.\n")
+
+
+def test_die_size_is_width_and_height():
+    assert die_size("die area 10.0 20.0 110.5 70.0\n") == (pytest.approx(100.5), pytest.approx(50.0))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "die area 0.0 0.0 344.37\n",
+    "die area 0.0 0.0 0.0 0.0\n",
+    "die area 0 0 1 x\n",
+    "die area 0 0 1 1\ndie area 0 0 1 1\n",
+])
+def test_missing_or_empty_die_fails(text):
+    with pytest.raises(FlowReportError):
+        die_size(text)
