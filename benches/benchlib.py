@@ -177,8 +177,8 @@ def aggressor_bits(bit_count):
     return [prbs.bits(15, bit_count, seed=seed) for seed in AGGRESSOR_SEEDS]
 
 
-def aggressor_sources(bit_count, offset, vdd):
-    """Two aggressor pairs, each its own PRBS15, 60 ps edges behind 50 ohm.
+def aggressor_sources(bit_count, offset, vdd, ui=UI):
+    """Two aggressor pairs, each its own PRBS15 at unit interval ui, 60 ps edges behind 50 ohm.
 
     offset is one time for both aggressors or a pair, one each.
     """
@@ -190,7 +190,7 @@ def aggressor_sources(bit_count, offset, vdd):
     for index, (bits, start) in enumerate(zip(aggressor_bits(bit_count), offsets), start=1):
         for side, sign in (("p", 1), ("n", -1)):
             high, low = common + sign * 0.15, common - sign * 0.15
-            points = pwl(bits, UI, start, low, high, 60e-12)
+            points = pwl(bits, ui, start, low, high, 60e-12)
             lines.append(f"va{index}{side} asrc{index}{side} 0 {pwl_text(points)}")
             lines.append(f"ra{index}{side} asrc{index}{side} a{index}{side}_near 50")
             lines.append(f"rt{index}{side} a{index}{side}_far acm 50")
@@ -212,21 +212,27 @@ crx_n     rxn  0 {RX_CAP}
 """
 
 
-def word_sources(bits, first_edge, vdd):
+def word_period(ui=UI):
+    """ck_par period at unit interval ui."""
+    return WORD_BITS * ui
+
+
+def word_sources(bits, first_edge, vdd, ui=UI):
     """PWL data of the 16 bench flip-flops, changing mid-way between ck_par edges."""
     words = len(bits) // WORD_BITS
+    period = word_period(ui)
     lines = ["vddl vddl 0 {vdd}"]
     for lane_bit in range(WORD_BITS):
         column = [int(bits[word * WORD_BITS + lane_bit]) for word in range(words)]
-        start = first_edge - WORD_PERIOD / 2
-        points = pwl(column, WORD_PERIOD, start, 0.0, vdd, 50e-12)
+        start = first_edge - period / 2
+        points = pwl(column, period, start, 0.0, vdd, 50e-12)
         lines.append(f"vd{lane_bit} dsrc{lane_bit} 0 {pwl_text(points)}")
         lines.append(f"rd{lane_bit} dsrc{lane_bit} dd{lane_bit} 1k")
         lines.append(f"xff{lane_bit} d{lane_bit} dq{lane_bit} ck_par dd{lane_bit} vddl vddl 0 sg13g2_dfrbp_1")
     return "\n".join(lines)
 
 
-def check_launch_timing(par_file, first_edge):
+def check_launch_timing(par_file, first_edge, ui=UI):
     """The flip-flops' data must not change within 1 ns of a ck_par rising edge."""
     import numpy as np
     data = np.loadtxt(par_file)
@@ -235,7 +241,8 @@ def check_launch_timing(par_file, first_edge):
     rising = t[1:][(v[:-1] < half) & (v[1:] >= half)]
     if len(rising) < 3:
         raise BenchError("ck_par does not toggle")
-    changes = first_edge - WORD_PERIOD / 2 + WORD_PERIOD * np.arange(len(rising) + 2)
+    period = word_period(ui)
+    changes = first_edge - period / 2 + period * np.arange(len(rising) + 2)
     closest = min(abs(edge - change) for edge in rising for change in changes)
     if closest < 1e-9:
         raise BenchError(f"flip-flop data changes {closest * 1e12:.0f} ps from a ck_par edge")

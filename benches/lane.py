@@ -35,17 +35,34 @@ DIVIDER_STATE = "\n".join(
     for index in range(1, 5))
 
 
-def deck(env, channel_file, data_bits, stop=STOP, preset=PRESET,
-         offsets=(AGGRESSOR_OFFSET, AGGRESSOR_OFFSET)):
+def scaled(time, ui):
+    """A time of the 2.5 Gb/s run taken to unit interval ui."""
+    return time * (ui / UI)
+
+
+def bench_clock(ui=UI):
+    """Bench clock of period 2 ui and 50 ps edges behind 50 ohm."""
+    high = f"{(ui - 50e-12) * 1e12:.10g}p"
+    period = f"{2 * ui * 1e12:.10g}p"
+    return f"""* Bench clock, {0.5 / ui / 1e9:g} GHz behind 50 ohm
+vck       ck_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} 50p 50p {high} {period})
+rck       ck_src ck_in 50"""
+
+
+def deck(env, channel_file, data_bits, stop=STOP, preset=PRESET, offsets=None, ui=UI, probes=None):
+    """Lane deck at unit interval ui. probes maps further wrdata files to the vector each writes."""
     vdd = env["vdd"]
+    if offsets is None:
+        offsets = (scaled(AGGRESSOR_OFFSET, ui),) * 2
+    probes = dict(probes or {})
+    saves = "".join(f" {vector}" for vector in probes.values())
+    writes = "".join(f"\nwrdata {name} {vector}" for name, vector in probes.items())
     return f"""{benchlib.deck_head(env, 'lane')}
 
-* Bench clock, 1.25 GHz behind 50 ohm
-vck       ck_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} 50p 50p 350p 800p)
-rck       ck_src ck_in 50
+{bench_clock(ui)}
 
 * Parallel data from kit flip-flops on ck_par
-{benchlib.word_sources(data_bits, FIRST_PAR_EDGE, vdd)}
+{benchlib.word_sources(data_bits, scaled(FIRST_PAR_EDGE, ui), vdd, ui)}
 
 * Static control levels
 {benchlib.control_levels(preset)}
@@ -58,33 +75,33 @@ xlane ck_in d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 {benchlib.channel_block(channel_file)}
 
 * Aggressors
-{benchlib.aggressor_sources(aggressor_count(stop), offsets, vdd)}
+{benchlib.aggressor_sources(aggressor_count(stop, ui), offsets, vdd, ui)}
 
 * Dividers start with q low, off their metastable point
 {DIVIDER_STATE}
 
 * reltol 2e-3 takes 15 % fewer Newton iterations, the eye at typical moves 0.3 %
 .options klu reltol=2e-3
-.save v(rxp) v(rxn) v(txp) v(txn) v(ck_par) i(vdd) v(xlane.serial)
+.save v(rxp) v(rxn) v(txp) v(txn) v(ck_par) i(vdd) v(xlane.serial){saves}
 .control
 tran 25p {stop}
 wrdata far.txt v(rxp)-v(rxn)
 wrdata near.txt v(txp)-v(txn)
 wrdata ckpar.txt v(ck_par)
 wrdata supply.txt i(vdd)
-wrdata serial.txt v(xlane.serial)
+wrdata serial.txt v(xlane.serial){writes}
 .endc
 .end
 """
 
 
-def aggressor_count(stop):
-    return int(stop / UI) + 8
+def aggressor_count(stop, ui=UI):
+    return int(stop / ui) + 8
 
 
-def data_bits(stop):
+def data_bits(stop, ui=UI):
     """PRBS7 words of a run to stop, with two to spare."""
-    words = int(stop / benchlib.WORD_PERIOD) + 2
+    words = int(stop / benchlib.word_period(ui)) + 2
     return prbs.bits(7, words * benchlib.WORD_BITS)
 
 
