@@ -81,7 +81,7 @@ def _instance(line):
 
 
 def ammeter_netlist(text, groups, top, instance, supply="vdd"):
-    """The netlist with a zero-volt source between the supply and each group, and each source's current vector.
+    """Netlist with a zero-volt source feeding each group, and the vector of each source's current.
 
     groups maps a group name to instance paths below the subcircuit top, which
     the deck places as instance (xtx.xdrv is xdrv inside the top's xtx). Every
@@ -141,6 +141,13 @@ def ammeter_netlist(text, groups, top, instance, supply="vdd"):
         pieces = re.split(r"(\s+)", lines[index].strip())
         pieces[2 * hits[0]] = f"{supply}_{group}"
         lines[index] = "".join(pieces)
+
+    # A subcircuit placed twice would feed groups that no vector reads
+    for cell in fed:
+        uses = [name for body in cells.values() for name, index in body["elements"].items()
+                if name.startswith("x") and _instance(lines[index])[1] == cell]
+        if len(uses) != (0 if cell == top else 1):
+            raise SupplyError(f"subcircuit {cell} holds groups and is placed {len(uses)} times")
 
     # Nothing else may reach the supply
     for cell in [top] + [cell for cell in fed if cell != top]:
