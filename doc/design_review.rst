@@ -335,7 +335,7 @@ run of the change that covers it.
        names a five-transistor amplifier. A PMOS input pair with an NMOS mirror load met it too
        (-1.56 to +0.47 mV, 3.44 mV with ss devices and bcs passives), but its faster loop left
        unsettled tails in the link model's responses at the fast corner, so it was taken out
-       (``doc/attempts/cmfb_loop_error.rst``).
+       (``doc/attempts/cmfb_loop_error/``).
      - Row ``cmfb_loop_error`` on ``cmfb_loop``, and ``make crossed``.
    * - B10
      - At the slow corner the model's eye on the lane's own sequences reads 72.96 mV against

@@ -1,17 +1,16 @@
-=======================================================
-Attempts on rows duty and duty_mismatch (width_diff_ps)
-=======================================================
+==========================================
+Attempts on row duty (width_diff_ps)
+==========================================
 
-The rows hold the difference of alternate bit widths at the pads on 1010 within 12 ps,
-after correction with the code that the logic finds, with the bench clock at 46 % duty,
-at every corner and over eight mismatch samples. The ``duty`` bench (schematic, two
-words of 31 bits, widths over 18 whole bits) splits the difference into a clock part,
-which changes sign with the word, and an edge part, which does not. Before the attempts
-below the bench read 40.8 ps at typical, 54.1 ps at the slow corner and 14.1 ps at the fast
-corner, with edge parts of 38 and 49 ps at typical and slow, and 4 to 75 ps over the samples.
-Each attempt is kept with what was changed, the figure reached and the command and commit
-of the run that gave it.
-Row duty is met since attempt 3, and row duty_mismatch stays open in ``signoff/pending``.
+The row holds the difference of alternate bit widths at the pads on 1010 within 12 ps, after
+correction with the code that the logic finds, with the bench clock at 46 % duty, at every
+corner. The ``duty`` bench (schematic, two words of 31 bits, widths over 18 whole bits) splits
+the difference into a clock part, which changes sign with the word, and an edge part, which does
+not. Before the attempts below the bench read 40.8 ps at typical, 54.1 ps at the slow corner and
+14.1 ps at the fast corner, with edge parts of 38 and 49 ps at typical and slow. Each attempt is
+kept with what was changed, the figure reached and the command and commit of the run that gave
+it. Row duty is met since attempt 3. The same changes, with their figures over the mismatch
+samples, are recorded one to a file in the attempts on row duty_mismatch, which stays open.
 
 1. Last serialiser stage rebalanced
 ===================================
@@ -22,8 +21,8 @@ serial net's share of the edge part went from +17.4, +22.9 and +7.1 ps to +1.2, 
 -1.4 ps at typical, slow and fast (scratch decks cut from the bench's pattern deck). The
 ``duty`` bench at typical then read an edge part of 13.7 ps and width_diff_ps 17.6 ps
 (``signoff sim signoff/aalspur.toml duty --corner typical -j 1 --samples 0`` on the circuits
-of commit 169e8c1, recorded at commit 313170c). The slow and fast corners and the samples
-were not run before the CI run. The change is kept.
+of commit 169e8c1, recorded at commit 313170c). The slow and fast corners were not run before
+the CI run. The change is kept.
 
 2. Matched four-stage delay lines
 =================================
@@ -66,20 +65,16 @@ Slow       13    30.3        8.30       -3.39      not run       +4.91
 Fast       18    3.7         8.43       -0.33      not run       -8.10
 =========  ====  ==========  =========  =========  ============  ============
 
-Row duty is met at the three corners. Row duty_mismatch is not. Its eight samples (``--samples
-8 --corner typical -j 2``, on the same circuits) read 5.7 to 14.9 ps against 8.5 to 43.9 ps
-before, with three samples above 12 ps. The change is kept. The clean-clone CI run that
+Row duty is met at the three corners. The change is kept. The clean-clone CI run that
 followed, at commit 23d7254 (recorded at commit fcb8cf6), with the window gates held closed at
-pe_cur 0 as well, read 6.8, 7.9 and 8.8 ps at typical, slow and fast and 4.2 to 15.4 ps over
-the samples.
+pe_cur 0 as well, read 6.8, 7.9 and 8.8 ps at typical, slow and fast. The clean-clone CI run on
+commit 7481617, with the output stage extracted, read 4.1, 6.0 and 8.1 ps.
 
-Next
-====
+Edge part left at the corners
+=============================
 
 The replica now adds a small edge part at every corner, and what is left at the corners
 is added after dp and dn. The pre-driver, both bridges and the emphasis window add -8.7,
 +2.6 and -10.8 ps at typical, slow and fast, and the early line's output alone has an
 edge part of -12.6 to -25.5 ps, so a window that opens at the same time after rising and
-falling data edges at every corner would narrow the spread. The samples need a smaller
-spread from the two starved stages (larger restoring inverters or source devices) and
-from the last stage's branches, whose mismatch makes clock parts of up to 8.6 ps.
+falling data edges at every corner would narrow the spread.

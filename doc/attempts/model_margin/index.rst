@@ -16,14 +16,27 @@ fcb8cf6), and both stay open in ``signoff/pending``. The records that follow are
 made on the design and on the model, one to a file, each with what was changed, the figure
 reached and the command and commit of its runs.
 
+Records 2 and 4 hold higher voltage margins (-19.7 mV, and -23.5 mV without the edge terms).
+They were taken before the model's corrections of records 4 and 5, which followed a model eye
+38.9 % above the lane's transistor eye at the slow corner (design review findings, B10), so they
+are not compared with the later figures. The preset runs (``make presets``) also print higher
+slow-corner margins, -28.3 mV on the schematic at commit 9e7f29c and -34.5 mV with the output
+stage extracted at commit 046a57a, but they choose presets on the step model alone (listed as
+``preset_edge_terms``) and are not row figures. The latest figures, with the output stage extracted, come from
+the clean-clone CI run on commit 7481617 (``.ci/run``, that is ``signoff run
+signoff/aalspur.toml``). At the slow corner they read -38.65 mV and -0.150 UI, with an
+emphasis-to-main ratio a of 1.021, at which the ideal driver at the corner's own main step
+reaches -3.4 mV and -0.090 UI (-5.3 mV and -0.150 UI at a = 1), a gap of 35.3 mV. A second
+clean-clone run on commit 47673c7 printed the same row figures.
+
 The records are listed in the next table, in the order of their numbers.
 
-=======  =========================================================  ==========================
-Record   Title                                                      Kind
-=======  =========================================================  ==========================
-1        Ideal-driver bound on the model rows                       analysis
-2        Transistor block runs with the first window table          attempt on the design
-3        Late line shortened below 0.98 UI at the slow corner       attempt on the design
-4        Edge terms of the committed preset in the model            correction of the model
-5        Serial edge timing from the serialiser run                 correction of the model
-=======  =========================================================  ==========================
+======  ========================  ====================================================  =======================
+Record  File                      Title                                                 Kind
+======  ========================  ====================================================  =======================
+1       1_ideal_driver_bound.rst  Ideal-driver bound on the model rows                  analysis
+2       2_first_window_table.rst  Transistor block runs with the first window table     attempt on the design
+3       3_late_line.rst           Late line shortened below 0.98 UI at the slow corner  attempt on the design
+4       4_edge_terms.rst          Edge terms of the committed preset in the model       correction of the model
+5       5_serial_edge_timing.rst  Serial edge timing from the serialiser run            correction of the model
+======  ========================  ====================================================  =======================
