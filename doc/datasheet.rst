@@ -77,6 +77,59 @@ The logic's ports are those of ``rtl/aalspur_logic.sv``.
      - supply
      - 1.2 V and ground
 
+The logic's ports are given in the table below. Every input and output other than the
+static codes, ``cmp_out`` and ``rst_n`` is timed against its clock in ``flow/constraint.sdc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 48
+
+   * - Port
+     - Direction
+     - Clock
+     - Function
+   * - ``ck_word``, ``ck_par``
+     - in
+     -
+     - 78.125 MHz and 156.25 MHz clocks from the lane's divider chain
+   * - ``rst_n``
+     - in
+     - none
+     - reset, low to reset. Asserted at once and released into each clock domain by a
+       synchroniser of its own, two clock edges after ``rst_n`` rises
+   * - ``reg_address[3:0]``, ``reg_write_data[15:0]``, ``reg_write``
+     - in
+     - ``ck_word``
+     - register port
+   * - ``reg_read_data[15:0]``
+     - out
+     - ``ck_word``
+     - register read data
+   * - ``user_word[31:0]``
+     - in
+     - ``ck_word``
+     - user data, sent with data select 2 or 3
+   * - ``rx_word[31:0]``
+     - in
+     - ``ck_word``
+     - received words for the PRBS checker
+   * - ``d[15:0]``
+     - out
+     - ``ck_par``
+     - parallel data to the lane, launched on the rising edge
+   * - ``dcc[4:0]``, ``pe_cur[1:0]``, ``early[1:0]``, ``late[1:0]``, ``pd``
+     - out
+     - static
+     - analog codes, held between training steps
+   * - ``swap``, ``cmp_clk``
+     - out
+     - static
+     - comparator input swap and clock
+   * - ``cmp_out``
+     - in
+     - none
+     - comparator decision, through a two-flop synchroniser
+
 3. Register map
 ===============
 
@@ -166,6 +219,9 @@ has a time-out in word-clock cycles.
    * - SEND
      - PRBS7, PRBS15 or user words
      - reset, restart or power-down
+
+The registers take writes from the third rising edge of ``ck_word`` after ``rst_n`` rises,
+once the reset synchroniser has let go.
 
 A duty error that the corrector cannot reach (a 35 % bench clock) ends DUTY in the time-out with
 ``dcc_timeout`` set. With the override enabled, DUTY is skipped and the override code is used.
@@ -510,17 +566,157 @@ drawn area.
 
 .. image:: img/layout_txdrv.png
 
-8. Energy
+8. Logic implementation
+=======================
+
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2) from synthesis to the routed and filled database by one script, ``flow/run.sh``
+(``make flow`` on every core). Synthesis reads the SystemVerilog through the slang front end.
+The flow repairs both the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty with 0.1 ns
+of hold margin, builds the clock tree in clusters of eight or fewer under the Liberty's fanout
+limit, routes on tracks of the cells' own grid (0.48 um by 0.42 um on Metal1 to Metal5) and fills
+without decap cells. Its own LVS step is not run.
+
+The constraints (``flow/constraint.sdc``) are given in the table below. Both clocks come from
+the lane's divider chain, so they are synchronous, with ``ck_word`` one divider delay behind the
+rising edge of ``ck_par``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Item
+     - Constraint
+   * - ``ck_par``, ``ck_word``
+     - 6.4 ns and 12.8 ns, rising together, ``ck_word`` with 0.04 to 0.25 ns of source latency
+   * - Uncertainty and derate
+     - 0.1 ns on both clocks, 5 % on early and late paths
+   * - ``ck_word`` as data
+     - sampled by the gearbox on the falling edge of ``ck_par``, 0.04 to 0.25 ns after its rising edge
+   * - ``d[15:0]``
+     - captured by the first 16:8 stage as its latches close on the falling edge of ``ck_par``,
+       0.3 ns setup and 0.1 ns hold
+   * - Register port, ``user_word``, ``rx_word``
+     - 0.4 to 4.0 ns after ``ck_word``, from a ``sg13g2_buf_2``
+   * - ``reg_read_data``
+     - 4.0 ns setup and 0 ns hold after ``ck_word``
+   * - Static codes, ``swap``, ``cmp_clk``
+     - false paths
+   * - ``cmp_out``, ``rst_n``
+     - false paths, each into its synchroniser
+
+The ``flow`` bench runs the script on one core, then times the routed database with the
+project's constraints and the extracted parasitics, one Liberty corner at a time, and checks its
+antennas. Its results are given in the table below (``flow``, from ``signoff sim
+signoff/aalspur.toml flow`` on commit cf42e5b; the figures are the same as those of the CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure
+     - Limit
+     - Routed logic
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Antenna violations
+     - 0 nets
+     - 0
+   * - Worst setup slack, slow, 5 % derate
+     - >= 0 ns
+     - 1.204 ns
+   * - Worst hold slack, slow, 5 % derate
+     - >= 0 ns
+     - 0.348 ns
+   * - Worst setup slack, fast, 5 % derate
+     - >= 0 ns
+     - 2.490 ns
+   * - Worst hold slack, fast, 5 % derate
+     - >= 0 ns
+     - 0.100 ns
+   * - Block outline
+     -
+     - 344.4 um by 344.4 um (118,591 um2)
+   * - Standard-cell area and utilisation
+     -
+     - 43,696 um2, 46 % of the core
+   * - Cells
+     -
+     - 2,789, of them 319 flip-flops and 103 clock buffers and inverters
+   * - Power at typical, vectorless
+     -
+     - 13.5 mW
+
+The power figure is OpenSTA's vectorless estimate with the typical Liberty and its default input
+activity, so it is an estimate with no simulated activity behind it, and it is not part of the
+lane's energy per bit below.
+
+9. Energy
 =========
 
 The lane draws 19.8 mW at typical with PRBS7 at pe_cur 3, which is 7.93 pJ/bit, dividers and
-clock buffers included (``power``, output stage extracted, 127 of 175 bits, with the committed 24-inch preset
-and the DCC code that the logic finds on the model at that corner). The emphasis tails are
-steered at every bit, so this figure holds at every pattern. The breakdown by block is not
-measured yet.
+clock buffers included (``power``, output stage extracted, 127 of 175 bits, with the committed
+24-inch preset and the DCC code that the logic finds on the model at that corner). The emphasis
+tails are steered at every bit, so this figure holds at every pattern.
 
-9. Plots
-========
+The same run gives the energy of each block from a zero-volt source in each block's supply, in a
+copy of the top level that the bench writes for the run. The breakdown is given in the table
+below. Each block is charged with the current into its own supply pins, so the pre-driver pays
+for the output stage's gate charge, the clock block for charging the duty filters, and the bias
+block for the reference currents that it sends to the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Block
+     - mW
+     - pJ/bit
+     - Share
+   * - Output stage, pads and termination
+     - 8.641
+     - 3.456
+     - 43.6 %
+   * - Pre-driver
+     - 6.194
+     - 2.478
+     - 31.2 %
+   * - Delay lines and window gates
+     - 2.951
+     - 1.180
+     - 14.9 %
+   * - Clock receiver, duty corrector and ckgen
+     - 1.178
+     - 0.471
+     - 5.9 %
+   * - Serialiser tree
+     - 0.298
+     - 0.119
+     - 1.5 %
+   * - Dividers
+     - 0.291
+     - 0.116
+     - 1.5 %
+   * - Bias
+     - 0.257
+     - 0.103
+     - 1.3 %
+   * - Common-mode loop
+     - 0.023
+     - 0.009
+     - 0.1 %
+   * - Duty detector
+     - 0.000
+     - 0.000
+     - 0.0 %
+   * - Lane
+     - 19.833
+     - 7.933
+     - 100 %
+
+10. Plots
+=========
 
 The far-end eyes at the typical, slow and fast corners come from the ``lane`` bench of the same
 run (output stage extracted, 162 bits each). Each plot is the bench's own ``eye.png`` of that run, reduced to

@@ -314,8 +314,8 @@ run of the change that covers it.
        line with a Vgs over rppd bias gave 4.6 dB at the fast corner but lost 2 dB at the slow
        corner, because a starved stage's delay follows its inverter's threshold. A line bias
        locked to the clock period held the window at late 3 to 0.88 to 0.95 UI at block level
-       but is not in the transmitter (T3, listed as ``window_lock_integration``). Seven attempts
-       are recorded in the attempts on row boost_max.
+       but is not in the transmitter (T3, listed as ``window_lock_integration``). Eight attempts
+       and a change of the bench are recorded in the attempts on row boost_max.
      - Row ``boost_max`` on ``txdc`` at every corner and both temperatures.
    * - B8
      - At ss, -40 C, pe_cur 3, the N emphasis tails fall to about 0.04 to 0.10 V in a one-bit
@@ -514,13 +514,15 @@ run of the change that covers it.
        I/O delays) do not fit the logic's clocks and paths. The RTL itself synthesises cleanly
        (about 2,000 cells, 315 flip-flops, no latch).
      - Minor
-     - The flow sets the slang front end and its own constraints: ck_par at 6.4 ns and ck_word at
-       12.8 ns, synchronous with the divider delay as latency, the ck_word sample on the falling
-       edge of ck_par timed, d[15:0] with the first stage's setup and a hold minimum, the static
-       codes and ``cmp_out`` as false paths, and ``rst_n`` released into each clock domain through
-       its own synchroniser.
-     - The OpenROAD flow of the logic (*later*, rows ``flow_route``, ``flow_antenna``,
-       ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast``).
+     - The flow (``flow/run.sh``) sets the slang front end and its own constraints: ck_par at
+       6.4 ns and ck_word at 12.8 ns, synchronous with the divider delay as latency, the ck_word
+       sample on the falling edge of ck_par timed, d[15:0] with the first stage's setup and a hold
+       minimum, the static codes and ``cmp_out`` as false paths, and ``rst_n`` released into each
+       clock domain through its own synchroniser (``rtl/reset_sync.sv``, added for this).
+     - Bench ``flow``, rows ``flow_route``, ``flow_antenna``, ``flow_setup_slow``,
+       ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast`` (*signoff sim on cf42e5b*:
+       0 route and 0 antenna violations, setup 1.204 and 2.490 ns, hold 0.348 and 0.100 ns at
+       slow and fast, 2,789 cells).
    * - V1
      - Interpolating the bounds (a = 1, 1.09 and 1.2 give -3.3, +6.3 and +17.9 mV) puts 5 mV at
        a >= 1.08 and 0.1 UI at a >= 1.11, that is 3.24 to 3.32 mA of emphasis over a 3 mA main,
