@@ -1976,11 +1976,75 @@ at a = 1 and at the design's own a of 1.09 (+3.4 mV and +0.054 UI against 5 mV a
 
 The ideal run takes a 2 ps time step, which costs 85 to 105 CPU seconds a corner. At the
 25 ps step of the block runs the ideal far-end step lies up to 4.2 mV from a 1 ps run, and
-the bound at a = 1 reads about 2 mV high. Whether that step costs the transistor block
-runs as much has not been checked. At the 3 mA driver's own level and with aggressor steps
-taken behind the ideal driver, the same deck gives margin_mv -2.71 mV and margin_ui
--0.060 UI at a = 1, against -2.9 mV and -0.064 UI above, and +18.0 mV and 0.184 UI at
-a = 1.2 (tests/test_model.py).
+the bound at a = 1 reads about 2 mV high. The transistor block runs were checked for the
+same error at the slow corner (see Time step of the block runs). At the 3 mA driver's own
+level and with aggressor steps taken behind the ideal driver, the same deck gives
+margin_mv -2.71 mV and margin_ui -0.060 UI at a = 1, against -2.9 mV and -0.064 UI above,
+and +18.0 mV and 0.184 UI at a = 1.2 (tests/test_model.py).
+
+Time step of the block runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The step, aggressor, edge-term and serialiser runs behind the model take a 25 ps time-step
+ceiling (``STEP`` in ``benches/linkruns.py``). The gate-delay run takes 10 ps and the
+ideal run 2 ps, and neither was changed here. The ``model`` bench was run at the slow
+corner at commit bde9257 as committed (``AALSPUR_WORKERS=2 signoff sim
+signoff/aalspur.toml model --corner slow``), and once more with that ceiling set to 5 ps
+by a local edit that was not committed and that also wrote the CPU time of each part. Both
+runs hold the extracted output stage and the schematic of every other block, and their
+figures are model estimates with no bits simulated.
+
+A 2 ps ceiling was not run in full. The pe_cur 0 step deck of the first run, rerun alone
+with ``ngspice -b``, took 354 CPU seconds at 2 ps against 51 s at 25 ps, so the block runs
+would have taken about an hour of CPU. In that deck the far-end main step at 5 ps lies
+within 0.22 mV of the 2 ps one. At 25 ps it lies up to 3.9 mV off on its rising edge and
+crosses half its level 10 ps early, while the settled level agrees within 0.01 mV. The
+other decks were not rerun at 2 ps.
+
+The next table compares the figures that the bench printed in the two runs.
+
+==========================  ==========  ==========  ==========
+Figure                      25 ps       5 ps        Change
+==========================  ==========  ==========  ==========
+margin_mv                   -38.650     -38.977     -0.327
+margin_ui                   -0.1500     -0.1500     0
+eye_height_mv               -24.456     -24.818     -0.362
+main_cursor_mv              73.162      73.209      +0.047
+best_phase_ui               0.7656      0.7266      -0.0390
+aggressor1_eye_loss_mv      16.730      17.204      +0.474
+aggressor2_eye_loss_mv      16.748      17.223      +0.475
+aggressor1_phase_ui         0.0430      0.1055      +0.0625
+a_ratio                     1.0207      1.0166      -0.0041
+margin_ideal_mv             -3.366      -4.699      -1.333
+margin_ideal_ui             -0.0903     -0.1500     -0.0597
+margin_ideal_a1_mv          -5.291      -6.240      -0.949
+ideal_gap_mv                35.284      34.278      -1.006
+main_step_mv_24             261.74      261.74      0
+emphasis_step_mv_24_pe3     133.58      133.04      -0.54
+aggressor1_peak_mv_24       -8.30       -8.53       -0.23
+window_e0_l3_ui             0.7979      0.8016      +0.0037
+cpu_s                       729.2       2072.4      +1343.2
+==========================  ==========  ==========  ==========
+
+Aggressor 2 moved as aggressor 1 did, and every window moved by the same 0.0036 to 0.0037
+UI, because the window offset grew by 1.46 ps. The entries of the serial timing table moved
+by up to 0.53 ps. The early delays, the early code steps and the DCC code did not change.
+
+The design's margin_ui reads -0.150 UI both ways because its eye never reaches 10 mV, so it
+shows no change in time. Its margin_mv moves by 0.33 mV, the net of larger moves that
+partly cancel. Each response of the 5 ps run, put alone into the 25 ps set and passed
+through the model again from the saved responses, moves margin_mv as follows: main step
++0.71 mV, aggressor steps -0.95 mV, edge terms -0.62 mV, emphasis step -0.35 mV, late
+delays +0.35 mV and serial timing +0.05 mV. The bound moves by 1.33 mV, 0.95 mV of it from
+the aggressor steps (up to 1.38 mV apart along the step) and the rest from a. Its
+margin_ui falls from -0.090 UI to -0.150 UI, where its eye no longer reaches 10 mV.
+
+The bound therefore moves by more than 1 mV and 0.01 UI, and the best phase and the
+aggressors' worst phases by 0.04 to 0.06 UI. The 25 ps ceiling stays as committed. At 5 ps
+the serialiser run took 564 CPU seconds and the seven channel runs 1265 s, so the ceiling
+adds about 1340 CPU seconds at the slow corner to the ``model`` bench, and about as much
+to the ``lane`` bench, which repeats the same block runs. The unchanged ideal deck took
+96.4 s in one run and 108.0 s in the other, so these CPU times carry about 12 % of machine
+load. Not fixed.
 
 Edges that do not add
 ~~~~~~~~~~~~~~~~~~~~~
