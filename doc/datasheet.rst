@@ -525,6 +525,36 @@ signoff/txdrv.toml`` of the same CI run.
      -
      -
      - ``logic``, RTL on Icarus
+   * - Routed logic, route and antenna violations
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - ``flow``, stock OpenROAD flow (section 8)
+   * - Routed logic, worst setup and hold slack, 5 % derate
+     - >= 0 ns
+     -
+     - 1.204, 0.348 ns
+     - 2.490, 0.100 ns
+     - ``flow``, Liberty corners, extracted parasitics
+   * - PRBS7 errors at 3 Gb/s, stretch, 24-inch channel
+     - 0
+     - 0
+     -
+     -
+     - ``lane3g``, output stage extracted, 225 bits simulated, 162 compared
+   * - Far-end eye at 3 Gb/s, height and width
+     -
+     - 25.60 mV, 0.393 UI
+     -
+     -
+     - ``lane3g``, output stage extracted, 162 bits
+
+The stretch run at 3 Gb/s takes a 1.5 GHz bench clock through the lane's own divider chain and
+the bench's parallel data at 187.5 MHz, with the 24-inch preset, the DCC code that the logic
+finds with the 1.25 GHz clock (the duty search's code table and detector model are taken at
+1.25 GHz), and both aggressors 0.3 UI after the victim's grid rather than at the model's worst
+phases. That code leaves the lane's ck 16.5 ps short of half a period at 1.5 GHz.
 
 The DCC code that the logic found on the detector model with a 50 % bench clock was 6 at every
 corner. The lane ran with it, the 24-inch preset and each aggressor at the phase that the model

@@ -96,7 +96,8 @@ port's reference.
 ## Use
 
 The lane needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`,
-KLayout (with the kit's PCells), Magic and Netgen, Icarus Verilog, Python 3.11 and make. It also needs `signoff`, the project's sign-off command,
+KLayout (with the kit's PCells), Magic and Netgen, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts
+under `$FLOW_HOME` (platform ihp-sg13g2), Python 3.11 and make. It also needs `signoff`, the project's sign-off command,
 which runs the benches at the locked corners and holds each figure to the specification. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed
 in `signoff/pending`.
@@ -126,7 +127,7 @@ CPU seconds a bit). `make check` sets `SIGNOFF_JOBS` (benches side by side, `npr
 Longer runs are make targets whose results are recorded in `doc/`: `make presets` (block runs at
 three corners and the preset package), `make tree` (serialiser timing and divider start states),
 `make crossed` (each block's bench at the crossed corners of process, supply, temperature and
-passives), `make logic-plot`, `make channel-plot` and `make layout-plot`.
+passives), `make flow` (the logic through the OpenROAD flow on every core, into `build/flow`), `make logic-plot`, `make channel-plot` and `make layout-plot`.
 
 Every Python package that the project names is served from PyPI, so no substitute is used.
 
@@ -139,6 +140,7 @@ The repository is organised as follows.
 | `circuits/` | one SPICE subcircuit a cell, and `lane.spice`, the top level with its wire loads |
 | `layout/` | the output stage's layout script and the script that draws its PNG |
 | `rtl/` | the logic, one SystemVerilog module a file, and the generated preset package |
+| `flow/` | the script, configuration and constraints that take the logic through the OpenROAD flow, and its timing script |
 | `benches/` | ngspice block benches and the command benches of the sign-off rows |
 | `aalspur/` | channel generator, PRBS, measurements, link model, detector model, logic runner and the finger merge of extracted netlists |
 | `tests/` | pytest cases, with self-made inputs in `tests/cases/` and planted faults in `tests/faults/` |
