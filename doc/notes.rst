@@ -2224,6 +2224,97 @@ now also places each edge at its worst history. On the same responses the model 
 -34.4 mV with each entry replaced by its parity's mean and -28.9 mV with every edge on
 the slot grid. Not fixed.
 
+Data history at the last stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The late edges after a changed input come from the node between the data device and
+the select device of the mux branch that makes the edge (ma_up and mb_up for a rising
+serial edge, ma_dn and mb_dn for a falling one). The branch was last selected two bits
+before. If its data device was on then, it held the node at the rail. If the data device
+was off, the node drained through the select device into y_n until that device cut off,
+about one threshold from the other rail. The data device is off while the branch waits
+to make the edge, so the node floats at the level that bit k-2 left. When the select
+device turns on, the node shares its charge with y_n against the edge. After a changed
+input the node starts at the rail, and after a held input near mid-supply.
+
+The lane bench's serialiser deck (cells of commit b3c9f73, schematic, slow corner,
+code 6) was run as a scratch deck to 44 ns with a 5 ps step ceiling and the last stage's
+nodes saved. Its 36 edges after 11 ns were sorted by branch and by bits k-2, k-1 and k.
+The next table gives the level of the floating node at the ck crossing that selects the
+branch and the mean delays from that crossing to the y_n and serial crossings.
+
+=======  ====  ======  =========  ==============  ==================
+Branch   Bits  Node    Level (V)  ck to y_n (ps)  ck to serial (ps)
+=======  ====  ======  =========  ==============  ==================
+A        101   ma_up   0.58       66.7            168.9
+A        001   ma_up   1.19       85.7            188.1
+A        010   ma_dn   0.56       66.3            166.6
+A        110   ma_dn   -0.05      78.5            179.1
+B        101   mb_up   0.59       64.8            166.5
+B        001   mb_up   1.19       83.2            185.5
+B        010   mb_dn   0.55       68.6            168.9
+B        110   mb_dn   -0.04      80.8            181.3
+=======  ====  ======  =========  ==============  ==================
+
+The whole difference arises at y_n, 19.0 and 18.3 ps for rising and 12.2 and 12.1 ps
+for falling serial edges. The driver adds 100 to 102.4 ps to every edge. The latch
+outputs had settled. a_hold and b_late crossed mid-level 171 to 231 ps before the
+selecting ck crossing and stood within 15 mV of their rails at it.
+
+A second scratch deck held the last stage alone. ckin, dcc (code 6) and ckgen clocked
+it from the bench clock, with the first divider, the filters and the lane's wire loads
+on ck and ckb. s2_0 and s2_1 came through copies of the stage's output driver with 8 fF
+of wire and crossed 40 ps after the ck fall, as in the lane. The deck sent 128 bits of
+PRBS7 with a 5 ps step ceiling, and its 65 edges after 6 ns matched the serialiser deck
+within 0.3 ps for every history. With the inputs 290 ps earlier, a_hold crossed 50 to
+58 ps earlier (b_late is timed by the clock of latch B2) and no history moved by more
+than 0.1 ps. Setup plays no part.
+
+The effect belongs to the topology. Each branch is a clocked inverter with its data
+devices at the rails, whose inner nodes float while the branch waits. The sizes set its
+amount. Since the data devices were doubled to balance the rising and falling edges
+(see Rise and fall delays of the last stage), each inner node carries the junctions of
+a 4 um and a 2 um device. The table under Serialiser timing from a block run was taken
+before that change. The serialiser deck as the lane bench runs it (25 ps step ceiling,
+code 6) now gives 19.0 ps for rising and 12.5 and 12.3 ps for falling edges at the slow
+corner, for the even and odd bits, within 0.3 ps of the run with the 5 ps ceiling.
+
+Four changes of the mux were tried in the second deck at the slow corner. The next table
+gives, in ps, the delay of an edge after a changed input less that after a held input
+for each branch and direction, and the range of the eight mean delays from ck to
+serial. The last column counts the devices that each change adds to the stage.
+
+================================  ======  ======  ======  ======  ===============  =======
+Mux                               Rise A  Rise B  Fall A  Fall B  ck to serial     Devices
+================================  ======  ======  ======  ======  ===============  =======
+Present                           19.1    19.1    12.3    12.4    166.6 to 188.0   0
+Data devices at the select size   15.8    16.3    10.2    11.0    192.7 to 211.1   0
+Select devices at the rails       0.9     8.4     -1.4    4.8     241.6 to 255.6   0
+Inner nodes drained to far rail   9.3     3.0     10.0    8.1     157.0 to 168.4   8
+Inner nodes reset to their rail   0.6     0.7     0.4     0.6     177.9 to 184.9   4
+================================  ======  ======  ======  ======  ===============  =======
+
+Data devices at the select size (the present driver kept) shrink the effect by about a
+sixth and make every edge 27 ps later on average. Swapping each stack puts the inner
+nodes of the waiting branch on y_n through its data devices. Edges of one history then
+scatter by up to 17 ps, and every edge is 76 ps later on average. Draining the node to
+the far rail through stacks of two 0.3 um devices, gated by the deselecting clock and
+the data, left it 0.36 to 0.74 V short of that rail after a changed input, because the
+drain only starts when the data arrives.
+
+Only the reset removes the effect. A 0.3 um device on each inner node, switched by the
+clock that deselects its branch, holds the node at its own rail while the branch waits
+(a PMOS from vdd to ma_up on ck and an NMOS from ma_dn to vss on ckb, and on the B
+branch the same with the clocks swapped). Every edge then takes the delay of a changed
+input, with at most 0.7 ps of history and 0.5 ps of scatter within a history. The reset
+adds 0.3 um of PMOS and 0.3 um of NMOS gate to each of ck and ckb, against 6.4 um and
+5.9 um of gate that the stage puts on them now. Edges after a held input become 11 to
+15 ps later and those after a changed input up to 3.4 ps earlier. The rising edge of
+branch A trails its falling edge by 6.5 ps and that of branch B by 1.3 ps, against 2.3
+and -2.4 ps for held inputs now, and the driver ratio would have to be set again. The
+reset was not run at typical or fast, in the tree or lane benches, or with mismatch.
+Every stage of the tree uses this cell, so the change would either reach every stage
+or give the last stage a cell of its own. Not fixed.
+
 Lane bench cost
 ~~~~~~~~~~~~~~~
 The first slow-corner ``lane`` run took 875 s of CPU: 82 s for the DCC training, 74 s
