@@ -1327,6 +1327,56 @@ before it at the fast corner (6.3, 5.3 and -1.5 ps when taken from early code 0 
 code 3, whose pulse is taller). Rising and falling data edges differ by 28 ps in that
 figure at the slow corner, 16 ps at typical and 8 ps at the fast corner. pe_gates itself is as slow as before.
 
+Window alignment at the pads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``window_align`` bench, held by no row, measures that alignment with the output stage
+extracted. One deck holds five transmitters of ``lane.spice``, each fed the same 17 bits (one
+isolated rising and one isolated falling edge) through the kit buffer, with pads of 200 fF
+and 50 ohm to half the supply. The copy at pe_cur 0 is the reference, and the other four
+run pe_cur 3 and late code 3 at early codes 0 to 3. The main crossing is the reference's
+pad crossing midway between its settled levels before and after the edge. At pe_cur 3 the
+emphasis current equals the main current, so the emphasis is taken to arrive where a
+copy's pad voltage less the reference reaches half of the main's settled level.
+``align_ps_*`` is that arrival less the main crossing, positive when the emphasis comes
+late, and ``gate_open_ps_*`` is the window gates' opening (mean of the P and N gate at
+mid-supply) less the same crossing. The ``_mid`` figures take the mean of early codes 1
+and 2, between which the replica is meant to match the early line.
+
+The next table gives these figures in ps from ``signoff sim signoff/aalspur.toml
+window_align --corner CORNER`` at commit 5eab99c (output stage extracted, every other
+block schematic, 17 bits, 203 to 216 CPU seconds a corner), with the same run at typical
+with ``--schematic`` in the last line. The gate opening is the mean of both edges, and the
+main delay runs from the serial crossing to the main crossing on the rising edge.
+
+==================  =====  =====  =====  =====  =========  ==========
+Corner              Rise   Fall   Mean   Worst  Gate open  Main delay
+==================  =====  =====  =====  =====  =========  ==========
+Typical             14.6   28.0   21.3   28.0   -52.6      503.7
+Slow, 125 C         28.3   38.6   33.4   38.6   -60.2      666.7
+Fast, -40 C         6.8    9.3    8.1    9.3    -45.8      384.7
+Typical, schematic  7.5    4.3    5.9    7.5    -51.4      494.5
+==================  =====  =====  =====  =====  =========  ==========
+
+Only the schematic run at typical stays near the scratch figures above. With the drawn
+stage the window gates open within 1.4 ps of their schematic place against the main
+crossing, but from gate opening to half height the emphasis takes 8.5 ps longer after a
+rising edge and 24.7 ps longer after a falling one, so the added delay lies between the
+window gates and the pads. Its place in the drawn stage was not probed. With the drawn
+stage the falling edge arrives later than the rising one at every corner (2.6 ps at the
+fast corner, 10.3 and 13.3 ps at the slow corner and typical). At the gates the early
+codes step by 16.6 to 26.4 ps, but at the pads the falling edge's step from code 0 to
+code 1 reads 41.6 ps at typical and 40.8 ps at the slow corner, against 22.9 and 24.1 ps
+at the gates. The cause was not probed.
+
+The pulses of early code 0 peak within 3 % of the main's settled level at typical and
+slow, and 6 to 7 % below it at the fast corner. Against each pulse's own peak in place
+of the main level (recomputed from the waveforms of the same runs) the mean reads 19.7 ps
+at typical, 31.8 ps at the slow corner and 5.0 ps at the fast corner. A rerun of the
+typical deck with a 1 ps step ceiling in place of 2 ps moved every timing figure by
+0.04 ps or less. Not fixed: the replica and the pre-driver must be aligned again against
+the drawn stage at every corner.
+
 Slow release of the steering dummies
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
