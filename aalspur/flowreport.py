@@ -62,13 +62,8 @@ def route_violations(metrics_file):
 
 def total_power(text):
     """Total power in W of one report_power."""
-    found = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise FlowReportError(f"{len(found)} power totals, one expected")
-    try:
-        internal, switching, leakage, total = (float(value) for value in found[0])
-    except ValueError:
-        raise FlowReportError(f"garbled power total {found[0]}") from None
+    internal, switching, leakage, total = _numbers(
+        text, r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$", "power total")
     if not math.isfinite(total) or total <= 0 or abs(internal + switching + leakage - total) > 0.02 * total:
         raise FlowReportError(f"power total {total} is not the sum of its parts")
     return total
@@ -76,16 +71,21 @@ def total_power(text):
 
 def die_size(text):
     """Width and height in um of the block's outline, from the die area line."""
-    found = re.findall(r"^die area (\S+) (\S+) (\S+) (\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise FlowReportError(f"{len(found)} die area lines, one expected")
-    try:
-        left, bottom, right, top = (float(value) for value in found[0])
-    except ValueError:
-        raise FlowReportError(f"garbled die area {found[0]}") from None
+    left, bottom, right, top = _numbers(text, r"^die area (\S+) (\S+) (\S+) (\S+)\s*$", "die area")
     if not (right > left and top > bottom):
-        raise FlowReportError(f"empty die area {found[0]}")
+        raise FlowReportError(f"empty die area {left} {bottom} {right} {top}")
     return right - left, top - bottom
+
+
+def _numbers(text, pattern, what):
+    """Numbers of the one line that matches pattern."""
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowReportError(f"{len(found)} {what} lines, one expected")
+    try:
+        return [float(value) for value in found[0]]
+    except ValueError:
+        raise FlowReportError(f"garbled {what} {found[0]}") from None
 
 
 def design_area(text):

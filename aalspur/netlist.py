@@ -20,7 +20,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
-def _lines(text):
+def logical_lines(text):
     """Logical lines, with SPICE's '+' continuations joined."""
     out = []
     for raw in text.splitlines():
@@ -51,7 +51,7 @@ def merge_parallel(text):
     of the first of its fingers."""
     groups = OrderedDict()
     order = []
-    for line in _lines(text):
+    for line in logical_lines(text):
         mos = _mos(line.split())
         if mos is None:
             order.append(("line", line))

@@ -5,6 +5,7 @@
 import re
 from typing import NamedTuple
 
+from aalspur.netlist import logical_lines
 from aalspur.pad import UI, PadError, checked, mean_over, supply_energy
 
 # ------------------------------------------------------------------------------
@@ -33,17 +34,6 @@ class Breakdown(NamedTuple):
 # ------------------------------------------------------------------------------
 # Netlist with ammeters
 # ------------------------------------------------------------------------------
-
-def _logical(text):
-    """Lines with SPICE's '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
-
 
 def _subcircuits(lines):
     """Ports, end line and instances of every subcircuit, by lower-case name."""
@@ -91,7 +81,7 @@ def ammeter_netlist(text, groups, top, instance, supply="vdd"):
     own subcircuit feeds groups, so no path from the supply is left unmeasured.
     The current vector flows from the supply into the group.
     """
-    lines = _logical(text)
+    lines = logical_lines(text)
     cells = _subcircuits(lines)
     top, instance, supply = top.lower(), instance.lower(), supply.lower()
     if top not in cells:
