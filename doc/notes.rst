@@ -2670,6 +2670,72 @@ high time without mismatch and by 2.0 ps in that sample, perhaps through the clo
 whose draws differ, and the dividers behind xdiv1, which the code table leaves out. That
 difference was not probed further, and sample 1 itself was not run again. Not fixed.
 
+Lane clock against the code table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At typical the ``duty`` run
+
+``signoff sim signoff/aalspur.toml duty --corner typical -j 1 --samples 0``
+
+on commit b3c9f73 (schematic with the output stage extracted, no mismatch samples) kept
+code 17, where the code table reads -0.901 ps of ck high-time error and the lane's ck
+-2.018 ps. Scratch decks built from that run's code table deck (code 17, 46 % clock, run
+to 12.4 ns) and its 0x5555 pattern deck (31 bits of the lane, without the draw prints and
+the start check) changed one thing at a time. They are not committed.
+
+Two settings of the pattern deck give the whole difference, and the surroundings of the
+clock path give none of it. The pattern deck starts from its operating point with the
+bench clock low, so vf_p starts at ground and vf_n at the supply, and with a 184 ns time
+constant the filters move only about 7 % towards their mean in 12.4 ns. Through its
+78 kohm resistor each filter then draws up to 15 uA from its clock in one phase. This
+shortened the ck high time by 0.42 ps at both the 5 and 10 ps steps, and the ck plus ckb
+sum moved by 0.02 ps at most. The code table starts the filters at half the supply, where
+the search leaves them. The rest comes from the pattern deck's 25 ps step against the code
+table's 10 ps. ngspice takes the print step as the largest step when none is given, and at
+25 ps the lane's ck lost a further 0.69 ps. Its last eight high-time errors scattered from
+-1.29 to -2.46 ps, where at 10 ps they alternate by 0.33 ps from one period to the next,
+as in the code table. The step error depends on the deck, because the code table deck read
++1.238 ps at 25 ps.
+
+The following table gives the ck high-time error at code 17 for each deck, start of the
+filters and time step.
+
+==========  ================  ========  ========  ========
+Deck        Filters start at  25 ps     10 ps     5 ps
+==========  ================  ========  ========  ========
+Code table  half the supply   +1.238    -0.901    -0.754
+Code table  operating point   not run   -1.326    -1.178
+Lane        operating point   -2.018    -1.329    -1.179
+Lane        half the supply   -1.556    -0.903    -0.755
+==========  ================  ========  ========  ========
+
+The figures are in ps. Each of the following, added alone to the code table deck at 5 ps,
+moved ck by 0.002 ps at most: the pattern deck's solver options (KLU, no gmin stepping),
+the other three dividers, the tree holding 0x5555, and the transmitter with the pads and
+channel on serial. The supply source and the bench clock behind its 50 ohm are the same in
+both decks. The code table deck reads -0.713 ps at 1 ps. With 0xaaaa in the lane (10 ps,
+filters at half the supply) ck reads -0.656 ps, because the last stage then holds the
+other data on its two branches. The code table feeds the last stage as 0x5555 does.
+
+The code table's set-up is the nearer one to the chip, because the search leaves the
+filters near half the supply and its 10 ps step lies 0.19 ps from a 1 ps run, so it is
+kept. Copying the lane's loads into it changed nothing and cost 6 to 7 times the CPU of a
+code (106 to 125 s against 17 s in the 12.4 ns decks at 5 ps). The difference lies in the
+pattern decks, and it reaches the pads. Both pattern decks were run again with the filters
+held at half the supply by .ic, and the next table gives their width differences in ps.
+
+========================  ========  ========  ==========  =========  ========
+Pattern decks             0x5555    0xaaaa    Clock part  Edge part  Worst
+========================  ========  ========  ==========  =========  ========
+As in the bench, 25 ps    -4.095    +1.401    -2.748      -1.347     4.095
+Filters held, 25 ps       -2.843    +0.025    -1.434      -1.409     2.843
+Filters held, 10 ps       -1.820    -0.906    -0.457      -1.363     1.820
+========================  ========  ========  ==========  =========  ========
+
+Holding the filters costs no CPU. The 10 ps step cost 8 s more for 0x5555 (130.6 s against
+122.5 s) and 14 s more for 0xaaaa (143.6 s against 130.0 s). The ``lane`` bench's deck
+starts its filters from the operating point as well, and it was not probed. Neither bench
+was changed. Not fixed.
+
 
 13. Crossed corners
 ===================
