@@ -145,6 +145,11 @@ def guard(main):
 
 WORD_PERIOD = WORD_BITS * UI
 PAD_CAP = "200f"
+
+# The duty filters start where the search leaves them. From a rail they draw up
+# to 15 uA through their resistors for a whole run and cut the ck high time by
+# 0.42 ps at typical.
+FILTER_STATE = ".ic v(xlane.vf_p)={vdd/2} v(xlane.vf_n)={vdd/2}"
 RX_CAP = "300f"
 AGGRESSOR_SEEDS = (0x1D2B, 0x5A3C)
 

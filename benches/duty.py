@@ -42,7 +42,7 @@ SEARCH_ROUNDS = 8
 # Pattern run
 LANE_STOP     = 12.4e-9
 WIDTH_FROM    = 4e-9
-LANE_STEP     = 25e-12
+LANE_STEP     = 10e-12      # at 25 ps the lane's ck high time reads 0.69 ps short
 CLOCK_PULSES  = 8
 DIVIDER_STATE = "\n".join(
     f".ic v(xlane.xdiv{index}.slave)={{vdd}} v(xlane.xdiv{index}.slave_b)=0 "
@@ -333,9 +333,10 @@ xlane ck_in d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 {benchlib.channel_block(channel_file)}
 {benchlib.quiet_aggressors(vdd)}
 
-* Dividers start with q low, the tree full of the word
+* Dividers start with q low, the tree full of the word, filters balanced
 {DIVIDER_STATE}
 {tree_state(word, vdd, complements)}
+{benchlib.FILTER_STATE}
 {options}
 .save v(txp) v(txn) v(xlane.ck) v(xlane.ckb) {free}
 .control

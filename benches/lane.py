@@ -77,8 +77,9 @@ xlane ck_in d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 * Aggressors
 {benchlib.aggressor_sources(aggressor_count(stop, ui), offsets, vdd, ui)}
 
-* Dividers start with q low, off their metastable point
+* Dividers start with q low, off their metastable point, filters balanced
 {DIVIDER_STATE}
+{benchlib.FILTER_STATE}
 
 * reltol 2e-3 takes 15 % fewer Newton iterations, the eye at typical moves 0.3 %
 .options klu reltol=2e-3

@@ -2938,8 +2938,13 @@ Filters held, 10 ps       -1.820    -0.906    -0.457      -1.363     1.820
 
 Holding the filters costs no CPU. The 10 ps step cost 8 s more for 0x5555 (130.6 s against
 122.5 s) and 14 s more for 0xaaaa (143.6 s against 130.0 s). The ``lane`` bench's deck
-starts its filters from the operating point as well, and it was not probed. Neither bench
-was changed. Not fixed.
+starts its filters from the operating point as well. Fixed: the ``duty`` bench's pattern
+decks and the lane deck (``lane``, ``lane3g``, ``power``) now start both filters at half the
+supply, and the pattern decks take a 10 ps step. The ``duty`` bench at typical then read
+1.82 ps, the figure of the last row above, with lane_ck_error_ps -0.903 ps against the code
+table's -0.901 ps (``signoff sim signoff/aalspur.toml duty --corner typical``, tree of commit
+aa14a92 with the change). Its 8 mismatch samples read 2.8 to 15.2 ps (the attempts on row
+duty_mismatch).
 
 
 13. Crossed corners

@@ -21,7 +21,8 @@ The latest figures, with the output stage extracted, come from the clean-clone C
 sample). The 8 samples read 3.3 to 14.8 ps, and four lie above 12 ps. A second clean-clone run
 on commit 47673c7 printed the same row figures. The worst sample, 14.8 ps, is also the best
 figure among the recorded runs. The schematic runs read 5.7 to 14.9 ps in attempt 3 at commit
-ecfb2a8 (three above 12 ps) and 4.2 to 15.4 ps in the clean-clone CI run at commit 23d7254. The
+ecfb2a8 (three above 12 ps) and 4.2 to 15.4 ps in the clean-clone CI run at commit 23d7254. With the duty filters held where they
+train and a 10 ps step (record 4), the samples read 2.8 to 15.2 ps, four above 12 ps. The
 row stays open in ``signoff/pending``.
 
 3. Why the row is missed
@@ -67,4 +68,6 @@ Record  File                            Title                             Kind  
 1       1_last_stage_rebalanced.rst     Last serialiser stage rebalanced  attempt on the design        313170c
 2       2_matched_four_stage_lines.rst  Matched four-stage delay lines    attempt, not run on the row  313170c
 3       3_complementary_lines.rst       Complementary main-path lines     attempt on the design        ecfb2a8
+4       4_filters_held.rst              Duty filters held where they      correction of the bench      aa14a92
+                                        train
 ======  ==============================  ================================  ===========================  ===========
