@@ -15,68 +15,61 @@ amplifier's gain.
 2. Present design
 =================
 
-The amplifier is an NMOS pair (8u/8u) with a PMOS mirror load (10u/4u) and an NMOS tail (16u/1u)
-mirrored from a diode on the bias block's 20 uA, with the trim device at 26.8u. The next table
-gives its figures on the circuits of commit ea92b0f at the three corners and at three crossings
-(schematic, small-signal and steady data, ``cmfb_loop`` as in attempt 5, recorded at commit
-6f40f6b).
+The amplifier is an NMOS pair (4u/14u) with a PMOS mirror load (10u/6u) and an NMOS tail (16u/1u)
+mirrored from a diode on the bias block's 20 uA, with the trim device at 26.8u (attempt 6,
+commit 07efe7c). The long, narrow pair leaves the tail in triode at 0.04 to 0.07 V, so the tail
+passes 8 to 18 uA and its current falls where the trim gate needs most. The next table gives its
+figures at the three corners and with ss devices and bcs passives (output stage extracted,
+small-signal and operating point, ``cmfb_loop`` as in attempt 6, recorded at commit 07efe7c).
 
-==================  ==========  ============  ==========  ============
-Point               Error (mV)  Margin (deg)  vcmfb (V)   Balanced (V)
-==================  ==========  ============  ==========  ============
-tt, -40 C           +0.09       56.3          0.571       0.567
-tt, 125 C           +0.84       71.6          0.603       0.574
-ss, -40 C           +3.52       55.1          0.640       0.483
-ss, 125 C           +5.96       74.4          0.706       0.496
-ff, -40 C           -3.53       59.6          0.506       0.652
-ff, 125 C           -3.86       71.2          0.537       0.655
-ss, bcs, 125 C      +13.47      84.7          0.841       0.474
-ff, 1.14 V, 125 C   +1.79       77.4          0.605       0.547
-ff, wcs, 125 C      -2.06       76.0          0.511       0.576
-==================  ==========  ============  ==========  ============
+==================  ==========  ============  =========  ==========
+Point               Error (mV)  Margin (deg)  Unity MHz  vcmfb (V)
+==================  ==========  ============  =========  ==========
+tt, -40 C           +0.47       49.5          2.67       0.571
+tt, 125 C           -0.07       69.9          0.77       0.604
+ss, -40 C           +2.97       47.6          2.31       0.641
+ss, 125 C           +3.84       74.4          0.56       0.708
+ff, -40 C           -2.34       55.4          2.67       0.506
+ff, 125 C           -3.67       68.6          0.89       0.537
+ss, bcs, 125 C      +8.76       84.6          0.36       0.846
+==================  ==========  ============  =========  ==========
 
-The balanced level (VDD less one PMOS Vsg) falls at ss and rises at ff and with VDD, while the
-trim gate needs more at ss and at 125 C. The gain is 35 at ss, 125 C, set by the pair's output
-conductance (1.0 uS at 7.7 uA). At ss with bcs passives the trim device carries 0.63 mA at
-0.21 V of Vds, so it sits in triode and needs 0.84 V, where the PMOS load leaves saturation and
-the gain falls to 10. That crossing is held by ``make crossed`` alone and is listed as
-``crossed_cmfb_trim``.
+The former amplifier (8u/8u pair, 10u/4u load) read 5.96 mV at ss, 125 C and 13.49 mV at ss
+with bcs passives. The crossing with bcs passives is held by ``make crossed`` alone and is
+listed as ``crossed_cmfb_trim``. There the trim device sits in triode and its gate needs
+0.85 V.
 
 3. Best and latest figures
 ==========================
 
-The latest figures, with the output stage extracted, come from the clean-clone CI run on commit
-7481617 (``.ci/run``, that is ``signoff run signoff/aalspur.toml``, operating point). The loop
-error reads 0.09 to 0.84 mV at typical, 3.52 to 5.96 mV at the slow corner and -3.85 to
--3.53 mV at the fast corner, so the row misses at ss, 125 C by 0.96 mV. A second clean-clone run
-on commit 47673c7 printed the same row figures. The present amplifier read the same 5.96 mV at
-ss, 125 C on the schematic, on the circuits of commit ea92b0f and at commit 8f6917f.
+The latest figures are those of attempt 6 in the table above, -3.67 to +3.84 mV over the six
+points, so the row is met with 1.16 mV to spare at ss, 125 C. They come from single-bench runs,
+and no clean-clone CI run has been made with this amplifier. The same runs left the link
+model's responses settled at the fast corner and moved no ``txdc`` row at the slow and fast
+corners, and the start-up peak at the fast corner rose from 0.785 to 0.865 V.
 
-The figure closest to the limit among the recorded runs is that of attempt 5, the PMOS-input
+The last clean-clone CI runs with the former amplifier (commits 7481617 and 47673c7, ``.ci/run``,
+that is ``signoff run signoff/aalspur.toml``) read 0.09 to 0.84 mV at typical, 3.52 to 5.96 mV
+at the slow corner and -3.85 to -3.53 mV at the fast corner.
+
+The figure closest to zero among the recorded runs is that of attempt 5, the PMOS-input
 amplifier, at -1.56 to +0.47 mV over the six points (commit 6f40f6b). It met the row and was
-taken out at commit 23d7254. The row stays open in ``signoff/pending`` with the present
-amplifier's 5.96 mV.
+taken out at commit 23d7254, because its faster loop left unsettled responses in the link model.
 
-4. Why the row is missed
-========================
+4. Limits of the present form
+=============================
 
-With an NMOS input pair the error sits near the limit at ss, 125 C. The trim gate needs 0.70 V
-there, because its 0.45 to 0.59 mA sits at a high current density and follows the NMOS
-threshold, while the balanced level moves the other way, from 0.48 V at ss to 0.65 V at ff. The
-gain of about 36 is set by the pair's output conductance, which halo devices keep at long
-channel. A 16u/16u pair changed the error by 0.4 mV and cost 15 degrees of margin through the
-larger sense-side gate (design notes, Loop error at the amplifier's range end). In this kit an
+With an NMOS input pair the error sits within about 1.2 mV of the limit at ss, 125 C. The trim
+gate needs 0.70 V there, because its 0.45 to 0.59 mA sits at a high current density and follows
+the NMOS threshold, while the balanced level (VDD less one PMOS Vsg) falls at ss. In this kit an
 NMOS reaches a gm/gds of only 50 to 60 even at L = 8u, so the gain of an NMOS pair stays near 30
-to 50 (attempt 4).
+to 50 (attempt 4). The resized pair gains its margin partly from a tail current that falls at
+ss and 125 C, and no row holds the tail's operating region. The loop crosses unity at 0.56 to
+2.7 MHz, below the former 1.4 to 4.4 MHz.
 
-The records do not show the row out of reach. Three of the recorded forms met it at the six
-points on the schematic. The cascode pair of attempt 3 is not a five-transistor amplifier. The
-resized NMOS pair of attempt 4 (-3.67 to +3.84 mV) was set aside for the PMOS pair, was not
-committed, and the records hold no run of it beyond the ``cmfb_loop`` bench and the screen. The
-PMOS pair of attempt 5 was taken out because its faster loop (unity at 2.0 to 6.2 MHz against
-1.4 to 4.4 MHz) left unsettled responses in the link model's block runs at the fast corner. A
-PMOS pair with a larger compensation capacitor, which would keep the former crossing, is the
-step that the records name, and it has not been tried.
+The cascode pair of attempt 3 met the row but is not a five-transistor amplifier. A PMOS pair
+with a larger compensation capacitor, which would keep the former crossing, is the step that the
+records name for the crossing with bcs passives, and it has not been tried.
 
 5. Records
 ==========
@@ -92,4 +85,5 @@ Record  File                         Title                               Kind   
 3       3_cascode_pair.rst           Cascode pair on the input pair      attempt on the design  08c5c4a
 4       4_nmos_pair_resized.rst      NMOS pair resized                   attempt on the design  6f40f6b
 5       5_pmos_pair.rst              PMOS pair with an NMOS mirror load  attempt on the design  6f40f6b
+6       6_nmos_pair_committed.rst    NMOS pair resized, committed        change of the design   07efe7c
 ======  ===========================  ==================================  =====================  ===========
