@@ -331,12 +331,15 @@ run of the change that covers it.
      - With the main bridge back at 3 mA the trim gate sits at 0.70 V at ss, 125 C, near the end
        of the five-transistor amplifier's range, and the loop error reads 5.82 mV against 5 mV.
      - Minor
-     - *Open*. A cascoded input pair met the row but was not kept, because the specification
-       names a five-transistor amplifier. A PMOS input pair with an NMOS mirror load met it too
-       (-1.56 to +0.47 mV, 3.44 mV with ss devices and bcs passives), but its faster loop left
-       unsettled tails in the link model's responses at the fast corner, so it was taken out
-       (``doc/attempts/cmfb_loop_error/``).
-     - Row ``cmfb_loop_error`` on ``cmfb_loop``, and ``make crossed``.
+     - The NMOS pair is now 4u/14u with a 10u/6u mirror load, which keeps the loop slower than
+       the PMOS pair that met the row but left unsettled tails in the link model's responses
+       at the fast corner. Its tail runs in triode (0.04 to 0.07 V, listed as
+       ``cmfb_tail_triode``), and the ss point with bcs passives reads 8.8 mV (listed as
+       ``crossed_cmfb_trim``). Six attempts are recorded in the attempts on row
+       cmfb_loop_error.
+     - Row ``cmfb_loop_error`` on ``cmfb_loop`` (*signoff sim at each corner*: -3.67 to
+       +3.84 mV, phase margin 47.6 deg or more; the model bench at fast settles within 0.16 %),
+       and ``make crossed`` (that one point only).
    * - B10
      - At the slow corner the model's eye on the lane's own sequences reads 72.96 mV against
        52.52 mV on transistors (38.9 %), while typical and fast agree within 6 %.
@@ -357,7 +360,8 @@ run of the change that covers it.
        17 to 23 ps to within 1.4 ps). The main-path delay is now two complementary starved lines,
        one forming dp and one dn, so each differential edge takes one rising and one falling
        ramp. Row ``duty`` is met at the three corners. *Open* for ``duty_mismatch``, where the
-       mismatch of the two lines and of the last stage's branches leaves up to 15.4 ps.
+       mismatch of the two lines and of the last stage's branches leaves up to 15.2 ps with the
+       duty filters held where the search leaves them.
      - Rows ``duty`` and ``duty_mismatch`` on ``duty``.
    * - B12
      - Crossed corners: with ss devices and bcs passives at 1.14 V and 125 C the trim gate sits at
@@ -470,17 +474,22 @@ run of the change that covers it.
      - *Open*, once the whole specification is built. Starving sources at L = 1 um with the same
        width, and a 3u/6u restoring inverter in place of the MOS ramp loads, then the 8 samples
        again.
-     - *Not started*. Row ``duty_mismatch`` (*open*).
+     - *Not started*. Row ``duty_mismatch`` (*open*, 2.8 to 15.2 ps over the samples after the
+       bench's correction of its filter start, *signoff sim at typical on aa14a92*).
    * - T10
      - Edges of the last serialiser stage in the same direction after a changed input are 10 to
        16 ps late at the slow corner, 4.7 to 8.0 ps at typical and 3.5 to 7.7 ps at fast. It
        persists at fast with 380 ps of setup to spare, so the nodes between the data and select
        devices likely hold the level of bit k-2.
      - Minor at 2.5 Gb/s, serious for the model rows
-     - *Open*, once the whole specification is built (listed as ``serial_edge_history``). Those
-       nodes are probed, then the stack is reordered or the stage becomes a transmission-gate
-       mux.
-     - *Not started*. Rows ``model_margin_voltage`` and ``model_margin_time`` (*open*).
+     - *Open* (listed as ``serial_edge_history``). The probe found the node between the off
+       data device and its select device holding bit k-2's level, so the edge shares its charge
+       with the output: 19 ps on rising and 12.4 ps on falling edges at the slow corner with the
+       doubled data devices. A reset device on each inner node leaves 0.7 ps but moves the
+       stage's rise and fall balance by up to 6.5 ps, so it waits for the stage's drivers to be
+       set again. A reordered stack moves the memory to the waiting branch.
+     - Design notes, Data history at the last stage (scratch decks at the slow corner). Rows
+       ``model_margin_voltage`` and ``model_margin_time`` (*open*).
    * - T11
      - The output stage's drawing needs more than its netlist says: matching across three tail
        arrays fed by one diode, source drop (1 mV is about 2 % of tail current at L = 1 um), and

@@ -1965,6 +1965,25 @@ found data, because the control register, the sequencer, the word register
 and the gearbox each add a cycle. The case now waits four ck_word cycles
 before it requires d to be zero.
 
+Writes lost behind the reset synchronisers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The flow's constraints take rst_n as asynchronous, so each clock domain now
+releases its reset through a two-flop synchroniser of its own. The checker
+cases then failed (7 of 44), because the bench wrote the control register on
+the first ck_word edge after rst_n rose, while the register block was still
+held. The bench now waits three ck_word cycles after the release before its
+first write, and the datasheet gives the same rule under the bring-up
+sequence.
+
+Routed logic
+~~~~~~~~~~~~
+The flow (``flow/run.sh``) routed the logic clean on its first run, with the
+tracks on the cells' grid and the lighter global-routing adjustment. On one
+core its steps take 1,347 s, of which detailed routing is 1,107 s (run on
+cf42e5b by ``signoff sim signoff/aalspur.toml flow``). On four cores
+(``make flow``) they took 500 s and wrote the same routed database, byte for
+byte by the flow's own checksum.
+
 10. Link model
 ==============
 
