@@ -1362,9 +1362,9 @@ Only the schematic run at typical stays near the scratch figures above. With the
 stage the window gates open within 1.4 ps of their schematic place against the main
 crossing, but from gate opening to half height the emphasis takes 8.5 ps longer after a
 rising edge and 24.7 ps longer after a falling one, so the added delay lies between the
-window gates and the pads. Its place in the drawn stage was not probed. With the drawn
-stage the falling edge arrives later than the rising one at every corner (2.6 ps at the
-fast corner, 10.3 and 13.3 ps at the slow corner and typical). At the gates the early
+window gates and the pads. Its place in the drawn stage is traced under Emphasis delay in
+the drawn stage. With the drawn stage the falling edge arrives later than the rising one at
+every corner (2.6 ps at the fast corner, 10.3 and 13.3 ps at the slow corner and typical). At the gates the early
 codes step by 16.6 to 26.4 ps, but at the pads the falling edge's step from code 0 to
 code 1 reads 41.6 ps at typical and 40.8 ps at the slow corner, against 22.9 and 24.1 ps
 at the gates. The cause was not probed.
@@ -1376,6 +1376,127 @@ at typical, 31.8 ps at the slow corner and 5.0 ps at the fast corner. A rerun of
 typical deck with a 1 ps step ceiling in place of 2 ps moved every timing figure by
 0.04 ps or less. Not fixed: the replica and the pre-driver must be aligned again against
 the drawn stage at every corner.
+
+Emphasis delay in the drawn stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extra delay from window gate opening to half height in the drawn stage comes from the
+coupling between the stage's gate drive lines, mostly from two couplings on the N side. It was
+traced at typical on the circuits and layout of commit bd29955 with scratch copies of the
+stage's extracted netlist (``make layout``), each with one group of extracted capacitors taken
+out, run as ``signoff sim CONFIG window_align --corner typical`` with CONFIG a scratch copy of
+``signoff/aalspur.toml`` that names the changed netlist. None of these copies was committed.
+
+The next table gives the wiring capacitance on each gate and steering net of the stage. The
+extracted figure sums every extracted capacitor on the net, a coupling capacitor counting in
+full on both of its nets. The schematic run has only the 4 fF that ``lane.spice`` puts outside
+the stage, and the extracted run keeps that 4 fF as well. The last two columns are the
+small-signal capacitance at the stage's port at 1 GHz (stage alone, typical, scratch ngspice
+deck), the mean of the switch held on and held off with every other port at a fixed level.
+
+=======  ===============  ===============  ===============  ===============
+Net      Wiring,          Wiring,          Port,            Port,
+         extracted (fF)   schematic (fF)   schematic (fF)   extracted (fF)
+=======  ===============  ===============  ===============  ===============
+g_pp     37.2             4                174.8            183.9
+g_pn     37.5             4                175.4            184.7
+g_np     27.8             4                52.5             78.0
+g_nn     28.3             4                52.7             78.7
+steer_p  28.3             4                135.9            133.9
+steer_n  25.5             4                41.1             64.0
+gpp      27.6             4                121.6            119.2
+gpn      33.8             4                101.9            121.5
+gnp      18.4             4                28.9             46.5
+gnn      25.1             4                25.4             52.5
+=======  ===============  ===============  ===============  ===============
+
+The extracted transistors carry ``pre_layout=0``, which takes the model's own overlap and
+fringe estimate out. At the port the P window gates gain 5 %, gpp and steer_p lose 1 to 2 %
+and gpn gains 19 %, while the N window gates gain 49 %, steer_n 56 % and the main N gates 61 and
+107 %. The drive lines run side by side in Metal2 at a 0.7 um pitch along each switch row
+(``P_LINES`` and ``N_LINES`` in the layout script), and every pair of neighbouring lines
+couples by 10 to 11 fF. The couplings among the ten drive nets add up to 86 fF.
+
+The next table gives the ``window_align`` figures in ps for each scratch netlist, with the
+extracted netlist as built and with the schematic stage (previous section, reproduced on
+commit bd29955 as 7.52 and 4.33 ps by the scratch deck described below). The rise, fall and
+mean columns are ``align_ps_rise_mid``, ``align_ps_fall_mid`` and ``align_ps_mid``. The gate
+opening is the mean of early codes 1 and 2 over both edges, and the main delay is
+``main_delay_ps_rise``. A row takes out every capacitor with a terminal on the nets named,
+except the two coupling rows, which take out only the capacitors between the nets named. Each
+run took 202 to 243 CPU s.
+
+====================================  ==========  =====  =====  =====  =========  ==========
+Capacitors taken out                  Count (fF)  Rise   Fall   Mean   Gate open  Main delay
+====================================  ==========  =====  =====  =====  =========  ==========
+None, as extracted                    0           14.6   28.0   21.3   -52.6      503.7
+Window and steering nets              78 (142)    -5.8   -9.6   -7.7   -60.7      502.2
+Window gate nets                      59 (110)    -5.8   -9.6   -7.7   -60.7      502.2
+N window gate nets                    32 (46)     1.0    -3.7   -1.3   -58.3      502.5
+Steering nets                         23 (54)     8.3    24.9   16.6   -54.0      503.7
+Couplings among the ten drive nets    22 (86)     6.7    3.3    5.0    -52.0      496.4
+g_np to gnn and g_nn to steer_n       2 (20)      9.6    7.3    8.4    -54.1      502.5
+Emphasis tail nodes                   81 (1295)   14.2   28.1   21.2   -52.2      502.7
+Main tail nodes                       38 (861)    14.9   28.2   21.6   -51.5      502.4
+Pad nets                              49 (158)    15.0   29.0   22.0   -50.6      501.2
+Schematic stage                       all         7.5    4.3    5.9    -51.4      494.5
+====================================  ==========  =====  =====  =====  =========  ==========
+
+The tail nodes of both bridges (including the 473 fF on tail_mp) and the pad nets move the
+mean by less than 1 ps. Taking out only the couplings among the drive lines brings every
+figure to within 1 ps of the schematic stage and the main delay to within 2 ps. Taking out
+only the couplings of g_np to gnn and of g_nn to steer_n (20 fF) takes the falling edge from
+28.0 to 7.3 ps and the rising edge from 14.6 to 9.6 ps. Taking out all the wiring of the
+window gate nets overshoots, because the main crossing still lies 8 ps later than on the
+schematic (from the coupling of gpp to gpn and of gnp to gnn), and without their wiring the
+P window gates carry about 28 fF less at the port than on the schematic.
+
+A scratch deck with the reference and early codes 1 and 2, and with the gate and tail nodes
+saved, was run on both stages (113 and 121 CPU s). Against the main crossing, g_np reaches
+80 % of the supply 21 to 23 ps later on the drawn stage than on the schematic and g_nn 10 to
+11 ps later. Their 20 % points come 3.6 to 4.0 ps earlier, and the P window gates end their
+fall 3.8 to 5.1 ps earlier. The emphasis switch and its dummy share one tail, and the dummy's
+gate stays at the rail until the steering lets it go after the window gate has opened, so the
+switch takes most of the current only near the end of its gate's swing. On a falling data
+edge, gnn, g_np's neighbour, falls 8 ps before the main crossing, during the top of g_np's rise,
+so their coupling acts about twice where the current is handed over. The steering drive
+steer_n, which lets the N dummies go once g_np or g_nn is high, also falls more slowly on the
+drawn stage. In the 200 ps after the main crossing it falls no lower than 0.69 V after a rising
+edge and 0.63 V after a falling one, against 0.26 and 0.24 V on the schematic, so the N dummies
+keep part of the current for longer (the N tails sit at 0.29 V). After a rising edge g_nn, its
+neighbour, pushes it above the rail as it rises.
+
+One trial gave the N window gates' final drivers 1.5 times their width, the ratio of the
+extracted to the schematic port capacitance of g_np and g_nn (xg_np and xg_nn, 4u to 6u on
+the closing side and 16u to 24u on the opening side, and the shared xn_en from m=32 to
+m=48). It was run in place of the committed pe_gates as ``signoff sim signoff/aalspur.toml
+window_align --corner CORNER`` at typical and fast and as ``signoff sim -j 1 --samples 0
+signoff/aalspur.toml txdc --corner fast``, and the committed runs were repeated in the same
+way. The next table gives the figures, with boost3 on the weaker transition (the falling one
+at both points).
+
+=================================  =========  =============
+Figure                             Committed  Wider drivers
+=================================  =========  =============
+align_ps_mid, typical (ps)         21.3       29.8
+align_ps_mid, fast (ps)            8.1        13.6
+Gate open, typical (ps)            -52.6      -46.0
+Gate open, fast (ps)               -45.8      -41.3
+boost3, ff, -40 C (dB)             3.435      3.424
+boost3, ff, 125 C (dB)             3.371      3.341
+boost0, ff, -40 C (dB)             -0.183     -0.184
+boost0, ff, 125 C (dB)             -0.193     -0.189
+Tail Vds, ff, -40 C (V)            0.2345     0.2345
+Tail Vds, ff, 125 C (V)            0.2500     0.2501
+=================================  =========  =============
+
+The wider drivers made the emphasis later at both corners. At typical the 20 to 80 % rise of
+g_nn stayed at 78 to 79 ps and that of g_np at 87 to 88 ps, while the N gates started 8 to 9 ps
+later and the P gates 2.4 to 2.7 ps later, which fits the added load of the wider stacks on
+e_true, e_comp, l_true and l_comp. The coupling is not met by drive strength in the last stage
+alone, and the change was undone. Not fixed: the drive lines in the layout script are to be
+spaced or shielded so that no two neighbours switch against each other at one edge, and the
+window alignment is then to be run again at every corner.
 
 Slow release of the steering dummies
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

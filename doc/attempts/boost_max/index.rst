@@ -93,4 +93,5 @@ Record  File                             Title                                  
 7       7_window_lock_block.rst          Line bias locked to the clock period, block level                  attempt at block level     e8041be
 8       8_weaker_transition.rst          Boost on the weaker transition                                     change of the measurement  bd55c97
 9       9_narrower_dummies.rst           Narrower steering dummies                                          attempt on the design      08c5c4a
+10      10_window_gate_drivers.rst       Wider N window gate drivers                                        attempt on the design      bd29955
 ======  ===============================  =================================================================  =========================  ===========
