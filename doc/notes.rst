@@ -5,9 +5,10 @@ Aalspur design notes
 Each design failure met while building the lane is kept here with its cause and fix,
 block by block. A section that ends with *not fixed* is still open and is listed in
 ``signoff/pending`` where it moves a row.
-Every figure in chapters 1 to 14 comes from a schematic ngspice run (no extraction) of the
-block bench named beside it, or of the ``txdc`` and ``lane`` benches, at the corner given.
-Chapter 15 names where its figures come from the extracted output stage.
+Figures come from schematic ngspice runs (no extraction) of the block bench named beside
+them, or of the ``txdc`` and ``lane`` benches, at the corner given, except where a section
+names the extracted output stage (chapter 15 and the later sections of chapters 7, 9, 11
+and 12).
 
 1. Channel generator
 ====================
