@@ -7,8 +7,8 @@ block by block. A section that ends with *not fixed* is still open and is listed
 ``signoff/pending`` where it moves a row.
 Figures come from schematic ngspice runs (no extraction) of the block bench named beside
 them, or of the ``txdc`` and ``lane`` benches, at the corner given, except where a section
-names the extracted output stage (chapter 15 and the later sections of chapters 7, 9, 11
-and 12).
+names the extracted output stage, as chapter 15 and later sections of chapters 7, 10, 11
+and 12 do.
 
 1. Channel generator
 ====================
