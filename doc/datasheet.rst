@@ -238,7 +238,9 @@ smallest margin over the three corners. They are the register defaults, written 
 ``rtl/presets_pkg.sv``, and ``doc/presets.rst`` gives the model's window and eye at each corner.
 The present presets come from ``make presets`` run on commit 046a57a, whose circuits and
 layout are those of 7481617, with the extracted output stage; it chose the same presets as the
-run on commit 9e7f29c on the stage's schematic. The model chose them on step responses alone,
+run on commit 9e7f29c on the stage's schematic. It was not run again after the CMFB amplifier
+was resized, and the ``model`` bench of the CI run reads the committed preset's margins with the
+resized amplifier in the results below. The model chose them on step responses alone,
 without the falling-edge and lone-bit terms that the ``model`` bench adds for the committed
 preset.
 
@@ -279,8 +281,7 @@ so both of its margins (in bold) miss the specification's 5 mV and 0.1 UI.
 ==========
 
 The figures below come from one ``signoff run signoff/aalspur.toml`` on a clean clone of commit
-7481617, as CI runs it; a second clean-clone run on 47673c7, with the presets chosen again on the
-extracted stage (unchanged), printed every row figure the same. Transistor figures tagged *output stage extracted* simulate every block's
+10bd200, as CI runs it. Transistor figures tagged *output stage extracted* simulate every block's
 schematic (transistor netlists on the kit with estimated wire loads) with the output stage's
 extracted netlist (its layout, parallel fingers merged, every extracted capacitor kept); those
 tagged *schematic* hold no output stage, and *extracted* is the output stage alone. Model
@@ -290,7 +291,7 @@ in ``signoff/pending``.
 
 The results at the three corners are given in the table below. The run is ``signoff run
 signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv``, ``cmfb_loop``,
-``dcc``, ``duty``, ``model`` and ``logic``), and for the output stage alone ``signoff run
+``dcc``, ``duty``, ``model``, ``logic``, ``flow`` and ``lane3g``), and for the output stage alone ``signoff run
 signoff/txdrv.toml`` of the same CI run.
 
 .. list-table::
@@ -311,45 +312,45 @@ signoff/txdrv.toml`` of the same CI run.
      - ``lane``, output stage extracted, 225 bits simulated, 162 compared
    * - Far-end eye height
      - >= 35 mV at slow
-     - 63.30 mV
-     - 49.91 mV
-     - 55.40 mV
+     - 63.32 mV
+     - 50.50 mV
+     - 55.21 mV
      - ``lane``, output stage extracted, 162 bits
    * - Far-end eye width at 0 V
      - >= 0.45 UI at slow
-     - 0.585 UI
-     - 0.566 UI
-     - 0.551 UI
+     - 0.588 UI
+     - 0.572 UI
+     - 0.553 UI
      - ``lane``, output stage extracted, 162 bits
    * - Model eye height on the lane's own sequences
      -
-     - 64.81 mV
+     - 64.72 mV
      - 58.01 mV
-     - 51.59 mV
+     - 51.41 mV
      - ``lane``, model
    * - Model against transistor eye height
      - <= 20 %
-     - 2.39 %
-     - 16.23 %
-     - 6.87 %
+     - 2.21 %
+     - 14.87 %
+     - 6.89 %
      - ``lane``, model and output stage extracted
    * - The same with every serial edge on an even and odd grid
      -
-     - 7.18 %
-     - 29.49 %
-     - 1.58 %
+     - 7.01 %
+     - 28.57 %
+     - 1.93 %
      - ``lane``, model and output stage extracted, printed only
    * - Steady pad swing, settled, two temperatures
      - 260 to 340 mVppd
-     - 311.6 to 314.3
-     - 288.4 to 290.2
-     - 335.0 to 338.0
+     - 311.5 to 314.2
+     - 288.4 to 290.1
+     - 335.0 to 337.9
      - ``txdc``, output stage extracted, 228 bits after 6 us of waits
    * - Pad common mode, two temperatures
      - 0.55 to 0.65 V
-     - 0.600 to 0.602
-     - 0.573 to 0.575
-     - 0.627
+     - 0.601
+     - 0.572 to 0.573
+     - 0.627 to 0.628
      - ``txdc``, output stage extracted, same bits
    * - Common mode over 10 mismatch samples
      - 0.55 to 0.65 V
@@ -365,21 +366,21 @@ signoff/txdrv.toml`` of the same CI run.
      - ``txdc``, output stage extracted, 114 bits a setting
    * - Boost at pe_cur 3, rising transition, two temperatures
      -
-     - 4.84 to 5.31
+     - 4.85 to 5.31
      - 5.43 to 5.68
      - 3.48 to 3.64
      - ``txdc``, output stage extracted, 130 bits
    * - Boost at pe_cur 3, falling transition, two temperatures
      -
-     - 4.74 to 5.27
+     - 4.74 to 5.26
      - 5.50 to 5.57
-     - 3.37 to 3.44
+     - 3.37 to 3.43
      - ``txdc``, output stage extracted, 130 bits
    * - Boost at pe_cur 3, weaker transition, two temperatures
      - >= 5 dB
-     - **4.74** to 5.27
+     - **4.74** to 5.26
      - 5.43 to 5.50
-     - **3.37 to 3.44**
+     - **3.37 to 3.43**
      - ``txdc``, output stage extracted, 130 bits
    * - Smallest boost step, rising and falling steps each
      - >= 0.5 dB
@@ -396,7 +397,7 @@ signoff/txdrv.toml`` of the same CI run.
    * - 20 to 80 % pad edge, no emphasis, two temperatures
      - <= 50 ps at slow
      -
-     - 37.4 to 39.2 ps
+     - 37.3 to 39.1 ps
      -
      - ``txdc``, output stage extracted, 114 bits
    * - Pre-driver low level
@@ -425,20 +426,20 @@ signoff/txdrv.toml`` of the same CI run.
      - ``power``, output stage extracted, 127 of 175 bits
    * - Alternate bit widths after correction, 46 % clock
      - <= 12 ps
+     - 1.8 ps
      - 4.1 ps
-     - 6.0 ps
-     - 8.1 ps
+     - 7.4 ps
      - ``duty``, output stage extracted, 62 bits a corner
    * - The same over 8 mismatch samples
      - <= 12 ps
-     - **3.3 to 14.8 ps**
+     - **2.8 to 15.2 ps**
      -
      -
      - ``duty``, output stage extracted, 62 bits a sample
    * - Model margin at 1e-12, voltage
      - >= 5 mV at slow
      -
-     - **-38.7 mV**
+     - **-38.6 mV**
      -
      - ``model``, model from block runs, output stage extracted
    * - Model margin at 1e-12, time
@@ -449,27 +450,27 @@ signoff/txdrv.toml`` of the same CI run.
      - ``model``, model from block runs, output stage extracted
    * - Emphasis-to-main ratio a from the step responses
      -
-     - 1.046
-     - 1.021
-     - 0.968
+     - 1.050
+     - 1.012
+     - 0.978
      - ``model``, block runs, output stage extracted
    * - Ideal driver at the corner's own main step, a = 1
      -
-     - -1.90 mV, -0.040 UI
-     - -5.29 mV, -0.150 UI
-     - +1.96 mV, +0.028 UI
+     - -1.81 mV, -0.038 UI
+     - -5.27 mV, -0.150 UI
+     - +2.07 mV, +0.030 UI
      - ``model``, model
    * - Ideal driver at the corner's own main step and a
      -
-     - +2.74 mV, +0.043 UI
-     - -3.37 mV, -0.090 UI
-     - -1.62 mV, -0.030 UI
+     - +3.15 mV, +0.048 UI
+     - -4.18 mV, -0.150 UI
+     - -0.39 mV, -0.007 UI
      - ``model``, model
    * - Design's loss against that ideal driver
      -
-     - 42.0 mV
-     - 35.3 mV
-     - 55.6 mV
+     - 42.4 mV
+     - 34.4 mV
+     - 56.8 mV
      - ``model``, model
    * - Early-code delay steps, smallest to largest
      - 15 to 25 ps
@@ -479,15 +480,15 @@ signoff/txdrv.toml`` of the same CI run.
      - ``model``, block runs, output stage extracted
    * - CMFB phase margin with the 24-inch line
      - >= 45 deg
-     - 49.3 to 69.4
-     - 47.9 to 72.6
-     - 53.7 to 69.2
+     - 49.5 to 69.9
+     - 47.6 to 74.4
+     - 55.4 to 68.6
      - ``cmfb_loop``, output stage extracted, small-signal
    * - CMFB loop error
      - -5 to 5 mV
-     - 0.09 to 0.84
-     - 3.52 to **5.96**
-     - -3.85 to -3.53
+     - -0.07 to 0.47
+     - 2.97 to 3.84
+     - -3.67 to -2.34
      - ``cmfb_loop``, output stage extracted, operating point
    * - DCC residual after the best code, 40 to 60 % input
      - <= 10 ps
@@ -545,7 +546,7 @@ signoff/txdrv.toml`` of the same CI run.
      - ``lane3g``, output stage extracted, 225 bits simulated, 162 compared
    * - Far-end eye at 3 Gb/s, height and width
      -
-     - 25.60 mV, 0.393 UI
+     - 26.24 mV, 0.400 UI
      -
      -
      - ``lane3g``, output stage extracted, 162 bits
@@ -554,7 +555,7 @@ The stretch run at 3 Gb/s takes a 1.5 GHz bench clock through the lane's own div
 the bench's parallel data at 187.5 MHz, with the 24-inch preset, the DCC code that the logic
 finds with the 1.25 GHz clock (the duty search's code table and detector model are taken at
 1.25 GHz), and both aggressors 0.3 UI after the victim's grid rather than at the model's worst
-phases. That code leaves the lane's ck 16.5 ps short of half a period at 1.5 GHz.
+phases. That code leaves the lane's ck 16.0 ps short of half a period at 1.5 GHz.
 
 The DCC code that the logic found on the detector model with a 50 % bench clock was 6 at every
 corner. The lane ran with it, the 24-inch preset and each aggressor at the phase that the model
@@ -637,8 +638,8 @@ rising edge of ``ck_par``.
 
 The ``flow`` bench runs the script on one core, then times the routed database with the
 project's constraints and the extracted parasitics, one Liberty corner at a time, and checks its
-antennas. Its results are given in the table below (``flow``, from ``signoff sim
-signoff/aalspur.toml flow`` on commit cf42e5b; the figures are the same as those of the CI run).
+antennas. Its results are given in the table below (``flow`` in the CI run on commit 10bd200,
+whose figures a ``signoff sim signoff/aalspur.toml flow`` run on cf42e5b printed the same).
 
 .. list-table::
    :header-rows: 1
@@ -705,13 +706,13 @@ block for the reference currents that it sends to the other blocks.
      - pJ/bit
      - Share
    * - Output stage, pads and termination
-     - 8.641
-     - 3.456
+     - 8.639
+     - 3.455
      - 43.6 %
    * - Pre-driver
-     - 6.194
+     - 6.195
      - 2.478
-     - 31.2 %
+     - 31.3 %
    * - Delay lines and window gates
      - 2.951
      - 1.180
@@ -733,16 +734,16 @@ block for the reference currents that it sends to the other blocks.
      - 0.103
      - 1.3 %
    * - Common-mode loop
-     - 0.023
-     - 0.009
+     - 0.015
+     - 0.006
      - 0.1 %
    * - Duty detector
      - 0.000
      - 0.000
      - 0.0 %
    * - Lane
-     - 19.833
-     - 7.933
+     - 19.824
+     - 7.929
      - 100 %
 
 10. Plots

@@ -337,8 +337,8 @@ run of the change that covers it.
        ``cmfb_tail_triode``), and the ss point with bcs passives reads 8.8 mV (listed as
        ``crossed_cmfb_trim``). Six attempts are recorded in the attempts on row
        cmfb_loop_error.
-     - Row ``cmfb_loop_error`` on ``cmfb_loop`` (*signoff sim at each corner*: -3.67 to
-       +3.84 mV, phase margin 47.6 deg or more; the model bench at fast settles within 0.16 %),
+     - Row ``cmfb_loop_error`` on ``cmfb_loop`` (*CI run on 10bd200*: -3.67 to +3.84 mV,
+       phase margin 47.6 deg or more; the model bench at fast settles within 0.16 %),
        and ``make crossed`` (that one point only).
    * - B10
      - At the slow corner the model's eye on the lane's own sequences reads 72.96 mV against
@@ -529,7 +529,7 @@ run of the change that covers it.
        minimum, the static codes and ``cmp_out`` as false paths, and ``rst_n`` released into each
        clock domain through its own synchroniser (``rtl/reset_sync.sv``, added for this).
      - Bench ``flow``, rows ``flow_route``, ``flow_antenna``, ``flow_setup_slow``,
-       ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast`` (*signoff sim on cf42e5b*:
+       ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast`` (*CI run on 10bd200*:
        0 route and 0 antenna violations, setup 1.204 and 2.490 ns, hold 0.348 and 0.100 ns at
        slow and fast, 2,789 cells).
    * - V1

@@ -172,4 +172,5 @@ Run                               CPU (s)
 
 The runs after the change are recorded at commit 07efe7c and those before it at commit
 7fc0f85, where the ``model`` run took 999 s of CPU. The mismatch samples and the ``lane`` bench were not
-run, and neither were the other crossings of ``make crossed``.
+run, and neither were the other crossings of ``make crossed``. The clean-clone CI run on commit 10bd200 then
+ran every row with this amplifier and printed the same loop errors and phase margins.

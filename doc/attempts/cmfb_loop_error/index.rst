@@ -44,7 +44,8 @@ listed as ``crossed_cmfb_trim``. There the trim device sits in triode and its ga
 
 The latest figures are those of attempt 6 in the table above, -3.67 to +3.84 mV over the six
 points, so the row is met with 1.16 mV to spare at ss, 125 C. They come from single-bench runs,
-and no clean-clone CI run has been made with this amplifier. The same runs left the link
+and the clean-clone CI run on commit 10bd200 (``.ci/run``) printed the same six figures, with
+the lane's PRBS7 at 0 errors at every corner and every planted fault caught. The same runs left the link
 model's responses settled at the fast corner and moved no ``txdc`` row at the slow and fast
 corners, and the start-up peak at the fast corner rose from 0.785 to 0.865 V.
 

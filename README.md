@@ -8,6 +8,8 @@ loads the channel's pre-emphasis preset and sends PRBS7. A peak-distortion link 
 block responses taken on transistors at each corner, chooses the presets and predicts the eye.
 The whole data and clock path is transistor netlists on the kit, and the output stage is drawn:
 every bench that holds it simulates its extracted netlist (`layout/txdrv.py`, 51,013 µm²).
+The logic goes through the kit's stock OpenROAD flow to a routed block of 344 µm by 344 µm
+(`flow/run.sh`, 2,789 cells).
 
 ```
  word --> gearbox --16 b @ 156.25 MHz--> 16:1 latch-mux tree --serial--+--> replica delay --> pre-driver (P and N drives) --> main H-bridge 3 mA --+--> txp / txn
@@ -22,8 +24,7 @@ every bench that holds it simulates its extracted netlist (`layout/txdrv.py`, 51
 
 The table gives the figures of `signoff run signoff/aalspur.toml` (and, for the output stage
 alone, `signoff run signoff/txdrv.toml`) as `.ci/run` ran them on a clean clone of commit
-7481617 (a second clean-clone run on 47673c7, after the presets were chosen again on the
-extracted stage with the same result, printed every row figure the same), at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
+10bd200, at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
 −40 °C) corners. Transistor figures are from the schematic of every block with the output stage
 extracted (its layout's netlist, parallel fingers merged, every extracted capacitor kept) and
 estimated wire loads elsewhere; model figures are estimates with no bits of their own. Rows
@@ -34,35 +35,35 @@ the weaker one. The datasheet (`doc/datasheet.rst`) has the full table.
 | Row | Limit | Typical | Slow | Fast | Run and bits |
 |---|---|---|---|---|---|
 | PRBS7 errors, 24-inch channel, aggressors at worst phase | 0 | 0 | 0 | 0 | `lane`, 225 bits simulated, 162 compared |
-| Far-end eye height | ≥ 35 mV at slow | 63.30 mV | 49.91 mV | 55.40 mV | `lane`, 162 bits |
-| Far-end eye width at 0 V | ≥ 0.45 UI at slow | 0.585 UI | 0.566 UI | 0.551 UI | `lane`, 162 bits |
-| Model eye against transistor eye | ≤ 20 % | 2.39 % | 16.23 % | 6.87 % | `lane`, model on the lane's own sequences |
-| Steady pad swing, settled, two temperatures | 260 to 340 mVppd | 311.6 to 314.3 | 288.4 to 290.2 | 335.0 to 338.0 | `txdc`, 228 bits after 6 µs of waits |
-| Pad common mode, two temperatures | 0.55 to 0.65 V | 0.600 to 0.602 | 0.573 to 0.575 | 0.627 | `txdc`, same bits |
+| Far-end eye height | ≥ 35 mV at slow | 63.32 mV | 50.50 mV | 55.21 mV | `lane`, 162 bits |
+| Far-end eye width at 0 V | ≥ 0.45 UI at slow | 0.588 UI | 0.572 UI | 0.553 UI | `lane`, 162 bits |
+| Model eye against transistor eye | ≤ 20 % | 2.21 % | 14.87 % | 6.89 % | `lane`, model on the lane's own sequences |
+| Steady pad swing, settled, two temperatures | 260 to 340 mVppd | 311.5 to 314.2 | 288.4 to 290.1 | 335.0 to 337.9 | `txdc`, 228 bits after 6 µs of waits |
+| Pad common mode, two temperatures | 0.55 to 0.65 V | 0.601 | 0.572 to 0.573 | 0.627 to 0.628 | `txdc`, same bits |
 | Common mode over 10 mismatch samples | 0.55 to 0.65 V | 0.597 to 0.603 | | | `txdc`, seeds 1 to 10 |
 | Boost at pe_cur 0, weaker transition, two temperatures | −1 to 1 dB | −0.17 to −0.14 | −0.22 to −0.17 | −0.19 to −0.18 | `txdc`, 114 bits a setting |
-| Boost at pe_cur 3, weaker transition, two temperatures | ≥ 5 dB | **4.74** to 5.27 | 5.43 to 5.50 | **3.37 to 3.44** | `txdc`, 130 bits |
+| Boost at pe_cur 3, weaker transition, two temperatures | ≥ 5 dB | **4.74** to 5.26 | 5.43 to 5.50 | **3.37 to 3.43** | `txdc`, 130 bits |
 | Smallest boost step, each transition | ≥ 0.5 dB | 1.44 | 1.34 | 0.87 | `txdc` |
 | Smallest tail Vds over boosted bits, whole bit | ≥ 0.15 V | 0.196 | 0.155 | 0.235 | `txdc`, 130 bits at pe_cur 3 |
 | Differential return loss to 1.25 GHz | ≥ 12 dB | 13.98 | 15.36 | 12.79 | `rl`, small-signal, no bits |
 | The same, output stage alone, 50 Ω port | ≥ 12 dB | 15.00 | 16.35 | 13.46 | `txdrv_rl`, small-signal, no bits |
 | Energy per bit at pe_cur 3 | ≤ 18 pJ/bit | 7.93 | | | `power`, 127 of 175 bits |
-| Alternate bit widths after correction, 46 % clock | ≤ 12 ps | 4.1 | 6.0 | 8.1 | `duty`, 62 bits |
-| The same over 8 mismatch samples | ≤ 12 ps | **3.3 to 14.8** | | | `duty`, 62 bits a sample |
-| Model margin at 1e-12, voltage and time | ≥ 5 mV, ≥ 0.1 UI at slow | | **−38.7 mV, −0.150 UI** | | `model`, from block runs |
-| Ideal driver at the corner's own main step, a = 1 and measured a | | −1.9 and +2.7 mV | −5.3 and −3.4 mV | +2.0 and −1.6 mV | `model`, a = 1.046, 1.021 and 0.968 |
+| Alternate bit widths after correction, 46 % clock | ≤ 12 ps | 1.8 | 4.1 | 7.4 | `duty`, 62 bits |
+| The same over 8 mismatch samples | ≤ 12 ps | **2.8 to 15.2** | | | `duty`, 62 bits a sample |
+| Model margin at 1e-12, voltage and time | ≥ 5 mV, ≥ 0.1 UI at slow | | **−38.6 mV, −0.150 UI** | | `model`, from block runs |
+| Ideal driver at the corner's own main step, a = 1 and measured a | | −1.8 and +3.2 mV | −5.3 and −4.2 mV | +2.1 and −0.4 mV | `model`, a = 1.050, 1.012 and 0.978 |
 | Early-code delay steps, smallest and largest | 15 to 25 ps | 20.3 to 21.5 | 20.7 to 23.0 | 17.4 to 18.0 | `model`, block runs |
-| CMFB phase margin with the 24-inch line | ≥ 45° | 49.3 to 69.4 | 47.9 to 72.6 | 53.7 to 69.2 | `cmfb_loop`, small-signal |
-| CMFB loop error, two temperatures | −5 to 5 mV | 0.09 to 0.84 | 3.52 to **5.96** | −3.85 to −3.53 | `cmfb_loop`, operating point |
+| CMFB phase margin with the 24-inch line | ≥ 45° | 49.5 to 69.9 | 47.6 to 74.4 | 55.4 to 68.6 | `cmfb_loop`, small-signal |
+| CMFB loop error, two temperatures | −5 to 5 mV | −0.07 to 0.47 | 2.97 to 3.84 | −3.67 to −2.34 | `cmfb_loop`, operating point |
 | DCC residual after the best code, 40 to 60 %, worse of two temperatures | ≤ 10 ps | 6.03 | 6.70 | 6.58 | `dcc`, 5 periods a code |
 | Logic bench failures, time-out flagged, unknown outputs | 0, 1, 0 | 0 of 44, 1, 0 | | | `logic`, RTL on Icarus |
 | Logic routed: route and antenna violations | 0, 0 | 0, 0 | | | `flow`, stock OpenROAD flow |
 | Logic routed: worst setup and hold slack, 5 % derate | ≥ 0 ns | | 1.204, 0.348 ns | 2.490, 0.100 ns | `flow`, slow and fast Liberty, extracted parasitics |
 | PRBS7 errors at 3 Gb/s (stretch) | 0 | 0 | | | `lane3g`, 225 bits simulated, 162 compared |
 
-Figures in bold miss their limit and stand in `signoff/pending`, as do the parts not built yet:
-the OpenROAD flow of the logic and the 3 Gb/s stretch run. The verdict of this run is
-`SIGNOFF OPEN` for the lane and `SIGNOFF PASS` for the output stage. The lane's far-end eye at
+Figures in bold miss their limit and stand in `signoff/pending` with their causes and the
+records of the attempts on them, and 38 of the lane's 42 rows are met. The verdict of this run
+is `SIGNOFF OPEN` for the lane and `SIGNOFF PASS` for the output stage. The lane's far-end eye at
 the slow corner is shown below (`lane` bench, output stage extracted, 162 bits).
 
 ![Far-end eye at the slow corner](doc/img/eye_slow.png)
@@ -116,13 +117,13 @@ missed, and says so. It runs the lane bench's block decks on every core and the 
 one. On a fresh clone of commit adda0a8, before the output stage was drawn, it took 16 minutes,
 set-up included, while a CI run shared the machine (0 errors, 65.79 mV at typical, eye written);
 it was not timed again with the drawn stage. The whole of `.ci/run` on a clean clone of commit
-7481617 took 80 minutes on 8 cores (set-up, tests and the layout about 6 minutes, the lane's rows 45
-minutes, its planted faults 28 minutes, the output stage's configuration about 1 minute), with signoff running
-8 benches side by side and each bench one deck at a time, so no run shared a core. The lane
-transient took 3.38, 3.14 and 3.62 CPU seconds a bit at typical, slow and fast in that run
-(225 bits a corner), against about 1 in the plan, so CI misses its 30-minute aim (listed as
-`ci_time`). The second run, on 47673c7, took 79 minutes (lane transient 3.08, 2.88 and 3.66
-CPU seconds a bit). `make check` sets `SIGNOFF_JOBS` (benches side by side, `nproc` by default) and
+10bd200 took 83 minutes on 8 cores (pytest 304 s, then signoff's lane rows 2,942 s and planted
+faults 1,578 s as it reports them, and the output stage's configuration about 2 minutes), with
+signoff running 8 benches side by side and each bench one deck at a time. Its first 8 minutes
+shared the machine with two other simulations. The lane transient took 3.36, 2.71 and 3.58 CPU
+seconds a bit at typical, slow and fast in that run (225 bits a corner), against about 1 in the
+plan, and the flow took 21 minutes on one core, so CI misses its 30-minute aim (listed as
+`ci_time`). `make check` sets `SIGNOFF_JOBS` (benches side by side, `nproc` by default) and
 `AALSPUR_WORKERS` (decks a bench runs side by side) so that their product stays within `nproc`.
 Longer runs are make targets whose results are recorded in `doc/`: `make presets` (block runs at
 three corners and the preset package), `make tree` (serialiser timing and divider start states),
