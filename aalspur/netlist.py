@@ -13,6 +13,7 @@ current and no charge between nets, so it is left out, as LVS leaves it out.
 Usage: python -m aalspur.netlist IN OUT
 """
 
+import re
 import sys
 from collections import OrderedDict
 
@@ -79,6 +80,26 @@ def merge_parallel(text):
         count = f"{mult:g}"
         out.append(f"{name} {d} {g} {s} {b} {model} {sizes} m={count}")
     return "\n".join(out) + "\n"
+
+
+def cell_view(text, cell):
+    """'extracted' where the bench netlist marks cell as the project's extraction, else 'schematic'.
+
+    signoff heads each cell of a bench netlist with a comment line, which
+    names an extraction of the project's own as "* CELL, extracted by the project".
+    """
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I):
+        raise ValueError(f"bench netlist holds no subcircuit {cell}")
+    if re.search(rf"^\*\s*{re.escape(cell)}, extracted\b", text, re.M):
+        return "extracted"
+    return "schematic"
+
+
+def views_label(text, cell="txdrv"):
+    """Words for a plot title that say what a bench simulated."""
+    if cell_view(text, cell) == "extracted":
+        return "schematic, output stage extracted"
+    return "schematic"
 
 
 def main(argv):

@@ -13,97 +13,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
 import linkruns
 from benchlib import UI, BenchError
+from lanedeck import (FIRST_PAR_EDGE, JUDGE_FROM, LENGTH, PACKAGE, STOP, aggressor_count, data_bits,
+                      deck)
 
-from aalspur import channel, measure, model, prbs, presets, response
+from aalspur import channel, measure, model, netlist, prbs, presets, response
 
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------
 
-PRESET = {"dcc": 7, "pe_cur": 3, "early": 1, "late": 2}
-PACKAGE = Path("rtl") / "presets_pkg.sv"
-LENGTH = 24
-STOP = 90e-9
-JUDGE_FROM = 25e-9
-CLOCK_DELAY = 100e-12
-FIRST_PAR_EDGE = 1.4e-9
-AGGRESSOR_OFFSET = 0.3 * UI
 COMPARE_BITS = 40
-DIVIDER_STATE = "\n".join(
-    f".ic v(xlane.xdiv{index}.slave)={{vdd}} v(xlane.xdiv{index}.slave_b)=0 "
-    f"v(xlane.xdiv{index}.master)=0 v(xlane.xdiv{index}.master_b)={{vdd}}"
-    for index in range(1, 5))
-
-
-def scaled(time, ui):
-    """A time of the 2.5 Gb/s run taken to unit interval ui."""
-    return time * (ui / UI)
-
-
-def bench_clock(ui=UI):
-    """Bench clock of period 2 ui and 50 ps edges behind 50 ohm."""
-    high = f"{(ui - 50e-12) * 1e12:.10g}p"
-    period = f"{2 * ui * 1e12:.10g}p"
-    return f"""* Bench clock, {0.5 / ui / 1e9:g} GHz behind 50 ohm
-vck       ck_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} 50p 50p {high} {period})
-rck       ck_src ck_in 50"""
-
-
-def deck(env, channel_file, data_bits, stop=STOP, preset=PRESET, offsets=None, ui=UI, probes=None):
-    """Lane deck at unit interval ui. probes maps further wrdata files to the vector each writes."""
-    vdd = env["vdd"]
-    if offsets is None:
-        offsets = (scaled(AGGRESSOR_OFFSET, ui),) * 2
-    probes = dict(probes or {})
-    saves = "".join(f" {vector}" for vector in probes.values())
-    writes = "".join(f"\nwrdata {name} {vector}" for name, vector in probes.items())
-    return f"""{benchlib.deck_head(env, 'lane')}
-
-{bench_clock(ui)}
-
-* Parallel data from kit flip-flops on ck_par
-{benchlib.word_sources(data_bits, scaled(FIRST_PAR_EDGE, ui), vdd, ui)}
-
-* Static control levels
-{benchlib.control_levels(preset)}
-
-xlane ck_in d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 pe1 pe0 e1 e0 l1 l0 pd swap cmp_clk
-+ cmp_out txp txn vdd 0 lane
-
-* Pads, channel and receiver
-{benchlib.channel_block(channel_file)}
-
-* Aggressors
-{benchlib.aggressor_sources(aggressor_count(stop, ui), offsets, vdd, ui)}
-
-* Dividers start with q low, off their metastable point, filters balanced
-{DIVIDER_STATE}
-{benchlib.FILTER_STATE}
-
-* reltol 2e-3 takes 15 % fewer Newton iterations, the eye at typical moves 0.3 %
-.options klu reltol=2e-3
-.save v(rxp) v(rxn) v(txp) v(txn) v(ck_par) i(vdd) v(xlane.serial){saves}
-.control
-tran 25p {stop}
-wrdata far.txt v(rxp)-v(rxn)
-wrdata near.txt v(txp)-v(txn)
-wrdata ckpar.txt v(ck_par)
-wrdata supply.txt i(vdd)
-wrdata serial.txt v(xlane.serial){writes}
-.endc
-.end
-"""
-
-
-def aggressor_count(stop, ui=UI):
-    return int(stop / ui) + 8
-
-
-def data_bits(stop, ui=UI):
-    """PRBS7 words of a run to stop, with two to spare."""
-    words = int(stop / benchlib.word_period(ui)) + 2
-    return prbs.bits(7, words * benchlib.WORD_BITS)
 
 
 def model_eyes(env, responses, preset, timing, offsets, t, pattern):
@@ -176,10 +95,11 @@ def main():
     benchlib.check_launch_timing(folder / "ckpar.txt", FIRST_PAR_EDGE)
 
     pattern = prbs.bits(7, prbs.period(7))
+    views = netlist.views_label(env["netlist"].read_text())
     t, v = measure.read_wave(folder / "far.txt")
     result = measure.analyse(t, v, UI, pattern, JUDGE_FROM)
     measure.eye_png(t, v, UI, JUDGE_FROM, folder / "eye.png",
-                    f"Far-end eye, schematic, {env['corner']}, {result['bits_checked']} bits")
+                    f"Far-end eye, {views}, {env['corner']}, {result['bits_checked']} bits")
 
     # Model on the same bit and aggressor sequences
     (predicted, modelled), (on_slots, _), residual = model_eyes(
@@ -190,7 +110,7 @@ def main():
     (folder / "timing.json").write_text(json.dumps({**saved, "offsets": [float(offset) for offset in offsets]},
                                                    indent=1))
     comparison_png(t, v, modelled, result, folder / "model_far.png",
-                   f"Far end, schematic against model, {env['corner']}, first {COMPARE_BITS} judged bits")
+                   f"Far end, {views} against model, {env['corner']}, first {COMPARE_BITS} judged bits")
     if result["eye_height_mv"] <= 0:
         raise BenchError(f"transistor eye is closed ({result['eye_height_mv']:.2f} mV)")
 
@@ -215,6 +135,13 @@ def main():
     print(f"model_slot_eye_error_pct = {error(on_slots):.2f}")
     print(f"model_margin_mv = {estimate.margin_mv:.3f}")
     print(f"model_margin_ui = {estimate.margin_ui:.4f}")
+    ratio = 0.0
+    if preset["pe_cur"]:
+        ratio = model.emphasis_ratio(responses.main_step, responses.emphasis_step[preset["pe_cur"]])
+    print(f"a_ratio = {ratio:.4f}")
+    early_max, early_min = model.code_steps(timing["early"])
+    print(f"early_step_max_ps = {1e12 * early_max:.2f}")
+    print(f"early_step_min_ps = {1e12 * early_min:.2f}")
     linkruns.report_timing(timing["edge_timing"])
     print(f"serial_table_rms_ps = {timing['edge_rms'] * 1e12:.2f}")
     print(f"serial_lane_mean_ps = {residual.mean() * 1e12:.2f}")

@@ -7,10 +7,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
-import lane
+import lanedeck
 import linkruns
 
-from aalspur import channel, clock, measure, prbs, presets
+from aalspur import channel, clock, measure, netlist, prbs, presets
 
 # ------------------------------------------------------------------------------
 # Run settings
@@ -25,7 +25,7 @@ def main():
     env = benchlib.environment()
     folder = env["dir"]
     level = env["vdd"] / 2
-    preset = dict(presets.read_package(env["root"] / lane.PACKAGE)[lane.LENGTH])
+    preset = dict(presets.read_package(env["root"] / lanedeck.PACKAGE)[lanedeck.LENGTH])
 
     # The duty search's code table, detector model and logic clocks are fixed at
     # 1.25 GHz, so the code is trained there. The lane run reads the duty of ck
@@ -33,16 +33,16 @@ def main():
     preset["dcc"], training_cpu = linkruns.trained_code(env, folder / "training")
 
     # Transistor lane
-    stop = lane.scaled(lane.STOP, UI)
-    judge_from = lane.scaled(lane.JUDGE_FROM, UI)
-    first_edge = lane.scaled(lane.FIRST_PAR_EDGE, UI)
+    stop = lanedeck.scaled(lanedeck.STOP, UI)
+    judge_from = lanedeck.scaled(lanedeck.JUDGE_FROM, UI)
+    first_edge = lanedeck.scaled(lanedeck.FIRST_PAR_EDGE, UI)
     channel_file = folder / "ch24.spice"
-    channel.write_netlist(lane.LENGTH, channel_file)
+    channel.write_netlist(lanedeck.LENGTH, channel_file)
 
     # Both aggressors sit 0.3 UI after the victim's grid. The model's worst
     # phases come from block runs at 2.5 Gb/s and are not searched here.
     deck_file = folder / "lane3g_run.sp"
-    deck_file.write_text(lane.deck(env, channel_file, lane.data_bits(stop, UI), stop, preset,
+    deck_file.write_text(lanedeck.deck(env, channel_file, lanedeck.data_bits(stop, UI), stop, preset,
                                    ui=UI, probes=CLOCK_PROBES))
     _, cpu = benchlib.run_ngspice(deck_file, folder)
     rising = benchlib.check_launch_timing(folder / "ckpar.txt", first_edge, UI)
@@ -52,7 +52,8 @@ def main():
     t, v = measure.read_wave(folder / "far.txt")
     result = measure.analyse(t, v, UI, pattern, judge_from)
     measure.eye_png(t, v, UI, judge_from, folder / "eye.png",
-                    f"Far-end eye at 3 Gb/s, schematic, {env['corner']}, {result['bits_checked']} bits")
+                    f"Far-end eye at 3 Gb/s, {netlist.views_label(env['netlist'].read_text())}, "
+                    f"{env['corner']}, {result['bits_checked']} bits")
     t_serial, serial = measure.read_wave(folder / "serial.txt")
     sent = measure.analyse(t_serial, serial - level, UI, pattern, judge_from)
 

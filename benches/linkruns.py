@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
-import lane
+import lanedeck
 from benchlib import UI, WORD_BITS, BenchError
 
 from aalspur import channel, jobs, model, prbs, response
@@ -431,23 +431,21 @@ def serialiser_deck(env, bits, dcc, stop):
     The transmitter is left out. The input stages of its three delay cells
     load the serial net, as in the tree bench.
     """
-    # Imported here, because tree imports lane, which imports this module
-    import tree
     ports = " ".join(f"d{index}" for index in range(WORD_BITS))
     levels = benchlib.static_levels([(f"dcc{bit}", dcc >> bit & 1) for bit in range(4, -1, -1)]
                                     + [("swap", 0), ("cmp_clk", 0)])
     return f"""{benchlib.deck_head(env, 'serialiser timing')}
 
 .subckt tree_lane ck_in {ports} ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 swap cmp_clk cmp_out serial vdd vss
-{tree.lane_body(env['root'])}
+{lanedeck.lane_body(env['root'])}
 .ends tree_lane
 
 * Bench clock, 1.25 GHz behind 50 ohm
-vck       ck_src 0 pulse(0 {{vdd}} {lane.CLOCK_DELAY} 50p 50p 350p 800p)
+vck       ck_src 0 pulse(0 {{vdd}} {lanedeck.CLOCK_DELAY} 50p 50p 350p 800p)
 rck       ck_src ck_in 50
 
 * Parallel data from kit flip-flops on ck_par
-{benchlib.word_sources(bits, lane.FIRST_PAR_EDGE, env['vdd'])}
+{benchlib.word_sources(bits, lanedeck.FIRST_PAR_EDGE, env['vdd'])}
 
 * Static control levels
 {levels}
@@ -455,10 +453,10 @@ rck       ck_src ck_in 50
 xt ck_in {ports} ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 swap cmp_clk cmp_out serial vdd 0 tree_lane
 
 * Transmitter input load
-{tree.serial_loads()}
+{lanedeck.serial_loads()}
 
 * Dividers start with q low, as in the lane
-{tree.divider_state(0)}
+{lanedeck.divider_state(0)}
 
 {analysis('serialiser', ['v(serial)', 'v(ck_par)'], stop)}"""
 
@@ -471,10 +469,10 @@ def serialiser_timing(env, folder, dcc, stop=SERIAL_STOP):
     its own value, the history on which the last stage's timing depends.
     """
     folder = Path(folder) / "serialiser"
-    bits = lane.data_bits(stop)
+    bits = lanedeck.data_bits(stop)
     t, (serial, ck_par), cpu = run(env, folder, "serialiser", serialiser_deck(env, bits, dcc, stop), 2)
     np.savetxt(folder / "ckpar.txt", np.column_stack([t, ck_par]))
-    benchlib.check_launch_timing(folder / "ckpar.txt", lane.FIRST_PAR_EDGE)
+    benchlib.check_launch_timing(folder / "ckpar.txt", lanedeck.FIRST_PAR_EDGE)
 
     level = env["vdd"] / 2
     first = response.slot_origin(t, serial, level, SERIAL_FROM, UI)
@@ -609,29 +607,3 @@ def report(responses):
         print(f"emphasis_step_mv_{length}_pe{pe_cur} = {1e3 * values[-1]:.2f}")
     for index, values in enumerate(responses.aggressor_step, start=1):
         print(f"aggressor{index}_peak_mv_{length} = {1e3 * values[np.argmax(np.abs(values))]:.2f}")
-
-
-def main():
-    env = benchlib.environment()
-    runs = corner_runs(env, env["dir"], CHANNELS, env["dir"] / "training")
-    timing = runs["timing"]
-    cpu = runs["training_cpu"] + runs["timing_cpu"]
-    print(f"dcc = {runs['dcc']}")
-    for code in range(4):
-        print(f"early_delay_ps_{code} = {1e12 * timing['early'][code]:.2f}")
-        print(f"late_gate_delay_ps_{code} = {1e12 * timing['late'][code]:.2f}")
-    report_timing(timing["edge_timing"])
-    print(f"serial_table_rms_ps = {1e12 * timing['edge_rms']:.2f}")
-    print(f"serialiser_cpu_s = {timing['serialiser_cpu']:.1f}")
-
-    for length in CHANNELS:
-        responses, offset, seconds = runs["channels"][length]
-        cpu += seconds
-        print(f"window_offset_ps_{length} = {1e12 * offset:.2f}")
-        report(responses)
-        model.save_responses(responses, env["dir"] / f"responses_{env['corner']}_{length}.npz")
-    print(f"cpu_s = {cpu:.1f}")
-
-
-if __name__ == "__main__":
-    benchlib.guard(main)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
-import lane
+import lanedeck
 import linkruns
 from benchlib import UI, BenchError
 
@@ -72,9 +72,9 @@ def main():
     # The aggressors run from sources of their own, outside vdd, so their phase
     # bears on no energy figure and the lane deck's offsets are kept.
     deck_file = folder / "power_run.sp"
-    deck_file.write_text(ammeter_deck(env, lane.deck(env, channel_file, bits, STOP, preset), folder))
+    deck_file.write_text(ammeter_deck(env, lanedeck.deck(env, channel_file, bits, STOP, preset), folder))
     _, cpu = benchlib.run_ngspice(deck_file, folder)
-    benchlib.check_launch_timing(folder / "ckpar.txt", lane.FIRST_PAR_EDGE)
+    benchlib.check_launch_timing(folder / "ckpar.txt", lanedeck.FIRST_PAR_EDGE)
 
     data = benchlib.read_columns(folder / "supply.txt", 2)
     power, energy = pad.supply_energy(data[:, 0], data[:, 1], env["vdd"], WINDOW, UI)

@@ -2,7 +2,6 @@
 # tree.py  Serialiser tree from the bench clock, slack and start states
 # ==============================================================================
 
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
-import lane
+import lanedeck
 from benchlib import UI, WORD_BITS, WORD_PERIOD, BenchError
 
 from aalspur import prbs, tree
@@ -20,8 +19,8 @@ from aalspur import prbs, tree
 # ------------------------------------------------------------------------------
 
 CLOCK_PERIOD   = 2 * UI
-CLOCK_EDGE     = lane.CLOCK_DELAY + 25e-12
-FIRST_PAR_EDGE = lane.FIRST_PAR_EDGE
+CLOCK_EDGE     = lanedeck.CLOCK_DELAY + 25e-12
+FIRST_PAR_EDGE = lanedeck.FIRST_PAR_EDGE
 JUDGE_AFTER    = 9.6e-9
 FRAMES         = 4
 SWEEP_FRAMES   = 3
@@ -75,28 +74,6 @@ def launched_words():
 # Deck
 # ------------------------------------------------------------------------------
 
-def lane_body(root):
-    """The lane's own clock path, tree, detector and wire loads, without the transmitter."""
-    text = (root / "circuits" / "lane.spice").read_text()
-    match = re.search(r"^\.subckt lane\b.*?$(.*?)^\.ends lane\b", text, re.M | re.S)
-    if not match:
-        raise BenchError("circuits/lane.spice holds no lane subcircuit")
-    lines = []
-    header = True
-    for line in match.group(1).splitlines():
-        if header and (line.startswith("+") or not line.strip()):
-            continue
-        header = False
-        if re.match(r"^xtx\b", line):
-            continue
-        lines.append(line)
-    body = "\n".join(lines)
-    for name in ("xckin", "xdcc", "xckgen", "xdiv1", "xdiv4", "xm2", "xfilt", "cw_serial"):
-        if not re.search(rf"^{name}\b", body, re.M):
-            raise BenchError(f"lane subcircuit has no {name}")
-    return body
-
-
 def retimed(body, kind, stage, load_ff):
     """Delay cells into one stage boundary: its data for setup, its and later clocks for hold."""
     added = []
@@ -144,39 +121,6 @@ xd_p out m3 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.
 """
 
 
-def serial_loads():
-    lines = []
-    for name in ("rep", "early", "late"):
-        lines += [
-            f"xin_{name}_n in_{name} serial 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-            f"xin_{name}_p in_{name} serial vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-            f"xsw_{name}_n ramp_{name} in_{name} 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-            f"xsw_{name}_p ramp_{name} in_{name} vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        ]
-    return "\n".join(lines)
-
-
-def divider_state(state):
-    """Start levels of the four dividers, bit k of state high for q of divider k+1 high.
-
-    q is the inverse of the slave node. A divider whose clock starts low has its
-    master open, so the master holds the inverse of the slave. One whose clock
-    starts high, behind a divider that starts high, has its slave open, so both
-    nodes hold the same level.
-    """
-    lines = []
-    for index in range(4):
-        high = state >> index & 1
-        clock_high = index > 0 and state >> (index - 1) & 1
-        slave = 0 if high else 1
-        master = slave if clock_high else 1 - slave
-        node = f"xt.xdiv{index + 1}"
-        level = {0: "0", 1: "{vdd}"}
-        lines.append(f".ic v({node}.slave)={level[slave]} v({node}.slave_b)={level[1 - slave]} "
-                     f"v({node}.master)={level[master]} v({node}.master_b)={level[1 - master]}")
-    return "\n".join(lines)
-
-
 def first_par_edge(state):
     """Expected first rising edge of ck_par: each divider that starts high waits one input period."""
     return FIRST_PAR_EDGE + sum((state >> index & 1) * CLOCK_PERIOD * 2 ** index for index in range(3))
@@ -187,7 +131,7 @@ def deck(env, words, state, stop, body, probes):
     first_edge = first_par_edge(state)
     bits = words.reshape(-1)
     ports = " ".join(f"d{i}" for i in range(WORD_BITS))
-    dcc = lane.PRESET["dcc"]
+    dcc = lanedeck.PRESET["dcc"]
     levels = benchlib.static_levels([(f"dcc{bit}", dcc >> bit & 1) for bit in range(4, -1, -1)]
                                     + [("swap", 0), ("cmp_clk", 0)])
     saves = " ".join(f"v({net})" for net in probes)
@@ -198,7 +142,7 @@ def deck(env, words, state, stop, body, probes):
 .ends tree_lane
 
 * Bench clock, 1.25 GHz behind 50 ohm
-vck       ck_src 0 pulse(0 {{vdd}} {lane.CLOCK_DELAY} 50p 50p 350p 800p)
+vck       ck_src 0 pulse(0 {{vdd}} {lanedeck.CLOCK_DELAY} 50p 50p 350p 800p)
 rck       ck_src ck_in 50
 
 * Parallel data from kit flip-flops on ck_par
@@ -211,12 +155,12 @@ xt ck_in {ports} ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 swap cmp_clk cmp_out se
 
 * Serial data into the input inverters of the three delay cells, each loaded
 * by the switch pair that it drives in its cell
-{serial_loads()}
+{lanedeck.serial_loads()}
 
 * Logic clock load
 xlogic    logic_ck ck_word vddl 0 sg13g2_buf_1
 
-{divider_state(state)}
+{lanedeck.divider_state(state)}
 .options klu
 .save {saves}
 .control
@@ -233,7 +177,7 @@ wrdata wave.txt {saves}
 
 def run(env, words, state, stop, name, kind=None, stage=None, load_ff=0):
     folder = env["dir"]
-    body = lane_body(env["root"])
+    body = lanedeck.lane_body(env["root"])
     ports = {"ck_par"} | {f"d{i}" for i in range(WORD_BITS)}
     probes = ["ck_in", "serial"]
     for key in ORDER:

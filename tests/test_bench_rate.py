@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import benchlib  # noqa: E402
-import lane  # noqa: E402
+import lanedeck  # noqa: E402
 
 UI_25G = 400e-12
 UI_3G  = 1 / 3e9
@@ -44,20 +44,20 @@ def transitions(points):
 # ------------------------------------------------------------------------------
 
 def test_times_at_the_lane_rate_are_kept_exactly():
-    for time in (lane.STOP, lane.JUDGE_FROM, lane.FIRST_PAR_EDGE, lane.AGGRESSOR_OFFSET):
-        assert lane.scaled(time, UI_25G) == time
+    for time in (lanedeck.STOP, lanedeck.JUDGE_FROM, lanedeck.FIRST_PAR_EDGE, lanedeck.AGGRESSOR_OFFSET):
+        assert lanedeck.scaled(time, UI_25G) == time
 
 
 def test_times_scale_with_the_unit_interval():
-    assert lane.scaled(lane.STOP, UI_3G) == pytest.approx(75e-9, rel=1e-12)
-    assert lane.scaled(lane.JUDGE_FROM, UI_3G) == pytest.approx(25e-9 * 5 / 6, rel=1e-12)
-    assert lane.scaled(lane.FIRST_PAR_EDGE, UI_3G) == pytest.approx(1.4e-9 * 5 / 6, rel=1e-12)
+    assert lanedeck.scaled(lanedeck.STOP, UI_3G) == pytest.approx(75e-9, rel=1e-12)
+    assert lanedeck.scaled(lanedeck.JUDGE_FROM, UI_3G) == pytest.approx(25e-9 * 5 / 6, rel=1e-12)
+    assert lanedeck.scaled(lanedeck.FIRST_PAR_EDGE, UI_3G) == pytest.approx(1.4e-9 * 5 / 6, rel=1e-12)
 
 
 def test_data_bits_cover_the_run_in_whole_words():
     assert benchlib.word_period(UI_3G) == pytest.approx(16 * UI_3G, rel=1e-12)
-    assert len(lane.data_bits(75e-9, UI_3G)) == 16 * (14 + 2)
-    assert len(lane.data_bits(75e-9)) == 16 * (11 + 2)
+    assert len(lanedeck.data_bits(75e-9, UI_3G)) == 16 * (14 + 2)
+    assert len(lanedeck.data_bits(75e-9)) == 16 * (11 + 2)
 
 
 # ------------------------------------------------------------------------------
@@ -69,7 +69,7 @@ def test_data_bits_cover_the_run_in_whole_words():
     (UI_3G, "1.5 GHz", 283.3333e-12, 666.6667e-12),
 ])
 def test_bench_clock_period_and_high_time(ui, label, high, period):
-    text = lane.bench_clock(ui)
+    text = lanedeck.bench_clock(ui)
     assert label in text
     words = re.search(r"pulse\(([^)]*)\)", text).group(1).split()
     assert float(words[5].rstrip("p")) * 1e-12 == pytest.approx(high, rel=1e-6)
@@ -145,17 +145,17 @@ def test_aggressor_edges_sit_on_their_own_grid(ui):
 # ------------------------------------------------------------------------------
 
 def test_lane_deck_defaults_are_the_lane_rate():
-    bits = lane.data_bits(lane.STOP)
-    plain = lane.deck(ENV, Path("ch24.spice"), bits)
-    explicit = lane.deck(ENV, Path("ch24.spice"), bits, lane.STOP, lane.PRESET,
-                         (lane.AGGRESSOR_OFFSET, lane.AGGRESSOR_OFFSET), UI_25G, {})
+    bits = lanedeck.data_bits(lanedeck.STOP)
+    plain = lanedeck.deck(ENV, Path("ch24.spice"), bits)
+    explicit = lanedeck.deck(ENV, Path("ch24.spice"), bits, lanedeck.STOP, lanedeck.PRESET,
+                         (lanedeck.AGGRESSOR_OFFSET, lanedeck.AGGRESSOR_OFFSET), UI_25G, {})
     assert plain == explicit
     assert "wrdata ck.txt" not in plain
 
 
 def test_lane_deck_at_3g_takes_its_times_and_probes():
-    stop = lane.scaled(lane.STOP, UI_3G)
-    text = lane.deck(ENV, Path("ch24.spice"), lane.data_bits(stop, UI_3G), stop, lane.PRESET,
+    stop = lanedeck.scaled(lanedeck.STOP, UI_3G)
+    text = lanedeck.deck(ENV, Path("ch24.spice"), lanedeck.data_bits(stop, UI_3G), stop, lanedeck.PRESET,
                      ui=UI_3G, probes={"ck.txt": "v(xlane.ck)"})
     assert "666.6666667p" in text
     assert f"tran 25p {stop}" in text

@@ -51,3 +51,31 @@ def test_other_lines_kept_in_place():
     assert "C0 a vss 1.5f" in text
     assert "X6 a b vss rppd w=1u l=2u" in text
     assert text.index("C0") < text.index("X6") < text.index(".ends")
+
+
+# Views named in a bench netlist
+BENCH_NETLIST = """* The cells of bench lane
+* txdrv, extracted by the project
+* txdrv
+.subckt txdrv a b vdd vss
+.ends txdrv
+* predrv
+.subckt predrv a b vdd vss
+.ends predrv
+"""
+
+
+def test_cell_view_reads_the_extraction_mark():
+    from aalspur.netlist import cell_view, views_label
+    assert cell_view(BENCH_NETLIST, "txdrv") == "extracted"
+    assert cell_view(BENCH_NETLIST, "predrv") == "schematic"
+    assert views_label(BENCH_NETLIST) == "schematic, output stage extracted"
+    plain = BENCH_NETLIST.replace("* txdrv, extracted by the project\n", "")
+    assert views_label(plain) == "schematic"
+
+
+def test_cell_view_refuses_a_missing_cell():
+    import pytest
+    from aalspur.netlist import cell_view
+    with pytest.raises(ValueError, match="txdrv2"):
+        cell_view(BENCH_NETLIST, "txdrv2")

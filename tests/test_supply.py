@@ -175,11 +175,11 @@ def test_lane_missing_a_latch_fails():
 
 
 def test_lane_deck_takes_the_copy_and_writes_the_groups(tmp_path):
-    import lane
+    import lanedeck
     env = {"root": ROOT, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
            "corner": "typical", "vdd": VDD}
     bits = [0, 1] * 600
-    plain = lane.deck(env, tmp_path / "ch24.spice", bits, power.STOP, lane.PRESET)
+    plain = lanedeck.deck(env, tmp_path / "ch24.spice", bits, power.STOP, lanedeck.PRESET)
     probed = power.ammeter_deck(env, plain, tmp_path)
     assert str(ROOT / "circuits" / "lane.spice") not in probed
     assert f".include {tmp_path / 'lane_ammeters.spice'}" in probed
