@@ -8,12 +8,17 @@ PY      := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-# Benches that signoff runs side by side, times the decks that each bench runs
-# side by side (AALSPUR_WORKERS), stay within the machine's cores.
+# Outside sign-off, the benches that signoff runs side by side, times the decks
+# that each bench runs side by side (AALSPUR_WORKERS), stay within the cores.
 CORES           := $(shell nproc)
 SIGNOFF_JOBS    ?= $(CORES)
 AALSPUR_WORKERS ?= $(shell echo $$(( $(CORES) / $(SIGNOFF_JOBS) > 0 ? $(CORES) / $(SIGNOFF_JOBS) : 1 )))
 export AALSPUR_WORKERS
+
+# In sign-off every bench process, and every further deck or flow thread that
+# it starts, holds one lock file of this pool, one file a core.
+CORE_POOL       := build/cores
+FLOW_CORES      ?= $(shell echo $$(( $(CORES) < 4 ? $(CORES) : 4 )))
 
 .PHONY: setup layout flow lane tree crossed presets test signoff check channel-plot logic-plot layout-plot clean
 
@@ -160,10 +165,13 @@ test: setup
 	$(VENV)/bin/pytest -q tests
 
 signoff: setup layout
-	@if [ $$(( $(SIGNOFF_JOBS) * $(AALSPUR_WORKERS) )) -gt $(CORES) ]; then \
-	  echo "signoff: SIGNOFF_JOBS=$(SIGNOFF_JOBS) times AALSPUR_WORKERS=$(AALSPUR_WORKERS) exceeds $(CORES) cores" >&2; exit 1; fi; \
+	@if [ $(SIGNOFF_JOBS) -gt $(CORES) ]; then \
+	  echo "signoff: SIGNOFF_JOBS=$(SIGNOFF_JOBS) exceeds $(CORES) cores" >&2; exit 1; fi; \
+	rm -rf $(CORE_POOL); mkdir -p $(CORE_POOL); \
+	for core in $$(seq 1 $(CORES)); do touch $(CORE_POOL)/core$$core; done; \
+	export AALSPUR_CORES=$(abspath $(CORE_POOL)) AALSPUR_WORKERS=$(CORES) FLOW_CORES=$(FLOW_CORES); \
 	status=0; for config in $(RUNS); do \
-	  echo "==== signoff run -j $(SIGNOFF_JOBS) $$config, AALSPUR_WORKERS=$(AALSPUR_WORKERS)"; \
+	  echo "==== signoff run -j $(SIGNOFF_JOBS) $$config, $(CORES) cores in $(CORE_POOL)"; \
 	  signoff run -j $(SIGNOFF_JOBS) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
 	  cat build/$$(basename $$config .toml).signoff.log; \
 	done; \

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from aalspur import jobs
 from aalspur.pad import read_columns
 
 UI = 400e-12
@@ -131,8 +132,9 @@ def run_ngspice(deck, folder):
 
 
 def guard(main):
-    """Runs a bench, turning any failure into a message and a non-zero exit."""
+    """Runs a bench on a core of its own, turning any failure into a message and a non-zero exit."""
     try:
+        jobs.hold_own_core()
         main()
     except Exception as error:
         print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)

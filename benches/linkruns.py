@@ -564,9 +564,10 @@ def channel_responses(env, length, timing, done, preset=None):
 def corner_runs(env, folder, lengths, training, preset=None, extra=None):
     """Trained DCC code, timing and each channel length's responses at the bench's corner.
 
-    Every deck is a job of its own, and jobs.bench_workers() of them run at a time. The
-    serialiser run needs the trained code, so it follows the training in one
-    job, which goes first because that chain is the longest. With a preset,
+    Every deck is a job of its own, and jobs.bench_workers() of them run at a
+    time, each on a core of the shared pool where there is one. The serialiser
+    run needs the trained code, so it follows the training in one job, which
+    goes first because that chain is the longest. With a preset,
     only its emphasis code is measured (with pe_cur 3) and the preset's edge
     terms are added. Each length gives its responses, window offset and CPU
     time. Jobs of the bench's own in extra run last, and their results come
@@ -579,7 +580,7 @@ def corner_runs(env, folder, lengths, training, preset=None, extra=None):
         work.update(channel_jobs(env, folder, length, preset))
     extra = dict(extra or {})
     work.update({("extra", key): job for key, job in extra.items()})
-    done = jobs.run(work, jobs.bench_workers())
+    done = jobs.run(work, jobs.bench_workers(), jobs.core_pool())
 
     code, training_cpu, serial, serial_cpu = done["serialiser"]
     early, late, delay_cpu = done["delays"]

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aalspur import logic
+from aalspur import jobs, logic
 from aalspur.detector import Detector, read_table
 
 CASES_DIR = ROOT / "tests" / "cases" / "logic"
@@ -174,4 +174,5 @@ def main():
 
 
 if __name__ == "__main__":
+    jobs.hold_own_core()
     sys.exit(main())

@@ -13,16 +13,21 @@ changed plan once more by hand (C1 to C5). Building the logic, the link model an
 found further faults (B1 to B10), and the crossed corners and the edges of the main path found B11
 and B12. The trained lane was then reviewed from its netlists, benches, link model, logic and
 pending list, with short runs at one corner each and a recomputed ideal-driver bound (T1 to T13),
-and the plan as changed for those findings was reviewed once more by hand (V1 to V5).
+and the plan as changed for those findings was reviewed once more by hand (V1 to V5). The lane
+with its output stage drawn, its logic routed and its 3 Gb/s bench was reviewed with single-corner
+runs of the emphasis window, a mismatch sensitivity deck of the main path, an RC extraction of the
+drawn stage and the CPU of a clean-clone CI run (E1 to E12), and the plan as changed for those
+findings once more by hand (G1 to G5).
 
 The table below gives each failing case, its severity, the fix taken into the design, and the
 test or run that covers it. A run marked *later* comes with a part of the lane that is not built
 yet, a fix marked *open* is listed in ``signoff/pending`` under the key or row named beside it,
 and *not started* marks a test that comes with an open fix. Figures of R1 to B12 come from
-schematic ngspice runs of the bench named beside them. Figures of T1 to T13 and V1 to V5 are
-those of the review (Design review of the architecture, sections Review of the trained lane and
-Review of the changed plan, third), and a figure marked *CI run* is printed by the clean-clone CI
-run of the change that covers it.
+schematic ngspice runs of the bench named beside them. Figures of T1 to T13, V1 to V5, E1 to
+E12 and G1 to G5 are those of the review (Design review of the architecture, sections Review of
+the trained lane, Review of the changed plan, third, Review of the drawn lane and Review of the
+changed plan, fourth), and a figure marked *CI run* is printed by the clean-clone CI run of the
+change that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -581,6 +586,174 @@ run of the change that covers it.
        50 ohm pad loads as the measurement port's reference (T6).
      - The output stage's layout, ``layout/txdrv.py``, and bench ``txdrv_rl`` on it (*CI run*:
        13.46 to 17.26 dB).
+   * - E1
+     - Under the row's centre-half reading boost3 follows the pad window's close after the UI
+       boundary. At ff, -40 C a 0.53 UI window gives 3.4 dB where 0.71 UI is needed for 5 dB, and
+       only the 21 ps closing lead of the 67 ps handover counts, so make-before-break alone gives
+       about 4.0 to 4.4 dB. The gate window spreads 1.57 times from fast (0.73 UI) to slow
+       (1.14 UI) on the fixed bias.
+     - Serious
+     - *Later*. The handover made before break inside pe_gates' final stage, the drive lines
+       shielded (E4) and the late line locked to the clock, for 0.80 to 0.90 UI of pad window at
+       every corner and at most 0.95 UI at ss, -40 C (listed as ``aalspur:spec:boost_max`` and
+       ``emphasis_handover``).
+     - *Later*, with the rebuilt delay lines and the lock. Row ``boost_max`` on the weaker
+       transition at every corner and both temperature ends, ``window_align`` at three corners.
+   * - E2
+     - The recorded lock also drives the early line's bias and would give it 6 to 7 uA at ff, so
+       the early-code steps (17.4 to 18.0 ps) would grow to about 45 to 50 ps.
+     - Serious
+     - *Later*. The lock drives the late line only, on a replica of an early-0 line, a late-3
+       line and one window gate with its switch load, locked near 0.85 UI of gate window. The
+       early line and the main-path lines stay on the bias block (listed as
+       ``window_lock_integration``).
+     - *Later*, with the lock. Rows ``early_step_max`` and ``early_step_min`` on ``delays`` at
+       every corner, a lock bench printing the locked window and lock time at three corners.
+   * - E3
+     - A lock settling of 0.2 to 0.3 us at each of about 20 bench points that hold tx, 250 to
+       350 CPU s each, would add 11 to 15 minutes to CI.
+     - Serious for CI
+     - *Later*. Each bench first runs a short deck of the lock and its replica alone and starts
+       its own decks from that settled state (see G3).
+     - *Later*, with the lock. Each bench prints the control node's drift over its run, held by
+       a row of the project's own.
+   * - E4
+     - With make-before-break, g_nn and steer_n switch in opposite directions at the same moment
+       on neighbouring Metal2 lines 0.7 um apart (10 to 11 fF), and the g_np to gnn and g_nn to
+       steer_n pairs already cost about 20 ps on the falling edge at typical.
+     - Serious for E1
+     - *Later*. A supply shield between each window gate line and its steering line and between
+       g_np and gnn, in the same change as the handover, and no wider drivers (listed as
+       ``pe_gates_alignment``).
+     - *Later*, with the redrawn output stage. ``window_align`` at three corners.
+   * - E5
+     - Behind the source's 50 ohm, the bench's sg13g2_buf_4 puts the falling serial edge 10.2 ps
+       (ff) and 14.4 ps (tt, 125 C) early against the rising-edge grid in ``txdc`` and
+       ``window_align``, so 0.1 to 0.2 dB of the falling transition's deficit is the bench's.
+     - Minor
+     - *Later*. The source is skewed so that both buffered edges land on the grid.
+     - *Later*. ``txdc`` prints both edges' offsets from the grid.
+   * - E6
+     - The alternate-width spread splits into a clock part (3.0 ps sigma) and an edge part
+       (8.6 ps sigma), both arising after ck and ckb where the loop cannot see them: main-path
+       lines 6.96 ps, last stage's driver 3.34 ps, its select stacks 2.72 ps in each part,
+       replica input split 1.93 ps, pre-driver 1.51 ps. T9's sizing alone leaves a worst of eight
+       near 15 ps.
+     - Serious
+     - *Later*. The main-path lines rebuilt in the early line's structure and sized by area, the
+       last stage's driver fed by fast edges, its P select at L = 0.2 um and 1.6 times the width,
+       its N select at four times the area, ckgen retuned (listed as
+       ``aalspur:spec:duty_mismatch``).
+     - *Later*. A sensitivity deck of the path at typical printing both sigmas, rows of the
+       project's own, row ``duty_mismatch`` over its eight samples.
+   * - E7
+     - The four 0.3 um reset devices that remove the last stage's bit k-2 history make every 1010
+       edge 11 to 15 ps later at slow and move rise less fall to 6.5 ps in branch A and 1.3 ps in
+       B, against 2.3 and -2.4 ps now.
+     - Serious for the model rows
+     - *Later*. Reset both branches alike and retune the driver ratio at three corners (listed
+       as ``serial_edge_history``).
+     - *Later*. The serialiser table's history figures, duty at three corners and eight samples,
+       the model margin's gap to the ideal bound.
+   * - E8
+     - The N switch and dummy finger strips are 0.21 um of Metal1 with four Via1 cuts, and
+       dummy0_n's one drain strip carries its whole 1 mA tail (1.2 mA at bcs): 0.30 mA a cut
+       against the script's 0.2 mA, and 0.62 to 0.70 mA along the Metal1 against 0.18 mA at half
+       the kit's 105 C density. DRC checks no current density.
+     - Serious for the layout
+     - *Later*. More and shorter N fingers or Metal2 and Via1 along each strip, and the layout
+       script checks the current of every strip and via against its density table.
+     - *Later*, with the redrawn output stage. That check with a known case, then DRC, LVS and
+       the rows on the new extraction.
+   * - E9
+     - An RC extraction of the drawn stage with a DC solve gives 3.3 to 13.2 ohm from the tail
+       drains to the switch sources, 12 to 20 mV at 125 C, against a tail headroom of 0.155 V at
+       slow and a 0.15 V limit. The gate lines carry 10.6 to 33.7 ohm and differ between txp and
+       txn.
+     - Serious for row ``tail_headroom``
+     - *Later*. Tail straps, columns and buses widened to at most 3 mV of drop at 125 C, with low
+       capacitance to the tail nodes, and the gate ports fed from the axis.
+     - *Later*. A make target, outside CI, that extracts the stage with resistance and prints
+       each tail's drop and Vds in the boosted state at slow and fast and both temperature ends.
+       Row ``tail_headroom``, ``rl`` at fast.
+   * - E10
+     - The devices tied to the pads have no guard rings, and the emphasis-enable logic sits
+       18 um from emph1_pp with no ring between them. The kit's DRC deck skips latch-up checks by
+       default.
+     - Serious for tape-out
+     - *Later*. A p+ ring on vss round the N row, an n+ ring on vdd round the P row, and a ring
+       pair between the rows and round the enable logic.
+     - *Later*, with the redrawn output stage. DRC, LVS, ``return_loss`` and the output stage's
+       own row on the new extraction.
+   * - E11
+     - A clean-clone CI run costs about 18,000 CPU s of bench runs (txdc 3,800, lane 3,500,
+       duty 2,900, model 1,200 and about 3,400 more in the faults, dcc 1,100) and 53 to 83
+       minutes on 8 cores, so a 2-core machine would pass the 120-minute limit. The early-leg
+       fault reruns the model bench at three corners, the flow runs on one core as the last
+       item, two aggressor lines that couple to nothing are simulated in every channel deck, and
+       the bench's 16 launch flip-flops are a third of the lane deck's transistors.
+     - Serious for the landing
+     - Bench ``delays`` runs the early and late lines alone at every corner for rows
+       ``early_step_max`` and ``early_step_min``, the model bench runs at the slow corner only,
+       and the fault aims at its own reading there (G5). Every bench process and every deck or
+       flow thread it starts holds one core of a shared pool, so signoff runs a bench a core and
+       a bench left alone takes the free cores. CUT_RESULTS_E11
+     - The clean-clone CI run, with the CPU of every bench recorded in the README
+       (CI_RESULTS_E11).
+   * - E12
+     - The eye titles hard-coded "schematic", the flow's timing read one nominal extraction for
+       both Liberty corners with no input transition on ck_par and ck_word, and the fast hold
+       slack of 0.100 ns equalled the repair margin.
+     - Minor
+     - The eye titles come from the bench netlist's mark of the extracted output stage
+       (``aalspur.netlist.views_label``). FLOW_RESULTS_E12
+     - ``lane`` and ``lane3g`` eyes drawn again from the CI run. Bench ``flow`` (FLOW_CI_E12).
+   * - G1
+     - The dly bench's gate windows lie on W = F + b/I with a fixed part F of 0.335, 0.502 and
+       0.777 UI at fast, typical and slow, which no current moves, so a lock reaches 0.85 UI at
+       fast and typical but needs 100 uA at ss, 125 C, and at ss, -40 C F alone is 0.81 to
+       0.86 UI. The cause is the late line's two extra starved stages and its own path through
+       pe_gates.
+     - Serious
+     - *Later*. The early, late and main-path lines share one structure and one path through
+       pe_gates, so the fixed parts cancel, with the window's fixed part below about 0.5 UI at
+       ss, -40 C.
+     - Bench ``delays`` prints each line's fixed part and current term (a least-squares fit of
+       delay = fixed part + term / leg current over the four codes, ``aalspur.lines``) and the
+       window's fixed part at every corner (DELAYS_G1). *Later*: the rebuilt lines.
+   * - G2
+     - From about 23,000 CPU s the named levers removed about 5,000, the delays bench adds 330,
+       and a closed-loop lock settled at each of 39 to 51 bench points would add 5,900 to 10,200.
+     - Serious for the landing
+     - The levers of E11 with every bench's CPU recorded, and the lock's state found by a short
+       run and counted in the budget when the lock is built.
+     - The clean-clone CI run (as E11). *Later*: the lock's runs in the budget.
+   * - G3
+     - At an operating point the lock's detector output sits 0.23 V from its reference and the
+       carried control voltage moves 40 to 100 mV, and txdc's start-up releases power-down, so a
+       carried control voltage alone does not start a bench locked.
+     - Serious
+     - *Later*. Each deck starts from the lock run's whole state, and txdc's start-up keeps the
+       lock's clock off through its waits or counts the lock's CPU.
+     - *Later*, with the lock. A row of the project's own on the window's drift over the first
+       20 ns, and the BIAS wait shown to cover the lock time at every corner.
+   * - G4
+     - Section 2 let dly_replica take 3 ps of edge sigma while section 6 allowed 3 ps for the
+       whole edge part, and a lag of plain gate delay would move the main edge against the early
+       line's opening by about four early steps between slow and fast.
+     - Serious
+     - *Later*. The edge sigma split by root sum of squares (main-path lines 1.4, replica split
+       0.9, last-stage driver 1.0, selects 1.0, pre-driver 1.0 ps, 2.5 ps in all) and the clock
+       part at 1.5 ps, the main path kept in the early line's structure.
+     - *Later*. The sensitivity deck's rows at typical and row ``duty_mismatch``.
+   * - G5
+     - Benches share no results, so a fault on the delays bench moves no row of the model, and no
+       other circuit fault does.
+     - Serious for the faults
+     - The model bench prints its own reading of the early steps, project row
+       ``early_step_model`` holds it at the slow corner, and the fault ``bias_early_leg`` aims at
+       that row, costing one model run.
+     - Row ``early_step_model`` and fault ``bias_early_leg`` (FAULT_G5).
 
 2. Changes to the plan
 ======================

@@ -168,3 +168,75 @@ def test_workers_read_from_the_environment():
 def test_garbled_worker_count_fails(text):
     with pytest.raises(ValueError, match="AALSPUR_WORKERS"):
         jobs.bench_workers({"AALSPUR_WORKERS": text})
+
+
+# ------------------------------------------------------------------------------
+# Shared pool of cores
+# ------------------------------------------------------------------------------
+
+def make_pool(tmp_path, count):
+    folder = tmp_path / "cores"
+    folder.mkdir()
+    for index in range(count):
+        (folder / f"core{index}").touch()
+    return jobs.CorePool(folder)
+
+
+def test_a_pool_gives_each_core_once(tmp_path):
+    pool = make_pool(tmp_path, 2)
+    first, second = pool.take(block=False), pool.take(block=False)
+    assert first is not None and second is not None
+    assert pool.take(block=False) is None
+    pool.give(first)
+    third = pool.take(block=False)
+    assert third is not None
+    assert pool.take(block=False) is None
+    pool.give(second)
+    pool.give(third)
+
+
+def test_pool_jobs_never_exceed_own_core_and_free_cores(tmp_path):
+    # One core of three is held elsewhere, so the caller's own and two free cores run jobs.
+    pool = make_pool(tmp_path, 3)
+    held = pool.take(block=False)
+    seen, lock, running = [], threading.Lock(), [0]
+    barrier = threading.Barrier(3)
+    results = jobs.run({index: counted(seen, lock, running, barrier) for index in range(6)}, 6, pool)
+    assert len(results) == 6
+    assert max(seen) == 3
+    pool.give(held)
+
+
+def test_pool_jobs_run_one_at_a_time_with_every_core_held(tmp_path):
+    pool = make_pool(tmp_path, 2)
+    held = [pool.take(block=False), pool.take(block=False)]
+    seen, lock, running = [], threading.Lock(), [0]
+    results = jobs.run({index: counted(seen, lock, running) for index in range(4)}, 4, pool)
+    assert list(results) == [0, 1, 2, 3]
+    assert max(seen) == 1
+    for handle in held:
+        pool.give(handle)
+
+
+def test_a_failed_pool_job_gives_its_core_back(tmp_path):
+    pool = make_pool(tmp_path, 1)
+
+    def bad():
+        raise DeckError("ngspice failed on aggressor.sp (exit 1)")
+
+    with pytest.raises(DeckError, match="aggressor"):
+        jobs.run({"good": lambda: 1, "bad": bad, "late": lambda: 2}, 3, pool)
+    handle = pool.take(block=False)
+    assert handle is not None
+    pool.give(handle)
+
+
+def test_pool_from_the_environment(tmp_path):
+    make_pool(tmp_path, 2)
+    assert jobs.core_pool({}) is None
+    assert len(jobs.core_pool({"AALSPUR_CORES": str(tmp_path / "cores")}).files) == 2
+    with pytest.raises(ValueError, match="missing"):
+        jobs.core_pool({"AALSPUR_CORES": str(tmp_path / "none")})
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(ValueError, match="no core files"):
+        jobs.core_pool({"AALSPUR_CORES": str(tmp_path / "empty")})
