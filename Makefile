@@ -20,7 +20,7 @@ export AALSPUR_WORKERS
 CORE_POOL       := build/cores
 FLOW_CORES      ?= $(shell echo $$(( $(CORES) < 4 ? $(CORES) : 4 )))
 
-.PHONY: setup layout flow lane tree crossed presets test signoff check channel-plot logic-plot layout-plot clean
+.PHONY: setup layout flow lane tree crossed model-corners presets test signoff check channel-plot logic-plot layout-plot clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -136,6 +136,24 @@ $(CROSSED)/%.status: FORCE setup
 	cat $(CROSSED)/$*.log
 
 FORCE:
+
+# ------------------------------------------------------------------------------
+# Model bench at typical and fast, outside CI
+# ------------------------------------------------------------------------------
+
+# The model bench's rows stand at the slow corner alone, so signoff runs it there.
+# Its ideal-driver bound and ratio a at the other corners come from this target,
+# one corner at a time on every core. A missed margin row stops neither run.
+MODEL_CORNERS := typical fast
+
+model-corners: setup layout
+	@for corner in $(MODEL_CORNERS); do \
+	  rm -rf build/model/$$corner; mkdir -p build/model; \
+	  AALSPUR_WORKERS=$(CORES) signoff sim signoff/aalspur.toml model --corner $$corner --out build/model/$$corner \
+	    > build/model/$$corner.log 2>&1; echo "==== model at $$corner (signoff sim exit $$?)"; \
+	  grep -E '^(a_ratio|margin_(ideal_)?(a1_)?(mv|ui)|ideal_gap_mv|margin_mv|margin_ui|early_step_(max|min)_ps|cpu_s) ' \
+	    build/model/$$corner/spec/model/$$corner/command.log || { echo "model run at $$corner printed no figures" >&2; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Presets of both channels from block runs at every corner

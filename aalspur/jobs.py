@@ -4,6 +4,7 @@
 
 import fcntl
 import os
+import resource
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -30,6 +31,13 @@ def bench_workers(environ=None):
     if not text.isdigit() or int(text) < 1:
         raise ValueError(f"{WORKERS_VARIABLE}={text!r} is not a whole number of at least 1")
     return int(text)
+
+
+def process_cpu():
+    """User and system CPU of this process and of every child it has waited for, s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ------------------------------------------------------------------------------

@@ -132,10 +132,14 @@ def run_ngspice(deck, folder):
 
 
 def guard(main):
-    """Runs a bench on a core of its own, turning any failure into a message and a non-zero exit."""
+    """Runs a bench on a core of its own, turning any failure into a message and a non-zero exit.
+
+    The bench's CPU time, its own and its simulators', is printed last.
+    """
     try:
         jobs.hold_own_core()
         main()
+        print(f"bench_cpu_s = {jobs.process_cpu():.1f}")
     except Exception as error:
         print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

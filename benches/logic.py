@@ -175,4 +175,6 @@ def main():
 
 if __name__ == "__main__":
     jobs.hold_own_core()
-    sys.exit(main())
+    status = main()
+    print(f"bench_cpu_s = {jobs.process_cpu():.1f}")
+    sys.exit(status)

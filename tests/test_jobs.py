@@ -240,3 +240,12 @@ def test_pool_from_the_environment(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(ValueError, match="no core files"):
         jobs.core_pool({"AALSPUR_CORES": str(tmp_path / "empty")})
+
+
+def test_process_cpu_counts_waited_children():
+    import subprocess
+    import sys
+    before = jobs.process_cpu()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    after = jobs.process_cpu()
+    assert after - before > 0.05
