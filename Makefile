@@ -151,7 +151,7 @@ model-corners: setup layout
 	  rm -rf build/model/$$corner; mkdir -p build/model; \
 	  AALSPUR_WORKERS=$(CORES) signoff sim signoff/aalspur.toml model --corner $$corner --out build/model/$$corner \
 	    > build/model/$$corner.log 2>&1; echo "==== model at $$corner (signoff sim exit $$?)"; \
-	  grep -E '^(a_ratio|margin_(ideal_)?(a1_)?(mv|ui)|ideal_gap_mv|margin_mv|margin_ui|early_step_(max|min)_ps|cpu_s) ' \
+	  grep -E '^(a_ratio|margin_(ideal_)?(a1_)?(mv|ui)|ideal_gap_mv|margin_mv|margin_ui|early_step_(max|min)_ps|cpu_s|bench_cpu_s) ' \
 	    build/model/$$corner/spec/model/$$corner/command.log || { echo "model run at $$corner printed no figures" >&2; exit 1; }; \
 	done
 
