@@ -181,6 +181,46 @@ def window_balance(errors):
 
 
 # ------------------------------------------------------------------------------
+# Search for the smallest error
+# ------------------------------------------------------------------------------
+
+def first_window(predicted):
+    """The two neighbouring codes around the zero of a predicted table.
+
+    Takes the last code predicted below zero and the next one, or the end
+    pair when the prediction does not change sign.
+    """
+    predicted = _table(predicted)
+    below = np.flatnonzero(predicted < 0)
+    low = min(int(below[-1]), CODES - 2) if below.size else 0
+    return low, low + 1
+
+
+def wider_window(errors, low, high):
+    """The next window of a search for the smallest error, or None when done.
+
+    errors maps measured codes to errors and holds every code from low to
+    high. The window grows by one code towards the zero while its lower end
+    reads above zero or its upper end below, and stops at the ends of the
+    code range. In a table that rises with the code the smallest error then
+    lies inside the window.
+    """
+    if not (0 <= low < high < CODES):
+        raise ClockError(f"window {low!r} to {high!r} does not lie within 0 to {CODES - 1}")
+    missing = [code for code in range(low, high + 1) if code not in errors]
+    if missing:
+        raise ClockError(f"codes {missing} of the window are not measured")
+    values = np.array([errors[code] for code in range(low, high + 1)], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ClockError("window holds non-finite values")
+    if values[0] > 0 and low > 0:
+        return low - 1, high
+    if values[-1] < 0 and high < CODES - 1:
+        return low, high + 1
+    return None
+
+
+# ------------------------------------------------------------------------------
 # Detector ripple
 # ------------------------------------------------------------------------------
 

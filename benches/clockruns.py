@@ -26,6 +26,11 @@ PULSES      = 2
 # A 10 ps print step lets ngspice choose its own steps on the edges, and gave
 # high times within 0.05 ps of a 1 ps run in about a fifth of the time.
 STEP        = 10e-12
+
+# The ripple run's own ceiling. Against 10 ps, a 12.5 ps ceiling moved the
+# ripple by 0.45 % and its spread by 0.0001 ps at typical and 125 C, for a
+# sixth fewer time points, and a 20 ps ceiling moved the ripple by 2.3 %.
+RIPPLE_STEP = 12.5e-12
 DECISIONS   = 10
 WORD_CLOCK  = 16 * PERIOD
 CODE_BITS   = ("dcc4", "dcc3", "dcc2", "dcc1", "dcc0")
@@ -36,12 +41,17 @@ DIVIDER_STATE = "\n".join(
     for index in range(1, 5))
 
 
-def clock_source(duty):
-    """Bench clock of the given duty, 50 ps edges, high time taken at half level."""
+def clock_pulse(duty):
+    """Bench clock timing as the pulse source's values after the high level."""
     if not 0.3 <= duty <= 0.7:
         raise BenchError(f"bench clock duty {duty!r} is not a fraction from 0.3 to 0.7")
     width = duty * PERIOD - CLOCK_EDGE
-    return f"vck  ck_src 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {width:.6e} {PERIOD:.4e})"
+    return f"{CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {width:.6e} {PERIOD:.4e}"
+
+
+def clock_source(duty):
+    """Bench clock of the given duty, 50 ps edges, high time taken at half level."""
+    return f"vck  ck_src 0 pulse(0 {{vdd}} {clock_pulse(duty)})"
 
 
 # ------------------------------------------------------------------------------
@@ -79,21 +89,33 @@ def code_levels(code, vdd):
 # Code table
 # ------------------------------------------------------------------------------
 
-def table_deck(env, duty, codes):
+def runs_deck(env, runs, periods=PERIODS):
+    """One clock path run at each (duty, code, file) of runs, in turn.
+
+    The bench clock is altered only where the duty changes, so a list at one
+    duty gives the deck that the code table has always used.
+    """
+    if periods < PULSES + 2:
+        raise BenchError(f"{periods} periods a code leave the first pulse in the count")
     vdd = env["vdd"]
-    stop = CLOCK_DELAY + (PERIODS + 1) * PERIOD
+    stop = CLOCK_DELAY + (periods + 1) * PERIOD
     sources = "\n".join(f"vc_{bit:<5} {bit:<5} 0 0" for bit in CODE_BITS)
-    runs = []
-    for code in codes:
+    first = runs[0][0]
+    current = first
+    lines = []
+    for duty, code, name in runs:
+        if duty != current:
+            lines.append(f"alter @vck[pulse] = [ 0 {vdd:.4f} {clock_pulse(duty)} ]")
+            current = duty
         levels = code_levels(code, vdd)
-        runs += [f"alter vc_{bit} dc = {levels[bit]:.4f}" for bit in CODE_BITS]
-        runs += [f"tran {STEP:.1e} {stop:.4e}",
-                 f"wrdata code_{code:02d}.txt v(ck) v(ckb)",
-                 "destroy all"]
+        lines += [f"alter vc_{bit} dc = {levels[bit]:.4f}" for bit in CODE_BITS]
+        lines += [f"tran {STEP:.1e} {stop:.4e}",
+                  f"wrdata {name} v(ck) v(ckb)",
+                  "destroy all"]
     return f"""{benchlib.deck_head(env, 'code table')}
 
-* Bench clock, {duty * 100:.1f} % duty behind 50 ohm
-{clock_source(duty)}
+* Bench clock, {first * 100:.1f} % duty behind 50 ohm
+{clock_source(first)}
 
 {clock_path()}
 * Code levels, set for each run below
@@ -105,45 +127,80 @@ def table_deck(env, duty, codes):
 .save v(ck) v(ckb)
 .control
 set wr_singlescale
-{chr(10).join(runs)}
+{chr(10).join(lines)}
 .endc
 .end
 """
 
 
-def code_table(env, duty, folder):
+def table_deck(env, duty, codes, periods=PERIODS):
+    return runs_deck(env, [(duty, code, f"code_{code:02d}.txt") for code in codes], periods)
+
+
+def code_table(env, duty, folder, periods=PERIODS):
     """High-time error of ck and of the ck plus ckb sum at each code, s.
 
     One clock path runs every code in turn, so a mismatch sample stays the
     same chip over the whole table.
     """
-    return code_errors(env, duty, folder, range(clock.CODES))
+    return code_errors(env, duty, folder, range(clock.CODES), periods)
 
 
-def code_errors(env, duty, folder, codes):
-    """High-time errors as in code_table, at the listed codes only."""
+def check_codes(codes):
     codes = list(codes)
     if not codes or any(code not in range(clock.CODES) for code in codes):
         raise BenchError(f"codes {codes!r} are not a list within 0 to {clock.CODES - 1}")
+    return codes
+
+
+def run_deck(env, folder, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("code_*.txt"):
         old.unlink()
     deck_file = folder / "code_table.sp"
-    deck_file.write_text(table_deck(env, duty, codes))
+    deck_file.write_text(text)
     _, cpu = benchlib.run_ngspice(deck_file, folder)
+    return cpu
 
+
+def read_errors(env, path, label):
     level = env["vdd"] / 2
-    ck_error, sum_error = [], []
-    for code in codes:
-        try:
-            t, ck, ckb = clock.read_clocks(folder / f"code_{code:02d}.txt", 2)
-            ck_error.append(clock.high_time_error(t, ck, level, PERIOD, PULSES))
-            sum_error.append(clock.sum_error(t, ck, ckb, level, PERIOD, PULSES))
-        except clock.ClockError as error:
-            raise BenchError(f"code {code}: {error}") from error
+    try:
+        t, ck, ckb = clock.read_clocks(path, 2)
+        return (clock.high_time_error(t, ck, level, PERIOD, PULSES),
+                clock.sum_error(t, ck, ckb, level, PERIOD, PULSES))
+    except clock.ClockError as error:
+        raise BenchError(f"{label}: {error}") from error
+
+
+def code_errors(env, duty, folder, codes, periods=PERIODS):
+    """High-time errors as in code_table, at the listed codes only."""
+    codes = check_codes(codes)
+    cpu = run_deck(env, folder, table_deck(env, duty, codes, periods))
+    found = [read_errors(env, Path(folder) / f"code_{code:02d}.txt", f"code {code}")
+             for code in codes]
     return {"duty": duty, "corner": env["corner"], "cpu": cpu, "codes": codes,
-            "ck_error": np.array(ck_error), "sum_error": np.array(sum_error)}
+            "ck_error": np.array([ck for ck, _ in found]),
+            "sum_error": np.array([total for _, total in found])}
+
+
+def duty_code_errors(env, folder, runs, periods=PERIODS):
+    """High-time errors as in code_table at each (duty, code) of runs, in one deck.
+
+    Returns a mapping from (duty, code) to the ck error and the sum error,
+    and the CPU time.
+    """
+    runs = list(runs)
+    check_codes([code for _, code in runs])
+    if len(set(runs)) != len(runs):
+        raise BenchError("a duty and code pair is listed twice")
+    named = [(duty, code, f"code_{round(duty * 1000):03d}_{code:02d}.txt") for duty, code in runs]
+    cpu = run_deck(env, folder, runs_deck(env, named, periods))
+    found = {(duty, code): read_errors(env, Path(folder) / name,
+                                       f"{duty * 100:.1f} % clock, code {code}")
+             for duty, code, name in named}
+    return found, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -186,7 +243,7 @@ xsa       vf_p vf_n 0 cmp_clk cmp_out vdd 0                       strongarm
 .save v(vf_p) v(vf_n) v(cmp_clk)
 .control
 set wr_singlescale
-tran {STEP:.1e} {stop:.4e}
+tran {STEP:.1e} {stop:.4e} 0 {RIPPLE_STEP:.3e}
 wrdata ripple.txt v(vf_p)-v(vf_n) v(cmp_clk)
 .endc
 .end

@@ -20,36 +20,49 @@ from aalspur import clock
 
 DUTIES     = (0.40, 0.43, 0.46, 0.50, 0.54, 0.57, 0.60)
 BALANCE    = 0.46
-NEIGHBOURS = 1
 PS         = 1e12
 
+# Four clock periods a code in place of the code table's five. The last two
+# pulses then moved by 0.0006 ps at most at typical and 125 C.
+PERIODS    = 4
 
-def search(env, duty, guide):
-    """Codes around the guide table's prediction at one input duty.
 
-    The window grows until its best code lies inside it or at an end of the
-    code range, and until it holds a change of sign where the table has one,
-    so the pick is a measured minimum and not an edge of the window.
+def searches(env, duties, guide):
+    """Codes around the zero of the guide table, shifted to each input duty.
+
+    Each search starts from the two codes around the guide's zero and grows
+    by one code towards the zero while an end of its window reads the wrong
+    sign, so the pick is a measured minimum and not an edge of the window.
+    Each round runs the codes of every duty still open in one deck.
     """
-    folder = env["dir"] / f"duty_{round(duty * 100):02d}"
-    shift = (duty - 0.5) * clockruns.PERIOD
-    centre, _ = clock.best_code(guide + shift)
-    low, high = max(centre - NEIGHBOURS, 0), min(centre + NEIGHBOURS, clock.CODES - 1)
-    measured, cpu = {}, 0.0
-    while True:
-        codes = [code for code in range(low, high + 1) if code not in measured]
-        if codes:
-            run = clockruns.code_errors(env, duty, folder / f"codes_{low}_{high}", codes)
-            cpu += run["cpu"]
-            for code, ck, total in zip(run["codes"], run["ck_error"], run["sum_error"]):
-                measured[code] = (float(ck), float(total))
-        best = min(measured, key=lambda code: abs(measured[code][0]))
-        if measured[low][0] > 0 and low > 0 or best == low and low > 0:
-            low = max(low - NEIGHBOURS, 0)
-        elif measured[high][0] < 0 and high < clock.CODES - 1 or best == high and high < clock.CODES - 1:
-            high = min(high + NEIGHBOURS, clock.CODES - 1)
-        else:
+    windows, measured = {}, {duty: {} for duty in duties}
+    for duty in duties:
+        try:
+            windows[duty] = clock.first_window(guide + (duty - 0.5) * clockruns.PERIOD)
+        except clock.ClockError as error:
+            raise BenchError(f"guide table: {error}") from error
+    cpu = 0.0
+    for round_index in range(clock.CODES):
+        runs = [(duty, code) for duty, (low, high) in windows.items()
+                for code in range(low, high + 1) if code not in measured[duty]]
+        found, spent = clockruns.duty_code_errors(env, env["dir"] / f"search_{round_index}", runs,
+                                                  PERIODS)
+        cpu += spent
+        for (duty, code), (ck, total) in found.items():
+            measured[duty][code] = (float(ck), float(total))
+        for duty, window in list(windows.items()):
+            errors = {code: value[0] for code, value in measured[duty].items()}
+            try:
+                wider = clock.wider_window(errors, *window)
+            except clock.ClockError as error:
+                raise BenchError(f"{duty * 100:.0f} % clock: {error}") from error
+            if wider is None:
+                del windows[duty]
+            else:
+                windows[duty] = wider
+        if not windows:
             return measured, cpu
+    raise BenchError(f"searches still open after {clock.CODES} rounds")
 
 
 def window_balance(measured):
@@ -62,10 +75,10 @@ def window_balance(measured):
 def balance_only():
     """The 46 % balance step alone, cheap enough for mismatch samples."""
     env = benchlib.environment()
-    middle = clockruns.code_errors(env, 0.50, env["dir"] / "guide", [0, 8, 16, 24, 31])
+    middle = clockruns.code_errors(env, 0.50, env["dir"] / "guide", [0, 8, 16, 24, 31], PERIODS)
     guide = np.interp(np.arange(clock.CODES), middle["codes"], middle["ck_error"])
-    measured, _ = search(env, BALANCE, guide)
-    code, step = window_balance(measured)
+    found, _ = searches(env, [BALANCE], guide)
+    code, step = window_balance(found[BALANCE])
     print(f"46 % balance between codes {code} and {code + 1}")
     print(f"dcc_balance_step_ps = {step * PS:.3f}")
 
@@ -75,7 +88,7 @@ def main():
     cpu = 0.0
 
     # Full table at 50 %
-    table = clockruns.code_table(env, 0.50, env["dir"] / "table_50")
+    table = clockruns.code_table(env, 0.50, env["dir"] / "table_50", PERIODS)
     cpu += table["cpu"]
     middle = table["ck_error"]
     print("code   ck at 50 %   step   sum at 50 %   (ps)")
@@ -90,14 +103,13 @@ def main():
         raise BenchError(f"table at 50 %: {error}") from error
 
     # Residual and ckgen sum at the best code of every input duty
+    found, spent = searches(env, [duty for duty in DUTIES if duty != 0.50], middle)
+    cpu += spent
+    found[0.50] = {code: (float(middle[code]), float(table["sum_error"][code]))
+                   for code in range(clock.CODES)}
     residuals, sums = [], []
     for duty in DUTIES:
-        if duty == 0.50:
-            measured = {code: (float(middle[code]), float(table["sum_error"][code]))
-                        for code in range(clock.CODES)}
-        else:
-            measured, spent = search(env, duty, middle)
-            cpu += spent
+        measured = found[duty]
         if duty == BALANCE:
             balance_code, balance_step = window_balance(measured)
         code = min(measured, key=lambda key: abs(measured[key][0]))

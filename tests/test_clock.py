@@ -196,6 +196,81 @@ def test_balance_off_either_end():
 
 
 # ------------------------------------------------------------------------------
+# Search windows
+# ------------------------------------------------------------------------------
+
+def search(errors, predicted):
+    """Runs the window search on a known table, returning the codes read."""
+    window = clock.first_window(predicted)
+    while window is not None:
+        measured = {code: errors[code] for code in range(window[0], window[1] + 1)}
+        window = clock.wider_window(measured, *window)
+        last = measured
+    return last
+
+
+def test_first_window_at_the_predicted_zero():
+    assert clock.first_window(table() - 5e-12) == (20, 21)
+    assert clock.first_window(table() + 30e-12) == (7, 8)
+
+
+def test_first_window_off_either_end():
+    assert clock.first_window(table() + 1) == (0, 1)
+    assert clock.first_window(table() - 1) == (30, 31)
+
+
+def test_exact_guide_needs_two_codes():
+    errors = table() - 5e-12
+    found = search(errors, errors)
+    assert sorted(found) == [20, 21]
+    assert clock.best_code(errors)[0] in found
+
+
+@pytest.mark.parametrize("guide_shift", [-40e-12, -9e-12, 6e-12, 45e-12])
+def test_wrong_guide_still_reaches_the_best_code(guide_shift):
+    errors = table() - 5e-12
+    found = search(errors, errors + guide_shift)
+    best, _ = clock.best_code(errors)
+    assert min(found, key=lambda code: abs(found[code])) == best
+    assert clock.window_balance(found) == (20, pytest.approx(2e-12))
+
+
+def test_search_stops_at_the_ends():
+    errors = table()
+    assert sorted(search(errors + 1, errors + 1)) == [0, 1]
+    assert min(search(errors + 1, errors)) == 0
+    assert max(search(errors - 1, errors)) == clock.CODES - 1
+
+
+def test_widening_by_one_code_each_way():
+    errors = dict(enumerate(table() - 5e-12))
+    assert clock.wider_window({code: errors[code] for code in (21, 22)}, 21, 22) == (20, 22)
+    assert clock.wider_window({code: errors[code] for code in (18, 19)}, 18, 19) == (18, 20)
+    assert clock.wider_window({code: errors[code] for code in (20, 21)}, 20, 21) is None
+
+
+@pytest.mark.parametrize("window", [(5, 5), (-1, 1), (30, 32), (6, 4)])
+def test_bad_windows_fail(window):
+    errors = dict(enumerate(table()))
+    with pytest.raises(clock.ClockError, match="does not lie"):
+        clock.wider_window(errors, *window)
+
+
+def test_unmeasured_code_in_the_window_fails():
+    errors = dict(enumerate(table()))
+    del errors[12]
+    with pytest.raises(clock.ClockError, match="not measured"):
+        clock.wider_window(errors, 11, 13)
+
+
+def test_garbled_window_fails():
+    errors = dict(enumerate(table()))
+    errors[12] = float("nan")
+    with pytest.raises(clock.ClockError, match="non-finite"):
+        clock.wider_window(errors, 11, 13)
+
+
+# ------------------------------------------------------------------------------
 # Detector ripple
 # ------------------------------------------------------------------------------
 
