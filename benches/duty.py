@@ -44,10 +44,17 @@ LANE_STOP     = 12.4e-9
 WIDTH_FROM    = 4e-9
 LANE_STEP     = 10e-12      # at 25 ps the lane's ck high time reads 0.69 ps short
 CLOCK_PULSES  = 8
-DIVIDER_STATE = "\n".join(
-    f".ic v(xlane.xdiv{index}.slave)={{vdd}} v(xlane.xdiv{index}.slave_b)=0 "
-    f"v(xlane.xdiv{index}.master)=0 v(xlane.xdiv{index}.master_b)={{vdd}}"
-    for index in range(1, 5))
+DIVIDER_STATE = (".ic v(xlane.xdiv1.slave)={vdd} v(xlane.xdiv1.slave_b)=0 "
+                 "v(xlane.xdiv1.master)=0 v(xlane.xdiv1.master_b)={vdd}")
+
+# Held tree. On a static word the stages before the last and the dividers
+# after the first only hold levels, so the pattern runs put sources on s2_0
+# and s2_1 in their place. Each held transistor still makes the 24 agauss
+# calls of the kit's MOS subcircuit (four in each of six branches), so the
+# kept transistors draw the mismatch they draw in the whole lane, which
+# every run checks.
+HELD          = re.compile(r"^(xdiv[234]|xm16_\d+|xm8_\d+|xm4_\d+)$")
+DRAWS_PER_MOS = 24
 
 # Operating point of the pattern runs, tried in turn as (complements held,
 # options). With the tree held by .ic, gmin stepping took 120 s of CPU at the
@@ -193,30 +200,62 @@ def search(env, folder, offset_model_mv, common_mv, tau_ns, duty=DUTY):
 
 
 # ==============================================================================
-# Mismatch draws of the corrector
+# Mismatch draws
 # ==============================================================================
+
+def subcircuits(*texts):
+    """Instances of each subcircuit as (name, cell) pairs, from netlist texts."""
+    cells, cell = {}, None
+    for text in texts:
+        for line in text.splitlines():
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                cell = words[1].lower() if len(words) > 1 else None
+                cells[cell] = []
+            elif keyword == ".ends":
+                cell = None
+            elif cell and keyword.startswith("x"):
+                names = [word for word in words[1:] if "=" not in word]
+                if names:
+                    cells[cell].append((keyword, names[-1].lower()))
+    return cells
+
+
+def transistors(cells, cell, prefix=""):
+    """Paths of the kit transistors below one cell, as ngspice names them."""
+    found = []
+    for name, child in cells.get(cell, []):
+        if child in MOS_MODELS:
+            found.append(f"{prefix}{name}.n{child}")
+        elif child in cells:
+            found += transistors(cells, child, f"{prefix}{name}.")
+    return found
+
 
 def corrector_devices(netlist):
     """Paths of the corrector's transistors as ngspice names them, below the lane."""
-    text = Path(netlist).read_text()
-    devices, cell = [], None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            cell = words[1].lower() if len(words) > 1 else None
-        elif keyword == ".ends":
-            cell = None
-        elif cell in CORRECTOR and keyword.startswith("x") and len(words) > 5:
-            model = words[5].lower()
-            if model in MOS_MODELS:
-                devices.append(f"x{cell}.{keyword}.n{model}")
-    found = {path.split(".")[0][1:] for path in devices}
-    missing = [cell for cell in CORRECTOR if cell not in found]
-    if missing:
-        raise BenchError(f"no transistors of {', '.join(missing)} in {netlist}")
+    cells = subcircuits(Path(netlist).read_text())
+    devices = []
+    for cell in CORRECTOR:
+        found = transistors(cells, cell, f"x{cell}.")
+        if not found:
+            raise BenchError(f"no transistors of {cell} in {netlist}")
+        devices += found
+    return devices
+
+
+def lane_devices(netlist, top):
+    """Paths of the transistors that the pattern runs keep, below the lane."""
+    cells = subcircuits(Path(netlist).read_text(), Path(top).read_text())
+    if "lane" not in cells:
+        raise BenchError(f"no lane subcircuit in {top}")
+    devices = [path for name, cell in cells["lane"] if not HELD.match(name)
+               for path in transistors(cells, cell, f"{name}.")]
+    if not devices:
+        raise BenchError(f"no transistors below the lane in {top}")
     return devices
 
 
@@ -261,28 +300,79 @@ TREE = ([(f"xm16_{k}", f"d{k}", f"d{k + 8}", f"s8_{k}") for k in range(8)]
         + [(f"xm4_{k}", f"s4_{k}", f"s4_{k + 2}", f"s2_{k}") for k in range(2)])
 
 
-def tree_levels(word):
-    """Latch levels, 0 or 1, of a tree that has been sending the same word, one
-    dictionary a stage, by node below the lane.
-
-    Every stage before the last then holds a static level, so the pattern
-    leaves the last stage from the first clock edge instead of after the
-    tree's latency of about 10 ns.
-    """
+def serial_inputs(word):
+    """Levels, 0 or 1, of s2_0 and s2_1 in a tree that has been sending the same word."""
     level = {f"d{bit}": word >> bit & 1 for bit in range(benchlib.WORD_BITS)}
     for _, a, b, y in TREE:
         if level[a] != level[b]:
             raise BenchError(f"word {word:#06x} does not hold {y} static")
         level[y] = level[a]
-    stages = []
-    for instance, a, b, y in TREE + [("xm2", "s2_0", "s2_1", "serial")]:
-        nodes = {f"{instance}.a_hold": level[a], f"{instance}.a_n": 1 - level[a],
-                 f"{instance}.b_hold": level[b], f"{instance}.b_n": 1 - level[b],
-                 f"{instance}.b_late": level[b], f"{instance}.c_n": 1 - level[b]}
-        if instance != "xm2":
-            nodes[y] = level[y]
-        stages.append(nodes)
-    return stages
+    return level["s2_0"], level["s2_1"]
+
+
+def tree_levels(word):
+    """Latch levels, 0 or 1, of the last stage behind the held tree, one
+    dictionary a stage, by node below the lane.
+
+    The last stage then starts as it runs, so the pattern leaves it from the
+    first clock edge instead of after the tree's latency of about 10 ns.
+    """
+    first, second = serial_inputs(word)
+    return [{"xm2.a_hold": first, "xm2.a_n": 1 - first, "xm2.b_hold": second,
+             "xm2.b_n": 1 - second, "xm2.b_late": second, "xm2.c_n": 1 - second}]
+
+
+def mos_counts(cells):
+    """Kit transistors below each subcircuit."""
+    def count(cell):
+        return sum(1 if child in MOS_MODELS else count(child) if child in cells else 0
+                   for _, child in cells[cell])
+    return {cell: count(cell) for cell in cells}
+
+
+def held_lane(env, word):
+    """The lane with the held tree, as subcircuit lane_held, and its draw sinks."""
+    top = (env["root"] / "circuits" / "lane.spice").read_text()
+    cells = subcircuits(Path(env["netlist"]).read_text(), top)
+    counts = mos_counts(cells)
+    start = re.search(r"^\.subckt\s+lane\s", top, flags=re.M | re.I)
+    end = re.search(r"^\.ends\s+lane\s*$", top, flags=re.M | re.I)
+    if not (start and end):
+        raise BenchError("no lane subcircuit in lane.spice")
+
+    # Wires stay on the nets that a kept instance still touches
+    lines = top[start.start():end.start()].splitlines()
+    kept_nets = {net.lower() for line in lines[1:] for net in line.split()[1:-1]
+                 if line[:1].lower() == "x" and not HELD.match(line.split()[0].lower())}
+    body, held = [], []
+    for line in lines:
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if HELD.match(name):
+            cell = words[-1].lower()
+            if not counts.get(cell):
+                raise BenchError(f"held instance {name} has no transistors to draw for")
+            held.append(cell)
+            body.append(f"{name}_draws draws_{cell}")
+        elif not (name.startswith("c") and words[1].lower() not in kept_nets):
+            body.append(line)
+    if not held:
+        raise BenchError("lane.spice holds none of the held instances")
+    body[0] = re.sub(r"^\.subckt\s+lane\s", ".subckt lane_held ", body[0], flags=re.I)
+
+    first, second = serial_inputs(word)
+    vdd = env["vdd"]
+    draw = " + ".join(["0*agauss(0, 1, 1)"] * DRAWS_PER_MOS)
+    sinks = [".subckt draws_mos", f"rdraw  sink 0 r={{1 + {draw}}}", ".ends draws_mos"]
+    for cell in sorted(set(held)):
+        sinks.append(f".subckt draws_{cell}")
+        sinks += [f"xdraw{index} draws_mos" for index in range(counts[cell])]
+        sinks.append(f".ends draws_{cell}")
+    return "\n".join(sinks + [""] + body + [
+        "* Held tree",
+        f"vheld_0   s2_0 vss {vdd * first:.4f}",
+        f"vheld_1   s2_1 vss {vdd * second:.4f}",
+        ".ends lane_held"])
 
 
 def is_complement(node):
@@ -307,6 +397,36 @@ def free_nodes(word):
             if is_complement(node)}
 
 
+LANE_PORTS = """xlane ck_in d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 pe1 pe0 e1 e0 l1 l0 pd swap cmp_clk
++ cmp_out txp txn vdd 0"""
+
+
+def lane_draws(env, devices, folder):
+    """Parameters of the kept transistors as the whole lane draws them, with the CPU time.
+
+    The deck holds nothing but the lane and ends before any analysis.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_file = folder / "lane_draws.sp"
+    deck_file.write_text(f"""{benchlib.deck_head(env, 'lane draws')}
+
+{LANE_PORTS} lane
+
+.control
+{draw_prints(devices, "xlane.")}
+quit
+.endc
+.end
+""")
+    log, cpu = benchlib.run_ngspice(deck_file, folder)
+    try:
+        return widths.printed_parameters(log, "xlane."), cpu
+    except widths.WidthError as error:
+        raise BenchError(f"lane draws: {error}") from error
+
+
 def lane_deck(env, channel_file, code, preset, word, devices, setup=START_SETUPS[0]):
     vdd = env["vdd"]
     complements, options = setup
@@ -325,15 +445,16 @@ rck       ck_src ck_in 50
 * Static control levels at the kept code
 {benchlib.control_levels(dict(preset, dcc=code))}
 
-xlane ck_in d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ ck_par ck_word dcc4 dcc3 dcc2 dcc1 dcc0 pe1 pe0 e1 e0 l1 l0 pd swap cmp_clk
-+ cmp_out txp txn vdd 0 lane
+* Lane with the tree held at the word
+{held_lane(env, word)}
+
+{LANE_PORTS} lane_held
 
 * Pads, channel and receiver, aggressors quiet
 {benchlib.channel_block(channel_file)}
 {benchlib.quiet_aggressors(vdd)}
 
-* Dividers start with q low, the tree full of the word, filters balanced
+* First divider starts with q low, the last stage holds the word, filters balanced
 {DIVIDER_STATE}
 {tree_state(word, vdd, complements)}
 {benchlib.FILTER_STATE}
@@ -440,9 +561,12 @@ def main():
         raise BenchError(f"the duty search failed: time-out {result['timeout']}, flips found "
                          f"{result['straight_found']} and {result['swapped_found']}")
 
-    # Corrector draws of the code table
+    # Corrector draws of the code table, and the kept transistors' draws in the whole lane
     devices = corrector_devices(env["netlist"])
     table, draws_cpu = table_draws(env, code, devices, folder / "draws")
+    kept = lane_devices(env["netlist"], env["root"] / "circuits" / "lane.spice")
+    whole, whole_cpu = lane_draws(env, kept, folder / "draws")
+    draws_cpu += whole_cpu
 
     # Both words at the kept code
     channel_file = folder / "ch24.spice"
@@ -453,12 +577,16 @@ def main():
     runs = {}
     for name, word in PATTERNS:
         runs[name] = pattern_run(env, folder / f"word_{name}", channel_file, code, preset, word,
-                                 devices)
+                                 kept)
         found = runs[name]
         try:
             compared = widths.same_draws(table, found["draws"], draw_keys(devices))
         except widths.WidthError as error:
             raise BenchError(f"word {word:#06x} against the code table: {error}") from error
+        try:
+            lane_compared = widths.same_draws(whole, found["draws"], draw_keys(kept))
+        except widths.WidthError as error:
+            raise BenchError(f"word {word:#06x} against the whole lane: {error}") from error
         print(f"width_diff_{name}_ps = {found['difference'] * PS:.3f}")
         print(f"bits_{name} = {found['bits']}")
 
@@ -472,6 +600,7 @@ def main():
     print(f"lane_ckgen_sum_ps = {lane_clock['sum_error'] * PS:.3f}")
     lane_cpu = sum(run["cpu"] for run in runs.values())
     print(f"corrector_draws_compared = {compared}")
+    print(f"lane_draws_compared = {lane_compared}")
     retries = [text for run in runs.values() for text in run["retries"]]
     for text in retries:
         print(f"pattern run started again after: {text}", file=sys.stderr)
