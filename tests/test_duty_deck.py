@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import duty  # noqa: E402
 from benchlib import BenchError  # noqa: E402
 
-CELLS = ROOT / "tests" / "cases" / "held_cells.spice"
+CELLS = ROOT / "tests" / "cases" / "duty" / "held_cells.spice"
 TOP   = ROOT / "circuits" / "lane.spice"
 HELD  = (["xdiv2", "xdiv3", "xdiv4"] + [f"xm16_{k}" for k in range(8)]
          + [f"xm8_{k}" for k in range(4)] + ["xm4_0", "xm4_1"])

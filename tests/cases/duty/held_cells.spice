@@ -1,4 +1,7 @@
-* Small cells for the held-tree deck tests: two transistors in latch_mux, three in div2
+* ==============================================================================
+* held_cells.spice  Small cells for the held-tree deck tests
+* ==============================================================================
+
 .subckt latch_mux a b ck ckb y vdd vss
 xa y a vss vss sg13_lv_nmos w=1u l=0.13u
 xb y b vdd vdd sg13_lv_pmos w=2u l=0.13u
