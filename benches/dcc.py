@@ -22,8 +22,8 @@ DUTIES     = (0.40, 0.43, 0.46, 0.50, 0.54, 0.57, 0.60)
 BALANCE    = 0.46
 PS         = 1e12
 
-# Four clock periods a code in place of the code table's five. The last two
-# pulses then moved by 0.0006 ps at most at typical and 125 C.
+# Four clock periods a code in place of the code table's five. Every figure of
+# the bench then moved by 0.005 ps or less at the three corners.
 PERIODS    = 4
 
 
