@@ -11,9 +11,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib
 import lanedeck
+import training
 from benchlib import UI, WORD_BITS, BenchError
 
 from aalspur import channel, jobs, model, prbs, response
+from aalspur.detector import VDD as MODEL_VDD
 
 # ------------------------------------------------------------------------------
 # Run settings
@@ -493,11 +495,10 @@ def serialiser_timing(env, folder, dcc, stop=SERIAL_STOP):
 
 def trained_code(env, folder):
     """DCC code that the logic keeps on the detector model, bench clock at 50 %."""
-    import duty
-    comparator = duty.offset_run(env, Path(folder) / "comparator")
-    offset_model_mv = comparator["offset_mv"] * duty.MODEL_VDD / env["vdd"]
-    result, _, cpu = duty.search(env, Path(folder) / "search", offset_model_mv,
-                                 comparator["common_mv"], comparator["tau_ns"], duty=0.5)
+    comparator = training.offset_run(env, Path(folder) / "comparator")
+    offset_model_mv = comparator["offset_mv"] * MODEL_VDD / env["vdd"]
+    result, _, cpu = training.search(env, Path(folder) / "search", offset_model_mv,
+                                     comparator["common_mv"], comparator["tau_ns"], duty=0.5)
     if result["timeout"] or not (result["straight_found"] and result["swapped_found"]):
         raise BenchError(f"the duty search at 50 % failed: time-out {result['timeout']}")
     return result["code"], cpu + comparator["cpu"]
