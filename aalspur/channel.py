@@ -49,9 +49,17 @@ LINES = ("vp", "vn", "a1p", "a1n", "a2p", "a2n")
 COUPLED_PAIRS = ((0, 3), (1, 4))
 PORTS = ("vip", "vin", "vop", "von", "a1ip", "a1in", "a1op", "a1on",
          "a2ip", "a2in", "a2op", "a2on")
+PORT_LINES = ("vp", "vn", "vp", "vn", "a1p", "a1n", "a1p", "a1n", "a2p", "a2n", "a2p", "a2n")
+NEAR_PORTS = dict(zip(LINES, ("vip", "vin", "a1ip", "a1in", "a2ip", "a2in")))
+FAR_PORTS = dict(zip(LINES, ("vop", "von", "a1op", "a1on", "a2op", "a2on")))
 
-# Index of each subcircuit port in the near-then-far order of the line model.
+# Index of each port in the near-then-far order of the line model.
 PORT_INDEX = (0, 1, 6, 7, 2, 3, 8, 9, 4, 5, 10, 11)
+
+# The outer aggressor lines (a1p, a2n) couple to no other line, so the SPICE
+# ladder leaves them out. The line model and its Touchstone file keep all six.
+LADDER_LINES = tuple(ln for index, ln in enumerate(LINES)
+                     if index < 2 or any(index in pair for pair in COUPLED_PAIRS))
 
 PULSE_WIDTH       = 400e-12
 PULSE_EDGE        = 20e-12
@@ -333,26 +341,36 @@ def subcircuit_name(length):
     return f"ch{length:g}"
 
 
-def netlist(length):
+def ports(lines=LADDER_LINES):
+    """Subcircuit ports of a ladder holding lines, in the line model's order."""
+    return tuple(port for port, line in zip(PORTS, PORT_LINES) if line in lines)
+
+
+def netlist(length, lines=LADDER_LINES):
     line = design(length)
     name = subcircuit_name(length)
     n = line.segments
     c_inf, branches = line.debye_branches
     cells = line.skin_cells
-    coupled = {i for pair in COUPLED_PAIRS for i in pair}
+    unknown = [ln for ln in lines if ln not in LINES]
+    if unknown:
+        raise ChannelError(f"no line {', '.join(unknown)} in the channel")
+    coupled = [(LINES[victim], LINES[aggressor]) for victim, aggressor in COUPLED_PAIRS]
+    if any(v not in lines or g not in lines for v, g in coupled):
+        raise ChannelError("a ladder must hold both lines of every coupled pair")
+    lines = [ln for ln in LINES if ln in lines]
     out = []
     emit = out.append
 
-    emit(f"* {name}  {length:g}-inch FR4 differential stripline with two aggressor pairs")
+    emit(f"* {name}  {length:g}-inch FR4 differential stripline, {' '.join(lines)}")
     emit(f"* {n} segments of {SEGMENT_LENGTH:g} inch, skin scale {line.skin_scale:.6g} ohm/inch at 1 GHz, "
          f"Cm/C {line.coupling:.6g}, Lm/L {line.inductive_coupling:.6g}")
-    emit(f".subckt {name} {' '.join(PORTS)}")
+    emit(f".subckt {name} {' '.join(ports(lines))}")
 
-    near = dict(zip(LINES, ("vip", "vin", "a1ip", "a1in", "a2ip", "a2in")))
-    far = dict(zip(LINES, ("vop", "von", "a1op", "a1on", "a2op", "a2on")))
+    near, far = NEAR_PORTS, FAR_PORTS
 
     emit("* via transitions")
-    for ln in LINES:
+    for ln in lines:
         emit(f"cvn_{ln} {near[ln]} 0 {VIA_CAPACITANCE:.6g}")
         emit(f"lvn_{ln} {near[ln]} {ln}_0 {VIA_INDUCTANCE:.6g}")
         emit(f"lvf_{ln} {ln}_{n} {far[ln]} {VIA_INDUCTANCE:.6g}")
@@ -360,7 +378,7 @@ def netlist(length):
 
     emit("* ladder segments")
     for i in range(n):
-        for index, ln in enumerate(LINES):
+        for ln in lines:
             a, b = f"{ln}_{i}", f"{ln}_{i + 1}"
             emit(f"r_{ln}_{i} {a} {ln}_{i}_r {line.resistance:.6g}")
             emit(f"l_{ln}_{i} {ln}_{i}_r {ln}_{i}_s0 {line.inductance:.6g}")
@@ -368,13 +386,12 @@ def netlist(length):
                 tail = b if k == len(cells) - 1 else f"{ln}_{i}_s{k + 1}"
                 emit(f"rs{k}_{ln}_{i} {ln}_{i}_s{k} {tail} {r:.6g}")
                 emit(f"ls{k}_{ln}_{i} {ln}_{i}_s{k} {tail} {l:.6g}")
-            ground = c_inf - (line.mutual_capacitance if index in coupled else 0.0)
+            ground = c_inf - (line.mutual_capacitance if any(ln in pair for pair in coupled) else 0.0)
             emit(f"c_{ln}_{i} {b} 0 {ground:.6g}")
             for k, (r, c) in enumerate(branches):
                 emit(f"rd{k}_{ln}_{i} {b} {ln}_{i}_d{k} {r:.6g}")
                 emit(f"cd{k}_{ln}_{i} {ln}_{i}_d{k} 0 {c:.6g}")
-        for victim, aggressor in COUPLED_PAIRS:
-            v, g = LINES[victim], LINES[aggressor]
+        for v, g in coupled:
             emit(f"cm_{v}_{i} {v}_{i + 1} {g}_{i + 1} {line.mutual_capacitance:.6g}")
             emit(f"k_{v}_{i} l_{v}_{i} l_{g}_{i} {line.inductive_coupling:.6g}")
 
@@ -386,8 +403,8 @@ def element_count(text):
     return sum(1 for row in text.splitlines() if row[:1].lower() in "rlck" and row.strip())
 
 
-def write_netlist(length, path):
-    text = netlist(length)
+def write_netlist(length, path, lines=LADDER_LINES):
+    text = netlist(length, lines)
     path = Path(path)
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -442,12 +459,13 @@ def check_netlist(path, subckt):
     return path.resolve()
 
 
-def terminated(instance, subckt, driven):
-    """One channel instance with 50 ohm at every port, a differential source on one pair."""
+def terminated(instance, subckt, driven, lines=LADDER_LINES):
+    """One channel instance with 50 ohm at every port and 0.5 V ac behind the driven ones."""
     rows = []
-    nodes = [f"{instance}_{p}" for p in PORTS]
+    names = ports(lines)
+    nodes = [f"{instance}_{p}" for p in names]
     rows.append(f"x{instance} {' '.join(nodes)} {subckt}")
-    for port, node in zip(PORTS, nodes):
+    for port, node in zip(names, nodes):
         if port in driven:
             sign = driven[port]
             rows.append(f"r{instance}_{port} {node} {instance}_{port}_s 50")
@@ -457,13 +475,18 @@ def terminated(instance, subckt, driven):
     return rows
 
 
-def measure_ac(path, subckt, workdir, frequency=F_SPEC):
-    """SDD21 and both far-end crosstalk figures in dB, 100 ohm differential."""
+def measure_ac(path, subckt, workdir, frequency=F_SPEC, lines=LADDER_LINES):
+    """SDD21 and both far-end crosstalk figures in dB, 100 ohm differential.
+
+    Each aggressor pair is driven differentially. The ladder holds only its
+    coupled line, which then gets that line's half of the drive.
+    """
     path = check_netlist(path, subckt)
     rows = [f"* {subckt} differential ac", f".include {path}"]
-    rows += terminated("t", subckt, {"vip": 1, "vin": -1})
-    rows += terminated("a", subckt, {"a1ip": 1, "a1in": -1})
-    rows += terminated("b", subckt, {"a2ip": 1, "a2in": -1})
+    rows += terminated("t", subckt, {"vip": 1, "vin": -1}, lines)
+    kept = ports(lines)
+    for instance, pair in (("a", {"a1ip": 1, "a1in": -1}), ("b", {"a2ip": 1, "a2in": -1})):
+        rows += terminated(instance, subckt, {port: sign for port, sign in pair.items() if port in kept}, lines)
     rows += [".control", "set num_threads=1",
              f"ac lin 1 {frequency:g} {frequency:g}",
              "let sdd21_db = db(2*(v(t_vop)-v(t_von)))",
@@ -487,7 +510,7 @@ def pulse_source():
 def pulse_response_spice(path, subckt, workdir, stop=10e-9):
     """Far-end differential response to a one-UI pulse of 1 V open-circuit differential."""
     path = check_netlist(path, subckt)
-    nodes = " ".join(PORTS)
+    nodes = " ".join(ports())
     pulse = (f"pulse(0 0.5 {PULSE_DELAY:g} {PULSE_EDGE:g} {PULSE_EDGE:g} "
              f"{PULSE_WIDTH - PULSE_EDGE:g} 1)")
     pulse_neg = pulse.replace("0 0.5", "0 -0.5", 1)
@@ -495,7 +518,7 @@ def pulse_response_spice(path, subckt, workdir, stop=10e-9):
             f"x1 {nodes} {subckt}",
             "rsp vip sp 50", f"vsp sp 0 {pulse}",
             "rsn vin sn 50", f"vsn sn 0 {pulse_neg}"]
-    rows += [f"r_{p} {p} 0 50" for p in PORTS if p not in ("vip", "vin")]
+    rows += [f"r_{p} {p} 0 50" for p in ports() if p not in ("vip", "vin")]
     rows += [".save v(vop) v(von)", ".option klu",
              ".control", "set num_threads=1", "set wr_singlescale",
              f"tran {FFT_STEP:g} {stop:g} 0 {FFT_STEP:g}",

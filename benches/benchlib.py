@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from aalspur import channel
 from aalspur.pad import read_columns
 
 UI = 400e-12
@@ -153,6 +154,13 @@ FILTER_STATE = ".ic v(xlane.vf_p)={vdd/2} v(xlane.vf_n)={vdd/2}"
 RX_CAP = "300f"
 AGGRESSOR_SEEDS = (0x1D2B, 0x5A3C)
 
+# Each aggressor pair couples to the victim through one line only, and the
+# channel ladder holds just that line. Its bench driver keeps the line's own
+# half of the pair's differential swing.
+AGGRESSOR_LINES = tuple((line, 1 if line.endswith("p") else -1)
+                        for line in channel.LADDER_LINES if line.startswith("a"))
+VICTIM_NODES = {"vip": "txp", "vin": "txn", "vop": "rxp", "von": "rxn"}
+
 
 def transmitter_controls(preset):
     """Control bits of the transmitter (tx in lane.spice) from a preset
@@ -183,7 +191,8 @@ def aggressor_bits(bit_count):
 
 
 def aggressor_sources(bit_count, offset, vdd, ui=UI):
-    """Two aggressor pairs, each its own PRBS15 at unit interval ui, 60 ps edges behind 50 ohm.
+    """Bench drivers of both aggressors, each its own PRBS15 at unit interval ui,
+    60 ps edges behind 50 ohm on the pair's coupled line (AGGRESSOR_LINES).
 
     offset is one time for both aggressors or a pair, one each.
     """
@@ -192,15 +201,25 @@ def aggressor_sources(bit_count, offset, vdd, ui=UI):
         raise BenchError(f"{len(offsets)} aggressor offsets given, {len(AGGRESSOR_SEEDS)} expected")
     common = vdd / 2
     lines = []
-    for index, (bits, start) in enumerate(zip(aggressor_bits(bit_count), offsets), start=1):
-        for side, sign in (("p", 1), ("n", -1)):
-            high, low = common + sign * 0.15, common - sign * 0.15
-            points = pwl(bits, ui, start, low, high, 60e-12)
-            lines.append(f"va{index}{side} asrc{index}{side} 0 {pwl_text(points)}")
-            lines.append(f"ra{index}{side} asrc{index}{side} a{index}{side}_near 50")
-            lines.append(f"rt{index}{side} a{index}{side}_far acm 50")
+    for bits, start, (line, sign) in zip(aggressor_bits(bit_count), offsets, AGGRESSOR_LINES):
+        high, low = common + sign * 0.15, common - sign * 0.15
+        points = pwl(bits, ui, start, low, high, 60e-12)
+        lines.append(f"v{line} src_{line} 0 {pwl_text(points)}")
+        lines.append(f"r{line} src_{line} {line}_near 50")
+        lines.append(f"rt_{line} {line}_far acm 50")
     lines.append(f"vacm acm 0 {common:.4f}")
     return "\n".join(lines)
+
+
+def channel_nodes():
+    """Deck nets on the channel ladder's ports, aggressor lines as LINE_near and LINE_far."""
+    nodes = []
+    for port in channel.ports():
+        if port in VICTIM_NODES:
+            nodes.append(VICTIM_NODES[port])
+        else:
+            nodes.append(f"{port[:2]}{port[3]}_{'near' if port[2] == 'i' else 'far'}")
+    return " ".join(nodes)
 
 
 def channel_block(channel_file, subckt="ch24"):
@@ -208,7 +227,7 @@ def channel_block(channel_file, subckt="ch24"):
 .include {channel_file}
 cpad_txp  txp  0 {PAD_CAP}
 cpad_txn  txn  0 {PAD_CAP}
-xchannel  txp txn rxp rxn a1p_near a1n_near a1p_far a1n_far a2p_near a2n_near a2p_far a2n_far {subckt}
+xchannel  {channel_nodes()} {subckt}
 cpad_rxp  rxp  0 {PAD_CAP}
 cpad_rxn  rxn  0 {PAD_CAP}
 rrx       rxp  rxn 100
@@ -257,9 +276,8 @@ def check_launch_timing(par_file, first_edge, ui=UI):
 def quiet_aggressors(vdd):
     """Aggressor lines terminated at both ends and not driven."""
     lines = [f"vacm acm 0 {vdd / 2:.4f}"]
-    for index in (1, 2):
-        for side in ("p", "n"):
-            lines.append(f"ra{index}{side} a{index}{side}_near acm 50")
-            lines.append(f"rt{index}{side} a{index}{side}_far acm 50")
+    for line, _ in AGGRESSOR_LINES:
+        lines.append(f"r{line} {line}_near acm 50")
+        lines.append(f"rt_{line} {line}_far acm 50")
     return "\n".join(lines)
 

@@ -252,19 +252,19 @@ def edge_terms(responses, preset, runs):
 # ------------------------------------------------------------------------------
 
 def aggressor_step_sources(edges, vdd):
-    """Bench drivers of both aggressors, one rising edge each, 60 ps behind 50 ohm."""
+    """Bench drivers of both aggressors, one rising edge each, 60 ps behind 50 ohm,
+    on the pair's coupled line (benchlib.AGGRESSOR_LINES)."""
     common = vdd / 2
     total = max(edges) + 2 * AGGRESSOR_UI
     lines = [f"vacm acm 0 {common:.4f}"]
-    for index, edge in enumerate(edges, start=1):
+    for edge, (line, sign) in zip(edges, benchlib.AGGRESSOR_LINES, strict=True):
         bits = [0] * edge + [1] * (total - edge)
-        for side, sign in (("p", 1), ("n", -1)):
-            high = common + sign * AGGRESSOR_SWING / 2
-            low = common - sign * AGGRESSOR_SWING / 2
-            points = benchlib.pwl(bits, UI, 0.0, low, high, AGGRESSOR_EDGE)
-            lines.append(f"va{index}{side} asrc{index}{side} 0 {benchlib.pwl_text(points)}")
-            lines.append(f"ra{index}{side} asrc{index}{side} a{index}{side}_near 50")
-            lines.append(f"rt{index}{side} a{index}{side}_far acm 50")
+        high = common + sign * AGGRESSOR_SWING / 2
+        low = common - sign * AGGRESSOR_SWING / 2
+        points = benchlib.pwl(bits, UI, 0.0, low, high, AGGRESSOR_EDGE)
+        lines.append(f"v{line} src_{line} 0 {benchlib.pwl_text(points)}")
+        lines.append(f"r{line} src_{line} {line}_near 50")
+        lines.append(f"rt_{line} {line}_far acm 50")
     return "\n".join(lines)
 
 

@@ -133,11 +133,11 @@ def test_launch_check_fails_with_data_on_the_edges(tmp_path):
 def test_aggressor_edges_sit_on_their_own_grid(ui):
     offsets = (0.1 * ui, 0.6 * ui)
     text = benchlib.aggressor_sources(40, offsets, 1.2, ui)
-    for index, (bits, offset) in enumerate(zip(benchlib.aggressor_bits(40), offsets), start=1):
-        centres, levels = transitions(pwl_points(text, f"va{index}p"))
+    for bits, offset, (line, sign) in zip(benchlib.aggressor_bits(40), offsets, benchlib.AGGRESSOR_LINES):
+        centres, levels = transitions(pwl_points(text, f"v{line}"))
         changed = np.flatnonzero(np.diff(bits)) + 1
         assert centres == pytest.approx(offset + changed * ui, abs=0.05e-12)
-        assert list(levels > 0.6) == [bool(bits[k]) for k in changed]
+        assert list(levels > 0.6) == [bool(bits[k]) == (sign > 0) for k in changed]
 
 
 # ------------------------------------------------------------------------------
@@ -161,6 +161,6 @@ def test_lane_deck_at_3g_takes_its_times_and_probes():
     assert f"tran 25p {stop}" in text
     assert "\nwrdata ck.txt v(xlane.ck)\n.endc" in text
     assert re.search(r"^\.save .* v\(xlane\.serial\) v\(xlane\.ck\)$", text, flags=re.M)
-    centres, _ = transitions(pwl_points(text, "va1p"))
+    centres, _ = transitions(pwl_points(text, "va1n"))
     grid = (centres - 0.3 * UI_3G) / UI_3G
     assert grid == pytest.approx(np.round(grid), abs=1e-4)

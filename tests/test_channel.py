@@ -34,16 +34,16 @@ def ac_results(netlists, workdir):
             for length, path in netlists.items()}
 
 
+# Each aggressor's coupled line gets half of the pair's drive, so 2 mS from
+# that line alone injects what 1 mS from the pair would.
 KNOWN_SUBCIRCUIT = """\
-.subckt ch24 vip vin vop von a1ip a1in a1op a1on a2ip a2in a2op a2on
+.subckt ch24 vip vin vop von a1in a1on a2ip a2op
 rvp  vip  vop  50
 rvn  vin  von  50
-ra1p a1ip a1op 50
 ra1n a1in a1on 50
 ra2p a2ip a2op 50
-ra2n a2in a2on 50
-g1   0    vop  a1ip a1in 1m
-g2   0    von  a2ip a2in 3m
+g1   0    vop  0    a1in 2m
+g2   0    von  a2ip 0    6m
 .ends ch24
 """
 
@@ -92,6 +92,38 @@ def test_8_inch_has_less_loss(ac_results):
     short, long = ac_results[8.0]["sdd21_db"], ac_results[24.0]["sdd21_db"]
     assert short > long + 6.0
     assert -7.0 < short < -3.0
+
+
+# ==============================================================================
+# Outer aggressor lines
+# ==============================================================================
+
+def test_outer_aggressor_lines_have_no_coupling_terms():
+    series, shunt = channel.segment_matrices(channel.design(24.0), np.array([channel.F_SPEC]))
+    outer = [index for index, line in enumerate(channel.LINES) if line not in channel.LADDER_LINES]
+    assert [channel.LINES[index] for index in outer] == ["a1p", "a2n"]
+    for index in outer:
+        for matrix in (series[0], shunt[0]):
+            assert np.count_nonzero(np.delete(matrix[index], index)) == 0
+            assert np.count_nonzero(np.delete(matrix[:, index], index)) == 0
+
+
+def test_ladder_ports_leave_out_the_outer_lines():
+    assert channel.ports() == ("vip", "vin", "vop", "von", "a1in", "a1on", "a2ip", "a2op")
+    assert channel.ports(channel.LINES) == channel.PORTS
+    with pytest.raises(channel.ChannelError, match="both lines"):
+        channel.netlist(24.0, ("vp", "vn", "a2p"))
+
+
+@pytest.mark.parametrize("frequency", [channel.F_SPEC, 2.5e9])
+def test_outer_lines_leave_the_far_end_unchanged(netlists, workdir, frequency):
+    full = workdir / "ch24_six_lines.spice"
+    if not full.exists():
+        channel.write_netlist(24.0, full, channel.LINES)
+    six = channel.measure_ac(full, "ch24", workdir / f"six{frequency:g}", frequency, channel.LINES)
+    four = channel.measure_ac(netlists[24.0], "ch24", workdir / f"four{frequency:g}", frequency)
+    for key in ("sdd21_db", "fext1_db", "fext2_db"):
+        assert four[key] == pytest.approx(six[key], abs=1e-4)
 
 
 def test_ladder_matches_network(ac_results):
