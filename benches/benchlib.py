@@ -241,18 +241,60 @@ def word_period(ui=UI):
     return WORD_BITS * ui
 
 
+# Launch flip-flops as XSPICE models, timed as sg13g2_dfrbp_1 driving a
+# latch_mux input at typical, and starting low as the kit cells do from the
+# operating point. The clock input stage of each flip-flop stays in transistors
+# (one instance of m=16) so that ck_par keeps its load.
+LAUNCH_RISE_DELAY = 241.8e-12     # to the output ramp's start
+LAUNCH_FALL_DELAY = 218.5e-12
+LAUNCH_EDGE       = 37e-12        # 0 to 100 %
+LAUNCH_OUTPUT     = 1e3           # ohm
+LAUNCH_CLOCK_NEG  = 2.75e-15      # F, transmission gates on each internal clock
+LAUNCH_CLOCK_POS  = 2.75e-15
+LAUNCH_STEP       = 1e-12         # XSPICE default is 1 ns
+
+
+def launch_clock_load(count=WORD_BITS):
+    nmos = "sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u"
+    pmos = "sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u"
+    return "\n".join([
+        f"xlck_n2   lck_neg ck_par  0    0    {nmos} m={count}",
+        f"xlck_p2   lck_neg ck_par  vddl vddl {pmos} m={count}",
+        f"xlck_n3   lck_pos lck_neg 0    0    {nmos} m={count}",
+        f"xlck_p3   lck_pos lck_neg vddl vddl {pmos} m={count}",
+        f"clck_neg  lck_neg 0 {count * LAUNCH_CLOCK_NEG:.4g}",
+        f"clck_pos  lck_pos 0 {count * LAUNCH_CLOCK_POS:.4g}",
+    ])
+
+
 def word_sources(bits, first_edge, vdd, ui=UI):
-    """PWL data of the 16 bench flip-flops, changing mid-way between ck_par edges."""
+    """PWL data of the 16 launch flip-flops, changing mid-way between ck_par edges."""
     words = len(bits) // WORD_BITS
     period = word_period(ui)
+    step = f"{LAUNCH_STEP:g}"
     lines = ["vddl vddl 0 {vdd}"]
     for lane_bit in range(WORD_BITS):
         column = [int(bits[word * WORD_BITS + lane_bit]) for word in range(words)]
         start = first_edge - period / 2
         points = pwl(column, period, start, 0.0, vdd, 50e-12)
         lines.append(f"vd{lane_bit} dsrc{lane_bit} 0 {pwl_text(points)}")
-        lines.append(f"rd{lane_bit} dsrc{lane_bit} dd{lane_bit} 1k")
-        lines.append(f"xff{lane_bit} d{lane_bit} dq{lane_bit} ck_par dd{lane_bit} vddl vddl 0 sg13g2_dfrbp_1")
+    sources = " ".join(f"dsrc{k}" for k in range(WORD_BITS))
+    data = " ".join(f"dd{k}" for k in range(WORD_BITS))
+    launched = " ".join(f"dq{k}" for k in range(WORD_BITS))
+    driven = " ".join(f"dl{k}" for k in range(WORD_BITS))
+    lines.append(f"aword_in  [{sources} ck_par] [{data} lck] launch_in")
+    lines += [f"aff{k} dd{k} lck NULL NULL dq{k} NULL launch_ff" for k in range(WORD_BITS)]
+    lines.append(f"aword_out [{launched}] [{driven}] launch_out")
+    lines += [f"rq{k} dl{k} d{k} {LAUNCH_OUTPUT:g}" for k in range(WORD_BITS)]
+    lines.append(launch_clock_load())
+    lines += [
+        f".model launch_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
+        f"rise_delay={step} fall_delay={step})",
+        f".model launch_ff d_dff(clk_delay={step} set_delay={step} reset_delay={step} "
+        f"rise_delay={LAUNCH_RISE_DELAY:.4g} fall_delay={LAUNCH_FALL_DELAY:.4g} ic=0)",
+        f".model launch_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
+        f"t_rise={LAUNCH_EDGE:.4g} t_fall={LAUNCH_EDGE:.4g})",
+    ]
     return "\n".join(lines)
 
 
