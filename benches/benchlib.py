@@ -241,17 +241,18 @@ def word_period(ui=UI):
     return WORD_BITS * ui
 
 
-# Launch flip-flops as XSPICE models, timed as sg13g2_dfrbp_1 driving a
-# latch_mux input at typical, and starting low as the kit cells do from the
-# operating point. The clock input stage of each flip-flop stays in transistors
-# (one instance of m=16) so that ck_par keeps its load.
-LAUNCH_RISE_DELAY = 241.8e-12     # to the output ramp's start
-LAUNCH_FALL_DELAY = 218.5e-12
+# The words reach the tree as sg13g2_dfrbp_1 launches them at typical into a
+# latch_mux input, from PWL sources timed on the ck_par edges that the bench
+# expects (check_launch_timing holds them to it). The flip-flops start low, as
+# the kit cells do from the lane's operating point. One m=16 copy of the cell's
+# clock input stage keeps the load on ck_par.
+LAUNCH_RISE       = 281.3e-12     # ck_par to q, half level to half level
+LAUNCH_FALL       = 258.0e-12
 LAUNCH_EDGE       = 37e-12        # 0 to 100 %
 LAUNCH_OUTPUT     = 1e3           # ohm
 LAUNCH_CLOCK_NEG  = 2.75e-15      # F, transmission gates on each internal clock
 LAUNCH_CLOCK_POS  = 2.75e-15
-LAUNCH_STEP       = 1e-12         # XSPICE default is 1 ns
+LAUNCH_SLIP       = 100e-12       # ck_par edge against the launch grid
 
 
 def launch_clock_load(count=WORD_BITS):
@@ -267,39 +268,36 @@ def launch_clock_load(count=WORD_BITS):
     ])
 
 
+def launch_points(column, first_edge, period, vdd):
+    """PWL points of one flip-flop output, word k launched on ck_par edge k."""
+    points = [(0.0, 0.0)]
+    level = 0
+    for word, bit in enumerate(column):
+        if bit != level:
+            centre = first_edge + word * period + (LAUNCH_RISE if bit else LAUNCH_FALL)
+            points.append((centre - LAUNCH_EDGE / 2, vdd * level))
+            points.append((centre + LAUNCH_EDGE / 2, vdd * bit))
+            level = bit
+    return points
+
+
 def word_sources(bits, first_edge, vdd, ui=UI):
-    """PWL data of the 16 launch flip-flops, changing mid-way between ck_par edges."""
+    """The 16 launch flip-flop outputs on ck_par edges from first_edge."""
     words = len(bits) // WORD_BITS
     period = word_period(ui)
-    step = f"{LAUNCH_STEP:g}"
     lines = ["vddl vddl 0 {vdd}"]
     for lane_bit in range(WORD_BITS):
         column = [int(bits[word * WORD_BITS + lane_bit]) for word in range(words)]
-        start = first_edge - period / 2
-        points = pwl(column, period, start, 0.0, vdd, 50e-12)
+        points = launch_points(column, first_edge, period, vdd)
         lines.append(f"vd{lane_bit} dsrc{lane_bit} 0 {pwl_text(points)}")
-    sources = " ".join(f"dsrc{k}" for k in range(WORD_BITS))
-    data = " ".join(f"dd{k}" for k in range(WORD_BITS))
-    launched = " ".join(f"dq{k}" for k in range(WORD_BITS))
-    driven = " ".join(f"dl{k}" for k in range(WORD_BITS))
-    lines.append(f"aword_in  [{sources} ck_par] [{data} lck] launch_in")
-    lines += [f"aff{k} dd{k} lck NULL NULL dq{k} NULL launch_ff" for k in range(WORD_BITS)]
-    lines.append(f"aword_out [{launched}] [{driven}] launch_out")
-    lines += [f"rq{k} dl{k} d{k} {LAUNCH_OUTPUT:g}" for k in range(WORD_BITS)]
+        lines.append(f"rd{lane_bit} dsrc{lane_bit} d{lane_bit} {LAUNCH_OUTPUT:g}")
     lines.append(launch_clock_load())
-    lines += [
-        f".model launch_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
-        f"rise_delay={step} fall_delay={step})",
-        f".model launch_ff d_dff(clk_delay={step} set_delay={step} reset_delay={step} "
-        f"rise_delay={LAUNCH_RISE_DELAY:.4g} fall_delay={LAUNCH_FALL_DELAY:.4g} ic=0)",
-        f".model launch_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
-        f"t_rise={LAUNCH_EDGE:.4g} t_fall={LAUNCH_EDGE:.4g})",
-    ]
     return "\n".join(lines)
 
 
 def check_launch_timing(par_file, first_edge, ui=UI):
-    """The flip-flops' data must not change within 1 ns of a ck_par rising edge."""
+    """The flip-flops' data must not change within 1 ns of a ck_par rising edge, and
+    every rising edge must lie within LAUNCH_SLIP of the launch grid."""
     import numpy as np
     data = np.loadtxt(par_file)
     t, v = data[:, 0], data[:, 1]
@@ -312,6 +310,9 @@ def check_launch_timing(par_file, first_edge, ui=UI):
     closest = min(abs(edge - change) for edge in rising for change in changes)
     if closest < 1e-9:
         raise BenchError(f"flip-flop data changes {closest * 1e12:.0f} ps from a ck_par edge")
+    slip = np.abs(rising - first_edge - period * np.round((rising - first_edge) / period)).max()
+    if slip > LAUNCH_SLIP:
+        raise BenchError(f"a ck_par edge is {slip * 1e12:.0f} ps off the launch grid")
     return rising
 
 
