@@ -248,6 +248,7 @@ def word_period(ui=UI):
 # clock input stage keeps the load on ck_par.
 LAUNCH_RISE       = 281.3e-12     # ck_par to q, half level to half level
 LAUNCH_FALL       = 258.0e-12
+LAUNCH_LAG        = 50e-12        # ck_par half level after the grid, lane at typical
 LAUNCH_EDGE       = 37e-12        # 0 to 100 %
 LAUNCH_OUTPUT     = 1e3           # ohm
 LAUNCH_CLOCK_NEG  = 2.75e-15      # F, transmission gates on each internal clock
@@ -274,7 +275,7 @@ def launch_points(column, first_edge, period, vdd):
     level = 0
     for word, bit in enumerate(column):
         if bit != level:
-            centre = first_edge + word * period + (LAUNCH_RISE if bit else LAUNCH_FALL)
+            centre = first_edge + LAUNCH_LAG + word * period + (LAUNCH_RISE if bit else LAUNCH_FALL)
             points.append((centre - LAUNCH_EDGE / 2, vdd * level))
             points.append((centre + LAUNCH_EDGE / 2, vdd * bit))
             level = bit
@@ -297,7 +298,8 @@ def word_sources(bits, first_edge, vdd, ui=UI):
 
 def check_launch_timing(par_file, first_edge, ui=UI):
     """The flip-flops' data must not change within 1 ns of a ck_par rising edge, and
-    every rising edge must lie within LAUNCH_SLIP of the launch grid."""
+    every rising edge must lie within LAUNCH_SLIP of the launch grid (first_edge
+    and LAUNCH_LAG)."""
     import numpy as np
     data = np.loadtxt(par_file)
     t, v = data[:, 0], data[:, 1]
@@ -310,7 +312,8 @@ def check_launch_timing(par_file, first_edge, ui=UI):
     closest = min(abs(edge - change) for edge in rising for change in changes)
     if closest < 1e-9:
         raise BenchError(f"flip-flop data changes {closest * 1e12:.0f} ps from a ck_par edge")
-    slip = np.abs(rising - first_edge - period * np.round((rising - first_edge) / period)).max()
+    offset = rising - first_edge - LAUNCH_LAG
+    slip = np.abs(offset - period * np.round(offset / period)).max()
     if slip > LAUNCH_SLIP:
         raise BenchError(f"a ck_par edge is {slip * 1e12:.0f} ps off the launch grid")
     return rising
