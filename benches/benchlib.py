@@ -241,65 +241,23 @@ def word_period(ui=UI):
     return WORD_BITS * ui
 
 
-# The words reach the tree as sg13g2_dfrbp_1 launches them at typical into a
-# latch_mux input, from PWL sources timed on the ck_par edges that the bench
-# expects (check_launch_timing holds them to it). The flip-flops start low, as
-# the kit cells do from the lane's operating point. One m=16 copy of the cell's
-# clock input stage keeps the load on ck_par.
-LAUNCH_RISE       = 281.3e-12     # ck_par to q, half level to half level
-LAUNCH_FALL       = 258.0e-12
-LAUNCH_LAG        = 50e-12        # ck_par half level after the grid, lane at typical
-LAUNCH_EDGE       = 37e-12        # 0 to 100 %
-LAUNCH_OUTPUT     = 1e3           # ohm
-LAUNCH_CLOCK_NEG  = 2.75e-15      # F, transmission gates on each internal clock
-LAUNCH_CLOCK_POS  = 2.75e-15
-LAUNCH_SLIP       = 100e-12       # ck_par edge against the launch grid
-
-
-def launch_clock_load(count=WORD_BITS):
-    nmos = "sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u"
-    pmos = "sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u"
-    return "\n".join([
-        f"xlck_n2   lck_neg ck_par  0    0    {nmos} m={count}",
-        f"xlck_p2   lck_neg ck_par  vddl vddl {pmos} m={count}",
-        f"xlck_n3   lck_pos lck_neg 0    0    {nmos} m={count}",
-        f"xlck_p3   lck_pos lck_neg vddl vddl {pmos} m={count}",
-        f"clck_neg  lck_neg 0 {count * LAUNCH_CLOCK_NEG:.4g}",
-        f"clck_pos  lck_pos 0 {count * LAUNCH_CLOCK_POS:.4g}",
-    ])
-
-
-def launch_points(column, first_edge, period, vdd):
-    """PWL points of one flip-flop output, word k launched on ck_par edge k."""
-    points = [(0.0, 0.0)]
-    level = 0
-    for word, bit in enumerate(column):
-        if bit != level:
-            centre = first_edge + LAUNCH_LAG + word * period + (LAUNCH_RISE if bit else LAUNCH_FALL)
-            points.append((centre - LAUNCH_EDGE / 2, vdd * level))
-            points.append((centre + LAUNCH_EDGE / 2, vdd * bit))
-            level = bit
-    return points
-
-
 def word_sources(bits, first_edge, vdd, ui=UI):
-    """The 16 launch flip-flop outputs on ck_par edges from first_edge."""
+    """PWL data of the 16 bench flip-flops, changing mid-way between ck_par edges."""
     words = len(bits) // WORD_BITS
     period = word_period(ui)
     lines = ["vddl vddl 0 {vdd}"]
     for lane_bit in range(WORD_BITS):
         column = [int(bits[word * WORD_BITS + lane_bit]) for word in range(words)]
-        points = launch_points(column, first_edge, period, vdd)
+        start = first_edge - period / 2
+        points = pwl(column, period, start, 0.0, vdd, 50e-12)
         lines.append(f"vd{lane_bit} dsrc{lane_bit} 0 {pwl_text(points)}")
-        lines.append(f"rd{lane_bit} dsrc{lane_bit} d{lane_bit} {LAUNCH_OUTPUT:g}")
-    lines.append(launch_clock_load())
+        lines.append(f"rd{lane_bit} dsrc{lane_bit} dd{lane_bit} 1k")
+        lines.append(f"xff{lane_bit} d{lane_bit} dq{lane_bit} ck_par dd{lane_bit} vddl vddl 0 sg13g2_dfrbp_1")
     return "\n".join(lines)
 
 
 def check_launch_timing(par_file, first_edge, ui=UI):
-    """The flip-flops' data must not change within 1 ns of a ck_par rising edge, and
-    every rising edge must lie within LAUNCH_SLIP of the launch grid (first_edge
-    and LAUNCH_LAG)."""
+    """The flip-flops' data must not change within 1 ns of a ck_par rising edge."""
     import numpy as np
     data = np.loadtxt(par_file)
     t, v = data[:, 0], data[:, 1]
@@ -312,10 +270,6 @@ def check_launch_timing(par_file, first_edge, ui=UI):
     closest = min(abs(edge - change) for edge in rising for change in changes)
     if closest < 1e-9:
         raise BenchError(f"flip-flop data changes {closest * 1e12:.0f} ps from a ck_par edge")
-    offset = rising - first_edge - LAUNCH_LAG
-    slip = np.abs(offset - period * np.round(offset / period)).max()
-    if slip > LAUNCH_SLIP:
-        raise BenchError(f"a ck_par edge is {slip * 1e12:.0f} ps off the launch grid")
     return rising
 
 

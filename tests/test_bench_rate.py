@@ -81,31 +81,17 @@ def test_bench_clock_period_and_high_time(ui, label, high, period):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("ui", [UI_25G, UI_3G])
-def test_words_launch_on_their_ck_par_edges(ui):
+def test_word_data_changes_mid_way_between_ck_par_edges(ui):
     first_edge = 1.2e-9
     words = 6
     bits = np.zeros(16 * words, dtype=int)
     bits[16::32] = 1
     text = benchlib.word_sources(bits, first_edge, 1.2, ui)
-    points = pwl_points(text, "vd0")
-    assert tuple(points[0]) == (0.0, 0.0)
-    centres, levels = transitions(points)
+    centres, levels = transitions(pwl_points(text, "vd0"))
     period = 16 * ui
-    delays = np.array([benchlib.LAUNCH_RISE, benchlib.LAUNCH_FALL] * 3)[:5]
-    assert centres == pytest.approx(first_edge + benchlib.LAUNCH_LAG + period * np.arange(1, words) + delays, abs=0.05e-12)
+    assert centres == pytest.approx(first_edge - period / 2 + period * np.arange(1, words),
+                                    abs=0.05e-12)
     assert list(levels) == [1.2, 0.0, 1.2, 0.0, 1.2]
-    assert (points[2::2, 0] - points[1::2, 0]) == pytest.approx(benchlib.LAUNCH_EDGE, abs=0.05e-12)
-
-
-def test_launch_starts_low_and_holds_a_first_word_of_ones():
-    bits = np.zeros(16 * 3, dtype=int)
-    bits[:16] = 1
-    text = benchlib.word_sources(bits, 1.0e-9, 1.2)
-    for lane_bit in range(16):
-        centres, levels = transitions(pwl_points(text, f"vd{lane_bit}"))
-        assert centres == pytest.approx([1.0e-9 + benchlib.LAUNCH_LAG + benchlib.LAUNCH_RISE,
-                                         1.0e-9 + benchlib.LAUNCH_LAG + 6.4e-9 + benchlib.LAUNCH_FALL], abs=0.05e-12)
-        assert list(levels) == [1.2, 0.0]
 
 
 def ck_par_file(path, first_edge, period, edges):
@@ -124,16 +110,6 @@ def test_launch_check_passes_at_its_own_unit_interval(tmp_path):
     rising = benchlib.check_launch_timing(path, 1.3e-9, UI_3G)
     assert rising.size == 12
     assert rising[0] == pytest.approx(1.3e-9, abs=15e-12)
-
-
-@pytest.mark.parametrize("slip, passes", [(60e-12, True), (-60e-12, True), (140e-12, False), (-140e-12, False)])
-def test_launch_check_holds_ck_par_to_the_launch_grid(tmp_path, slip, passes):
-    path = ck_par_file(tmp_path / "ckpar.txt", 1.3e-9 + benchlib.LAUNCH_LAG + slip, 16 * UI_3G, 12)
-    if passes:
-        assert benchlib.check_launch_timing(path, 1.3e-9, UI_3G).size == 12
-    else:
-        with pytest.raises(benchlib.BenchError, match="off the launch grid"):
-            benchlib.check_launch_timing(path, 1.3e-9, UI_3G)
 
 
 def test_launch_check_fails_at_the_other_unit_interval(tmp_path):
