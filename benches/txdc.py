@@ -24,7 +24,7 @@ RELEASE      = 20e-9
 WAITS        = 2e-6 + 4e-6
 QUIET        = 16
 RUN_STEP     = "20p"
-WAIT_STEP    = "4n"
+WAIT_STEP    = "20n"
 SAVE_LEAD    = 20e-9
 SWING_CENTRE = 0.3
 VCM_CENTRE   = 0.6
@@ -54,7 +54,8 @@ def emphasis_bits(setting):
     return pad.emphasis_pattern(mixed=(), trail=4)
 
 
-def deck(env, channel_file, bits, start, controls, timing, saves, guide=None, keep_state=False):
+def deck(env, channel_file, bits, start, controls, timing, saves, guide=None, keep_state=False,
+         options="klu"):
     vdd = env["vdd"]
     data = benchlib.pwl(bits, UI, start, 0.0, vdd, 40e-12)
     preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
@@ -79,7 +80,7 @@ xtx serial e1 e0 l1 l0 pe1 pe0 pd txp txn vdd 0 tx
 {benchlib.channel_block(channel_file)}
 {benchlib.quiet_aggressors(vdd)}
 
-.options klu
+.options {options}
 {f".include {guide}" if guide else ""}
 .save {probes}
 .control
@@ -91,12 +92,13 @@ wrdata probes.txt {probes}
 """
 
 
-def run(env, name, bits, start, controls, timing, saves, guide=None, keep_state=False):
+def run(env, name, bits, start, controls, timing, saves, guide=None, keep_state=False,
+        options="klu"):
     folder = env["dir"] / name
     folder.mkdir(exist_ok=True)
     deck_file = folder / f"{name}.sp"
     deck_file.write_text(deck(env, env["dir"] / "ch24.spice", bits, start, controls, timing, saves,
-                              guide, keep_state))
+                              guide, keep_state, options))
     _, cpu = benchlib.run_ngspice(deck_file, folder)
     data = benchlib.read_columns(folder / "probes.txt", 2 * len(saves))
     return cpu, [data[:, index] for index in range(len(saves) + 1)]
@@ -154,7 +156,7 @@ def startup(env):
 
     # A coarse ceiling serves the static waits, and only the settled ends are read.
     # Saving starts a few steps early, since the first saved point may lag by a step.
-    stop = start + (len(bits) + QUIET) * UI
+    stop = start + len(bits) * UI
     timing = f"{WAIT_STEP} {stop:.6e} {start - SAVE_LEAD:.6e} {WAIT_STEP}"
     cpu, (t, txp, txn) = run(env, "startup", bits, start, controls, timing, ["v(txp)", "v(txn)"],
                              keep_state=True)
@@ -168,14 +170,16 @@ def emphasis(env, setting, guide):
 
     The zeros that open the pattern are the operating point's own steady state, so
     they serve as the settled zero level. The start-up run's last state, at pe_cur 3
-    with the data low, guides the operating point, which saves the gmin stepping.
+    with the data low, guides the operating point. At the other settings Newton fails
+    from that guide, and source stepping is used in place of gmin stepping because it
+    reaches the same operating point in about a third of the iterations.
     """
     controls = benchlib.static_levels([("pd", 0), ("pe1", setting >> 1), ("pe0", setting & 1)])
     bits = emphasis_bits(setting)
     saves = ["v(txp)", "v(txn)"] + [f"v(xtx.xdrv.{node})" for node, _ in TAILS]
     timing = f"{RUN_STEP} {len(bits) * UI:.6e}"
     cpu, (t, txp, txn, *tails) = run(env, f"boost{setting}", bits, 0.0, controls, timing, saves,
-                                     guide=guide)
+                                     guide=guide, options="klu gminsteps=0")
     diff, common = txp - txn, (txp + txn) / 2
     base = pad.pad_base(t, diff, bits, 0.0)
     settled = pad.settled_levels(t, diff, common, bits, base, held_first=True)
