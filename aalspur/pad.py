@@ -16,13 +16,14 @@ GRID          = 2e-12
 RUN_BITS      = 96
 GUARD_BITS    = 2
 SETTLE_SPAN   = 8
+SPAN_MIN      = 2
 SETTLE_LIMIT  = 0.01
 LATENCY_MAX   = 5e-9
 EDGE_LOW      = 0.2
 EDGE_HIGH     = 0.8
 GATE_LEAD     = 0.5
 WINDOW_LAG    = 0.25
-LEAD_BITS     = 12
+LEAD_BITS     = 6
 TRAIL_BITS    = 6
 MIXED         = (0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1)
 
@@ -279,13 +280,18 @@ def settled_levels(t, diff, common, bits, base, held_first=False, ui=UI, run_bit
     """Settled level, spread and common mode at the end of every settled run.
 
     With held_first the first run counts as settled whatever its length, for a pattern
-    that starts from an operating point or after long waits at its first bit.
+    that starts from an operating point or after long waits at its first bit. The spread
+    never reaches back past a run's first bit, so a short held run is checked over the
+    bits it holds, and one of fewer than SPAN_MIN + 1 readable bits fails.
     """
     found = []
     for run in settled_runs(bits, held_first, run_bits):
-        value = run[2]
+        start, _, value = run
         end = base + level_bit(run, run_bits) * ui
-        differential, change = settled_level(t, diff, end, ui)
+        span = min(SETTLE_SPAN, level_bit(run, run_bits) - start - 1)
+        if span < SPAN_MIN:
+            raise PadError(f"the run starting at bit {start} holds too few bits to show that it settled")
+        differential, change = settled_level(t, diff, end, ui, span)
         if (differential > 0) != bool(value):
             raise PadError(f"the run of {value}s ending at {end * 1e9:.3f} ns has the wrong sign")
         found.append(Settled(value, level_bit(run, run_bits), differential, change,

@@ -129,6 +129,35 @@ def test_last_bit_before_an_edge_is_left_out():
                                              pad.LEAD_BITS + pad.RUN_BITS]
 
 
+def test_short_held_run_is_checked_over_its_own_bits():
+    bits = pad.emphasis_pattern(lead=6)
+    t, v = nrz(bits)
+    base = pad.pad_base(t, v, bits, LAUNCH)
+
+    # A kick ahead of bit 0 that no read may reach, and a known drift over bits 0 to 3
+    drift = 3e-4
+    kicked = v + np.where(t < base, 0.05, 0.0)
+    kicked += drift * np.clip((t - base) / UI, 0.0, 4.0)
+    _, settled, _ = pattern_figures(t, kicked, bits)
+    held = settled[0]
+    last = -LEVEL + 3.5 * drift
+    assert held.end == 4
+    assert held.level == pytest.approx(last, abs=1e-6)
+    assert held.spread == pytest.approx(3 * drift / abs(last), rel=1e-3)
+
+
+@pytest.mark.parametrize("lead, fails", [(4, True), (5, False)])
+def test_held_run_of_too_few_bits_fails(lead, fails):
+    bits = pad.emphasis_pattern(lead=lead)
+    t, v = nrz(bits)
+    if fails:
+        with pytest.raises(pad.PadError, match="too few bits"):
+            pattern_figures(t, v, bits)
+    else:
+        assert [item.end for item in pattern_figures(t, v, bits)[1]] == [lead - pad.GUARD_BITS,
+                                                                        lead + pad.RUN_BITS]
+
+
 def test_unsettled_run_fails_loudly():
     t, v = nrz(PATTERN, settle=(0.1, 60 * UI))
     with pytest.raises(pad.UnsettledError, match="moves"):
