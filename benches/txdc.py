@@ -25,13 +25,16 @@ WAITS        = 2e-6 + 4e-6
 QUIET        = 16
 RUN_STEP     = "20p"
 WAIT_STEP    = "20n"
-SAVE_LEAD    = 20e-9
+DATA_STEP    = "4n"
+WAIT_SAVED   = 200e-9
+SETTLED_PADS = 0.1e-3
 SWING_CENTRE = 0.3
 VCM_CENTRE   = 0.6
 TAILS        = [("tail_mp", "top"), ("tail_ep0", "top"), ("tail_ep1", "top"),
                 ("tail_mn", "bottom"), ("tail_en0", "bottom"), ("tail_en1", "bottom")]
 FINAL_STATE  = "final.ic"
 NODESETS     = "nodesets.spice"
+WAIT_GUIDE   = "waited.spice"
 GUIDED       = ("xtx.", "txp", "txn", "rxp", "rxn")
 UNGUIDED     = re.compile(r"xtx\.xdrv\.(pe[01]_b|bias_e|xdecap[01]_|tail_e|x?hold|steer_m|xdecap_mid)")
 
@@ -54,8 +57,7 @@ def emphasis_bits(setting):
     return pad.emphasis_pattern(mixed=(), trail=4)
 
 
-def deck(env, channel_file, bits, start, controls, timing, saves, guide=None, keep_state=False,
-         options="klu"):
+def deck(env, channel_file, bits, start, controls, timing, saves, guide=None, keep_state=False):
     vdd = env["vdd"]
     data = benchlib.pwl(bits, UI, start, 0.0, vdd, 40e-12)
     preset = presets.read_package(env["root"] / PACKAGE)[LENGTH]
@@ -80,7 +82,7 @@ xtx serial e1 e0 l1 l0 pe1 pe0 pd txp txn vdd 0 tx
 {benchlib.channel_block(channel_file)}
 {benchlib.quiet_aggressors(vdd)}
 
-.options {options}
+.options klu
 {f".include {guide}" if guide else ""}
 .save {probes}
 .control
@@ -92,13 +94,12 @@ wrdata probes.txt {probes}
 """
 
 
-def run(env, name, bits, start, controls, timing, saves, guide=None, keep_state=False,
-        options="klu"):
+def run(env, name, bits, start, controls, timing, saves, guide=None, keep_state=False):
     folder = env["dir"] / name
     folder.mkdir(exist_ok=True)
     deck_file = folder / f"{name}.sp"
     deck_file.write_text(deck(env, env["dir"] / "ch24.spice", bits, start, controls, timing, saves,
-                              guide, keep_state, options))
+                              guide, keep_state))
     _, cpu = benchlib.run_ngspice(deck_file, folder)
     data = benchlib.read_columns(folder / "probes.txt", 2 * len(saves))
     return cpu, [data[:, index] for index in range(len(saves) + 1)]
@@ -138,11 +139,14 @@ def write_nodesets(state_file, target):
 # Runs
 # ------------------------------------------------------------------------------
 
-def startup(env):
-    """Power-down released in the run, pads discharged, runs measured after the waits."""
+def waits(env):
+    """Power-down released, pads discharged, then the sequencer's waits with the data low.
+
+    The run ends on the settled state at pe_cur 3, which it writes for the start-up
+    pattern. Only the pads of the last WAIT_SAVED are kept, for the settling check.
+    """
     vdd = env["vdd"]
-    start = RELEASE + WAITS
-    bits = startup_pattern()
+    stop = RELEASE + WAITS
     # The powered-down nodes float, and a small circuit change could stop the run on a
     # time step too small while the bias starts at ss, -40 C. A 1e12 ohm shunt on every
     # node cures it and moves the settled levels by less than 0.01 mV.
@@ -153,16 +157,33 @@ def startup(env):
         ".ic v(txp)=0 v(txn)=0 v(rxp)=0 v(rxn)=0",
         ".options rshunt=1e12",
     ])
+    timing = f"{WAIT_STEP} {stop:.6e} {stop - WAIT_SAVED:.6e} {WAIT_STEP}"
+    cpu, (_, txp, txn) = run(env, "waits", np.zeros(1, dtype=np.uint8), 0.0, controls, timing,
+                             ["v(txp)", "v(txn)"], keep_state=True)
+    return cpu, (txp[-1], txn[-1])
 
-    # A coarse ceiling serves the static waits, and only the settled ends are read.
-    # Saving starts a few steps early, since the first saved point may lag by a step.
-    stop = start + len(bits) * UI
-    timing = f"{WAIT_STEP} {stop:.6e} {start - SAVE_LEAD:.6e} {WAIT_STEP}"
-    cpu, (t, txp, txn) = run(env, "startup", bits, start, controls, timing, ["v(txp)", "v(txn)"],
-                             keep_state=True)
+
+def startup(env):
+    """Settled runs of ones and zeros from the state that the waits after power-down reached.
+
+    The pattern starts from an operating point guided by the last state of the waits, so
+    the static waits need none of the pattern's step ceiling. The pads of that operating
+    point must match the end of the waits within SETTLED_PADS, or the waits had not settled.
+    """
+    waited_cpu, (waited_p, waited_n) = waits(env)
+    guide = write_nodesets(env["dir"] / "waits" / FINAL_STATE, env["dir"] / WAIT_GUIDE)
+    controls = benchlib.static_levels([("pd", 0), ("pe1", 1), ("pe0", 1)])
+    bits = startup_pattern()
+    timing = f"{DATA_STEP} {len(bits) * UI:.6e} 0 {DATA_STEP}"
+    cpu, (t, txp, txn) = run(env, "startup", bits, 0.0, controls, timing, ["v(txp)", "v(txn)"],
+                             guide=guide, keep_state=True)
+    moved = max(abs(txp[0] - waited_p), abs(txn[0] - waited_n))
+    if moved > SETTLED_PADS:
+        raise benchlib.BenchError(f"the pads moved {1e3 * moved:.3f} mV between the end of the waits "
+                                  f"and the operating point, so the waits had not settled")
     diff, common = txp - txn, (txp + txn) / 2
-    base = pad.pad_base(t, diff, bits, start)
-    return cpu, pad.settled_levels(t, diff, common, bits, base, held_first=True)
+    base = pad.pad_base(t, diff, bits, 0.0)
+    return waited_cpu + cpu, pad.settled_levels(t, diff, common, bits, base, held_first=True)
 
 
 def emphasis(env, setting, guide):
@@ -170,16 +191,14 @@ def emphasis(env, setting, guide):
 
     The zeros that open the pattern are the operating point's own steady state, so
     they serve as the settled zero level. The start-up run's last state, at pe_cur 3
-    with the data low, guides the operating point. At the other settings Newton fails
-    from that guide, and source stepping is used in place of gmin stepping because it
-    reaches the same operating point in about a third of the iterations.
+    with the data low, guides the operating point, which saves the gmin stepping.
     """
     controls = benchlib.static_levels([("pd", 0), ("pe1", setting >> 1), ("pe0", setting & 1)])
     bits = emphasis_bits(setting)
     saves = ["v(txp)", "v(txn)"] + [f"v(xtx.xdrv.{node})" for node, _ in TAILS]
     timing = f"{RUN_STEP} {len(bits) * UI:.6e}"
     cpu, (t, txp, txn, *tails) = run(env, f"boost{setting}", bits, 0.0, controls, timing, saves,
-                                     guide=guide, options="klu gminsteps=0")
+                                     guide=guide)
     diff, common = txp - txn, (txp + txn) / 2
     base = pad.pad_base(t, diff, bits, 0.0)
     settled = pad.settled_levels(t, diff, common, bits, base, held_first=True)
