@@ -7,9 +7,24 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+
 
 class FlowReportError(ValueError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Flow settings
+# ------------------------------------------------------------------------------
+
+def thread_count(value):
+    """Threads for the flow from the text of FLOW_CORES, 1 when unset."""
+    if value is None:
+        return 1
+    if not re.fullmatch(r"[0-9]+", value) or int(value) < 1:
+        raise FlowReportError(f"FLOW_CORES={value!r} is not a whole number of at least 1")
+    return int(value)
 
 
 # ------------------------------------------------------------------------------
@@ -96,3 +111,53 @@ def design_area(text):
         raise FlowReportError("no design area line")
     area, utilisation = found[-1]
     return float(area), float(utilisation)
+
+
+# ------------------------------------------------------------------------------
+# Clock transitions from a simulated waveform
+# ------------------------------------------------------------------------------
+
+def transitions(t, v, vdd, rising, low=0.2, high=0.8):
+    """Times in s from low to high (rising) or high to low (falling) of vdd, per full edge."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise FlowReportError("time and voltage must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise FlowReportError("waveform is not finite or its time does not increase")
+    if not (vdd > 0 and 0 < low < high < 1):
+        raise FlowReportError(f"thresholds {low} and {high} of {vdd} V are not ordered")
+
+    # Each edge runs from its last crossing of the start level to its first
+    # crossing of the end level, so a glitch that turns back is not an edge.
+    start, end = (low, high) if rising else (high, low)
+    found = []
+    for begin, finish in _spans(t, v, start * vdd, end * vdd, rising):
+        found.append(finish - begin)
+    if not found:
+        raise FlowReportError(f"no full {'rising' if rising else 'falling'} edge in the waveform")
+    return np.array(found)
+
+
+def _spans(t, v, start, end, rising):
+    sign = 1.0 if rising else -1.0
+    level = sign * v
+    start, end = sign * start, sign * end
+    spans = []
+    begin = None
+    for index in range(1, t.size):
+        before, after = level[index - 1], level[index]
+        if before < start <= after or (after < start <= before):
+            if after >= start:
+                begin = _cross(t, level, index, start)
+            else:
+                begin = None
+        if begin is not None and before < end <= after:
+            spans.append((begin, _cross(t, level, index, end)))
+            begin = None
+    return spans
+
+
+def _cross(t, level, index, value):
+    fraction = (value - level[index - 1]) / (level[index] - level[index - 1])
+    return t[index - 1] + fraction * (t[index] - t[index - 1])

@@ -33,13 +33,15 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise flowreport.FlowReportError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    threads = flowreport.thread_count(os.environ.get("FLOW_CORES"))
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     results = work / "results" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
 
     # Synthesis to the routed and filled database
-    run([str(ROOT / "flow" / "run.sh"), str(work)], work / "flow.log")
+    run([str(ROOT / "flow" / "run.sh"), str(work)], work / "flow.log",
+        dict(os.environ, FLOW_CORES=str(threads)))
 
     # Each corner timed with its own Liberty alone
     figures = {}
@@ -55,6 +57,7 @@ def main():
             figures[f"hold_slack_{corner}_ns"] = flowreport.worst_slack(text, "min")
 
     area, utilisation = flowreport.design_area((logs / "6_report.log").read_text())
+    print(f"flow_threads = {threads}")
     print(f"block_width_um = {width:.2f}")
     print(f"block_height_um = {height:.2f}")
     print(f"cell_area_um2 = {area:.0f}")
@@ -70,6 +73,7 @@ def sta(flow_home, results, corner, liberty, work):
                FLOW_ODB=str(results / "6_final.odb"),
                FLOW_SPEF=str(results / "6_final.spef"),
                FLOW_SDC=str(ROOT / "flow" / "constraint.sdc"),
+               FLOW_CORNER=corner,
                FLOW_LIBERTY=str(Path(flow_home) / "platforms" / PLATFORM / "lib" / liberty))
     for key in ("FLOW_ODB", "FLOW_SPEF", "FLOW_LIBERTY"):
         if not Path(env[key]).is_file():

@@ -13,7 +13,15 @@ if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
   exit 1
 fi
 
-# The flow's own make lvs fails as installed, so the run stops at finish.
+threads=${FLOW_CORES-1}
+if ! [[ $threads =~ ^[0-9]+$ ]] || (( 10#$threads < 1 )); then
+  echo "run.sh: FLOW_CORES=$threads is not a whole number of at least 1" >&2
+  exit 1
+fi
+
+# NUM_CORES gives every OpenROAD step, the detailed router among them, its
+# thread count. The flow's own make lvs fails as installed, so the run stops
+# at finish.
 cd "$work"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-  NUM_CORES="${FLOW_CORES:-1}" finish
+  NUM_CORES="$((10#$threads))" finish

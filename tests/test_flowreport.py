@@ -4,10 +4,12 @@
 
 import json
 
+import numpy as np
 import pytest
 
-from aalspur.flowreport import (FlowReportError, antenna_violations, design_area,
-                                die_size, route_violations, total_power, worst_slack)
+from aalspur.flowreport import (FlowReportError, antenna_violations, design_area, die_size,
+                                route_violations, thread_count, total_power, transitions,
+                                worst_slack)
 
 SLACK = """\
 read_sdc flow/constraint.sdc
@@ -155,3 +157,80 @@ def test_die_size_is_width_and_height():
 def test_missing_or_empty_die_fails(text):
     with pytest.raises(FlowReportError):
         die_size(text)
+
+
+# ------------------------------------------------------------------------------
+# Threads
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, threads", [(None, 1), ("1", 1), ("2", 2), ("16", 16)])
+def test_thread_count(value, threads):
+    assert thread_count(value) == threads
+
+
+@pytest.mark.parametrize("value", ["", "0", "-2", "1.5", "2.0", "two", " 2", "2 ", "0x2", "+2"])
+def test_thread_count_not_a_whole_number_fails(value):
+    with pytest.raises(FlowReportError):
+        thread_count(value)
+
+
+# ------------------------------------------------------------------------------
+# Clock transitions
+# ------------------------------------------------------------------------------
+
+def clock(rise, fall, vdd=1.2, period=10.0, cycles=3, step=0.001):
+    """Trapezoid clock of linear 0 to vdd ramps, starting low."""
+    t = np.arange(0.0, cycles * period, step)
+    phase = t % period
+    high = period / 2
+    v = np.where(phase < rise, phase / rise,
+        np.where(phase < high, 1.0,
+        np.where(phase < high + fall, 1.0 - (phase - high) / fall, 0.0)))
+    return t, v * vdd
+
+
+def test_linear_edges_give_sixty_percent_of_the_ramp():
+    t, v = clock(rise=1.0, fall=0.5)
+    assert transitions(t, v, 1.2, rising=True) == pytest.approx([0.6] * 3, abs=2e-3)
+    assert transitions(t, v, 1.2, rising=False) == pytest.approx([0.3] * 3, abs=2e-3)
+
+
+def test_ten_to_ninety_is_longer():
+    t, v = clock(rise=1.0, fall=1.0)
+    assert transitions(t, v, 1.2, rising=True, low=0.1, high=0.9) == pytest.approx([0.8] * 3, abs=2e-3)
+
+
+def test_edges_that_miss_the_upper_threshold_fail():
+    t, v = clock(rise=1.0, fall=1.0, vdd=1.2)
+    with pytest.raises(FlowReportError):
+        transitions(t, v, 2.4, rising=True)
+
+
+def test_edge_cut_by_the_window_is_left_out():
+    t, v = clock(rise=1.0, fall=1.0)
+    start = np.searchsorted(t, 0.5)
+    assert transitions(t[start:], v[start:], 1.2, rising=True).size == 2
+
+
+def test_glitch_that_turns_back_is_not_an_edge():
+    t = np.linspace(0.0, 10.0, 10001)
+    v = np.interp(t, [0, 1, 2, 3, 5, 6, 10], [0, 0.6, 0.6, 0.0, 0.0, 1.2, 1.2])
+    assert transitions(t, v, 1.2, rising=True) == pytest.approx([0.6], abs=2e-3)
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.array([0.0]), np.array([0.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.2])),
+    (np.array([0.0, 1.0, 1.0]), np.array([0.0, 0.6, 1.2])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.2])),
+    (np.array([0.0, 1.0, 2.0]), np.array([1.2, 1.2, 1.2])),
+])
+def test_garbled_or_flat_waveform_fails(t, v):
+    with pytest.raises(FlowReportError):
+        transitions(t, v, 1.2, rising=True)
+
+
+def test_swapped_thresholds_fail():
+    t, v = clock(rise=1.0, fall=1.0)
+    with pytest.raises(FlowReportError):
+        transitions(t, v, 1.2, rising=True, low=0.8, high=0.2)
