@@ -24,6 +24,38 @@ set_input_delay -clock ck_par -min $divider_min [get_ports ck_word]
 set_input_delay -clock ck_par -max $divider_max [get_ports ck_word]
 
 # ------------------------------------------------------------------------------
+# Clock port transitions
+# ------------------------------------------------------------------------------
+
+# 20 to 80 % edges in ns of the dividers with the lane's loads and the routed
+# ports' own (flow/clock_transition.py), at the project's transistor corners
+array set clock_edge {
+  slow,ck_par     {0.278 0.272}
+  slow,ck_word    {0.266 0.253}
+  typical,ck_par  {0.199 0.190}
+  typical,ck_word {0.188 0.173}
+  fast,ck_par     {0.142 0.143}
+  fast,ck_word    {0.131 0.128}
+}
+
+# Sign-off timing loads one Liberty corner and names it in FLOW_CORNER. The flow
+# repairs both corners in one session, so there max paths take the slower slow
+# edge and min paths the faster fast edge. Four different values on one port
+# vanish from OpenSTA's write_sdc, through which the flow hands the SDC on.
+if {[info exists ::env(FLOW_CORNER)]} {
+  foreach port {ck_par ck_word} {
+    lassign $clock_edge($::env(FLOW_CORNER),$port) rise fall
+    set_input_transition -rise $rise [get_ports $port]
+    set_input_transition -fall $fall [get_ports $port]
+  }
+} else {
+  foreach port {ck_par ck_word} {
+    set_input_transition -max [tcl::mathfunc::max {*}$clock_edge(slow,$port)] [get_ports $port]
+    set_input_transition -min [tcl::mathfunc::min {*}$clock_edge(fast,$port)] [get_ports $port]
+  }
+}
+
+# ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
