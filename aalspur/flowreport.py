@@ -75,6 +75,29 @@ def route_violations(metrics_file):
     return count
 
 
+def handed_transitions(text, port):
+    """Max and min input transition in ns of one port, from an SDC that write_sdc wrote."""
+    found = {}
+    pattern = rf"^set_input_transition\s+(.*?)\s*\[get_ports \{{?{re.escape(port)}\}}?\]\s*$"
+    for options in re.findall(pattern, text, re.MULTILINE):
+        words = options.split()
+        kinds = [word[1:] for word in words if word in ("-max", "-min")]
+        values = [word for word in words if not word.startswith("-")]
+        if len(kinds) != 1 or len(values) != 1 or len(words) != 2:
+            raise FlowReportError(f"{port}: input transition {options!r} is not one -max or -min value")
+        if kinds[0] in found:
+            raise FlowReportError(f"{port}: {kinds[0]} input transition given twice")
+        try:
+            found[kinds[0]] = float(values[0])
+        except ValueError:
+            raise FlowReportError(f"{port}: input transition {values[0]!r} is not a number") from None
+    if set(found) != {"max", "min"}:
+        raise FlowReportError(f"{port}: {sorted(found) or 'no'} input transitions, max and min expected")
+    if not (math.isfinite(found["max"]) and 0 < found["min"] <= found["max"]):
+        raise FlowReportError(f"{port}: input transitions {found} are not ordered and positive")
+    return found["max"], found["min"]
+
+
 def total_power(text):
     """Total power in W of one report_power."""
     internal, switching, leakage, total = _numbers(

@@ -14,6 +14,7 @@ from aalspur import flowreport
 
 PLATFORM = "ihp-sg13g2"
 DESIGN   = "aalspur_logic"
+CLOCKS   = ("ck_par", "ck_word")
 LIBERTY  = {
     "slow":    "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast":    "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -43,6 +44,12 @@ def main():
     run([str(ROOT / "flow" / "run.sh"), str(work)], work / "flow.log",
         dict(os.environ, FLOW_CORES=str(threads)))
 
+    # Clock transitions as the flow's repair steps read them
+    handed = results / "6_final.sdc"
+    if not handed.is_file():
+        raise flowreport.FlowReportError(f"{handed} is missing")
+    edges = {port: flowreport.handed_transitions(handed.read_text(), port) for port in CLOCKS}
+
     # Each corner timed with its own Liberty alone
     figures = {}
     antennas = []
@@ -66,6 +73,9 @@ def main():
     print(f"antenna_violations = {max(antennas)}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    for port, (longest, shortest) in edges.items():
+        print(f"{port}_transition_max_ns = {longest:.3f}")
+        print(f"{port}_transition_min_ns = {shortest:.3f}")
 
 
 def sta(flow_home, results, corner, liberty, work):

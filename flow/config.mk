@@ -17,7 +17,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # Slow and fast Liberty, both repaired
 export CORNERS           = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.15
 
 # Floorplan
 export CORE_UTILIZATION = 40

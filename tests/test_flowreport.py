@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from aalspur.flowreport import (FlowReportError, antenna_violations, design_area, die_size,
-                                route_violations, thread_count, total_power, transitions,
-                                worst_slack)
+                                handed_transitions, route_violations, thread_count, total_power,
+                                transitions, worst_slack)
 
 SLACK = """\
 read_sdc flow/constraint.sdc
@@ -234,3 +234,37 @@ def test_swapped_thresholds_fail():
     t, v = clock(rise=1.0, fall=1.0)
     with pytest.raises(FlowReportError):
         transitions(t, v, 1.2, rising=True, low=0.8, high=0.2)
+
+
+# ------------------------------------------------------------------------------
+# Clock transitions handed on by the flow
+# ------------------------------------------------------------------------------
+
+HANDED = """\
+create_clock -name ck_par -period 6.4000 [get_ports {ck_par}]
+set_input_transition -min 0.1420 [get_ports {ck_par}]
+set_input_transition -max 0.2780 [get_ports {ck_par}]
+set_input_transition -min 0.1280 [get_ports {ck_word}]
+set_input_transition -max 0.2660 [get_ports {ck_word}]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin {X} -input_transition_rise 0.0000 [get_ports {reg_write}]
+"""
+
+
+def test_handed_transitions_per_port():
+    assert handed_transitions(HANDED, "ck_par") == (pytest.approx(0.278), pytest.approx(0.142))
+    assert handed_transitions(HANDED, "ck_word") == (pytest.approx(0.266), pytest.approx(0.128))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    HANDED.replace("set_input_transition -min 0.1420 [get_ports {ck_par}]\n", ""),
+    HANDED.replace("-min 0.1420", "-max 0.1420"),
+    HANDED + "set_input_transition -max 0.3000 [get_ports {ck_par}]\n",
+    HANDED.replace("-max 0.2780", "-max abc"),
+    HANDED.replace("-max 0.2780", "-rise -max 0.2780"),
+    HANDED.replace("-max 0.2780", "-max 0.1000"),
+    HANDED.replace("-min 0.1420", "-min 0.0000"),
+])
+def test_missing_repeated_or_garbled_handed_transition_fails(text):
+    with pytest.raises(FlowReportError):
+        handed_transitions(text, "ck_par")
