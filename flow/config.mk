@@ -15,7 +15,9 @@ export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*_pkg.sv)) \
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Slow and fast Liberty, both repaired
+# Slow and fast Liberty, both repaired. The repair sees global-route
+# parasitics, and the extracted ones took 16 ps of the hold margin back at the
+# fast corner.
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.15
 
