@@ -16,10 +16,10 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Slow and fast Liberty, both repaired. The repair sees global-route
-# parasitics, and the extracted ones took 16 ps of the hold margin back at the
-# fast corner.
+# parasitics, and the extracted ones took 16 ps of a 0.15 ns hold margin back
+# at the fast corner, so the margin is set 20 ps above the 0.15 ns aimed at.
 export CORNERS           = slow fast
-export HOLD_SLACK_MARGIN = 0.15
+export HOLD_SLACK_MARGIN = 0.17
 
 # Floorplan
 export CORE_UTILIZATION = 40
