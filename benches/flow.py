@@ -14,6 +14,7 @@ from aalspur import flowreport
 
 PLATFORM = "ihp-sg13g2"
 DESIGN   = "aalspur_logic"
+CLOCKS   = ("ck_par", "ck_word")
 LIBERTY  = {
     "slow":    "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast":    "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -33,13 +34,21 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise flowreport.FlowReportError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    threads = flowreport.thread_count(os.environ.get("FLOW_CORES"))
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     results = work / "results" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
 
     # Synthesis to the routed and filled database
-    run([str(ROOT / "flow" / "run.sh"), str(work)], work / "flow.log")
+    run([str(ROOT / "flow" / "run.sh"), str(work)], work / "flow.log",
+        dict(os.environ, FLOW_CORES=str(threads)))
+
+    # Clock transitions as the flow's repair steps read them
+    handed = results / "6_final.sdc"
+    if not handed.is_file():
+        raise flowreport.FlowReportError(f"{handed} is missing")
+    edges = {port: flowreport.handed_transitions(handed.read_text(), port) for port in CLOCKS}
 
     # Each corner timed with its own Liberty alone
     figures = {}
@@ -55,6 +64,7 @@ def main():
             figures[f"hold_slack_{corner}_ns"] = flowreport.worst_slack(text, "min")
 
     area, utilisation = flowreport.design_area((logs / "6_report.log").read_text())
+    print(f"flow_threads = {threads}")
     print(f"block_width_um = {width:.2f}")
     print(f"block_height_um = {height:.2f}")
     print(f"cell_area_um2 = {area:.0f}")
@@ -63,6 +73,9 @@ def main():
     print(f"antenna_violations = {max(antennas)}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    for port, (longest, shortest) in edges.items():
+        print(f"{port}_transition_max_ns = {longest:.3f}")
+        print(f"{port}_transition_min_ns = {shortest:.3f}")
 
 
 def sta(flow_home, results, corner, liberty, work):
@@ -70,6 +83,7 @@ def sta(flow_home, results, corner, liberty, work):
                FLOW_ODB=str(results / "6_final.odb"),
                FLOW_SPEF=str(results / "6_final.spef"),
                FLOW_SDC=str(ROOT / "flow" / "constraint.sdc"),
+               FLOW_CORNER=corner,
                FLOW_LIBERTY=str(Path(flow_home) / "platforms" / PLATFORM / "lib" / liberty))
     for key in ("FLOW_ODB", "FLOW_SPEF", "FLOW_LIBERTY"):
         if not Path(env[key]).is_file():
