@@ -94,6 +94,21 @@ def hold_own_core(pool=None):
         _own_core.append(pool.take(block=True))
 
 
+def hold_cores(count, pool=None):
+    """Holds count cores of the pool to the process's end, its own among them, waiting for each.
+
+    For a tool whose thread count is fixed when it starts, such as the flow.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"core count {count!r} is not a whole number of at least 1")
+    pool = core_pool() if pool is None else pool
+    if pool is None:
+        return
+    hold_own_core(pool)
+    while len(_own_core) < count:
+        _own_core.append(pool.take(block=True))
+
+
 # ------------------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aalspur import flowreport
+from aalspur import flowreport, jobs
 
 PLATFORM = "ihp-sg13g2"
 DESIGN   = "aalspur_logic"
@@ -35,6 +35,7 @@ def main():
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise flowreport.FlowReportError("FLOW_HOME does not hold OpenROAD-flow-scripts")
     threads = flowreport.thread_count(os.environ.get("FLOW_CORES"))
+    jobs.hold_cores(threads)
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     results = work / "results" / PLATFORM / DESIGN / "base"
@@ -95,6 +96,7 @@ def sta(flow_home, results, corner, liberty, work):
 if __name__ == "__main__":
     try:
         main()
+        print(f"bench_cpu_s = {jobs.process_cpu():.1f}")
     except (flowreport.FlowReportError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -908,7 +908,8 @@ Operating points of the txdc runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Each of the five ``txdc`` runs spent about 10 s of CPU in its operating point, where direct
 Newton iteration failed and dynamic gmin stepping took about 1900 iterations. The start-up
-run now writes its last state (pe_cur 3, data low, after the waits), and each pe_cur run takes
+run now writes its last state (pe_cur 3, data low, after the waits, from the start-up pattern
+deck since the waits have a deck of their own), and each pe_cur run takes
 the transmitter and pad voltages from it as nodesets. The nodes that the emphasis enables set
 are left out, because a wrong guess there brought the gmin stepping back at pe_cur 0 and 1,
 and so are the channel's 4600 nodes, whose nodesets alone cost ngspice 10 s. The operating
@@ -921,7 +922,7 @@ on a machine shared with other runs, which moves the CPU figures by up to about 
 
 After the pre-driver's loads were raised, the start-up run at ss, -40 C stopped on a time
 step too small 34 ns after the power-down release, as it had with the 24u trim device. The
-start-up run now carries rshunt = 1e12 ohm, which cured it and moved the settled levels by
+start-up run (now its waits deck) carries rshunt = 1e12 ohm, which cured it and moved the settled levels by
 less than 0.01 mV at ss, 125 C, where the run had passed without it. The CPU of that run did
 not change (43 s against 46 s side by side).
 
@@ -1978,7 +1979,7 @@ The first txdc read the swing at bit 31 of a 32-bit run, where the pad was still
 several percent above its settled level. Every level is now read at bit 96 of a run,
 and the bench stops when the level moves by 1 % or more over the run's last 8 UI. The
 txdc figures in these notes are schematic runs of 228 bits after the waits and 114 or
-130 bits a pe_cur setting. At the slow corner with the 2.65 mA main current the settled swing is 254.6 mVppd at
+130 bits a pe_cur setting (108 or 124 bits since the cut of txdc run time, chapter 14). At the slow corner with the 2.65 mA main current the settled swing is 254.6 mVppd at
 -40 C and 252.9 mVppd at 125 C, with 0.28 % of movement, below the 260 mVppd limit.
 With the main tails at 3 mA and the split P and N gate drives the same runs give
 289.5 and 287.6 mVppd.
@@ -2022,8 +2023,10 @@ Step ceilings of the txdc runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The emphasis runs keep a 20 ps ceiling. At 100 ps boost3 read up to 0.27 dB lower at
 typical, and 200 ps with trtol = 1 moved the edge by 3 ps and cost more at pe_cur 3.
-The waits now run at a 4 ns ceiling, which moved the settled levels by less than
-0.02 mV against 1 ns and cut the start-up run from 112 s to 46 s of CPU. One txdc run
+The waits ran at a 4 ns ceiling, which moved the settled levels by less than
+0.02 mV against 1 ns and cut the start-up run from 112 s to 46 s of CPU. They now run in
+a deck of their own at a 20 ns ceiling, and the start-up pattern keeps 4 ns (see txdc run
+time, chapter 14). One txdc run
 then took 230 to 290 s of CPU, and 130 to 220 s once the pe_cur runs started from the
 start-up run's state (see Operating points of the txdc runs, under the output stage).
 
@@ -3446,8 +3449,8 @@ which the ``power`` bench shares. Over the ``power`` bench's window the supply e
 the reltol trial moved from 7.8777 to 7.8782 pJ a bit. The serial crossings of the lane
 moved from 6.15 to 6.89 ps rms against the serialiser run's table, which the deck still
 solves at reltol 1e-3. The 16 flip-flops that launch the data are a third of the
-transistors, but a cheaper launch changes the first stage's data timing, and it was not
-tried.
+transistors, but a cheaper launch changes the first stage's data timing (see Lighter
+launch of the lane's words, where three were tried and none kept).
 
 The next table gives the lane bench before and after the change (schematic, 225 bits
 simulated, 162 judged). The runs after it were ``AALSPUR_WORKERS=1 signoff sim

@@ -249,3 +249,22 @@ def test_process_cpu_counts_waited_children():
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
     after = jobs.process_cpu()
     assert after - before > 0.05
+
+
+def test_hold_cores_takes_own_and_further_cores(tmp_path, monkeypatch):
+    pool = make_pool(tmp_path, 4)
+    monkeypatch.setattr(jobs, "_own_core", [])
+    jobs.hold_cores(3, pool)
+    assert len(jobs._own_core) == 3
+    spare = pool.take(block=False)
+    assert spare is not None
+    assert pool.take(block=False) is None
+    pool.give(spare)
+    for handle in jobs._own_core:
+        pool.give(handle)
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, True, "2"])
+def test_hold_cores_refuses_a_bad_count(count, tmp_path):
+    with pytest.raises(ValueError, match="core count"):
+        jobs.hold_cores(count, make_pool(tmp_path, 1))
