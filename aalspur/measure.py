@@ -28,6 +28,28 @@ class MeasureError(ValueError):
 # Waveform file
 # ------------------------------------------------------------------------------
 
+def echoed_figures(text, names):
+    """Figures that a deck echoes as NAME = NUMBER, each name of names exactly once."""
+    found = {}
+    for line in str(text).splitlines():
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=" or fields[0] not in names:
+            continue
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{fields[0]} echoed as {fields[2]!r}, not a number") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{fields[0]} echoed as {fields[2]!r}")
+        if fields[0] in found:
+            raise MeasureError(f"{fields[0]} echoed twice")
+        found[fields[0]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError("deck echoed no " + ", ".join(missing))
+    return {name: found[name] for name in names}
+
+
 def read_wave(path):
     """Read an ngspice wrdata file of one vector as time and voltage arrays."""
     try:

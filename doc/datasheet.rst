@@ -603,8 +603,9 @@ drawn area.
 The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
 ihp-sg13g2) from synthesis to the routed and filled database by one script, ``flow/run.sh``
 (``make flow`` on every core). Synthesis reads the SystemVerilog through the slang front end.
-The flow repairs both the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty with 0.1 ns
-of hold margin, builds the clock tree in clusters of eight or fewer under the Liberty's fanout
+The flow repairs both the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty with 0.17 ns
+of hold margin (the extracted parasitics take back about 16 ps of what the repair sees after
+global routing), builds the clock tree in clusters of eight or fewer under the Liberty's fanout
 limit, routes on tracks of the cells' own grid (0.48 um by 0.42 um on Metal1 to Metal5) and fills
 without decap cells. Its own LVS step is not run.
 
@@ -631,14 +632,22 @@ rising edge of ``ck_par``.
      - 0.4 to 4.0 ns after ``ck_word``, from a ``sg13g2_buf_2``
    * - ``reg_read_data``
      - 4.0 ns setup and 0 ns hold after ``ck_word``
+   * - Clock port transitions
+     - 20 to 80 % edges of the divider chain with its loads: ``ck_par`` 0.278 / 0.272 ns and
+       ``ck_word`` 0.266 / 0.253 ns (rise / fall) at slow, ``ck_par`` 0.142 / 0.143 ns and
+       ``ck_word`` 0.131 / 0.128 ns at fast, from ``flow/clock_transition.py``
    * - Static codes, ``swap``, ``cmp_clk``
      - false paths
    * - ``cmp_out``, ``rst_n``
      - false paths, each into its synchroniser
 
-The ``flow`` bench runs the script on one core, then times the routed database with the
-project's constraints and the extracted parasitics, one Liberty corner at a time, and checks its
-antennas. Its results are given in the table below (``flow`` in the CI run on commit 10bd200,
+The ``flow`` bench runs the script on ``FLOW_CORES`` threads (one where unset), which give
+the same routed database as one thread, then times the routed database with the project's
+constraints and the extracted parasitics, one Liberty corner at a time, and checks its
+antennas. Every Liberty corner is timed with the same parasitics, one SPEF that OpenRCX
+extracts from the routed database with the platform's rule file. The ihp-sg13g2 platform has
+no RC corners (its rule file holds one extraction model and its layer settings one set of
+values), so the slow and fast figures hold no interconnect spread. Its results are given in the table below (``flow`` in the CI run on commit 10bd200,
 whose figures a ``signoff sim signoff/aalspur.toml flow`` run on cf42e5b printed the same).
 
 .. list-table::

@@ -697,7 +697,12 @@ change that covers it.
        ``early_step_max`` and ``early_step_min``, the model bench runs at the slow corner only,
        and the fault aims at its own reading there (G5). Every bench process and every deck or
        flow thread it starts holds one core of a shared pool, so signoff runs a bench a core and
-       a bench left alone takes the free cores. CUT_RESULTS_E11
+       a bench left alone takes the free cores. The aggressor lines a1p and a2n left every deck,
+       txdc's waits run in a deck of their own at a 20 ns ceiling, duty's pattern runs hold
+       the tree before the last stage by sources, and dcc's searches share one deck a round at
+       four periods a code. A lighter launch of the lane's words was tried three ways and not
+       kept, because each moved a serial timing figure by more than 1 % (design notes,
+       Benches).
      - The clean-clone CI run, with the CPU of every bench recorded in the README
        (CI_RESULTS_E11).
    * - E12
@@ -706,7 +711,10 @@ change that covers it.
        slack of 0.100 ns equalled the repair margin.
      - Minor
      - The eye titles come from the bench netlist's mark of the extracted output stage
-       (``aalspur.netlist.views_label``). FLOW_RESULTS_E12
+       (``aalspur.netlist.views_label``). The flow's clock ports get the divider's 20 to
+       80 % edges at each corner, the hold repair margin is 0.17 ns, and the datasheet
+       states that every Liberty corner is timed with the platform's one nominal
+       extraction, because the platform has no RC corners.
      - ``lane`` and ``lane3g`` eyes drawn again from the CI run. Bench ``flow`` (FLOW_CI_E12).
    * - G1
      - The dly bench's gate windows lie on W = F + b/I with a fixed part F of 0.335, 0.502 and

@@ -7,8 +7,8 @@ block by block. A section that ends with *not fixed* is still open and is listed
 ``signoff/pending`` where it moves a row.
 Figures come from schematic ngspice runs (no extraction) of the block bench named beside
 them, or of the ``txdc`` and ``lane`` benches, at the corner given, except where a section
-names the extracted output stage, as chapter 15 and later sections of chapters 7, 10, 11
-and 12 do.
+names the extracted output stage, as chapter 15 and later sections of chapters 7, 10, 11,
+12 and 14 do.
 
 1. Channel generator
 ====================
@@ -3479,6 +3479,305 @@ and the deck at reltol 2e-3 took 635.0 s (2.822 a bit), 14.5 % less, in line wit
 iteration count. At slow the change moved the eye height by 0.7 %, the eye width by 0.5 %
 and the model agreement from 12.37 to 11.59 %. The lane transient still costs about 2.8
 to 3.6 CPU seconds a bit, well above one.
+
+Early steps on a bench of their own
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Rows ``early_step_max`` and ``early_step_min`` read the ``delays`` bench, which runs only
+the link model's delay deck (the early and late lines and the window gates at every code,
+``linkruns.window_delays``) in about 25 s of CPU a corner. The ``model`` bench now runs only
+at the slow corner, where its margin rows stand, and prints its own reading of the same deck.
+Project row ``early_step_model`` holds that reading at the slow corner, and the planted
+fault ``bias_early_leg`` aims at it, so the fault costs one model run where it cost three.
+Both benches run the same deck text, and at the slow corner (commit e8311a4, output stage
+extracted) both read 23.03 and 20.73 ps. With the fault's patch the ``delays`` bench read
+47.56 and 38.82 ps at the slow corner. The ``model`` bench at slow took 446 s of CPU with
+three decks side by side.
+
+The ``delays`` bench also fits each line's delay over its four codes as a fixed part plus a
+term over the code's leg current (``aalspur.lines``). The leg currents are those that the
+netlist's leg and diode multipliers give from the bias block's 20 uA, so the fit takes no
+current from the run. The next table gives the fit at two corners (commit e8311a4, output
+stage extracted). The window's fixed part is the late line's less the early line's.
+
+=========  ===========  ============  ===========  ============  ============
+Corner     Early fixed  Early term    Late fixed   Late term     Window fixed
+           (UI)         (UI uA)       (UI)         (UI uA)       (UI)
+=========  ===========  ============  ===========  ============  ============
+Typical    0.927        3.68          1.592        8.91          0.665
+Slow       1.305        3.90          2.252        9.01          0.947
+=========  ===========  ============  ===========  ============  ============
+
+The residual of the early line's fit is 0.17 to 0.25 ps rms and that of the late line's 0.9
+to 1.1 ps rms. The ratio a and the ideal-driver bound at typical and fast, which the model
+bench alone printed, now come from ``make model-corners``. It ran on commit ebf2f47 (model
+bench, block runs with the output stage extracted, no lane bits) with the figures below.
+The lane bench prints a and the early steps at every corner from its own block runs.
+
+=========  =======  ==============  ==================  =============  ==============
+Corner     a        Margin (mV)     Ideal, a = 1 (mV)   Ideal (mV)     Gap (mV)
+=========  =======  ==============  ==================  =============  ==============
+Typical    1.0496   -39.24          -1.81               +3.15          42.39
+Fast       0.9780   -57.17          +2.07               -0.39          56.79
+=========  =======  ==============  ==================  =============  ==============
+
+Shared pool of cores
+~~~~~~~~~~~~~~~~~~~~
+With one deck a bench and a bench a core, the early-leg fault's three model runs took 24
+minutes of wall time with five of eight cores idle in the review's CI run, and the flow
+ran on one core as the last item.
+In sign-off every bench process now takes one lock file of a pool of one file a core
+(``build/cores``, ``aalspur.jobs.CorePool``) before it starts, and every further deck that it
+runs side by side, and every further thread of the flow, takes another. A process that is
+killed gives its locks back. signoff runs as many benches as there are cores, each holds
+its own core, and a bench whose neighbours have finished runs its block decks on the cores
+that they left. The deck benches that signoff runs itself (``predrv``) are outside the pool.
+
+Decks without the uncoupled aggressor lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The outer line of each aggressor pair (a1p and a2n) couples to no other line, so the
+channel ladder now holds the victim pair and the two lines next to it. The line model and
+its Touchstone file keep all six lines, and the six-line and four-line ladders give the
+same SDD21 and far-end crosstalk within 1e-4 dB at 1.25 and 2.5 GHz. Each aggressor is
+driven on its coupled line alone, with that line's half of the 300 mVppd launch, its own
+PRBS15, 60 ps edges and 50 ohm at both ends. The lane bench at typical (commit 4dd9bff, 225
+bits simulated, 162 compared, output stage extracted) gave the same figures and the same
+time points as before, and the far end moved by at most 0.004 mV. The txdc, model,
+cmfb_loop and duty benches also gave unchanged figures.
+
+The next table gives the CPU time of the runs before and after the change. Other
+simulations shared the machine, so the lane's figures carry about 10 % of noise.
+
+=======================================  ==========  ==========
+Run                                      Before (s)  After (s)
+=======================================  ==========  ==========
+lane, typical, lane transient            530.3       495.7
+lane, typical, response runs             260.9       207.3
+txdc, typical, -40 C                     193.4       145.9
+model, slow                              357.2       300.7
+duty, typical, pattern runs              139.8       150.1
+=======================================  ==========  ==========
+
+Lighter launch of the lane's words
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The 16 kit flip-flops that launch the words stay. Three launches that keep the flip-flops'
+clock input stage (one m=16 copy, which loads ck_par within 0.15 ps of the 16 cells) were
+tried in the lane bench at typical (output stage extracted, 225 bits simulated), and each
+moved a lane figure by more than 1 %, as the next table shows. XSPICE flip-flops added 60 %
+more time points, so the run took no less CPU. PWL sources timed on the expected ck_par grid
+cut the cost of a time point by about a third, but they do not follow ck_par's own edges,
+and the serial timing figures moved by 1.5 to 3.3 %.
+
+================================  =========  ==========  =========  =========  ===========
+Launch                            Eye (mV)   Width (UI)  Lane mean  Lane max   Time points
+                                                         (ps)       (ps)
+================================  =========  ==========  =========  =========  ===========
+Kit flip-flops                    63.32      0.588       6.73       9.28       6,298
+XSPICE d_dff and bridges          65.62      0.608       7.74       9.05       10,058
+PWL on the nominal grid           63.16      0.588       6.78       9.59       6,509
+PWL with ck_par's 50 ps lag       63.57      0.588       6.83       9.42       6,537
+================================  =========  ==========  =========  =========  ===========
+
+txdc run time
+~~~~~~~~~~~~~
+The ``txdc`` bench was profiled at typical, -40 C at commit 847dc9a (output stage
+extracted, every other block schematic), with each deck rerun under ngspice's run
+statistics. Matrix loading took about three quarters of the analysis time. The start-up
+deck spent 1537 of its 2342 time points in the 6 us of waits, held there by the 4 ns
+ceiling, although the pad common mode stays within 1 uV from 3 us on. The operating
+points at pe_cur 0, 1 and 2 took 1746 to 2009 iterations of gmin stepping, and every
+pe_cur deck ran at its 20 ps ceiling from start to end.
+
+Two cuts were kept. The waits now run in a deck of their own at a 20 ns ceiling, and the
+start-up pattern starts from the operating point that their last state guides, at the
+4 ns ceiling as before. The bench fails when the pads of that operating point lie more
+than 0.1 mV from the end of the waits (24 uV at typical and 15 uV at slow, -40 C). The
+held zeros ahead of each emphasis run were cut from 12 bits to 6, and the spread of a
+held run is taken over the bits it holds. At typical and slow, -40 C and over mismatch
+samples 1 to 8 every printed figure stayed within 0.21 % of the unchanged bench (commit
+061fcc1). Time points fell by 13.5 % and transient iterations by 11.8 %, but the gmin
+stepping at pe_cur 0 to 2 now takes 2144 to 2909 iterations for the same operating
+points, so the bench's work fell by much less than its time points.
+
+The next table gives the trials that were not kept, at typical, -40 C unless stated.
+
+===================================  =====================================================
+Trial                                Outcome
+===================================  =====================================================
+Start-up in one deck at 20 ns        Steps of up to 5.6 ns where the pattern is read,
+                                     swing_settle_pct of mismatch sample 5 moved 1.3 %
+Source stepping at pe_cur 0 to 2     531 to 789 iterations, but another operating point
+                                     in sample 4 (overshoot0 7.99 to 7.76 %) and failures
+                                     on the bias core's PNP in samples 8 and 9
+Guides by stop and resume            Operating points in 22 to 27 iterations, but a paused
+                                     run prints "simulation interrupted", which the
+                                     bench's runner takes as a failure
+Nodesets from the pe_cur 0 point     pe_cur 1 and 2 still fell back to gmin stepping
+itl1 = 1000                          Gmin stepping still, 2465 to 2646 iterations
+Device bypass                        No change, the OSDI models are not bypassed
+40 ps ceiling at pe_cur              boost3 -0.46 dB, edge -3.2 ps
+Dummy sine and cosine capacitors     400 ps ceiling in the middle of the ones run and the
+holding the step near 20 ps          step held near 16.5 ps elsewhere, 113.3 s against
+                                     170 s, but edge -3.1 %, overshoot0 -5.0 % and
+                                     boost_step_min +1.3 %
+XSPICE triangle as a step limiter    Each temporary breakpoint cuts the order and restarts
+                                     the step, 2 to 3.3 times the time points
+Source stepping in the start-up      199 against 459 iterations, 1.4 s, not worth the risk
+                                     at ss, -40 C
+===================================  =====================================================
+
+The pe_cur figures depend on the step itself. With a 10 ps ceiling the pe_cur 3 deck
+read boost3 5.300 dB against 5.263 dB and overshoot3 8.13 % against 8.49 %, so any
+cut that changes the step where the transitions are read moves those figures by more
+than 1 %. The 20 ps ceiling stays, with boost3 0.037 dB (0.7 %) below the 10 ps run's
+figure, and the 20 ps transients are now most of the bench's work.
+
+Duty and corrector bench cost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ``duty`` bench at typical and the ``dcc`` bench at typical and 125 C were profiled on
+commit 847dc9a (schematic with the output stage extracted, no mismatch samples), from the
+file times of their run folders and from their decks run again with ngspice's run
+statistics. Each ``duty`` pattern deck held 1176 transistors and 11334 equations, 6930 of
+them from the channel, and ran 12.4 ns (31 bits) at a 10 ps ceiling. All 1434 of its time
+points sat at the ceiling with 3.8 Newton iterations a point, and device loading took 71 s
+of its 83 s of transient. The ``dcc`` ripple deck held about 290 transistors and ran
+121.7 ns at the same ceiling in 14002 points. The width difference of a pattern run at
+typical moved by 0.09 to 0.29 ps for each nanosecond that its window was started earlier
+than 4 ns, so the window and the length of the runs were left as they are.
+
+The next table gives where the CPU went.
+
+=======================  =======  ===========================================================
+Part                     CPU (s)  Content
+=======================  =======  ===========================================================
+duty, comparator         15.1     Two runs of 1.01 us at a 100 ps ceiling
+duty, code table         19.0     Seven codes in two decks
+duty, pattern 0x5555     86.5     Rerun alone, parse 4 s, operating point 10 s, transient 83 s
+duty, pattern 0xaaaa     91.5     The same deck with the other word
+dcc, code table at 50 %  83       32 codes of 4.9 ns, each from its own operating point
+dcc, searches            58       17 codes in ten decks at six input duties
+dcc, ripple run          107      Clock path and divider chain for ten decisions
+=======================  =======  ===========================================================
+
+The pattern runs now hold the tree. On a static word the stages before the last one and
+the dividers after the first only hold levels, so sources on s2_0 and s2_1 take their
+place and 538 transistors remain. The first divider, the last stage and the filters still
+load ck and ckb. ngspice draws mismatch in the order in which it expands the deck, and the
+kit's MOS subcircuits hold 24 agauss calls a transistor (four in each of six branches),
+all of which draw. Each held transistor is therefore replaced by a resistor that makes the
+same 24 calls, and every kept transistor draws what it draws in the whole lane. In a
+scratch deck with the typical mismatch models the 1076 printed draws of the kept
+transistors all equalled those of the whole lane, where four calls a transistor left 809
+of them different. Each run prints the same draws from a deck of the whole lane that stops
+before any analysis, and fails when one differs (``lane_draws_compared``). A held pattern
+deck takes about 40 s of CPU at typical against about 90 s.
+
+The ``dcc`` searches start from the two codes around the zero of the shifted guide at each
+input duty and grow by one code towards the zero while an end of the window reads the
+wrong sign. Each round runs the codes of every open duty in one deck, and the bench clock
+is altered between duties. At typical and 125 C they measure 13 codes in two decks. The
+code table and the searches run four periods a code in place of five, and the ripple run
+has a ceiling of 12.5 ps. The ``duty`` bench's code table, which the link model's training
+shares, keeps five periods, and its deck is unchanged.
+
+The following table compares the benches before (commit 847dc9a) and after (commits
+1ce4881 and 34f652a), each run as ``signoff sim signoff/aalspur.toml BENCH --corner
+CORNER -j 1 --samples 0`` with ``--at temp=125`` for ``dcc`` at typical and slow and
+``--at temp=-40`` at fast, two single-threaded runs side by side on a shared machine. The
+CPU is the user and system time of the whole ``signoff sim``.
+
+=====  ==========================  =======  =======  =============
+Bench  Figure                      Before   After    Change
+=====  ==========================  =======  =======  =============
+duty   width_diff_ps, typical      1.823    1.824    +0.001 ps
+duty   width_diff_ps, slow         4.078    4.077    -0.001 ps
+duty   width_diff_55_ps, slow      2.047    2.058    +0.011 ps
+duty   width_diff_ps, fast         7.413    7.412    -0.001 ps
+duty   CPU (s), typical            226.6    131.9    -42 %
+duty   CPU (s), slow               180.6    147.7    -18 %
+duty   CPU (s), fast               205.5    148.8    -28 %
+dcc    dcc_residual_ps, slow       6.698    6.693    -0.005 ps
+dcc    ripple (ps), typical        0.2902   0.2915   +0.45 %
+dcc    ripple (ps), slow           0.0203   0.0195   -0.0008 ps
+dcc    ripple (ps), fast           0.2442   0.2423   -0.78 %
+dcc    CPU (s), typical            245.3    174.3    -29 %
+dcc    CPU (s), slow               213.6    154.1    -28 %
+dcc    CPU (s), fast               205.4    154.7    -25 %
+=====  ==========================  =======  =======  =============
+
+Every other printed figure of both benches moved by 0.005 ps or less. The ripple figures
+are given to four places from the runs' waveforms. At typical the ripple rose by 0.0013,
+0.0026 and 0.0068 ps at 12.5, 15 and 20 ps, and a fit in the square of the step puts the
+10 ps run about 0.002 ps from a converged one, so the move at slow lies within what the run
+resolves. The slow
+``duty`` run after the change shared the machine with more load, since its unchanged
+comparator and code table took 18 % more CPU than before, and its pattern runs took 83.5 s
+against 131.2 s. The eight ``duty`` mismatch samples at typical read 2.837 to 15.171 ps
+with four above 12 ps (12.145, 13.819, 14.992 and 15.171 ps), edge parts of -10.504 to
++12.813 ps and clock parts of -6.693 to +6.248 ps, as in the attempt record Duty filters
+held where they train, and took 126 s of CPU a run. The four ``dcc_balance`` samples read
+the same steps as before (1.665 to 1.791 ps) in 61 s against 75 s.
+
+The next table gives the trials that were not kept.
+
+===============================  ==========================================================
+Trial                            Outcome
+===============================  ==========================================================
+reltol 2e-3, whole pattern deck  1.6 % fewer iterations
+reltol 2e-3, ripple run          3 % fewer iterations, the same ripple
+Code table at 12.5 ps            17 % less CPU, ck high times moved by up to 0.36 ps and
+                                 sums by 0.23 ps
+Ripple run at 15, 20 and 40 ps   Ripple moved by +0.9, +2.3 and +7.2 %
+One transient for the table      Codes changed by PWL every five periods, 46 s against
+                                 about 62 s, ck moved by up to 0.11 ps after the carry to
+                                 code 16
+noopiter on the code table       The same high times with 40 % fewer operating-point
+                                 iterations, about 2 % of a run
+===============================  ==========================================================
+
+The channel is now the largest part of a held pattern deck. Without the two aggressor
+lines that couple to nothing (a1p and a2n) a held deck at typical took 26.4 s against
+35.8 s and gave the same pad waveform to 0.0 mV, and those lines have since left every deck
+(see Decks without the uncoupled aggressor lines). The ripple run is held by its ten
+decisions and the code table by every neighbouring code at 50 %, and together they are now
+about 85 % of a ``dcc`` run.
+
+Flow threads, clock edges and hold margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The flow bench runs the flow on ``FLOW_CORES`` threads (one when unset), and in sign-off
+each thread holds a core of the shared pool. The bench was run at one and two threads
+(commit 7ad43b8, standard cells with extracted parasitics, no bits simulated). Both runs
+wrote the same routed database, checked by the flow's checksum at every step and by byte
+comparison of the final DEF, netlist, database and SDC, and on two threads the flow's
+steps took 374 s against 646 s on one.
+
+The clock ports now get the divider's 20 to 80 % edges, the thresholds of the kit's
+Liberty. ``flow/clock_transition.py`` simulates the divider chain (schematic) with the
+lane's latch-mux loads and wire capacitors and the routed ports' own loads (28.0 fF on
+ck_par and 91.8 fF on ck_word) at the slow, typical and fast transistor corners. OpenSTA's
+``write_sdc``, by which the flow hands the SDC from step to step, drops a port's
+``set_input_transition`` without a warning where four different rise, fall, minimum and
+maximum values are set. The SDC therefore gives each clock port one maximum and one minimum
+value, and the bench fails unless the SDC that the flow hands on still holds both.
+
+A hold repair margin of 0.15 ns was tried and not kept. It left 0.134 ns at the fast
+corner after extraction, because the repair sees global-route parasitics. At 0.17 ns the
+fast hold slack is 0.165 ns. The Magic-derived minimum, nominal and maximum rule files in
+the kit were tried for extraction and not kept. They put 0.46 fF/um of sidewall coupling on
+Metal2 at minimum spacing, where the platform's rules put 0.118 fF/um and a parallel-plate
+estimate from the kit's process data gives 0.085 fF/um, and with them setup at slow fails
+by 0.47 to 1.39 ns. The next table gives the runs (bench ``flow``).
+
+================================  =======  ==========  =========  =====
+Change                            Commit   Setup slow  Hold fast  Cells
+                                           (ns)        (ns)
+================================  =======  ==========  =========  =====
+None, 2 threads                   94130e4  1.2037      0.1004     2,789
+Clock edges                       9719106  1.3170      0.0999     2,820
+Hold margin 0.15 ns (not kept)    f110b24  1.3876      0.1344     2,964
+Hold margin 0.17 ns, 1 and 2      7ad43b8  1.2150      0.1650     3,012
+threads
+================================  =======  ==========  =========  =====
+
 
 
 15. Output stage layout

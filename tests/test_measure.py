@@ -364,3 +364,24 @@ def test_eye_png_written(tmp_path):
     path = tmp_path / "eye.png"
     measure.eye_png(t, v, UI, 127 * UI, path, "first order")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# Echoed deck figures
+def test_echoed_figures_in_the_order_asked():
+    from aalspur.measure import echoed_figures
+    log = "Note: a line\npredrv_low_max_v = 0.118\ndelay_ps = 93.8026\nsupply = 1.2\n"
+    assert list(echoed_figures(log, ["delay_ps", "predrv_low_max_v"]).items()) == [
+        ("delay_ps", 93.8026), ("predrv_low_max_v", 0.118)]
+
+
+@pytest.mark.parametrize("log, message", [
+    ("delay_ps = 93.8\n", "predrv_low_max_v"),
+    ("delay_ps = 93.8\npredrv_low_max_v = 0.1\ndelay_ps = 94\n", "twice"),
+    ("delay_ps = fast\npredrv_low_max_v = 0.1\n", "not a number"),
+    ("delay_ps = nan\npredrv_low_max_v = 0.1\n", "nan"),
+    ("predrv bench: 3 measures failed, no figures printed\n", "echoed no"),
+])
+def test_echoed_figures_refuse_a_missing_repeated_or_garbled_figure(log, message):
+    from aalspur.measure import MeasureError, echoed_figures
+    with pytest.raises(MeasureError, match=message):
+        echoed_figures(log, ["delay_ps", "predrv_low_max_v"])
