@@ -99,7 +99,7 @@ def main():
     t, v = measure.read_wave(folder / "far.txt")
     result = measure.analyse(t, v, UI, pattern, JUDGE_FROM)
     measure.eye_png(t, v, UI, JUDGE_FROM, folder / "eye.png",
-                    f"Far-end eye, {views}, {env['corner']}, {result['bits_checked']} bits")
+                    f"Far-end eye, {env['corner']}, {result['bits_checked']} bits\n{views}")
 
     # Model on the same bit and aggressor sequences
     (predicted, modelled), (on_slots, _), residual = model_eyes(

@@ -52,8 +52,8 @@ def main():
     t, v = measure.read_wave(folder / "far.txt")
     result = measure.analyse(t, v, UI, pattern, judge_from)
     measure.eye_png(t, v, UI, judge_from, folder / "eye.png",
-                    f"Far-end eye at 3 Gb/s, {netlist.views_label(env['netlist'].read_text())}, "
-                    f"{env['corner']}, {result['bits_checked']} bits")
+                    f"Far-end eye at 3 Gb/s, {env['corner']}, {result['bits_checked']} bits\n"
+                    f"{netlist.views_label(env['netlist'].read_text())}")
     t_serial, serial = measure.read_wave(folder / "serial.txt")
     sent = measure.analyse(t_serial, serial - level, UI, pattern, judge_from)
 

@@ -28,7 +28,10 @@ every serial edge at the time that a block run of the serialiser with the same w
 
 The lane is supplied from one 1.2 V rail (1.14 to 1.26 V) and specified from -40 to 125 C.
 The channels are the project's own RLGC models of a 24-inch and an 8-inch FR4 stripline, and no
-compliance with a standard is claimed.
+compliance with a standard is claimed. One aggressor pair runs on each side of the victim at
+-30 dB of far-end crosstalk at 1.25 GHz, each a bench driver with its own PRBS15, 60 ps edges
+and 50 ohm at both ends. Only the line of each pair next to the victim couples to it, so the
+benches simulate that line alone, with its half of the pair's 300 mVppd.
 
 2. Ports
 ========
@@ -281,7 +284,7 @@ so both of its margins (in bold) miss the specification's 5 mV and 0.1 UI.
 ==========
 
 The figures below come from one ``signoff run signoff/aalspur.toml`` on a clean clone of commit
-10bd200, as CI runs it. Transistor figures tagged *output stage extracted* simulate every block's
+ae758c0, as CI runs it, except where a row names ``make model-corners`` (run on ebf2f47). Transistor figures tagged *output stage extracted* simulate every block's
 schematic (transistor netlists on the kit with estimated wire loads) with the output stage's
 extracted netlist (its layout, parallel fingers merged, every extracted capacitor kept); those
 tagged *schematic* hold no output stage, and *extracted* is the output stage alone. Model
@@ -291,7 +294,7 @@ in ``signoff/pending``.
 
 The results at the three corners are given in the table below. The run is ``signoff run
 signoff/aalspur.toml`` (benches ``lane``, ``txdc``, ``rl``, ``power``, ``predrv``, ``cmfb_loop``,
-``dcc``, ``duty``, ``model``, ``logic``, ``flow`` and ``lane3g``), and for the output stage alone ``signoff run
+``dcc``, ``duty``, ``delays``, ``model``, ``logic``, ``flow`` and ``lane3g``), and for the output stage alone ``signoff run
 signoff/txdrv.toml`` of the same CI run.
 
 .. list-table::
@@ -363,43 +366,43 @@ signoff/txdrv.toml`` of the same CI run.
      - -0.17 to -0.14
      - -0.22 to -0.17
      - -0.19 to -0.18
-     - ``txdc``, output stage extracted, 114 bits a setting
+     - ``txdc``, output stage extracted, 108 bits a setting
    * - Boost at pe_cur 3, rising transition, two temperatures
      -
      - 4.85 to 5.31
      - 5.43 to 5.68
      - 3.48 to 3.64
-     - ``txdc``, output stage extracted, 130 bits
+     - ``txdc``, output stage extracted, 124 bits
    * - Boost at pe_cur 3, falling transition, two temperatures
      -
      - 4.74 to 5.26
      - 5.50 to 5.57
      - 3.37 to 3.43
-     - ``txdc``, output stage extracted, 130 bits
+     - ``txdc``, output stage extracted, 124 bits
    * - Boost at pe_cur 3, weaker transition, two temperatures
      - >= 5 dB
      - **4.74** to 5.26
      - 5.43 to 5.50
      - **3.37 to 3.43**
-     - ``txdc``, output stage extracted, 130 bits
+     - ``txdc``, output stage extracted, 124 bits
    * - Smallest boost step, rising and falling steps each
      - >= 0.5 dB
      - 1.44
      - 1.34
      - 0.87
-     - ``txdc``, output stage extracted, 114 to 130 bits a setting
+     - ``txdc``, output stage extracted, 108 to 124 bits a setting
    * - Smallest tail Vds over boosted bits, whole bit
      - >= 0.15 V
      - 0.196
      - 0.155
      - 0.235
-     - ``txdc``, output stage extracted, 130 bits at pe_cur 3
+     - ``txdc``, output stage extracted, 124 bits at pe_cur 3
    * - 20 to 80 % pad edge, no emphasis, two temperatures
      - <= 50 ps at slow
      -
-     - 37.3 to 39.1 ps
+     - 37.3 to 39.5 ps
      -
-     - ``txdc``, output stage extracted, 114 bits
+     - ``txdc``, output stage extracted, 108 bits
    * - Pre-driver low level
      - <= 0.15 V
      - 0.084
@@ -453,31 +456,31 @@ signoff/txdrv.toml`` of the same CI run.
      - 1.050
      - 1.012
      - 0.978
-     - ``model``, block runs, output stage extracted
+     - ``lane`` at every corner, block runs, output stage extracted
    * - Ideal driver at the corner's own main step, a = 1
      -
      - -1.81 mV, -0.038 UI
      - -5.27 mV, -0.150 UI
      - +2.07 mV, +0.030 UI
-     - ``model``, model
+     - ``model`` at slow, ``make model-corners`` at typical and fast, model
    * - Ideal driver at the corner's own main step and a
      -
      - +3.15 mV, +0.048 UI
      - -4.18 mV, -0.150 UI
      - -0.39 mV, -0.007 UI
-     - ``model``, model
+     - ``model`` at slow, ``make model-corners`` at typical and fast, model
    * - Design's loss against that ideal driver
      -
      - 42.4 mV
      - 34.4 mV
      - 56.8 mV
-     - ``model``, model
+     - ``model`` at slow, ``make model-corners`` at typical and fast, model
    * - Early-code delay steps, smallest to largest
      - 15 to 25 ps
      - 20.3 to 21.5 ps
      - 20.7 to 23.0 ps
      - 17.4 to 18.0 ps
-     - ``model``, block runs, output stage extracted
+     - ``delays``, output stage extracted (``model`` at slow reads 23.0 ps)
    * - CMFB phase margin with the 24-inch line
      - >= 45 deg
      - 49.5 to 69.9
@@ -493,9 +496,9 @@ signoff/txdrv.toml`` of the same CI run.
    * - DCC residual after the best code, 40 to 60 % input
      - <= 10 ps
      - 4.74 to 6.03
-     - 6.43 to 6.70
+     - 6.43 to 6.69
      - 4.74 to 6.58
-     - ``dcc``, schematic, 5 clock periods a code
+     - ``dcc``, schematic, 4 clock periods a code
    * - DCC step where 46 % balances
      - <= 2.5 ps
      - 1.64 to 1.71 (1.67 to 1.79 over 4 samples)
@@ -535,8 +538,8 @@ signoff/txdrv.toml`` of the same CI run.
    * - Routed logic, worst setup and hold slack, 5 % derate
      - >= 0 ns
      -
-     - 1.204, 0.348 ns
-     - 2.490, 0.100 ns
+     - 1.215, 0.539 ns
+     - 2.441, 0.165 ns
      - ``flow``, Liberty corners, extracted parasitics
    * - PRBS7 errors at 3 Gb/s, stretch, 24-inch channel
      - 0
@@ -647,8 +650,10 @@ constraints and the extracted parasitics, one Liberty corner at a time, and chec
 antennas. Every Liberty corner is timed with the same parasitics, one SPEF that OpenRCX
 extracts from the routed database with the platform's rule file. The ihp-sg13g2 platform has
 no RC corners (its rule file holds one extraction model and its layer settings one set of
-values), so the slow and fast figures hold no interconnect spread. Its results are given in the table below (``flow`` in the CI run on commit 10bd200,
-whose figures a ``signoff sim signoff/aalspur.toml flow`` run on cf42e5b printed the same).
+values), so the slow and fast figures hold no interconnect spread. The results are given in
+the table below (``flow`` in the CI run on commit ae758c0, on four threads, whose figures
+``signoff sim signoff/aalspur.toml flow`` runs on one and two threads at 7ad43b8 printed the
+same).
 
 .. list-table::
    :header-rows: 1
@@ -665,28 +670,29 @@ whose figures a ``signoff sim signoff/aalspur.toml flow`` run on cf42e5b printed
      - 0
    * - Worst setup slack, slow, 5 % derate
      - >= 0 ns
-     - 1.204 ns
+     - 1.215 ns
    * - Worst hold slack, slow, 5 % derate
      - >= 0 ns
-     - 0.348 ns
+     - 0.539 ns
    * - Worst setup slack, fast, 5 % derate
      - >= 0 ns
-     - 2.490 ns
+     - 2.441 ns
    * - Worst hold slack, fast, 5 % derate
      - >= 0 ns
-     - 0.100 ns
+     - 0.165 ns
    * - Block outline
      -
      - 344.4 um by 344.4 um (118,591 um2)
    * - Standard-cell area and utilisation
      -
-     - 43,696 um2, 46 % of the core
+     - 47,338 um2, 50 % of the core
    * - Cells
      -
-     - 2,789, of them 319 flip-flops and 103 clock buffers and inverters
+     - 3,012, of them 319 flip-flops, 103 clock buffers and inverters and 651 timing repair
+       buffers
    * - Power at typical, vectorless
      -
-     - 13.5 mW
+     - 13.7 mW
 
 The power figure is OpenSTA's vectorless estimate with the typical Liberty and its default input
 activity, so it is an estimate with no simulated activity behind it, and it is not part of the

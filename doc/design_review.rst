@@ -704,7 +704,10 @@ change that covers it.
        kept, because each moved a serial timing figure by more than 1 % (design notes,
        Benches).
      - The clean-clone CI run, with the CPU of every bench recorded in the README
-       (CI_RESULTS_E11).
+       (*CI run on ae758c0*: 31 minutes on 8 cores, 10,787 CPU s of bench runs, 10,311 s in
+       the rows and 476 s in the faults, every row figure equal to that of the run on 10bd200
+       within 1 % except the flow's, whose constraints changed (E12), and at most 8 ngspice
+       runs at once).
    * - E12
      - The eye titles hard-coded "schematic", the flow's timing read one nominal extraction for
        both Liberty corners with no input transition on ck_par and ck_word, and the fast hold
@@ -715,7 +718,10 @@ change that covers it.
        80 % edges at each corner, the hold repair margin is 0.17 ns, and the datasheet
        states that every Liberty corner is timed with the platform's one nominal
        extraction, because the platform has no RC corners.
-     - ``lane`` and ``lane3g`` eyes drawn again from the CI run. Bench ``flow`` (FLOW_CI_E12).
+     - ``lane`` and ``lane3g`` eyes drawn again from the CI run. Bench ``flow`` (*CI run on
+       ae758c0*: 0 route and 0 antenna violations, setup 1.215 and 2.441 ns, hold 0.539 and
+       0.165 ns at slow and fast, 3,012 cells, the same figures as runs on one and two
+       threads).
    * - G1
      - The dly bench's gate windows lie on W = F + b/I with a fixed part F of 0.335, 0.502 and
        0.777 UI at fast, typical and slow, which no current moves, so a lock reaches 0.85 UI at
@@ -728,7 +734,8 @@ change that covers it.
        ss, -40 C.
      - Bench ``delays`` prints each line's fixed part and current term (a least-squares fit of
        delay = fixed part + term / leg current over the four codes, ``aalspur.lines``) and the
-       window's fixed part at every corner (DELAYS_G1). *Later*: the rebuilt lines.
+       window's fixed part at every corner (*CI run*: 0.665, 0.947 and 0.481 UI at typical, slow
+       and fast). *Later*: the rebuilt lines.
    * - G2
      - From about 23,000 CPU s the named levers removed about 5,000, the delays bench adds 330,
        and a closed-loop lock settled at each of 39 to 51 bench points would add 5,900 to 10,200.
@@ -761,7 +768,9 @@ change that covers it.
      - The model bench prints its own reading of the early steps, project row
        ``early_step_model`` holds it at the slow corner, and the fault ``bias_early_leg`` aims at
        that row, costing one model run.
-     - Row ``early_step_model`` and fault ``bias_early_leg`` (FAULT_G5).
+     - Row ``early_step_model`` and fault ``bias_early_leg`` (*CI run on ae758c0*: the row
+       reads 23.03 ps at slow, the same as ``delays``, and the fault is caught on it in one
+       model run of 369 CPU s).
 
 2. Changes to the plan
 ======================

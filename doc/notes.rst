@@ -3496,8 +3496,8 @@ three decks side by side.
 The ``delays`` bench also fits each line's delay over its four codes as a fixed part plus a
 term over the code's leg current (``aalspur.lines``). The leg currents are those that the
 netlist's leg and diode multipliers give from the bias block's 20 uA, so the fit takes no
-current from the run. The next table gives the fit at two corners (commit e8311a4, output
-stage extracted). The window's fixed part is the late line's less the early line's.
+current from the run. The next table gives the fit at the three corners (typical and slow
+from runs at commit e8311a4, fast from the CI run on 8155593, output stage extracted). The window's fixed part is the late line's less the early line's.
 
 =========  ===========  ============  ===========  ============  ============
 Corner     Early fixed  Early term    Late fixed   Late term     Window fixed
@@ -3505,9 +3505,10 @@ Corner     Early fixed  Early term    Late fixed   Late term     Window fixed
 =========  ===========  ============  ===========  ============  ============
 Typical    0.927        3.68          1.592        8.91          0.665
 Slow       1.305        3.90          2.252        9.01          0.947
+Fast       0.680        3.10          1.160        7.88          0.481
 =========  ===========  ============  ===========  ============  ============
 
-The residual of the early line's fit is 0.17 to 0.25 ps rms and that of the late line's 0.9
+The residual of the early line's fit is 0.17 to 0.38 ps rms and that of the late line's 0.4
 to 1.1 ps rms. The ratio a and the ideal-driver bound at typical and fast, which the model
 bench alone printed, now come from ``make model-corners``. It ran on commit ebf2f47 (model
 bench, block runs with the output stage extracted, no lane bits) with the figures below.
@@ -3530,7 +3531,11 @@ In sign-off every bench process now takes one lock file of a pool of one file a 
 runs side by side, and every further thread of the flow, takes another. A process that is
 killed gives its locks back. signoff runs as many benches as there are cores, each holds
 its own core, and a bench whose neighbours have finished runs its block decks on the cores
-that they left. The deck benches that signoff runs itself (``predrv``) are outside the pool.
+that they left. The pre-driver's deck, which signoff ran itself, fell outside the pool, and in
+the clean-clone run on 8155593 a sampler of the processes every 5 s saw 9 and 10 ngspice runs
+at once for about 20 s, where the planted faults' six pre-driver runs met the model run. The
+deck now runs under a command bench (``benches/predrv.py``) with the same figures, and in the
+run on ae758c0 the sampler saw at most 8, and at most 4 beside the flow's four threads.
 
 Decks without the uncoupled aggressor lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -3594,7 +3599,8 @@ than 0.1 mV from the end of the waits (24 uV at typical and 15 uV at slow, -40 C
 held zeros ahead of each emphasis run were cut from 12 bits to 6, and the spread of a
 held run is taken over the bits it holds. At typical and slow, -40 C and over mismatch
 samples 1 to 8 every printed figure stayed within 0.21 % of the unchanged bench (commit
-061fcc1). Time points fell by 13.5 % and transient iterations by 11.8 %, but the gmin
+061fcc1). In the CI run on ae758c0 the pad edge at slow, 125 C read 39.46 ps against 39.1 ps
+in the run on 10bd200 (0.9 %), and every other txdc figure was within 0.2 %. Time points fell by 13.5 % and transient iterations by 11.8 %, but the gmin
 stepping at pe_cur 0 to 2 now takes 2144 to 2909 iterations for the same operating
 points, so the bench's work fell by much less than its time points.
 
@@ -3779,6 +3785,37 @@ threads
 ================================  =======  ==========  =========  =====
 
 
+
+CI run budget
+~~~~~~~~~~~~~
+The clean-clone CI run on commit ae758c0 took 31 minutes on 8 cores, and its bench runs add up
+to 10,787 CPU seconds, against 53 to 83 minutes and about 18,000 s before these changes. The
+next table gives where the CPU went, by bench, beside the figures of the review's CI run on
+847dc9a (Design review of the architecture, section Review of the drawn lane, E11). The row
+figures of the run on ae758c0 equal those of an earlier clean-clone run on 8155593, which took
+25 minutes and 8,438 s for the same benches, so the CPU of equal work moved by about a quarter
+between the two runs.
+
+=======================  ==========  =========  ===========================================
+Bench                    847dc9a     ae758c0    What changed
+                         (s)         (s)
+=======================  ==========  =========  ===========================================
+txdc                     3,800       2,222      Waits in a deck of their own, shorter leads,
+                                                uncoupled lines gone
+lane                     3,500       2,681      Uncoupled lines gone
+duty                     2,900       1,643      Tree before the last stage held by sources
+model                    1,200       386        Slow corner only
+dcc                      1,100       1,229      Shared search decks, four periods a code
+flow                     630         844        Four threads, 0.17 ns of hold margin
+lane3g                   450         523
+power                    400         427
+The rest                 about 300   356        delays added, predrv under a command
+Planted faults           about 3,400 476        One model run for the early-leg fault
+=======================  ==========  =========  ===========================================
+
+The dcc figure of the run on ae758c0 is above the review's, although the bench did 25 to 29 %
+less work a run against its unchanged code at one corner each, and the run on 8155593 put it at
+867 s.
 
 15. Output stage layout
 =======================

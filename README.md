@@ -9,7 +9,7 @@ block responses taken on transistors at each corner, chooses the presets and pre
 The whole data and clock path is transistor netlists on the kit, and the output stage is drawn:
 every bench that holds it simulates its extracted netlist (`layout/txdrv.py`, 51,013 µm²).
 The logic goes through the kit's stock OpenROAD flow to a routed block of 344 µm by 344 µm
-(`flow/run.sh`, 2,789 cells).
+(`flow/run.sh`, 3,012 cells).
 
 ```
  word --> gearbox --16 b @ 156.25 MHz--> 16:1 latch-mux tree --serial--+--> replica delay --> pre-driver (P and N drives) --> main H-bridge 3 mA --+--> txp / txn
@@ -24,7 +24,7 @@ The logic goes through the kit's stock OpenROAD flow to a routed block of 344 µ
 
 The table gives the figures of `signoff run signoff/aalspur.toml` (and, for the output stage
 alone, `signoff run signoff/txdrv.toml`) as `.ci/run` ran them on a clean clone of commit
-10bd200, at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
+ae758c0, at the typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
 −40 °C) corners. Transistor figures are from the schematic of every block with the output stage
 extracted (its layout's netlist, parallel fingers merged, every extracted capacitor kept) and
 estimated wire loads elsewhere; model figures are estimates with no bits of their own. Rows
@@ -41,28 +41,28 @@ the weaker one. The datasheet (`doc/datasheet.rst`) has the full table.
 | Steady pad swing, settled, two temperatures | 260 to 340 mVppd | 311.5 to 314.2 | 288.4 to 290.1 | 335.0 to 337.9 | `txdc`, 228 bits after 6 µs of waits |
 | Pad common mode, two temperatures | 0.55 to 0.65 V | 0.601 | 0.572 to 0.573 | 0.627 to 0.628 | `txdc`, same bits |
 | Common mode over 10 mismatch samples | 0.55 to 0.65 V | 0.597 to 0.603 | | | `txdc`, seeds 1 to 10 |
-| Boost at pe_cur 0, weaker transition, two temperatures | −1 to 1 dB | −0.17 to −0.14 | −0.22 to −0.17 | −0.19 to −0.18 | `txdc`, 114 bits a setting |
-| Boost at pe_cur 3, weaker transition, two temperatures | ≥ 5 dB | **4.74** to 5.26 | 5.43 to 5.50 | **3.37 to 3.43** | `txdc`, 130 bits |
+| Boost at pe_cur 0, weaker transition, two temperatures | −1 to 1 dB | −0.17 to −0.14 | −0.22 to −0.17 | −0.19 to −0.18 | `txdc`, 108 bits a setting |
+| Boost at pe_cur 3, weaker transition, two temperatures | ≥ 5 dB | **4.74** to 5.26 | 5.43 to 5.50 | **3.37 to 3.43** | `txdc`, 124 bits |
 | Smallest boost step, each transition | ≥ 0.5 dB | 1.44 | 1.34 | 0.87 | `txdc` |
-| Smallest tail Vds over boosted bits, whole bit | ≥ 0.15 V | 0.196 | 0.155 | 0.235 | `txdc`, 130 bits at pe_cur 3 |
+| Smallest tail Vds over boosted bits, whole bit | ≥ 0.15 V | 0.196 | 0.155 | 0.235 | `txdc`, 124 bits at pe_cur 3 |
 | Differential return loss to 1.25 GHz | ≥ 12 dB | 13.98 | 15.36 | 12.79 | `rl`, small-signal, no bits |
 | The same, output stage alone, 50 Ω port | ≥ 12 dB | 15.00 | 16.35 | 13.46 | `txdrv_rl`, small-signal, no bits |
 | Energy per bit at pe_cur 3 | ≤ 18 pJ/bit | 7.93 | | | `power`, 127 of 175 bits |
 | Alternate bit widths after correction, 46 % clock | ≤ 12 ps | 1.8 | 4.1 | 7.4 | `duty`, 62 bits |
 | The same over 8 mismatch samples | ≤ 12 ps | **2.8 to 15.2** | | | `duty`, 62 bits a sample |
 | Model margin at 1e-12, voltage and time | ≥ 5 mV, ≥ 0.1 UI at slow | | **−38.6 mV, −0.150 UI** | | `model`, from block runs |
-| Ideal driver at the corner's own main step, a = 1 and measured a | | −1.8 and +3.2 mV | −5.3 and −4.2 mV | +2.1 and −0.4 mV | `model`, a = 1.050, 1.012 and 0.978 |
-| Early-code delay steps, smallest and largest | 15 to 25 ps | 20.3 to 21.5 | 20.7 to 23.0 | 17.4 to 18.0 | `model`, block runs |
+| Ideal driver at the corner's own main step, a = 1 and measured a | | −1.8 and +3.2 mV | −5.3 and −4.2 mV | +2.1 and −0.4 mV | `model` at slow, `make model-corners` at typical and fast, a = 1.050, 1.012 and 0.978 |
+| Early-code delay steps, smallest and largest | 15 to 25 ps | 20.3 to 21.5 | 20.7 to 23.0 | 17.4 to 18.0 | `delays`, block runs (`model` at slow reads 23.0) |
 | CMFB phase margin with the 24-inch line | ≥ 45° | 49.5 to 69.9 | 47.6 to 74.4 | 55.4 to 68.6 | `cmfb_loop`, small-signal |
 | CMFB loop error, two temperatures | −5 to 5 mV | −0.07 to 0.47 | 2.97 to 3.84 | −3.67 to −2.34 | `cmfb_loop`, operating point |
-| DCC residual after the best code, 40 to 60 %, worse of two temperatures | ≤ 10 ps | 6.03 | 6.70 | 6.58 | `dcc`, 5 periods a code |
+| DCC residual after the best code, 40 to 60 %, worse of two temperatures | ≤ 10 ps | 6.03 | 6.69 | 6.58 | `dcc`, 4 periods a code |
 | Logic bench failures, time-out flagged, unknown outputs | 0, 1, 0 | 0 of 44, 1, 0 | | | `logic`, RTL on Icarus |
 | Logic routed: route and antenna violations | 0, 0 | 0, 0 | | | `flow`, stock OpenROAD flow |
-| Logic routed: worst setup and hold slack, 5 % derate | ≥ 0 ns | | 1.204, 0.348 ns | 2.490, 0.100 ns | `flow`, slow and fast Liberty, extracted parasitics |
+| Logic routed: worst setup and hold slack, 5 % derate | ≥ 0 ns | | 1.215, 0.539 ns | 2.441, 0.165 ns | `flow`, slow and fast Liberty, one nominal extraction |
 | PRBS7 errors at 3 Gb/s (stretch) | 0 | 0 | | | `lane3g`, 225 bits simulated, 162 compared |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their causes and the
-records of the attempts on them, and 38 of the lane's 42 rows are met. The verdict of this run
+records of the attempts on them, and 39 of the lane's 43 rows are met. The verdict of this run
 is `SIGNOFF OPEN` for the lane and `SIGNOFF PASS` for the output stage. The lane's far-end eye at
 the slow corner is shown below (`lane` bench, output stage extracted, 162 bits).
 
@@ -116,19 +116,51 @@ make check    # tests, then signoff run on every configuration, as CI runs them
 missed, and says so. It runs the lane bench's block decks on every core and the lane transient on
 one. On a fresh clone of commit adda0a8, before the output stage was drawn, it took 16 minutes,
 set-up included, while a CI run shared the machine (0 errors, 65.79 mV at typical, eye written);
-it was not timed again with the drawn stage. The whole of `.ci/run` on a clean clone of commit
-10bd200 took 83 minutes on 8 cores (pytest 304 s, then signoff's lane rows 2,942 s and planted
-faults 1,578 s as it reports them, and the output stage's configuration about 2 minutes), with
-signoff running 8 benches side by side and each bench one deck at a time. Its first 8 minutes
-shared the machine with two other simulations. The lane transient took 3.36, 2.71 and 3.58 CPU
-seconds a bit at typical, slow and fast in that run (225 bits a corner), against about 1 in the
-plan, and the flow took 21 minutes on one core, so CI misses its 30-minute aim (listed as
-`ci_time`). `make check` sets `SIGNOFF_JOBS` (benches side by side, `nproc` by default) and
-`AALSPUR_WORKERS` (decks a bench runs side by side) so that their product stays within `nproc`.
+it was not timed again with the drawn stage.
+
+In `make check` every bench process, and every further deck or flow thread that it starts, holds
+one core of a pool of `nproc` lock files (`build/cores`), so signoff runs `nproc` benches side by
+side and a bench whose neighbours have finished runs its decks on the cores that they left. The
+flow takes up to four threads (`FLOW_CORES`). The whole of `.ci/run` on a clean clone of commit
+ae758c0 took 31 minutes on 8 cores (set-up, layout and pytest about 3 minutes, then signoff's
+lane rows 1,477 s and planted faults 185 s as it reports them, and the output stage's
+configuration about 1 minute). A sampler of its processes every 5 s saw at most 8 ngspice runs
+at once, and at most 4 while the flow ran on its four threads. An earlier clean-clone run on 8155593, whose code differs only in the pre-driver deck's runner,
+took 25 minutes with identical row figures. The bench runs of the ae758c0 run add up to 10,787
+CPU seconds, as the table below gives them (each bench's own `bench_cpu_s`, its Python and its
+simulators, summed over its runs). The same benches took 8,438 s in the run on 8155593 (its
+pre-driver deck runs not counted), so these figures move by about a quarter from run to run
+with the machine's state. At that total a
+2-core machine would take about 100 minutes, an estimate that was not run. The lane transient
+took 2.27, 1.71 and 2.34 CPU seconds a bit at typical, slow and fast (225 bits a corner).
+
+| Bench | Runs | CPU (s) |
+|---|---|---|
+| `lane` | 3 | 2,681 |
+| `txdc` | 16 | 2,222 |
+| `duty` | 11 | 1,643 |
+| `dcc` | 6 | 1,229 |
+| `flow` (four threads) | 1 | 844 |
+| `lane3g` | 1 | 523 |
+| `power` | 1 | 427 |
+| `model` | 1 | 386 |
+| `dcc_balance` | 4 | 106 |
+| `predrv` | 6 | 78 |
+| `delays` | 3 | 73 |
+| `cmfb_loop` | 6 | 62 |
+| `rl` | 6 | 20 |
+| `logic` | 1 | 17 |
+| Planted fault `bias_early_leg` (`model` at slow) | 1 | 369 |
+| Planted fault `predrv_pulldown` (`predrv`) | 6 | 89 |
+| Planted fault `logic_truncated_mean` (`logic`) | 1 | 18 |
+| All | 74 | 10,787 |
+
 Longer runs are make targets whose results are recorded in `doc/`: `make presets` (block runs at
-three corners and the preset package), `make tree` (serialiser timing and divider start states),
-`make crossed` (each block's bench at the crossed corners of process, supply, temperature and
-passives), `make flow` (the logic through the OpenROAD flow on every core, into `build/flow`), `make logic-plot`, `make channel-plot` and `make layout-plot`.
+three corners and the preset package), `make model-corners` (the model bench at typical and fast,
+for the ideal-driver bound and the ratio a there), `make tree` (serialiser timing and divider start
+states), `make crossed` (each block's bench at the crossed corners of process, supply, temperature
+and passives), `make flow` (the logic through the OpenROAD flow on every core, into `build/flow`),
+`make logic-plot`, `make channel-plot` and `make layout-plot`.
 
 Every Python package that the project names is served from PyPI, so no substitute is used.
 
@@ -142,7 +174,7 @@ The repository is organised as follows.
 | `layout/` | the output stage's layout script and the script that draws its PNG |
 | `rtl/` | the logic, one SystemVerilog module a file, and the generated preset package |
 | `flow/` | the script, configuration and constraints that take the logic through the OpenROAD flow, and its timing script |
-| `benches/` | ngspice block benches and the command benches of the sign-off rows |
+| `benches/` | ngspice block benches, the command benches of the sign-off rows and the deck pieces they share (`benchlib`, `lanedeck`, `linkruns`, `training`, `clockruns`) |
 | `aalspur/` | channel generator, PRBS, measurements, link model, detector model, logic runner and the finger merge of extracted netlists |
 | `tests/` | pytest cases, with self-made inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the lane's and the output stage's configurations and the pending list |
