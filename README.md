@@ -114,9 +114,8 @@ make check    # tests, then signoff run on every configuration, as CI runs them
 
 `make lane` prints the lane's figures and writes its eye even when a row of the lane bench is
 missed, and says so. It runs the lane bench's block decks on every core and the lane transient on
-one. On a fresh clone of commit adda0a8, before the output stage was drawn, it took 16 minutes,
-set-up included, while a CI run shared the machine (0 errors, 65.79 mV at typical, eye written);
-it was not timed again with the drawn stage.
+one. On a fresh clone of commit d8d5b5a it took 12 minutes on 8 cores, set-up included, with
+nothing else running (0 errors, 63.32 mV and 0.588 UI at typical, eye written).
 
 In `make check` every bench process, and every further deck or flow thread that it starts, holds
 one core of a pool of `nproc` lock files (`build/cores`), so signoff runs `nproc` benches side by
@@ -125,14 +124,15 @@ flow takes up to four threads (`FLOW_CORES`). The whole of `.ci/run` on a clean 
 ae758c0 took 31 minutes on 8 cores (set-up, layout and pytest about 3 minutes, then signoff's
 lane rows 1,477 s and planted faults 185 s as it reports them, and the output stage's
 configuration about 1 minute). A sampler of its processes every 5 s saw at most 8 ngspice runs
-at once, and at most 4 while the flow ran on its four threads. An earlier clean-clone run on 8155593, whose code differs only in the pre-driver deck's runner,
-took 25 minutes with identical row figures. The bench runs of the ae758c0 run add up to 10,787
+at once, and at most 4 while the flow ran on its four threads. Its bench runs add up to 10,787
 CPU seconds, as the table below gives them (each bench's own `bench_cpu_s`, its Python and its
-simulators, summed over its runs). The same benches took 8,438 s in the run on 8155593 (its
-pre-driver deck runs not counted), so these figures move by about a quarter from run to run
-with the machine's state. At that total a
-2-core machine would take about 100 minutes, an estimate that was not run. The lane transient
-took 2.27, 1.71 and 2.34 CPU seconds a bit at typical, slow and fast (225 bits a corner).
+simulators, summed over its runs). An earlier clean-clone run on 8155593, whose code differs only
+in the pre-driver deck's runner, took 25 minutes and 8,438 s for the same benches (its pre-driver
+deck runs not counted), and a later one on d8d5b5a, which adds these documents and the eye
+titles, took 29 minutes and 9,869 s, both with identical row figures, so the CPU of equal work
+moves by about a quarter from run to run. At about 10,800 s a 2-core machine would take about
+100 minutes, an estimate that was not run. The lane transient took 2.27, 1.71 and 2.34 CPU
+seconds a bit at typical, slow and fast in the ae758c0 run (225 bits a corner).
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
