@@ -208,12 +208,16 @@ def aggressor_sources(bit_count, offset, vdd, ui=UI):
     lines = []
     for bits, start, (line, sign) in zip(aggressor_bits(bit_count), offsets, AGGRESSOR_LINES):
         high, low = common + sign * 0.15, common - sign * 0.15
-        points = pwl(bits, ui, start, low, high, 60e-12)
-        lines.append(f"v{line} src_{line} 0 {pwl_text(points)}")
-        lines.append(f"r{line} src_{line} {line}_near 50")
-        lines.append(f"rt_{line} {line}_far acm 50")
+        lines += aggressor_driver(line, pwl(bits, ui, start, low, high, 60e-12))
     lines.append(f"vacm acm 0 {common:.4f}")
     return "\n".join(lines)
+
+
+def aggressor_driver(line, points):
+    """Source of one aggressor line behind 50 ohm, the far end terminated to acm."""
+    return [f"v{line} src_{line} 0 {pwl_text(points)}",
+            f"r{line} src_{line} {line}_near 50",
+            f"rt_{line} {line}_far acm 50"]
 
 
 def channel_nodes():

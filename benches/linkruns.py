@@ -263,10 +263,7 @@ def aggressor_step_sources(edges, vdd):
         bits = [0] * edge + [1] * (total - edge)
         high = common + sign * AGGRESSOR_SWING / 2
         low = common - sign * AGGRESSOR_SWING / 2
-        points = benchlib.pwl(bits, UI, 0.0, low, high, AGGRESSOR_EDGE)
-        lines.append(f"v{line} src_{line} 0 {benchlib.pwl_text(points)}")
-        lines.append(f"r{line} src_{line} {line}_near 50")
-        lines.append(f"rt_{line} {line}_far acm 50")
+        lines += benchlib.aggressor_driver(line, benchlib.pwl(bits, UI, 0.0, low, high, AGGRESSOR_EDGE))
     return "\n".join(lines)
 
 
