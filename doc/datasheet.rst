@@ -66,7 +66,8 @@ The logic's ports are those of ``rtl/aalspur_logic.sv``.
      - early and late delay codes
    * - ``pd``
      - in
-     - power-down, high to power down
+     - bias power-down, high to stop the tails, the CMFB amplifier and the delay lines. The
+       pre-driver and the clocked blocks keep drawing current.
    * - ``swap``, ``cmp_clk``
      - in
      - comparator input swap and clock
@@ -149,9 +150,9 @@ cycle. The register map is given in the table below.
      - Reset
    * - 0x0
      - CONTROL
-     - [0] power-down, [1] 8-inch channel, [3:2] data (0 PRBS7, 1 PRBS15, 2 or 3 user word),
-       [4] duty-code override enable, [9:5] override code, [14] clear checker (self-clearing),
-       [15] restart (self-clearing)
+     - [0] bias power-down (see ``pd``), [1] 8-inch channel, [3:2] data (0 PRBS7, 1 PRBS15,
+       2 or 3 user word), [4] duty-code override enable, [9:5] override code, [14] clear checker
+       (self-clearing), [15] restart (self-clearing)
      - 0, override code 16
    * - 0x1
      - PRESETS
@@ -397,7 +398,7 @@ signoff/txdrv.toml`` of the same CI run.
      - 0.155
      - 0.235
      - ``txdc``, output stage extracted, 124 bits at pe_cur 3
-   * - 20 to 80 % pad edge, no emphasis, two temperatures
+   * - 20 to 80 % pad edge, no emphasis, 24-inch channel on the pads, two temperatures
      - <= 50 ps at slow
      -
      - 37.3 to 39.5 ps
@@ -493,7 +494,7 @@ signoff/txdrv.toml`` of the same CI run.
      - 2.97 to 3.84
      - -3.67 to -2.34
      - ``cmfb_loop``, output stage extracted, operating point
-   * - DCC residual after the best code, 40 to 60 % input
+   * - DCC residual at the best code of a sweep, not the trained code, 40 to 60 % input
      - <= 10 ps
      - 4.74 to 6.03
      - 6.43 to 6.69
@@ -561,11 +562,16 @@ finds with the 1.25 GHz clock (the duty search's code table and detector model a
 phases. That code leaves the lane's ck 16.0 ps short of half a period at 1.5 GHz.
 
 The DCC code that the logic found on the detector model with a 50 % bench clock was 6 at every
-corner. The lane ran with it, the 24-inch preset and each aggressor at the phase that the model
-found worst at that corner (0.602, 0.043 and 0.277 UI after a victim edge at typical, slow and
-fast). The model's eye places every serial edge at the time that a block run of the serialiser
-with the lane's words gives, and the row below it in the table gives the same comparison with the
-edges on an even and odd grid, for reference.
+corner. The search keeps the flip code below the balance, so outside the fine band (codes 8 to 24,
+steps of 1.1 to 2.8 ps) the kept code can be up to one coarse step (6 to 19 ps) from it. Code 6
+leaves ck 14.1, 11.7 and 11.4 ps short of half a period at 50 % at typical, slow and fast (the
+``dcc`` bench's 50 % code table, schematic, 4 clock periods a code, one run at each corner's own
+temperature on commit e8f6e49, outside CI), and correction within the duty row's 12 ps is shown
+with a 46 % clock only. The lane ran with code 6, the 24-inch preset and each aggressor at the
+phase that the model found worst at that corner (0.602, 0.043 and 0.277 UI after a victim edge at
+typical, slow and fast). The model's eye places every serial edge at the time that a block run of
+the serialiser with the lane's words gives, and the row below it in the table gives the same
+comparison with the edges on an even and odd grid, for reference.
 
 7. Output stage layout
 ======================

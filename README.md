@@ -4,8 +4,11 @@ Aalspur is a 2.5 Gb/s NRZ current-mode transmitter lane in IHP SG13G2 1.2 V CMOS
 32-bit word at 78.125 MHz and drives a 24-inch FR4 board trace through a 3 mA push-pull H-bridge
 with transition-timed pre-emphasis of 0 to 3 mA, a 100 Ω back-termination and a common-mode loop.
 The bring-up logic powers the lane up, trains its duty-cycle corrector on a StrongARM detector,
-loads the channel's pre-emphasis preset and sends PRBS7. A peak-distortion link model, fed with
-block responses taken on transistors at each corner, chooses the presets and predicts the eye.
+loads the channel's pre-emphasis preset and sends PRBS7. Correction of the duty to within the
+duty row's 12 ps is shown with a 46 % clock only: with a 50 % clock the trained code leaves ck 11
+to 14 ps short of half a period (datasheet, section 6, Results). A peak-distortion link model,
+fed with block responses taken on transistors at each corner, chooses the presets and predicts
+the eye.
 The whole data and clock path is transistor netlists on the kit, and the output stage is drawn:
 every bench that holds it simulates its extracted netlist (`layout/txdrv.py`, 51,013 µm²).
 The logic goes through the kit's stock OpenROAD flow to a routed block of 344 µm by 344 µm
@@ -55,7 +58,7 @@ the weaker one. The datasheet (`doc/datasheet.rst`) has the full table.
 | Early-code delay steps, smallest and largest | 15 to 25 ps | 20.3 to 21.5 | 20.7 to 23.0 | 17.4 to 18.0 | `delays`, block runs (`model` at slow reads 23.0) |
 | CMFB phase margin with the 24-inch line | ≥ 45° | 49.5 to 69.9 | 47.6 to 74.4 | 55.4 to 68.6 | `cmfb_loop`, small-signal |
 | CMFB loop error, two temperatures | −5 to 5 mV | −0.07 to 0.47 | 2.97 to 3.84 | −3.67 to −2.34 | `cmfb_loop`, operating point |
-| DCC residual after the best code, 40 to 60 %, worse of two temperatures | ≤ 10 ps | 6.03 | 6.69 | 6.58 | `dcc`, 4 periods a code |
+| DCC residual at the best code of a sweep, not the trained code, 40 to 60 %, worse of two temperatures | ≤ 10 ps | 6.03 | 6.69 | 6.58 | `dcc`, 4 periods a code |
 | Logic bench failures, time-out flagged, unknown outputs | 0, 1, 0 | 0 of 44, 1, 0 | | | `logic`, RTL on Icarus |
 | Logic routed: route and antenna violations | 0, 0 | 0, 0 | | | `flow`, stock OpenROAD flow |
 | Logic routed: worst setup and hold slack, 5 % derate | ≥ 0 ns | | 1.215, 0.539 ns | 2.441, 0.165 ns | `flow`, slow and fast Liberty, one nominal extraction |
