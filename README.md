@@ -6,9 +6,10 @@ with transition-timed pre-emphasis of 0 to 3 mA, a 100 Ω back-termination and a
 The bring-up logic powers the lane up, trains its duty-cycle corrector on a StrongARM detector,
 loads the channel's pre-emphasis preset and sends PRBS7. Correction of the duty to within the
 duty row's 12 ps is shown with a 46 % clock only: with a 50 % clock the trained code leaves ck 11
-to 14 ps short of half a period (datasheet, section 6, Results). A peak-distortion link model,
-fed with block responses taken on transistors at each corner, chooses the presets and predicts
-the eye.
+to 14 ps short of half a period (the `dcc` bench's 50 % code table, schematic, 4 clock periods a
+code, one run at each corner on commit e8f6e49; datasheet, section 6, Results). A peak-distortion
+link model, fed with block responses taken on transistors at each corner, chooses the presets and
+predicts the eye.
 The whole data and clock path is transistor netlists on the kit, and the output stage is drawn:
 every bench that holds it simulates its extracted netlist (`layout/txdrv.py`, 51,013 µm²).
 The logic goes through the kit's stock OpenROAD flow to a routed block of 344 µm by 344 µm
